@@ -1,0 +1,35 @@
+# VINTAR true-RMS detector
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+BUILD := build
+
+.PHONY: all build reading test pytest signoff clean
+
+all: build reading
+
+build: $(BUILD)/sim/vintar_seq_wake benches/stimulus.inc
+
+$(BUILD)/sim/vintar_seq_wake: benches/vintar_seq_wake.sv rtl/vintar_seq.sv
+	mkdir -p $(BUILD)/sim
+	iverilog -g2012 -o $@ $^
+
+benches/stimulus.inc: vintar/stimulus.py
+	$(PYTHON) -m vintar.stimulus > $@
+
+# Whole circuit at typical: 200 mV rms sine at 500 kHz
+reading: build
+	$(SIGNOFF) sim signoff/vintar.toml sine --corner tt --at fin=500e3,arms=0.2 | tee $(BUILD)/reading.log
+	$(PYTHON) -m vintar.report $(BUILD)/reading.log
+
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run signoff/sqdiv.toml
+	$(SIGNOFF) run signoff/vintar.toml
+
+clean:
+	rm -rf $(BUILD) spec

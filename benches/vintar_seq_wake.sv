@@ -1,0 +1,24 @@
+// Wake-up bench wrapper: the sequencer with the bench's 60-cycle hold
+
+`timescale 1ns/1ps
+
+module vintar_seq_wake (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    output logic pd,
+    output logic fast,
+    output logic ready
+);
+
+    vintar_seq sequencer (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .en        (en),
+        .fs_cycles (11'd60),
+        .pd        (pd),
+        .fast      (fast),
+        .ready     (ready)
+    );
+
+endmodule

@@ -1,0 +1,40 @@
+VINTAR wake-up bench, sequencer acting
+.include ip/vintar_top.spice
+.options method=gear reltol=1e-4
+.param fin=500k arms=0.3
+
+* supplies ramp up in 1 us, which also starts the reference
+Vdda vdda 0 pwl(0 0 1u {vdd})
+Vddd vddd 0 pwl(0 0 1u {vddd})
+
+* 300 mV rms at 500 kHz on the bench common mode, each through 50 ohm
+Vcm vcm_src 0 pwl(0 0 1u {vdd/2})
+Vcmi cmi 0 pwl(0 0 1u {vdd/2})
+Rcm vcm_src vcm 50
+Vin vin_src cmi sin(0 {arms*sqrt(2)} {fin})
+Rin vin_src vin 50
+
+* 2 MHz bench clock, reset and the request, at VDDD with 10 ns edges
+Vclk clk 0 pulse(0 {vddd} 0 10n 10n 240n 500n)
+Vrst rst_n 0 pwl(0 0 0.5u 0 0.51u {vddd})
+Ven en 0 pwl(0 0 2u 0 2.01u {vddd})
+
+* sequencer in Icarus through bridges at VDDD levels
+.model to_logic adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd})
+.model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=10n t_fall=10n)
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/vintar_seq_wake"]
+Aadc [clk rst_n en] [dclk drst den] to_logic
+Aseq [dclk drst den] [dpd dfast dready] sequencer
+Adac [dpd dfast dready] [pd_drv fast_drv ready] to_analog
+Rpd pd_drv pd 1k
+Rfast fast_drv fast 1k
+
+Xdut vdda 0 vddd vin vcm vout pd fast vintar_top
+XCload vout 0 cap_cmim w=57.7u l=57.7u
+
+.control
+save vout ready en
+tran 5n 90u 0 5n
+wrdata wake.txt v(vout) v(ready) v(en)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""VINTAR true-RMS detector: stimulus, measurements, model fit and datasheet."""
