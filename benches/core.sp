@@ -1,17 +1,18 @@
 VINTAR squarer/divider law over the reachable current grid
 .include ip/vintar_sqdiv.spice
 
-* supplies and bias
+* supplies, rail feed and the stand-in for the averager's VQL follower, two VBE of the three
 Vdd vdd 0 {vdd}
-Ibs vdd ibs 2u
+Iqh vdd vqh 6u
+Bql vql 0 v = v(vqh)*2/3
 Vsq sq 0 0.9
 
-* inputs: Ip, In and each loop's Iden sourced from the bench
+* inputs: Ip and In sourced into the core, each loop's Iden sunk from it
 Iip vdd ip 1u
 Iin vdd in 1u
-Idp vdd idp 1u
-Idn vdd idn 1u
-Xdut 0 ip in idp idn sq ibs vintar_sqdiv
+Idp idp 0 1u
+Idn idn 0 1u
+Xdut 0 ip in idp idn sq vqh vql vintar_sqdiv
 
 .control
 set noaskquit
@@ -29,7 +30,7 @@ foreach iden 1e-6 2e-6 5e-6 10e-6 20e-6
         op
         let err = 100 * (-i(Vsq) / ideal - 1)
         echo "law_err_pct = $&err"
-        echo "point iden=$iden ip=$ip in=$in vip=$&v(ip) vsq_in=$&v(xdut.cp)"
+        echo "point iden=$iden ip=$ip in=$in vip=$&v(ip) vc=$&v(idp)"
         destroy all
       end
     end

@@ -25,28 +25,36 @@ XCload vout 0 cap_cmim w=57.7u l=57.7u
 
 * one line for each collector and emitter pair of the core's npn13G2 devices
 .control
-save xdut.ibsq xdut.idenn xdut.idenp xdut.in xdut.ip xdut.isq xdut.xsq.an xdut.xsq.ap xdut.xsq.bn xdut.xsq.bp xdut.xsq.cn xdut.xsq.cp xdut.xsq.mn xdut.xsq.mp xdut.xsq.v1 xdut.xsq.vc2
+save xdut.idenn xdut.idenp xdut.in xdut.ip xdut.isq xdut.vqh xdut.vql xdut.xsq.an xdut.xsq.ap xdut.xsq.bn xdut.xsq.bp xdut.xsq.v1 xdut.xsq.v2
 tran 5n 40u 0 5n
-meas tran q1p max v(xdut.xsq.ap,0)
-meas tran q1n max v(xdut.xsq.an,0)
-meas tran q2p max v(xdut.ip,xdut.xsq.ap)
-meas tran q2n max v(xdut.in,xdut.xsq.an)
-meas tran q3p max v(xdut.idenp,xdut.xsq.cp)
-meas tran q3n max v(xdut.idenn,xdut.xsq.cn)
-meas tran q4 max v(xdut.isq,0)
-meas tran qd3 max v(xdut.ibsq,xdut.xsq.vc2)
-meas tran qd2 max v(xdut.xsq.vc2,xdut.xsq.v1)
-meas tran qd1 max v(xdut.xsq.v1,0)
-meas tran qfp max v(xdut.ibsq,xdut.xsq.bp)
-meas tran qfn max v(xdut.ibsq,xdut.xsq.bn)
-meas tran qbp max v(xdut.xsq.bp,0)
-meas tran qbn max v(xdut.xsq.bn,0)
-meas tran qkp max v(xdut.xsq.vc2,xdut.xsq.mp)
-meas tran qkn max v(xdut.xsq.vc2,xdut.xsq.mn)
-meas tran qmp max v(xdut.xsq.mp,0)
-meas tran qmn max v(xdut.xsq.mn,0)
-meas tran qsp max v(xdut.xsq.cp,0)
-meas tran qsn max v(xdut.xsq.cn,0)
+let vce_q1p = v(xdut.xsq.ap)
+meas tran q1p max vce_q1p
+let vce_q1n = v(xdut.xsq.an)
+meas tran q1n max vce_q1n
+let vce_q2p = v(xdut.ip) - v(xdut.xsq.ap)
+meas tran q2p max vce_q2p
+let vce_q2n = v(xdut.in) - v(xdut.xsq.an)
+meas tran q2n max vce_q2n
+let vce_q3p = v(xdut.vql) - v(xdut.idenp)
+meas tran q3p max vce_q3p
+let vce_q3n = v(xdut.vql) - v(xdut.idenn)
+meas tran q3n max vce_q3n
+let vce_q4 = v(xdut.isq)
+meas tran q4 max vce_q4
+let vce_qd3 = v(xdut.vqh) - v(xdut.xsq.v2)
+meas tran qd3 max vce_qd3
+let vce_qd2 = v(xdut.xsq.v2) - v(xdut.xsq.v1)
+meas tran qd2 max vce_qd2
+let vce_qd1 = v(xdut.xsq.v1)
+meas tran qd1 max vce_qd1
+let vce_qfp = v(xdut.vqh) - v(xdut.xsq.bp)
+meas tran qfp max vce_qfp
+let vce_qfn = v(xdut.vqh) - v(xdut.xsq.bn)
+meas tran qfn max vce_qfn
+let vce_qbp = v(xdut.xsq.bp)
+meas tran qbp max vce_qbp
+let vce_qbn = v(xdut.xsq.bn)
+meas tran qbn max vce_qbn
 echo "vce_max_v = $&q1p"
 echo "vce_max_v = $&q1n"
 echo "vce_max_v = $&q2p"
@@ -61,11 +69,5 @@ echo "vce_max_v = $&qfp"
 echo "vce_max_v = $&qfn"
 echo "vce_max_v = $&qbp"
 echo "vce_max_v = $&qbn"
-echo "vce_max_v = $&qkp"
-echo "vce_max_v = $&qkn"
-echo "vce_max_v = $&qmp"
-echo "vce_max_v = $&qmn"
-echo "vce_max_v = $&qsp"
-echo "vce_max_v = $&qsn"
 .endc
 .end

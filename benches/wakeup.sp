@@ -20,7 +20,8 @@ Vrst rst_n 0 pwl(0 0 0.5u 0 0.51u {vddd})
 Ven en 0 pwl(0 0 2u 0 2.01u {vddd})
 
 * sequencer in Icarus through bridges at VDDD levels
-.model to_logic adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd})
+* one threshold for both levels: an unknown band between them reads as an extra clock edge
+.model to_logic adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd})
 .model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=10n t_fall=10n)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/vintar_seq_wake"]
 Aadc [clk rst_n en] [dclk drst den] to_logic

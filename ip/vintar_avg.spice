@@ -33,18 +33,21 @@ XRf5 RF5 RF6 VSSA rppd w=1u l=23.8u b=0
 XRf6 RF6 RF7 VSSA rppd w=1u l=23.8u b=0
 XRf7 RF7 VSSA VSSA rppd w=1u l=23.8u b=0
 
-* Iden mirror 1:1:1, low-voltage cascodes to the loops' collector nodes
+* Iden mirror: a cascoded pMOS copy, turned by an nMOS mirror into two sinks
 * 20 uA at 0.25 V overdrive
 XMI0 NI0 NDI VDDA VDDA sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMI1 NDI VCASP NI0 VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMP0 NP0 NDI VDDA VDDA sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMP1 IDENP VCASP NP0 VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMN0 NN0 NDI VDDA VDDA sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMN1 IDENN VCASP NN0 VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1 NDN VCASP NP0 VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* long sinks: node C swings 0.3 to 0.85 V with little change of current
+XMND NDN NDN VSSA VSSA sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMNP IDENP NDN VSSA VSSA sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMNN IDENN NDN VSSA VSSA sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * power-down
 XMX3 NDI PDHB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMX6 GF PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX9 NDN PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 XCwFB FB VSSA cparasitic c=20f
@@ -52,7 +55,7 @@ XCwGF GF VSSA cparasitic c=20f
 XCwNDI NDI VSSA cparasitic c=30f
 .ends vintar_avg_conv
 
-.subckt vintar_avg VDDA VSSA ISQ IB PDH PDHB FASTH FASTHB VFILT IDENP IDENN
+.subckt vintar_avg VDDA VSSA ISQ IB PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL
 
 * bias from the reference's 2 uA
 * 2 uA diode, long for matching
@@ -71,6 +74,12 @@ XMB5 VCASN VBP VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMB6 VCASN VCASN NB6 VSSA sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB7 NB6 NB6 VSSA VSSA sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+
+* core rails: 6 uA builds the three-VBE rail in the core, a wide follower buffers it to VQL
+XMQH VQH VBP VDDA VDDA sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* Q3 collectors draw up to 40 uA; wide, so that VQL sags little
+XMQL VDDA VQH VQL VSSA sg13_hv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMQB VQL IB VSSA VSSA sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Isq input: cascode holds the Q4 collectors near 0.9 V, low-voltage cascode mirror 32:1
 * 90 uA peaks with little VGS swing

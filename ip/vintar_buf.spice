@@ -1,9 +1,8 @@
 * VINTAR output buffer
 
-.subckt vintar_buf VDDA VSSA VFILT IB PDH VOUT
-
-* The loop testbench passes mfb=1n to open the feedback link (about 300 Gohm).
-.param mfb=1
+* Amplifier with its inverting input on its own pin VFB, so that a bench can break the
+* loop there; vintar_buf below closes it.
+.subckt vintar_buf_amp VDDA VSSA VFILT VFB IB PDH VOUT
 
 * power-down inverter
 * minimum-size logic, no static current
@@ -32,11 +31,9 @@ XMNNC2 nc2 nc2 nc VSSA sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * 6 uA tail
 XMPT tail pb VDDA VDDA sg13_hv_pmos w=24u l=4u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 * 128 um2 each for 0.56 mV offset sigma (4.5 mV um per device), bulk at source for input range
-XMPN d1 vfb tail tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMPN d1 VFB tail tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XMPP d2 VFILT tail tail sg13_hv_pmos w=32u l=4u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
-* feedback link to the inverting gate, one square, no DC current
-XRFB VOUT vfb VSSA rppd w=1u l=1u b=0 m={mfb}
 
 * folded cascode
 * 5 uA sinks, 3 uA from the pair and 2 uA for the cascodes
@@ -86,11 +83,16 @@ XC4 d1 VSSA cparasitic c=10f
 XC5 d2 VSSA cparasitic c=10f
 XC6 m VSSA cparasitic c=10f
 XC7 o1 VSSA cparasitic c=20f
-XC8 vfb VSSA cparasitic c=10f
+XC8 VFB VSSA cparasitic c=10f
 XC9 pdl VSSA cparasitic c=5f
 XC10 e1 VSSA cparasitic c=5f
 XC11 e2 VSSA cparasitic c=5f
 XC12 s4 VDDA cparasitic c=5f
 XC13 cz VSSA cparasitic c=10f
 
+.ends vintar_buf_amp
+
+* unity-gain follower
+.subckt vintar_buf VDDA VSSA VFILT IB PDH VOUT
+Xamp VDDA VSSA VFILT VOUT IB PDH VOUT vintar_buf_amp
 .ends vintar_buf

@@ -52,3 +52,9 @@ def test_pwl_repeats_periods_on_an_offset():
     assert pairs[0] == (0.0, pytest.approx(1.65 - 0.5 * math.sqrt(3)))
     assert pairs[-1][0] == pytest.approx(2e-6)
     assert len(pairs) == 5
+
+
+def test_wakeup_deck_uses_the_post_script_constants():
+    deck = (ROOT / "benches" / "wakeup.sp").read_text()
+    assert ".param fin=500k arms=0.3" in deck
+    assert stimulus.WAKE_FIN == 500e3 and stimulus.WAKE_ARMS == 0.3
