@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all build reading test pytest signoff clean
+.PHONY: all build reading test pytest signoff mismatch-corners clean
 
 all: build reading
 
@@ -30,6 +30,10 @@ pytest:
 signoff: build
 	$(SIGNOFF) run signoff/sqdiv.toml
 	$(SIGNOFF) run signoff/vintar.toml
+
+# Mismatch samples at the extreme corners, recorded in doc/mismatch-corners.log
+mismatch-corners: build
+	$(SIGNOFF) sim signoff/vintar.toml sine --corner slow_cold,fast_hot --samples 10 --at fin=200e3,2e6 --at arms=0.2 --out $(BUILD)/signoff/mismatch-corners | tee doc/mismatch-corners.log
 
 clean:
 	rm -rf $(BUILD) spec

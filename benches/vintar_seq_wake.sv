@@ -1,6 +1,8 @@
 // Wake-up bench wrapper: the sequencer with the bench's 60-cycle hold
 
-`timescale 1ns/1ps
+// ngspice may reject an analog step after Icarus has advanced; its shim tolerates a step
+// back of one tick of the time precision, so the precision is the bench's 5 ns step or more.
+`timescale 10ns/10ns
 
 module vintar_seq_wake (
     input  logic clk,

@@ -4,10 +4,13 @@ VINTAR waveform bench
 .options method=gear reltol=1e-4
 .param fin=500k per={1/fin} edge=10n
 .param rmsw={shape == 1 ? rms_1 : shape == 2 ? rms_2 : rms_3}
+.param relw={shape == 1 ? rel_1 : shape == 2 ? rel_2 : rel_3}
 
-* FAST is released at a period boundary near 30 us, then both readings settle for 10 us
-.param trel={ceil(30e-6*fin)/fin}
-.csparam trel={trel}
+* Each FAST is released near 30 us where that input's fast-settle ripple crosses its mean,
+* so that no ripple is frozen on C_avg; then both readings settle for 10 us.
+.param trel={(ceil(30e-6*fin) + relw)/fin}
+.param trelsn={(ceil(30e-6*fin) + 0.5)/fin}
+.csparam trel={max(trel, trelsn)}
 .csparam fin={fin}
 
 * supplies ramp up in 1 us, which also starts the reference
@@ -38,10 +41,12 @@ Vpd pd_src 0 pwl(0 0 1u {vddd} 2u {vddd} 2.01u 0)
 Rpd pd_src pd 1k
 Vfast fast_src 0 pwl(0 0 1u {vddd} {trel} {vddd} {trel+10n} 0)
 Rfast fast_src fast 1k
+Vfastsn fastsn_src 0 pwl(0 0 1u {vddd} {trelsn} {vddd} {trelsn+10n} 0)
+Rfastsn fastsn_src fastsn 1k
 
 Xshape vdda 0 vddd vin_sh vcm vout_sh pd fast vintar_top
 XCsh vout_sh 0 cap_cmim w=57.7u l=57.7u
-Xsine vdda 0 vddd vin_sn vcm vout_sn pd fast vintar_top
+Xsine vdda 0 vddd vin_sn vcm vout_sn pd fastsn vintar_top
 XCsn vout_sn 0 cap_cmim w=57.7u l=57.7u
 
 .control

@@ -1,0 +1,45 @@
+# Design failures
+
+Each entry gives what was seen, its cause and the fix. Figures come from the schematic at the corner named, in the run named.
+
+## Operating point of the whole circuit
+The transient's operating point failed ("timestep too small") with every supply and the input applied at time zero (sine bench, tt). The powered circuit has nodes that only leakage defines, and the reference's start-up is kicked by an event. Every whole-circuit bench now ramps VDDA, VDDD and the common mode from 0 V in 1 us and releases PD at 2 us, so the operating point is the trivial one at 0 V.
+
+## Averager bias pin left open
+The core and averager sat at VAVG = 0 (first core-and-averager transient, tt). The averager's bias diode was drawn on an internal node instead of the IB pin, so no current reached the mirrors. The diode is now on IB.
+
+## Isq cascode bias too high
+The nMOS cascode at the Q4 collectors was biased from two weak diodes at 2.0 V, which put the collectors at 1.3 V at tt and closer to the npn13G2 limit at slow_cold. The diodes are now 4u/2u, for about 1.5 V of gate bias.
+
+## Fast-settle slower than tau_fast/2
+After a start from zero, VAVG approached its final value with about 4.7 us instead of tau_fast/2 = 2.5 us (core and averager with ideal half-currents, tt). The post-filter's 12 pF hangs on VAVG through 160 kohm and loads it. The benches therefore hold FAST for 30 us, release it at an input zero crossing and read 10 us later.
+
+## Beta-helper rail and the collector-forcing loop in the core
+The first core drove the Q2 and Q3 bases through a helper whose collector sat on the top of a three-diode stack fed by 2 uA, and forced Iden into the Q3 collectors with a follower and sink (Qk, Qs). Three measures were tried against the idle-branch bench (core alone, 30 uA crest-factor-3 pulses at 500 kHz with Iden = 10 uA, tt):
+
+| attempt | change | crest-factor-3 loss |
+| --- | --- | --- |
+| 1 | three-diode helper rail, 2 pF decoupling | -88 % |
+| 2 | four-diode helper rail | -48 % |
+| 3 | 1 pF, then 0.25 pF, on each Q3 collector node | +23 %, then -42 % (the forcing loop rang) |
+
+The cause was the forcing loop: when IP jumped, Q3 drew the charge of node C out of its collector node, which only Iden fed, so the loop saturated and recovered over 60 to 80 ns of the 200 ns pulse. A plain diode in place of the helper was also tried and gave -6 % law error at Ip = 1 uA and Iden = 20 uA (Q3's base current taken out of Ip), so the helper stayed. The fix takes Iden out of node C through an nMOS mirror in the averager, puts the Q3 collectors on a rail (VQL) buffered by a wide nMOS follower, and feeds the helper rail from 6 uA with 2 pF of decoupling. The loss fell to -1.57 % (tt) and -1.40 % (fast_hot).
+
+## Idle-branch recovery (design review R8)
+The core alone, driven with the class-AB split of Iq = 70 nA and a fixed Iden equal to the input's rms, was run at 2 MHz (8 uA rms sine) and with crest-factor-3 pulses (10 uA rms at 500 kHz). The loss of the mean of Isq against (Ip^2 + In^2)/Iden was:
+
+| corner | 2 MHz sine | crest factor 3 |
+| --- | --- | --- |
+| tt | -0.46 % | -1.57 % |
+| fast_hot | -0.39 % | -1.40 % |
+
+These come from the core_idle bench of the sqdiv configuration on the schematic. The sine figure meets the design review's 0.5 % allowance; the crest-factor-3 figure does not, and it alone uses most of the 1.5 % crest3_vs_sine row.
+
+## Wake-up clock counted twice
+FAST lasted 30 of the 60 hold cycles in the first wakeup run (tt). The bench's adc_bridge had an unknown band between its two thresholds, and Icarus took both 0 to X and X to 1 as rising edges. The bridge now has one threshold for both levels.
+
+## Conveyor, first pass
+The first conveyor had a loop crossover of 20 to 28 MHz, which gave a 2 MHz mean-square error of -2.8 % (tt), and its OTA output could not rise far enough to push 40 uA at fast_hot, so IN read 9 to 12 % low there. The second pass uses a folded-cascode OTA and smaller compensation: the 2 MHz error is -1.9 % (tt, conveyor alone, against its own 1 % budget) and the push side works at fast_hot. The same pass found that the power-down clamp pulled the n-well of the pull device to VSSA, which forward-biased it from X and drew 44 uA from VIN at fast_hot; the clamp now ties that node to X.
+
+## Squarer leakage at 125 C
+core_law reads +2.2 % at fast_hot at the grid corner Iden = 20 uA, Ip = In = 1 uA (core bench). The collector-substrate leakage of the 32 Q4 units adds about 2.6 nA to an ideal Isq of 100 nA. The design review states this floor as a limit below 1 uA at 125 C, but the locked grid includes the point; the row stays pending.
