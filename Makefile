@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all build reading test pytest signoff mismatch-corners clean
+.PHONY: all build reading test pytest signoff mismatch-corners core-idle datasheet clean
 
 all: build reading
 
@@ -34,6 +34,13 @@ signoff: build
 # Mismatch samples at the extreme corners, recorded in doc/mismatch-corners.log
 mismatch-corners: build
 	$(SIGNOFF) sim signoff/vintar.toml sine --corner slow_cold,fast_hot --samples 10 --at fin=200e3,2e6 --at arms=0.2 --out $(BUILD)/signoff/mismatch-corners | tee doc/mismatch-corners.log
+
+# Idle-branch recovery of the core alone (no row uses this bench)
+core-idle: build
+	$(SIGNOFF) sim signoff/sqdiv.toml core_idle --out $(BUILD)/signoff/core-idle
+
+datasheet:
+	$(PYTHON) -m vintar.datasheet
 
 clean:
 	rm -rf $(BUILD) spec

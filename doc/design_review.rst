@@ -46,12 +46,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - 70 runs at 4 CPU-minutes exceed the 200 CPU-minute budget; the longest transient was 27,000 steps.
      - Medium (CI time)
      - Benches start in fast-settle, release it at an input zero crossing near 30 us and read 10 us of whole periods from 40 us; steps are 1/200 of the input period.
-     - CPU time of each bench, from the whole-circuit run, in the README.
+     - CPU time of each bench, from the whole-circuit run of signoff on this machine, in the README: about 101 CPU-minutes in all.
    * - R8
      - The idle branch parks at Iq^2/Ion and must recharge the loop nodes at each half cycle: about -1.35 % at 2 MHz and -1.4 % on the crest-factor-3 pulse in diode form.
      - Medium
      - Budget 0.5 % and measure the core alone first. The helper and the emitter-node Iden sink keep the loop nodes driven.
-     - core_idle bench of the sqdiv configuration: -0.46 % (2 MHz) and -1.57 % (crest factor 3) at tt, recorded in the design failures.
+     - core_idle bench of the sqdiv configuration (make core-idle): -0.46 % (2 MHz) and -1.57 % (crest factor 3) at tt, recorded in the design failures.
    * - M1
      - The class-AB cross term is +3.0 % at 10 mV rms with Iq = 70 nA (model_10mv, stretch).
      - Low (stretch row)
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Releasing FAST near a ripple peak freezes up to 7 % (200 kHz) of error on C_avg, which the post-filter passes; VOUT leaves the 2 % band after READY. The wakeup bench's clock is locked to its input, which fixes the release phase.
      - High (binding row)
      - The sequencer adds a counted tail of half the hold, plus one cycle, between FAST falling and READY.
-     - wakeup bench at every corner (one release phase). Several phases, and a figure that fails when VOUT leaves the band at or after READY, are not built yet (pending).
+     - wakeup bench at every corner (one release phase): 46.5 us. The wave bench releases FAST where each input's ripple crosses its mean. Several phases, and a figure that fails when VOUT leaves the band at or after READY, are not built yet (pending).
    * - C2
      - With 1.5 % systematic error allowed at slow_cold and fast_hot and 0.8 % sigma, only 1.9 sigma remain at those corners, and the mismatch run is at tt alone.
      - Medium

@@ -23,7 +23,38 @@ VINTAR is a true-RMS detector hard macro for the analog front end of a microcont
 
 Every figure below comes from the schematic (no block is drawn yet), from the run `signoff run signoff/vintar.toml` (or `signoff/sqdiv.toml` for the core) named in each row, at the typical corner (tt: 3.3 V, 27 C) unless the row says otherwise. Figures at the other corners and every open item are in signoff/pending and in doc/datasheet.md.
 
-RESULTS_TABLE
+| row | figure | limit | run |
+| --- | --- | --- | --- |
+| function_typical: 200 mV rms sine at 500 kHz | -0.66 % of reading | within 3 % | `signoff run signoff/vintar.toml`, sine bench, tt |
+| sine_err at 200 kHz and 2 MHz | -1.02 %, -1.44 % (worst over the corners -2.19 %, fast_hot at 2 MHz) | within 3 % | same run, sine bench |
+| conformance, 25 to 500 mV rms | -2.34 % at 25 mV, -1.23 % to -0.63 % from 50 to 500 mV | within 2 %, **missed at 25 mV** | same run, sine bench |
+| square, triangle, crest factor 3 against a sine | -0.30 %, +0.06 %, -0.88 % (crest factor 3 -1.95 % at fast_hot) | within 1.5 %, **crest factor 3 missed at fast_hot** | same run, wave bench |
+| wakeup, 300 mV rms at 500 kHz, sequencer in d_cosim | 46.5 us | at most 60 us | same run, wakeup bench |
+| active_current at 500 mV rms | 237 uA | at most 360 uA | same run, supply bench |
+| powerdown_current (fast_hot, 3.6 V, 125 C) | 0.017 uA | at most 1 uA | same run, supply bench |
+| npn_vce | 1.85 V (2.16 V at slow_cold) | at most 1.6 V, **missed** | same run, soa bench |
+| stability_vi, _avg, _buf (worst over the corners) | 48, 70, 69 degrees | at least 45 | same run, loops bench |
+| startup (worst over the corners) | 7.9 us | at most 10 us | same run, startup bench |
+| sine_err_mismatch, 10 samples | -5.9 % to +3.5 % | within 3 %, **missed** (N = 16) | same run, sine bench with mismatch |
+| core_law over the current grid | -1.54 % to -0.21 % (+2.17 % at fast_hot) | within 2 %, **missed at fast_hot** | `signoff run signoff/sqdiv.toml`, core bench |
+
+Rows that are missed, and every part not built yet (the Verilog-A model, the sequencer's own bench and flow, the drawn core and the planted faults), are listed with their figures in signoff/pending, which CI prints.
+
+### Simulation time
+
+The whole circuit holds 152 npn13G2, 192 hv MOS, 314 rppd units and 11 cap_cmim (4,728 circuit equations). Its first whole transient, the sine bench at tt (500 kHz, 50 us), took 6,467 accepted and 1,043 rejected steps and 44 CPU-seconds, inside the 10,000 steps and 3 CPU-minutes budgeted for a 500 kHz run. The table gives each bench's time in `signoff run signoff/vintar.toml` on this 8-core machine, as the sum over its runs of each run's wall time with one ngspice thread a run. The whole run took 12.8 minutes and about 101 CPU-minutes.
+
+| bench | runs | CPU-minutes | longest run |
+| --- | --- | --- | --- |
+| sine | 34 | 47.2 | 198 s (2 MHz) |
+| wave | 9 | 39.7 | 422 s (two instances, 500 kHz) |
+| wakeup | 3 | 8.8 | 203 s |
+| soa | 3 | 3.2 | 73 s |
+| supply | 2 | 1.4 | 42 s |
+| loops | 3 | 0.7 | 16 s |
+| startup | 3 | 0.3 | 6 s |
+
+The wave bench's longest run passes the budget's 3 CPU-minutes for a 500 kHz run because it simulates the shape and its sine side by side, and the 2 MHz sine run stays inside its 4 CPU-minutes.
 
 ## Use
 
@@ -34,7 +65,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 | `make` | builds the sequencer for the wake-up bench and the stimulus include, then simulates the whole circuit at typical (200 mV rms sine at 500 kHz) and prints the reading, the true RMS and the error |
 | `make test` | runs the Python tests and the whole sign-off, `signoff run` on each configuration in signoff/ |
 
-`make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log.
+`make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log. `make core-idle` runs the core alone at 2 MHz and with crest-factor-3 pulses, the record of the idle-branch recovery. `make datasheet` writes doc/datasheet.md and its plot from the last whole run.
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13 (with ngspice's d_cosim library ivlng), GNU make, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages). `signoff` is the project's sign-off and is required: the last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 

@@ -43,3 +43,22 @@ The first conveyor had a loop crossover of 20 to 28 MHz, which gave a 2 MHz mean
 
 ## Squarer leakage at 125 C
 core_law reads +2.2 % at fast_hot at the grid corner Iden = 20 uA, Ip = In = 1 uA (core bench). The collector-substrate leakage of the 32 Q4 units adds about 2.6 nA to an ideal Isq of 100 nA. The design review states this floor as a limit below 1 uA at 125 C, but the locked grid includes the point; the row stays pending.
+
+## Crest-factor-3 reading frozen at the release of FAST
+crest3_vs_sine read -5.6 to -7.1 % at every corner in the first whole run. The conveyor kept 99.8 % of the mean square and the core 98.8 % of the ideal Isq from its real inputs, so the loss was after them. In fast-settle, eight mirror units deliver each 90 uA pulse into C_avg, so VAVG rides a sawtooth of about 0.18 V. The bench released FAST at a period boundary, the bottom of the sawtooth, and froze about 10 % of error on C_avg, which decays only with tau/2. The wave bench now releases each input's FAST where its fast-settle ripple crosses its mean, computed exactly from the waveform by vintar.stimulus, and the sine beside it at a zero crossing. The deviation became -0.88 % (tt, wave bench, shape 3). The same freezing is the second review's case C1 for the sequencer, which cannot see the input's phase.
+
+## Wake-up bench stopped by the Icarus shim
+The wakeup bench failed at every corner with "time reversal in Icarus Shim VPI" when FAST fell. ngspice rejected an analog step after Icarus had advanced, and the shim tolerates a step back of one tick of the design's time precision, which was 1 ps. The bench wrapper now has a precision of 10 ns, longer than the bench's 5 ns step.
+
+## Collector-emitter voltage of the core
+npn_vce missed its 1.6 V at every corner it was run:
+
+| attempt | core | worst VCE |
+| --- | --- | --- |
+| 1 | helper on a three-diode rail, Iden forced into the Q3 collectors | Q3 1.72 V and Q2 1.58 V (tt) |
+| 2 | Iden sunk from node C, Q3 on VQL, four-unit helper on VQH | helper 2.16 V and Q2 1.68 V (slow_cold), helper 1.85 V (tt) |
+
+In the idle half-cycle the input current is below a nanoampere, less than the helper's base current for its 1.5 uA sink, so node B collapses while VQH stays at three VBE, and the helper sees the whole rail. Q2 sees its own VBE plus the helper's. A helper sink that tracks the input, or a clamp on node B, is the next step; the row stays pending.
+
+## Conformance at 25 mV rms
+conformance reads -2.34 % at 25 mV rms (tt), against 2 %, and -0.63 to -1.23 % from 50 to 500 mV rms. At Iden = 1 uA the base current of Q4, which Q3's emitter now supplies beside the sunk Iden, and the helper's sink current weigh most. Not yet mended; the row stays pending.
