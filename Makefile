@@ -4,18 +4,20 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all build reading test pytest signoff mismatch-corners core-idle datasheet clean
+.PHONY: all build stimulus reading test pytest signoff mismatch-corners core-idle datasheet clean
 
 all: build reading
 
-build: $(BUILD)/sim/vintar_seq_wake benches/stimulus.inc
+build: $(BUILD)/sim/vintar_seq_wake
 
 $(BUILD)/sim/vintar_seq_wake: benches/vintar_seq_wake.sv rtl/vintar_seq.sv
 	mkdir -p $(BUILD)/sim
 	iverilog -g2012 -o $@ $^
 
-benches/stimulus.inc: vintar/stimulus.py
-	$(PYTHON) -m vintar.stimulus > $@
+# Regenerate the wave bench's levels after a change to vintar/stimulus.py; a test checks that
+# the committed file is current.
+stimulus:
+	$(PYTHON) -m vintar.stimulus > benches/stimulus.inc
 
 # Whole circuit at typical: 200 mV rms sine at 500 kHz
 reading: build
@@ -33,7 +35,8 @@ signoff: build
 
 # Mismatch samples at the extreme corners, recorded in doc/mismatch-corners.log
 mismatch-corners: build
-	$(SIGNOFF) sim signoff/vintar.toml sine --corner slow_cold,fast_hot --samples 10 --at fin=200e3,2e6 --at arms=0.2 --out $(BUILD)/signoff/mismatch-corners | tee doc/mismatch-corners.log
+	echo "# Written by make mismatch-corners: signoff sim of the sine bench, schematic, 10 samples a corner" > doc/mismatch-corners.log
+	$(SIGNOFF) sim signoff/vintar.toml sine --corner slow_cold,fast_hot --samples 10 --at fin=200e3,2e6 --at arms=0.2 --out $(BUILD)/signoff/mismatch-corners | tee -a doc/mismatch-corners.log
 
 # Idle-branch recovery of the core alone (no row uses this bench)
 core-idle: build

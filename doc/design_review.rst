@@ -76,4 +76,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With 1.5 % systematic error allowed at slow_cold and fast_hot and 0.8 % sigma, only 1.9 sigma remain at those corners, and the mismatch run is at tt alone.
      - Medium
      - The budget for systematic error becomes 0.6 % at every corner. A make target (mismatch-corners) runs the mismatch samples at slow_cold and fast_hot and records them.
-     - make mismatch-corners, recorded in the datasheet once run; not run yet (pending).
+     - make mismatch-corners, recorded in doc/mismatch-corners.log: sigma 3.2 % at slow_cold and 2.8 % at fast_hot, worst sample -6.7 % (slow_cold, 2 MHz), on the schematic at N = 16. The budget is not met yet; sine_err_mismatch stays pending.

@@ -62,10 +62,10 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the sequencer for the wake-up bench and the stimulus include, then simulates the whole circuit at typical (200 mV rms sine at 500 kHz) and prints the reading, the true RMS and the error |
+| `make` | builds the sequencer for the wake-up bench, then simulates the whole circuit at typical (200 mV rms sine at 500 kHz) and prints the reading, the true RMS and the error |
 | `make test` | runs the Python tests and the whole sign-off, `signoff run` on each configuration in signoff/ |
 
-`make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log. `make core-idle` runs the core alone at 2 MHz and with crest-factor-3 pulses, the record of the idle-branch recovery. `make datasheet` writes doc/datasheet.md and its plot from the last whole run.
+`make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log. `make core-idle` runs the core alone at 2 MHz and with crest-factor-3 pulses, the record of the idle-branch recovery. `make datasheet` writes doc/datasheet.md and its plot from the last whole run, and `make stimulus` regenerates benches/stimulus.inc after a change to vintar/stimulus.py.
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13 (with ngspice's d_cosim library ivlng), GNU make, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages). `signoff` is the project's sign-off and is required: the last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
