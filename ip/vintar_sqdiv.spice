@@ -9,6 +9,18 @@ XQ3 K B C VSSA npn13G2 Nx=1 selft=0
 XQ4 SQ C VSSA VSSA npn13G2 Nx=1 selft=0
 .ends vintar_sqdiv_unit
 
+* eight units, one row of a loop's array
+.subckt vintar_sqdiv_row P B A C K SQ VSSA
+Xu0 P B A C K SQ VSSA vintar_sqdiv_unit
+Xu1 P B A C K SQ VSSA vintar_sqdiv_unit
+Xu2 P B A C K SQ VSSA vintar_sqdiv_unit
+Xu3 P B A C K SQ VSSA vintar_sqdiv_unit
+Xu4 P B A C K SQ VSSA vintar_sqdiv_unit
+Xu5 P B A C K SQ VSSA vintar_sqdiv_unit
+Xu6 P B A C K SQ VSSA vintar_sqdiv_unit
+Xu7 P B A C K SQ VSSA vintar_sqdiv_unit
+.ends vintar_sqdiv_row
+
 * Iden is sunk from each loop's node C (IDENP, IDENN). A helper (Qf) drives the Q2 and
 * Q3 bases from the IP node, so IP loses only the helper's base current. The bias
 * current fed into VQH builds a three-VBE rail for the helper collectors; the averager
@@ -31,23 +43,15 @@ XQd1d V1 V1 VSSA VSSA npn13G2 Nx=1 selft=0
 * The helpers draw the charge of the B nodes from VQH in bursts at each zero crossing.
 XCqh VQH VSSA cap_cmim w=36.5u l=36.5u
 
-* positive loop, 16 units a device
-Xp00 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp01 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp02 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp03 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp04 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp05 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp06 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp07 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp08 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp09 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp10 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp11 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp12 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp13 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp14 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
-Xp15 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_unit
+* positive loop, 64 units a device in eight rows
+Xpr0 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+Xpr1 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+Xpr2 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+Xpr3 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+Xpr4 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+Xpr5 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+Xpr6 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+Xpr7 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
 * helper of four units, so that its VBE and with it Q2's VCE stay low
 XQfpa VQH IP BP VSSA npn13G2 Nx=1 selft=0
 XQfpb VQH IP BP VSSA npn13G2 Nx=1 selft=0
@@ -58,22 +62,14 @@ XQbpa BP V1 VSSA VSSA npn13G2 Nx=1 selft=0
 XQbpb BP V1 VSSA VSSA npn13G2 Nx=1 selft=0
 
 * negative loop
-Xn00 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn01 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn02 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn03 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn04 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn05 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn06 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn07 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn08 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn09 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn10 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn11 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn12 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn13 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn14 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
-Xn15 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_unit
+Xnr0 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr1 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr2 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr3 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr4 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr5 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr6 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr7 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
 XQfna VQH IN BN VSSA npn13G2 Nx=1 selft=0
 XQfnb VQH IN BN VSSA npn13G2 Nx=1 selft=0
 XQfnc VQH IN BN VSSA npn13G2 Nx=1 selft=0
