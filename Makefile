@@ -4,9 +4,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all build stimulus reading test pytest signoff mismatch-corners core-idle datasheet clean
+.PHONY: all setup build stimulus reading test pytest signoff convergence mismatch-corners core-idle datasheet clean
 
-all: build reading
+all: setup build reading
+
+# Python packages of the benches' post scripts and the tests, installed where missing
+setup:
+	$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 build: $(BUILD)/sim/vintar_seq_wake
 
@@ -19,12 +24,13 @@ $(BUILD)/sim/vintar_seq_wake: benches/vintar_seq_wake.sv rtl/vintar_seq.sv
 stimulus:
 	$(PYTHON) -m vintar.stimulus > benches/stimulus.inc
 
-# Whole circuit at typical: 200 mV rms sine at 500 kHz
-reading: build
-	$(SIGNOFF) sim signoff/vintar.toml sine --corner tt --at fin=500e3,arms=0.2 | tee $(BUILD)/reading.log
+# Whole circuit at typical: one run of the sine bench, 200 mV rms at 500 kHz, no mismatch
+reading: setup build
+	$(SIGNOFF) sim signoff/vintar.toml sine --corner tt --at fin=500e3 --at arms=0.2 --samples 0 \
+		--out $(BUILD)/signoff/reading | tee $(BUILD)/reading.log
 	$(PYTHON) -m vintar.report $(BUILD)/reading.log
 
-test: build pytest signoff
+test: setup build pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -32,6 +38,12 @@ pytest:
 signoff: build
 	$(SIGNOFF) run signoff/sqdiv.toml
 	$(SIGNOFF) run signoff/vintar.toml
+
+# Maximum step of the sine bench: each reading at its step and at half of it, tt
+convergence: setup build
+	$(SIGNOFF) sim signoff/vintar.toml sine sine_fine --corner tt --at fin=200e3,500e3,2e6 --at arms=0.2 \
+		--samples 0 --out $(BUILD)/signoff/convergence | tee $(BUILD)/convergence.log
+	$(PYTHON) -m vintar.report --convergence $(BUILD)/convergence.log | tee doc/convergence.log
 
 # Mismatch samples at the extreme corners, recorded in doc/mismatch-corners.log
 mismatch-corners: build

@@ -1,5 +1,6 @@
 VINTAR loop stability bench
 .include ip/vintar_top.spice
+.include ip/vintar_sqdiv.spice
 .options method=gear reltol=1e-4
 * The conveyor's idle current is far below 1 nA at slow_cold; a 10 Tohm shunt on every
 * node lets the operating point converge there.
@@ -19,46 +20,15 @@ Lvi vi_x vi_xs 1T
 Cvi vi_xs vi_inj 1T
 Vviinj vi_inj 0 dc 0 ac 1
 
-* Each squarer input is a beta-helped stack of 16 npn13G2 units a device, three VBE high.
-.subckt vi_load P VSSA
-Vrail vc VSSA {vdd*0.8}
-XQf vc P B VSSA npn13G2 Nx=1 selft=0
-Ibias B VSSA 0.5u
-XQ2_0 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_0 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_1 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_1 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_2 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_2 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_3 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_3 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_4 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_4 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_5 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_5 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_6 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_6 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_7 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_7 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_8 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_8 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_9 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_9 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_10 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_10 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_11 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_11 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_12 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_12 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_13 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_13 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_14 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_14 A A VSSA VSSA npn13G2 Nx=1 selft=0
-XQ2_15 P B A VSSA npn13G2 Nx=1 selft=0
-XQ1_15 A A VSSA VSSA npn13G2 Nx=1 selft=0
-.ends vi_load
-Xvilp vi_ip 0 vi_load
-Xviln vi_in 0 vi_load
+* The squarer/divider core itself loads both outputs. Its rails and divisor are fed as the
+* averager feeds them: 6 uA into VQH, VQL two VBE of the three, Iden of 8 uA (200 mV rms)
+* sunk from each loop and ISQ held near 0.9 V by the averager's cascode.
+Iviqh vdda vi_vqh 6u
+Bvivql vi_vql 0 v = v(vi_vqh)*2/3
+Ividp vi_idp 0 8u
+Ividn vi_idn 0 8u
+Vvisq vi_sq 0 0.9
+Xvisq 0 vi_ip vi_in vi_idp vi_idn vi_sq vi_vqh vi_vql vintar_sqdiv
 
 * ---- averager conveyor: loop broken at its feedback gate FBS ----
 Vavg avg_in 0 0.4

@@ -1,5 +1,6 @@
 VINTAR reference start-up bench
 .include ip/vintar_ref.spice
+.include ip/vintar_top.spice
 .options method=gear reltol=1e-4
 
 * each output ends in a diode-connected nMOS, as in the blocks it feeds
@@ -30,8 +31,22 @@ Xlp3 p3 0 refload
 Xlp4 p4 0 refload
 Xlp5 p5 0 refload
 
+* Whole macro held in power-down: VDDA ramps in 10 us while VDDD, and with it PD, stays
+* low until 12 us, under a 500 mV rms input. VOUT must stay clamped throughout.
+Vmacro vdda 0 pwl(0 0 10u {vdd})
+Vmacrod vddd 0 pwl(0 0 12u 0 13u {vddd})
+Vcm vcm 0 pwl(0 0 10u {vdd/2})
+Vin vin_src vcm sin(0 0.707 500k)
+Rin vin_src vin 50
+Rpd vddd pd 1k
+Rfast vddd fast 1k
+Xmacro vdda 0 vddd vin vcm vout pd fast vintar_top
+XCload vout 0 cap_cmim w=57.7u l=57.7u
+
 .control
+save i(Vmr) i(Vmp) vout
 tran 5n 30u
+wrdata clamp.txt v(vout)
 let iramp = i(Vmr)
 let ipd = i(Vmp)
 let framp = iramp[length(iramp)-1]

@@ -1,8 +1,9 @@
 // Wake-up bench wrapper: the sequencer with the bench's 60-cycle hold
 
 // ngspice may reject an analog step after Icarus has advanced; its shim tolerates a step
-// back of one tick of the time precision, so the precision is the bench's 5 ns step or more.
-`timescale 10ns/10ns
+// back of one tick of the time precision, so the precision is longer than the bench's
+// largest step (20 ns at 500 kHz).
+`timescale 100ns/100ns
 
 module vintar_seq_wake (
     input  logic clk,

@@ -108,3 +108,41 @@ def test_read_wrdata_missing_garbled_and_short(tmp_path):
     good.write_text(" 0.0e+00  1.0e+00  0.0e+00  3.0e+00\n 1.0e-06  2.0e+00  1.0e-06  4.0e+00\n")
     time, (a, b) = measure.read_wrdata(str(good), 2)
     assert list(time) == [0.0, 1e-6] and list(a) == [1.0, 2.0] and list(b) == [3.0, 4.0]
+
+
+def test_settled_mean_of_a_steady_signal_and_its_window():
+    fin = 200e3
+    t = uneven_time(12e-6, 12000, seed=3)
+    v = 0.4 + 0.004 * np.sin(4 * math.pi * fin * t)
+    mean, drift = measure.settled_mean(t, v, fin, 5e-6)
+    assert mean == pytest.approx(0.4, abs=1e-6) and abs(drift) < 1e-3
+    # two windows of 5 us do not fit in 9 us
+    with pytest.raises(measure.MeasureError, match="shorter than two windows"):
+        measure.settled_mean(t[t > 3e-6], v[t > 3e-6], fin, 5e-6)
+
+
+def test_settled_mean_catches_drift_of_either_sign():
+    fin = 500e3
+    t = uneven_time(20e-6, 20000, seed=4)
+    for slope in (1.0, -1.0):
+        # 0.1 % over 6 us between window centres
+        v = 0.4 * (1 + slope * 0.001 * t / 6e-6)
+        with pytest.raises(measure.MeasureError, match="not settled"):
+            measure.settled_mean(t, v, fin, 5e-6)
+        mean, drift = measure.settled_mean(t, v, fin, 5e-6, limit_pct=0.2)
+        assert drift == pytest.approx(slope * 0.1, rel=0.01)
+        assert mean == pytest.approx(0.4 * (1 + slope * 0.001 * 17e-6 / 6e-6), rel=1e-5)
+
+
+def test_check_clamped_and_first_fall():
+    t = np.linspace(0, 10e-6, 1001)
+    v = np.where((t > 2e-6) & (t < 3e-6), 0.3, 0.01)
+    assert measure.check_clamped(t, v, 1.5e-6) == pytest.approx(0.01)
+    with pytest.raises(measure.MeasureError, match="before PD was released"):
+        measure.check_clamped(t, v, 5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.check_clamped(t + 1e-6, v, 0.5e-6)
+    pd = np.where(t < 4e-6, 1.2, 0.0)
+    assert measure.first_fall(t, pd, 0.6) == pytest.approx(4e-6, abs=1e-8)
+    with pytest.raises(measure.MeasureError):
+        measure.first_fall(t, pd, 0.6, after=5e-6)

@@ -8,9 +8,9 @@ import pytest
 from vintar import stimulus
 
 
-def write_vout(path, level, fin, ripple=0.0):
-    t = np.linspace(0, 10e-6, 5001)
-    v = level * (1 + ripple * np.sin(4 * math.pi * fin * t))
+def write_vout(path, level, fin, ripple=0.0, drift=0.0):
+    t = np.linspace(0, 20e-6, 10001)
+    v = level * (1 + ripple * np.sin(4 * math.pi * fin * t) + drift * t / 20e-6)
     np.savetxt(path, np.column_stack([t, v]))
 
 
@@ -62,3 +62,76 @@ def test_wave_post_compares_against_the_sine(tmp_path):
 
 def test_unknown_bench_is_a_usage_error(tmp_path):
     assert run_post("nobench", tmp_path).returncode == 2
+
+
+def test_sine_post_fails_on_a_drifting_reading(tmp_path):
+    # 0.2 % over the record is about 0.06 % between the last two 6 us windows
+    write_vout(tmp_path / "vout.txt", 0.4, 500e3, ripple=0.002, drift=0.002)
+    result = run_post("sine", tmp_path, fin=500e3, arms=0.2)
+    assert result.returncode == 1 and "not settled" in result.stderr
+    write_vout(tmp_path / "vout.txt", 0.4, 500e3, ripple=0.002, drift=-0.002)
+    result = run_post("sine", tmp_path, fin=500e3, arms=0.2)
+    assert result.returncode == 1 and "not settled" in result.stderr
+    write_vout(tmp_path / "vout.txt", 0.4, 500e3, ripple=0.002, drift=0.001)
+    result = run_post("sine", tmp_path, fin=500e3, arms=0.2)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["drift_pct"] == pytest.approx(100 * 0.001 * 6 / 20, rel=0.02)
+
+
+def test_wave_post_fails_when_either_reading_drifts(tmp_path):
+    rms = stimulus.WAVE_BENCH[1]
+    write_vout(tmp_path / "vout_shape.txt", 2 * rms, 500e3)
+    write_vout(tmp_path / "vout_sine.txt", 2 * rms, 500e3, drift=0.003)
+    result = run_post("wave", tmp_path, shape=1)
+    assert result.returncode == 1 and "not settled" in result.stderr
+    write_vout(tmp_path / "vout_shape.txt", 2 * rms, 500e3, drift=0.003)
+    write_vout(tmp_path / "vout_sine.txt", 2 * rms, 500e3)
+    result = run_post("wave", tmp_path, shape=1)
+    assert result.returncode == 1 and "not settled" in result.stderr
+
+
+def wake_columns(t, vectors):
+    return np.column_stack([c for v in vectors for c in (t, v)])
+
+
+def wake_file(path, glitch=0.0, late_bump=False):
+    t = np.linspace(0, 90e-6, 18001)
+    request = np.where(t > 2e-6, 1.2, 0.0)
+    pd = np.where((t > 3e-6), 0.0, 1.2)
+    ready = np.where(t > 35e-6, 1.2, 0.0)
+    vouts = []
+    for phase in range(stimulus.WAKE_PHASES):
+        vout = np.where(t > 3e-6, 0.6 * (1 - np.exp(-(t - 3e-6) / 5e-6)), glitch * (t > 1e-6) * (t < 2e-6))
+        if late_bump and phase == 2:
+            vout = vout + np.where((t > 50e-6) & (t < 52e-6), 0.03, 0.0)
+        vouts.append(vout)
+    np.savetxt(path, wake_columns(t, [ready, request, pd] + vouts))
+
+
+def test_wakeup_post_reports_each_phase(tmp_path):
+    wake_file(tmp_path / "wake.txt")
+    result = run_post("wakeup", tmp_path, vddd=1.2)
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.startswith("t_wake_us")]
+    assert len(lines) == stimulus.WAKE_PHASES
+    assert all(float(line.split(" = ")[1]) == pytest.approx(33.0, abs=0.02) for line in lines)
+
+
+def test_wakeup_post_counts_a_late_exit_and_fails_on_a_glitch(tmp_path):
+    wake_file(tmp_path / "wake.txt", late_bump=True)
+    result = run_post("wakeup", tmp_path, vddd=1.2)
+    walls = [float(line.split(" = ")[1]) for line in result.stdout.splitlines() if line.startswith("t_wake_us")]
+    assert max(walls) == pytest.approx(50.0, abs=0.02)
+    wake_file(tmp_path / "wake.txt", glitch=0.5)
+    result = run_post("wakeup", tmp_path, vddd=1.2)
+    assert result.returncode == 1 and "before PD was released" in result.stderr
+
+
+def test_startup_post_fails_when_vout_leaves_the_clamp(tmp_path):
+    t = np.linspace(0, 30e-6, 3001)
+    np.savetxt(tmp_path / "clamp.txt", np.column_stack([t, 0.02 * np.ones_like(t)]))
+    result = run_post("startup", tmp_path)
+    assert result.returncode == 0 and figures(result.stdout)["vout_pd_peak_v"] == pytest.approx(0.02)
+    np.savetxt(tmp_path / "clamp.txt", np.column_stack([t, np.where(t > 10e-6, 0.15, 0.0)]))
+    result = run_post("startup", tmp_path)
+    assert result.returncode == 1 and "0.150 V" in result.stderr

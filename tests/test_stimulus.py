@@ -58,16 +58,3 @@ def test_wakeup_deck_uses_the_post_script_constants():
     deck = (ROOT / "benches" / "wakeup.sp").read_text()
     assert ".param fin=500k arms=0.3" in deck
     assert stimulus.WAKE_FIN == 500e3 and stimulus.WAKE_ARMS == 0.3
-
-
-def test_release_phase_of_a_sine_is_a_zero_crossing():
-    wave = stimulus.Wave("sine", 1.0, [(k / 4000, math.sin(2 * math.pi * k / 4000)) for k in range(4001)])
-    assert stimulus.release_phase(wave) == pytest.approx(0.5, abs=1e-3)
-
-
-def test_release_phase_of_the_pulse_train_is_in_its_low_part():
-    # ripple rises during the pulse and falls linearly after it, so it crosses its mean
-    # about half-way through the low part: (0.1 + 1) / 2 of the period for 10 % duty
-    wave = stimulus.crest3(0.25, 500e3)
-    assert stimulus.release_phase(wave) == pytest.approx(0.55, abs=0.01)
-    assert stimulus.release_phase(stimulus.triangle(0.5, 500e3)) == pytest.approx(0.25, abs=1e-3)

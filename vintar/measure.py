@@ -6,6 +6,8 @@ import os
 import numpy as np
 
 GAIN = 2.0
+DRIFT_PCT = 0.05
+PD_LEAK_V = 0.1
 
 
 class MeasureError(RuntimeError):
@@ -59,6 +61,48 @@ def mean_over_periods(time, value, fin, periods=None):
     return float(np.trapezoid(v, t) / (end - start))
 
 
+def settled_mean(time, value, fin, window, limit_pct=DRIFT_PCT):
+    """Mean over the last window of whole periods, and its drift from the window before.
+
+    window is a length in seconds, rounded up to whole periods of fin. The drift is the
+    change from the earlier window to the last, in percent of the last; past limit_pct
+    the reading has not settled and the call fails.
+    """
+    periods = max(1, int(math.ceil(window * fin * (1 - 1e-9))))
+    span = periods / fin
+    last = mean_over_periods(time, value, fin, periods)
+    start = time[-1] - 2 * span
+    if start < time[0] - 1e-12 * span:
+        raise MeasureError(f"record of {(time[-1] - time[0]) * 1e6:.3f} us is shorter than two windows "
+                           f"of {periods} periods at {fin:g} Hz")
+    t, v = _slice(time, value, max(start, time[0]), time[-1] - span)
+    before = float(np.trapezoid(v, t) / span)
+    if last == 0:
+        raise MeasureError("mean of the last window is zero")
+    drift = 100.0 * (last - before) / abs(last)
+    if abs(drift) > limit_pct:
+        raise MeasureError(f"not settled: the mean moved by {drift:+.4f} % of reading between the last "
+                           f"two windows of {span * 1e6:.3g} us (limit {limit_pct} %)")
+    return last, drift
+
+
+def peak_before(time, value, when):
+    """Largest value up to a time."""
+    inside = time <= when
+    if not np.any(inside):
+        raise MeasureError(f"record starts after {when * 1e6:.3f} us")
+    return float(np.max(value[inside]))
+
+
+def check_clamped(time, vout, when, limit=PD_LEAK_V):
+    """Fail when VOUT rises above limit before PD is released at time when."""
+    peak = peak_before(time, vout, when)
+    if peak > limit:
+        raise MeasureError(f"VOUT reached {peak:.3f} V before PD was released at {when * 1e6:.3f} us "
+                           f"(limit {limit} V)")
+    return peak
+
+
 def error_pct(reading, vrms, gain=GAIN):
     """Signed error of a reading against gain times the true rms, in percent."""
     if vrms <= 0:
@@ -96,11 +140,20 @@ def first_rise(time, value, level, after=None):
     return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
 
 
-def wake_time_us(time, vout, ready, request, logic_level, fin, band=0.02, final_periods=2):
-    """Later of READY rising and VOUT's last exit from the band around its final value, from the request."""
+def first_fall(time, value, level, after=None):
+    """First time value crosses level downwards (after a given time), interpolated."""
+    return first_rise(time, -value, -level, after)
+
+
+def wake_time_us(time, vout, ready, request, logic_level, fin, band=0.02, window=4e-6):
+    """Later of READY rising and VOUT's last exit from the band around its final value, from the request.
+
+    The final value is the settled mean of the record's last window. VOUT outside the band at
+    or after READY counts, so a reading that leaves the band after READY fails the row.
+    """
     t_request = first_rise(time, request, logic_level)
     t_ready = first_rise(time, ready, logic_level, after=t_request)
-    final = mean_over_periods(time, vout, fin, final_periods)
+    final, _ = settled_mean(time, vout, fin, window)
     if final <= 0:
         raise MeasureError(f"final output {final} is not positive")
     outside = np.abs(vout - final) > band * final

@@ -23,11 +23,13 @@ def _path(name):
 def sine():
     fin, arms = _env("SIGNOFF_FIN"), _env("SIGNOFF_ARMS")
     time, (vout,) = measure.read_wrdata(_path("vout.txt"), 1)
-    reading = measure.mean_over_periods(time, vout, fin)
+    reading, drift = measure.settled_mean(time, vout, fin, stimulus.WINDOW)
+    periods = round((time[-1] - time[0]) * fin) // 2
     print(f"reading_v = {reading:.6g}")
+    print(f"drift_pct = {drift:.4f}")
     print(f"true_rms_v = {stimulus.sine_rms(arms * 2 ** 0.5):.6g}")
     print(f"err_pct = {measure.error_pct(reading, arms):.4f}")
-    print(f"ripple_pk_pct = {measure.ripple_pk_pct(time, vout, fin):.4f}")
+    print(f"ripple_pk_pct = {measure.ripple_pk_pct(time, vout, fin, periods):.4f}")
 
 
 def wave():
@@ -35,24 +37,37 @@ def wave():
     vrms = stimulus.WAVE_BENCH[shape]
     rms_shape = stimulus.shape_wave(shape, vrms, stimulus.WAVE_FIN).rms()
     time, (vshape,) = measure.read_wrdata(_path("vout_shape.txt"), 1)
-    reading_shape = measure.mean_over_periods(time, vshape, stimulus.WAVE_FIN)
+    reading_shape, drift_shape = measure.settled_mean(time, vshape, stimulus.WAVE_FIN, stimulus.WINDOW)
     time, (vsine,) = measure.read_wrdata(_path("vout_sine.txt"), 1)
-    reading_sine = measure.mean_over_periods(time, vsine, stimulus.WAVE_FIN)
+    reading_sine, drift_sine = measure.settled_mean(time, vsine, stimulus.WAVE_FIN, stimulus.WINDOW)
     print(f"reading_shape_v = {reading_shape:.6g}")
     print(f"reading_sine_v = {reading_sine:.6g}")
+    print(f"drift_pct = {max(drift_shape, drift_sine, key=abs):.4f}")
     print(f"dev_pct = {measure.deviation_pct(reading_shape, rms_shape, reading_sine, vrms):.4f}")
 
 
 def wakeup():
     fin, vddd = stimulus.WAKE_FIN, _env("SIGNOFF_VDDD")
-    time, (vout, ready, request) = measure.read_wrdata(_path("wake.txt"), 3)
-    total, t_ready, t_exit = measure.wake_time_us(time, vout, ready, request, vddd / 2, fin)
-    print(f"t_ready_us = {t_ready:.3f}")
-    print(f"t_settle_us = {t_exit:.3f}")
-    print(f"t_wake_us = {total:.3f}")
+    columns = 3 + stimulus.WAKE_PHASES
+    time, vectors = measure.read_wrdata(_path("wake.txt"), columns)
+    ready, request, pd = vectors[:3]
+    t_request = measure.first_rise(time, request, vddd / 2)
+    t_release = measure.first_fall(time, pd, vddd / 2, after=t_request)
+    for phase, vout in enumerate(vectors[3:]):
+        peak = measure.check_clamped(time, vout, t_release)
+        total, t_ready, t_exit = measure.wake_time_us(time, vout, ready, request, vddd / 2, fin)
+        print(f"vout_pd_peak_v = {peak:.4f}")
+        print(f"t_ready_us = {t_ready:.3f}")
+        print(f"t_settle_us = {t_exit:.3f}")
+        print(f"t_wake_us = {total:.3f}")
 
 
-BENCHES = {"sine": sine, "wave": wave, "wakeup": wakeup}
+def startup():
+    time, (vout,) = measure.read_wrdata(_path("clamp.txt"), 1)
+    print(f"vout_pd_peak_v = {measure.check_clamped(time, vout, time[-1]):.4f}")
+
+
+BENCHES = {"sine": sine, "wave": wave, "wakeup": wakeup, "startup": startup}
 
 
 def main(argv):

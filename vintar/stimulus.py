@@ -107,27 +107,13 @@ def shape_wave(shape, vrms, fin):
     return crest3(vrms, fin)
 
 
-def release_phase(wave, points=200001):
-    """Fraction of the period at which the fast-settle ripple of VAVG crosses its mean.
-
-    With tau_fast much longer than the period, the ripple follows the running integral of
-    v^2 - mean(v^2). Releasing FAST there freezes no ripple on C_avg.
-    """
-    t = np.linspace(0.0, wave.period, points)
-    excess = wave(t) ** 2 - wave.mean_square()
-    ripple = np.concatenate(([0.0], np.cumsum((excess[1:] + excess[:-1]) / 2 * np.diff(t))))
-    ripple -= np.trapezoid(ripple, t) / wave.period
-    crossing = np.nonzero((ripple[:-1] > 0) & (ripple[1:] <= 0))[0]
-    if crossing.size == 0:
-        raise ValueError(f"{wave.name}: ripple never crosses its mean")
-    k = crossing[0]
-    return float((t[k] + ripple[k] / (ripple[k] - ripple[k + 1]) * (t[k + 1] - t[k])) / wave.period)
-
-
 WAVE_BENCH = {1: 0.5, 2: 0.5, 3: 0.25}
 WAKE_FIN = 500e3
 WAKE_ARMS = 0.3
 WAVE_FIN = 500e3
+WAKE_PHASES = 4
+# each reading is the mean of its last window, checked against the window before
+WINDOW = 5e-6
 
 
 def include_text():
@@ -143,7 +129,7 @@ def include_text():
             lines.append(f".param tri_amp={values[1]:.9g}")
         else:
             lines.append(f".param cr_high={values[1]:.9g} cr_low={values[0]:.9g}")
-        lines.append(f".param rms_{shape}={wave.rms():.9g} rel_{shape}={release_phase(wave):.6f}")
+        lines.append(f".param rms_{shape}={wave.rms():.9g}")
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,44 @@
+* VINTAR sine bench, body shared by the decks that set its step
+.include ip/vintar_top.spice
+.options method=gear reltol=1e-4
+.csparam fin={fin}
+
+* FAST is released at 30 us whatever the input's phase; after 10 us the post script reads
+* the last of two windows of whole periods, each at least 5 us long
+.param trel=30u
+.param twin={ceil(5e-6*fin - 1e-9)/fin}
+.csparam trel={trel}
+.csparam twin={twin}
+.param tmax={1/(steps*fin)}
+.csparam tmax={tmax}
+
+* supplies ramp up in 1 us, which also starts the reference
+Vdda vdda 0 pwl(0 0 1u {vdd})
+Vddd vddd 0 pwl(0 0 1u {vddd})
+
+* input on the bench common mode, each through 50 ohm
+Vcm vcm_src 0 pwl(0 0 1u {vdd/2})
+Vcmi cmi 0 pwl(0 0 1u {vdd/2})
+Rcm vcm_src vcm 50
+Vin vin_src cmi sin(0 {arms*sqrt(2)} {fin})
+Rin vin_src vin 50
+
+* logic pins through 1 kohm with 10 ns edges; PD is released at 2 us
+Vpd pd_src 0 pwl(0 0 1u {vddd} 2u {vddd} 2.01u 0)
+Rpd pd_src pd 1k
+Vfast fast_src 0 pwl(0 0 1u {vddd} {trel} {vddd} {trel+10n} 0)
+Rfast fast_src fast 1k
+
+Xdut vdda 0 vddd vin vcm vout pd fast vintar_top
+
+* ADC sampling capacitor
+XCload vout 0 cap_cmim w=57.7u l=57.7u
+
+.control
+save vout
+let tstop = trel + 10e-6 + 2 * twin
+let tstart = tstop - 2 * twin - 1 / fin
+tran $&tmax $&tstop $&tstart $&tmax
+wrdata vout.txt v(vout)
+.endc
+
