@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all setup build stimulus reading test pytest signoff convergence mismatch-corners core-idle datasheet clean
+.PHONY: all setup build stimulus reading test pytest signoff convergence mismatch-corners crossings core-idle datasheet clean
 
 all: setup build reading
 
@@ -49,6 +49,11 @@ convergence: setup build
 mismatch-corners: build
 	echo "# Written by make mismatch-corners: signoff sim of the sine bench, schematic, 10 samples a corner" > doc/mismatch-corners.log
 	$(SIGNOFF) sim signoff/vintar.toml sine --corner slow_cold,fast_hot --samples 10 --at fin=200e3,2e6 --at arms=0.2 --out $(BUILD)/signoff/mismatch-corners | tee -a doc/mismatch-corners.log
+
+# Each block's shortest bench at the crossings of the specification's ranges, recorded in doc/
+crossings: setup build
+	echo "# Written by make crossings: signoff sim of benches/crossings.toml, schematic" > doc/crossings.log
+	$(SIGNOFF) sim benches/crossings.toml startup loops soa core --out $(BUILD)/signoff/crossings | tee -a doc/crossings.log
 
 # Idle-branch recovery of the core alone (no row uses this bench)
 core-idle: build

@@ -94,37 +94,47 @@ def wake_columns(t, vectors):
     return np.column_stack([c for v in vectors for c in (t, v)])
 
 
-def wake_file(path, glitch=0.0, late_bump=False):
-    t = np.linspace(0, 90e-6, 18001)
-    request = np.where(t > 2e-6, 1.2, 0.0)
-    pd = np.where((t > 3e-6), 0.0, 1.2)
-    ready = np.where(t > 35e-6, 1.2, 0.0)
-    vouts = []
-    for phase in range(stimulus.WAKE_PHASES):
-        vout = np.where(t > 3e-6, 0.6 * (1 - np.exp(-(t - 3e-6) / 5e-6)), glitch * (t > 1e-6) * (t < 2e-6))
-        if late_bump and phase == 2:
-            vout = vout + np.where((t > 50e-6) & (t < 52e-6), 0.03, 0.0)
-        vouts.append(vout)
-    np.savetxt(path, wake_columns(t, [ready, request, pd] + vouts))
+def wake_file(path, glitch=0.0, late_bump=None, cycles=4):
+    """Four wake-up cycles of 60 us: request at 2 us, PD released 1 us later, READY at 35 us."""
+    t = np.linspace(0, 2e-6 + cycles * 60e-6, 24 * 1000 * cycles + 1)
+    local = (t - 2e-6) % 60e-6
+    active = (t > 2e-6) & (local < 56e-6) & (t < cycles * 60e-6)
+    request = np.where(active, 1.2, 0.0)
+    pd = np.where(active & (local > 1e-6), 0.0, 1.2)
+    ready = np.where(active & (local > 33e-6), 1.2, 0.0)
+    vout = np.where(pd < 0.6, 0.6 * (1 - np.exp(-(local - 1e-6) / 5e-6)), 0.0)
+    vout = vout + glitch * ((t > 1e-6) & (t < 2e-6))
+    if late_bump is not None:
+        vout = vout + np.where((t > late_bump) & (t < late_bump + 2e-6), 0.03, 0.0)
+    np.savetxt(path, wake_columns(t, [ready, request, pd, vout]))
 
 
-def test_wakeup_post_reports_each_phase(tmp_path):
+def walls(result):
+    return [float(line.split(" = ")[1]) for line in result.stdout.splitlines() if line.startswith("t_wake_us")]
+
+
+def test_wakeup_post_reports_each_cycle(tmp_path):
     wake_file(tmp_path / "wake.txt")
     result = run_post("wakeup", tmp_path, vddd=1.2)
     assert result.returncode == 0, result.stderr
-    lines = [line for line in result.stdout.splitlines() if line.startswith("t_wake_us")]
-    assert len(lines) == stimulus.WAKE_PHASES
-    assert all(float(line.split(" = ")[1]) == pytest.approx(33.0, abs=0.02) for line in lines)
+    assert walls(result) == pytest.approx([33.0] * stimulus.WAKE_PHASES, abs=0.02)
 
 
-def test_wakeup_post_counts_a_late_exit_and_fails_on_a_glitch(tmp_path):
-    wake_file(tmp_path / "wake.txt", late_bump=True)
+def test_wakeup_post_counts_a_late_exit_in_its_own_cycle(tmp_path):
+    # a bump in the third cycle, 48 us after its request
+    wake_file(tmp_path / "wake.txt", late_bump=2e-6 + 120e-6 + 46e-6)
     result = run_post("wakeup", tmp_path, vddd=1.2)
-    walls = [float(line.split(" = ")[1]) for line in result.stdout.splitlines() if line.startswith("t_wake_us")]
-    assert max(walls) == pytest.approx(50.0, abs=0.02)
+    assert result.returncode == 0, result.stderr
+    assert walls(result) == pytest.approx([33.0, 33.0, 48.0, 33.0], abs=0.02)
+
+
+def test_wakeup_post_fails_on_a_glitch_or_a_missing_cycle(tmp_path):
     wake_file(tmp_path / "wake.txt", glitch=0.5)
     result = run_post("wakeup", tmp_path, vddd=1.2)
     assert result.returncode == 1 and "before PD was released" in result.stderr
+    wake_file(tmp_path / "wake.txt", cycles=3)
+    result = run_post("wakeup", tmp_path, vddd=1.2)
+    assert result.returncode == 1 and "found 3" in result.stderr
 
 
 def test_startup_post_fails_when_vout_leaves_the_clamp(tmp_path):

@@ -163,3 +163,44 @@ def wake_time_us(time, vout, ready, request, logic_level, fin, band=0.02, window
         raise MeasureError("output is outside the band at the end of the record")
     t_exit = float(time[last[-1] + 1]) if last.size else t_request
     return 1e6 * (max(t_ready, t_exit) - t_request), 1e6 * (t_ready - t_request), 1e6 * (t_exit - t_request)
+
+
+def edges(time, value, level):
+    """Times of every rising and every falling crossing of level, interpolated."""
+    above = value > level
+    def cross(index):
+        k = index
+        return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
+    rises = [cross(k) for k in np.nonzero(~above[:-1] & above[1:])[0]]
+    falls = [cross(k) for k in np.nonzero(above[:-1] & ~above[1:])[0]]
+    return rises, falls
+
+
+def wake_cycles(time, vout, ready, request, pd, logic_level, fin, band=0.02, window=4e-6, settle=1e-6):
+    """Wake-up of each request in a record of several power-down to ready cycles.
+
+    A cycle runs from its request's rise to its fall. VOUT must stay below the clamp limit
+    before PD is released: from the start of the record in the first cycle, and over the
+    last settle seconds before the release in later ones, whose power-down is short.
+    Returns (total, ready, settle time in us, peak before the release) for each cycle.
+    """
+    rises, falls = edges(time, request, logic_level)
+    if not rises:
+        raise MeasureError("the request never rises")
+    results = []
+    start = time[0]
+    for number, t_request in enumerate(rises):
+        later = [f for f in falls if f > t_request]
+        if not later:
+            raise MeasureError(f"request {number + 1} never falls, so its cycle has no end")
+        t_end = later[0]
+        inside = (time >= start) & (time <= t_end)
+        t, v = time[inside], vout[inside]
+        t_release = first_fall(t, pd[inside], logic_level, after=t_request)
+        clamp_from = start if number == 0 else t_release - settle
+        shown = t >= clamp_from
+        peak = check_clamped(t[shown], v[shown], t_release)
+        total, t_ready, t_exit = wake_time_us(t, v, ready[inside], request[inside], logic_level, fin, band, window)
+        results.append((total, t_ready, t_exit, peak))
+        start = t_end
+    return results

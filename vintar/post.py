@@ -48,14 +48,11 @@ def wave():
 
 def wakeup():
     fin, vddd = stimulus.WAKE_FIN, _env("SIGNOFF_VDDD")
-    columns = 3 + stimulus.WAKE_PHASES
-    time, vectors = measure.read_wrdata(_path("wake.txt"), columns)
-    ready, request, pd = vectors[:3]
-    t_request = measure.first_rise(time, request, vddd / 2)
-    t_release = measure.first_fall(time, pd, vddd / 2, after=t_request)
-    for phase, vout in enumerate(vectors[3:]):
-        peak = measure.check_clamped(time, vout, t_release)
-        total, t_ready, t_exit = measure.wake_time_us(time, vout, ready, request, vddd / 2, fin)
+    time, (ready, request, pd, vout) = measure.read_wrdata(_path("wake.txt"), 4)
+    cycles = measure.wake_cycles(time, vout, ready, request, pd, vddd / 2, fin)
+    if len(cycles) != stimulus.WAKE_PHASES:
+        raise measure.MeasureError(f"expected {stimulus.WAKE_PHASES} wake-up cycles, found {len(cycles)}")
+    for total, t_ready, t_exit, peak in cycles:
         print(f"vout_pd_peak_v = {peak:.4f}")
         print(f"t_ready_us = {t_ready:.3f}")
         print(f"t_settle_us = {t_exit:.3f}")

@@ -62,3 +62,9 @@ In the idle half-cycle the input current is below a nanoampere, less than the he
 
 ## Conformance at 25 mV rms
 conformance reads -2.34 % at 25 mV rms (tt), against 2 %, and -0.63 to -1.23 % from 50 to 500 mV rms. At Iden = 1 uA the base current of Q4, which Q3's emitter now supplies beside the sunk Iden, and the helper's sink current weigh most. Not yet mended; the row stays pending.
+
+## Readings taken before the output settled
+With a drift check on every reading (the mean of the last window against the window before, at most 0.05 % of reading), the sine bench at tt, 200 mV rms and 500 kHz moved by +0.055 % between its last two 6 us windows, and the crest-factor-3 input of the wave bench, released at the fixed time of 30 us, by +0.96 %. Both were taken on the first cut's averager, whose fast-settle mode had a gain of its own and froze the ripple present at the release. The averager now changes only its capacitance in fast-settle, and every post script fails a reading that still drifts.
+
+## Wake-up bench cost
+The wake-up bench was first built as four whole-circuit instances in one deck, their inputs started an eighth of a period apart, with the 2 MHz clock driven into the sequencer through an analog bridge. One instance alone took 2,524 accepted and 924 rejected steps in its first 6 us, against 1,001 and 296 with PD and FAST from plain sources, because every clock edge that crossed the bridge cost the solver a burst of short steps. Four instances with offset inputs also made the solver follow the zero crossings of all four, and the run at tt had not finished after 18 CPU-minutes. A second transient in the same deck after `alterparam` and `reset` did not restart the sequencer, which kept its state from the first. The clock now runs inside the logic simulator, and one instance wakes up four times in one transient, with the input's phase stepped by an eighth of its period in each power-down.
