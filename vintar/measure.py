@@ -94,12 +94,16 @@ def peak_before(time, value, when):
     return float(np.max(value[inside]))
 
 
-def check_clamped(time, vout, when, limit=PD_LEAK_V):
-    """Fail when VOUT rises above limit before PD is released at time when."""
+def check_clamped(time, vout, when, limit=PD_LEAK_V, held=False):
+    """Fail when VOUT rises above limit before PD is released at time when.
+
+    With held, PD is never released and when is the end of the record.
+    """
     peak = peak_before(time, vout, when)
     if peak > limit:
-        raise MeasureError(f"VOUT reached {peak:.3f} V before PD was released at {when * 1e6:.3f} us "
-                           f"(limit {limit} V)")
+        where = f"while PD was held, up to {when * 1e6:.3f} us" if held else \
+            f"before PD was released at {when * 1e6:.3f} us"
+        raise MeasureError(f"VOUT reached {peak:.3f} V {where} (limit {limit} V)")
     return peak
 
 

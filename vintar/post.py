@@ -61,7 +61,7 @@ def wakeup():
 
 def startup():
     time, (vout,) = measure.read_wrdata(_path("clamp.txt"), 1)
-    print(f"vout_pd_peak_v = {measure.check_clamped(time, vout, time[-1]):.4f}")
+    print(f"vout_pd_peak_v = {measure.check_clamped(time, vout, time[-1], held=True):.4f}")
 
 
 BENCHES = {"sine": sine, "wave": wave, "wakeup": wakeup, "startup": startup}

@@ -68,3 +68,6 @@ With a drift check on every reading (the mean of the last window against the win
 
 ## Wake-up bench cost
 The wake-up bench was first built as four whole-circuit instances in one deck, their inputs started an eighth of a period apart, with the 2 MHz clock driven into the sequencer through an analog bridge. One instance alone took 2,524 accepted and 924 rejected steps in its first 6 us, against 1,001 and 296 with PD and FAST from plain sources, because every clock edge that crossed the bridge cost the solver a burst of short steps. Four instances with offset inputs also made the solver follow the zero crossings of all four, and the run at tt had not finished after 18 CPU-minutes. A second transient in the same deck after `alterparam` and `reset` did not restart the sequencer, which kept its state from the first. The clock now runs inside the logic simulator, and one instance wakes up four times in one transient, with the input's phase stepped by an eighth of its period in each power-down.
+
+## VOUT driven while PD is asserted during power-up
+With VDDA ramped in 10 us while VDDD, and with it the PD pin, stayed low, the first cut's level shifter had no defined state and the macro ran unclamped: VOUT reached 0.776 V (tt) and 3.006 V (fast_hot) under a 500 mV rms input (startup bench). A capacitor from each latch node to the rail it must power up at now sets the latch to power-down as VDDA rises, and the same run reads 0.029 V at tt. The startup and wakeup benches fail when VOUT exceeds 0.1 V before PD is released.
