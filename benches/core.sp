@@ -1,5 +1,6 @@
 VINTAR squarer/divider law over the reachable current grid
 .include ip/vintar_sqdiv.spice
+.include ip/vintar_sqaux.spice
 
 * supplies, rail feed and the stand-in for the averager's VQL follower, two VBE of the three
 Vdd vdd 0 {vdd}
@@ -12,7 +13,8 @@ Iip vdd ip 1u
 Iin vdd in 1u
 Idp idp 0 1u
 Idn idn 0 1u
-Xdut 0 ip in idp idn sq vqh vql vintar_sqdiv
+Xdut 0 ip in idp idn sq vqh vql ap an lk v1 vintar_sqdiv
+Xaux vdd 0 sq ip in ap an lk v1 vintar_sqaux
 
 .control
 set noaskquit

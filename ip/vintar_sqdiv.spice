@@ -25,7 +25,9 @@ Xu7 P B A C K SQ VSSA vintar_sqdiv_unit
 * Q3 bases from the IP node, so IP loses only the helper's base current. The bias
 * current fed into VQH builds a three-VBE rail for the helper collectors; the averager
 * buffers it down one VGS into VQL for the Q3 collectors. No npn collector reaches VDDA.
-.subckt vintar_sqdiv VSSA IP IN IDENP IDENN ISQ VQH VQL
+* LK collects the collector-substrate leakage of 32 replica units; vintar_sqaux returns
+* it scaled into ISQ, the inputs and the Q1 nodes (AP, AN), cascoded from V1.
+.subckt vintar_sqdiv VSSA IP IN IDENP IDENN ISQ VQH VQL AP AN LK V1
 
 * rail stack, four units a diode
 XQd3a VQH VQH V2 VSSA npn13G2 Nx=1 selft=0
@@ -77,6 +79,40 @@ XQfnd VQH IN BN VSSA npn13G2 Nx=1 selft=0
 XQbna BN V1 VSSA VSSA npn13G2 Nx=1 selft=0
 XQbnb BN V1 VSSA VSSA npn13G2 Nx=1 selft=0
 
+* leakage replicas, one row of eight along each side of the array
+XQra0 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQra1 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQra2 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQra3 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQra4 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQra5 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQra6 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQra7 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrb0 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrb1 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrb2 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrb3 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrb4 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrb5 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrb6 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrb7 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrc0 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrc1 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrc2 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrc3 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrc4 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrc5 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrc6 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrc7 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrd0 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrd1 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrd2 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrd3 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrd4 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrd5 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrd6 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+XQrd7 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
+
 * wire loads
 XCip IP VSSA cparasitic c=20f
 XCbp BP VSSA cparasitic c=40f
@@ -88,4 +124,5 @@ XCan AN VSSA cparasitic c=30f
 XCcn IDENN VSSA cparasitic c=40f
 XCql VQL VSSA cparasitic c=40f
 XCsq ISQ VSSA cparasitic c=60f
+XClk LK VSSA cparasitic c=40f
 .ends vintar_sqdiv
