@@ -25,15 +25,15 @@ XCload vout 0 cap_cmim w=57.7u l=57.7u
 
 * one line for each collector and emitter pair of the core's npn13G2 devices
 .control
-save xdut.idenn xdut.idenp xdut.in xdut.ip xdut.isq xdut.vqh xdut.vql xdut.xsq.an xdut.xsq.ap xdut.xsq.bn xdut.xsq.bp xdut.xsq.v1 xdut.xsq.v2
+save xdut.idenn xdut.idenp xdut.in xdut.ip xdut.isq xdut.vqh xdut.vql xdut.an xdut.ap xdut.xsq.bn xdut.xsq.bp xdut.v1 xdut.xsq.v2 xdut.lk
 tran 5n 40u 0 5n
-let vce_q1p = v(xdut.xsq.ap)
+let vce_q1p = v(xdut.ap)
 meas tran q1p max vce_q1p
-let vce_q1n = v(xdut.xsq.an)
+let vce_q1n = v(xdut.an)
 meas tran q1n max vce_q1n
-let vce_q2p = v(xdut.ip) - v(xdut.xsq.ap)
+let vce_q2p = v(xdut.ip) - v(xdut.ap)
 meas tran q2p max vce_q2p
-let vce_q2n = v(xdut.in) - v(xdut.xsq.an)
+let vce_q2n = v(xdut.in) - v(xdut.an)
 meas tran q2n max vce_q2n
 let vce_q3p = v(xdut.vql) - v(xdut.idenp)
 meas tran q3p max vce_q3p
@@ -43,9 +43,9 @@ let vce_q4 = v(xdut.isq)
 meas tran q4 max vce_q4
 let vce_qd3 = v(xdut.vqh) - v(xdut.xsq.v2)
 meas tran qd3 max vce_qd3
-let vce_qd2 = v(xdut.xsq.v2) - v(xdut.xsq.v1)
+let vce_qd2 = v(xdut.xsq.v2) - v(xdut.v1)
 meas tran qd2 max vce_qd2
-let vce_qd1 = v(xdut.xsq.v1)
+let vce_qd1 = v(xdut.v1)
 meas tran qd1 max vce_qd1
 let vce_qfp = v(xdut.vqh) - v(xdut.xsq.bp)
 meas tran qfp max vce_qfp
@@ -55,6 +55,12 @@ let vce_qbp = v(xdut.xsq.bp)
 meas tran qbp max vce_qbp
 let vce_qbn = v(xdut.xsq.bn)
 meas tran qbn max vce_qbn
+let vce_qcp = v(xdut.xsq.v2) - v(xdut.xsq.bp)
+meas tran qcp max vce_qcp
+let vce_qcn = v(xdut.xsq.v2) - v(xdut.xsq.bn)
+meas tran qcn max vce_qcn
+let vce_qr = v(xdut.lk)
+meas tran qr max vce_qr
 echo "vce_max_v = $&q1p"
 echo "vce_max_v = $&q1n"
 echo "vce_max_v = $&q2p"
@@ -69,5 +75,8 @@ echo "vce_max_v = $&qfp"
 echo "vce_max_v = $&qfn"
 echo "vce_max_v = $&qbp"
 echo "vce_max_v = $&qbn"
+echo "vce_max_v = $&qcp"
+echo "vce_max_v = $&qcn"
+echo "vce_max_v = $&qr"
 .endc
 .end

@@ -61,7 +61,8 @@ XQfpc VQH IP BP VSSA npn13G2 Nx=1 selft=0
 XQfpd VQH IP BP VSSA npn13G2 Nx=1 selft=0
 * Half the stack current sinks from node B, so that it falls as fast as IP does at 2 MHz.
 XQbpa BP V1 VSSA VSSA npn13G2 Nx=1 selft=0
-XQbpb BP V1 VSSA VSSA npn13G2 Nx=1 selft=0
+XQcpa V2 V2 BP VSSA npn13G2 Nx=1 selft=0
+XQcpb V2 V2 BP VSSA npn13G2 Nx=1 selft=0
 
 * negative loop
 Xnr0 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
@@ -77,7 +78,8 @@ XQfnb VQH IN BN VSSA npn13G2 Nx=1 selft=0
 XQfnc VQH IN BN VSSA npn13G2 Nx=1 selft=0
 XQfnd VQH IN BN VSSA npn13G2 Nx=1 selft=0
 XQbna BN V1 VSSA VSSA npn13G2 Nx=1 selft=0
-XQbnb BN V1 VSSA VSSA npn13G2 Nx=1 selft=0
+XQcna V2 V2 BN VSSA npn13G2 Nx=1 selft=0
+XQcnb V2 V2 BN VSSA npn13G2 Nx=1 selft=0
 
 * leakage replicas, one row of eight along each side of the array
 XQra0 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
