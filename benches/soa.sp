@@ -25,15 +25,15 @@ XCload vout 0 cap_cmim w=57.7u l=57.7u
 
 * one line for each collector and emitter pair of the core's npn13G2 devices
 .control
-save xdut.idenn xdut.idenp xdut.in xdut.ip xdut.isq xdut.vqh xdut.vql xdut.an xdut.ap xdut.xsq.bn xdut.xsq.bp xdut.v1 xdut.xsq.v2 xdut.lk
+save xdut.idenn xdut.idenp xdut.in xdut.ip xdut.isq xdut.vqh xdut.vql xdut.an xdut.ap xdut.xsq.bn xdut.xsq.bp xdut.v1 xdut.xsq.v2 xdut.lk xdut.xsq.cp xdut.xsq.cn
 tran 5n 40u 0 5n
 let vce_q1p = v(xdut.ap)
 meas tran q1p max vce_q1p
 let vce_q1n = v(xdut.an)
 meas tran q1n max vce_q1n
-let vce_q2p = v(xdut.ip) - v(xdut.ap)
+let vce_q2p = v(xdut.xsq.cp) - v(xdut.ap)
 meas tran q2p max vce_q2p
-let vce_q2n = v(xdut.in) - v(xdut.an)
+let vce_q2n = v(xdut.xsq.cn) - v(xdut.an)
 meas tran q2n max vce_q2n
 let vce_q3p = v(xdut.vql) - v(xdut.idenp)
 meas tran q3p max vce_q3p
@@ -61,6 +61,10 @@ let vce_qcn = v(xdut.xsq.v2) - v(xdut.xsq.bn)
 meas tran qcn max vce_qcn
 let vce_qr = v(xdut.lk)
 meas tran qr max vce_qr
+let vce_qdp = v(xdut.ip) - v(xdut.xsq.cp)
+meas tran qdp max vce_qdp
+let vce_qdn = v(xdut.in) - v(xdut.xsq.cn)
+meas tran qdn max vce_qdn
 echo "vce_max_v = $&q1p"
 echo "vce_max_v = $&q1n"
 echo "vce_max_v = $&q2p"
@@ -78,5 +82,7 @@ echo "vce_max_v = $&qbn"
 echo "vce_max_v = $&qcp"
 echo "vce_max_v = $&qcn"
 echo "vce_max_v = $&qr"
+echo "vce_max_v = $&qdp"
+echo "vce_max_v = $&qdn"
 .endc
 .end

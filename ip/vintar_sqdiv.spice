@@ -25,8 +25,9 @@ Xu7 P B A C K SQ VSSA vintar_sqdiv_unit
 * Q3 bases from the IP node, so IP loses only the helper's base current. The bias
 * current fed into VQH builds a three-VBE rail for the helper collectors; the averager
 * buffers it down one VGS into VQL for the Q3 collectors. No npn collector reaches VDDA.
-* LK collects the collector-substrate leakage of 32 replica units; vintar_sqaux returns
-* it scaled into ISQ, the inputs and the Q1 nodes (AP, AN), cascoded from V1.
+* Q2 collects through a diode (CP, CN), so its VCE is about the helper's VBE instead of
+* two VBE. LK gathers the collector-substrate leakage of 32 replica units, which
+* vintar_sqaux returns into ISQ, the inputs and the Q1 nodes (AP, AN).
 .subckt vintar_sqdiv VSSA IP IN IDENP IDENN ISQ VQH VQL AP AN LK V1
 
 * rail stack, four units a diode
@@ -46,33 +47,70 @@ XQd1d V1 V1 VSSA VSSA npn13G2 Nx=1 selft=0
 XCqh VQH VSSA cap_cmim w=36.5u l=36.5u
 
 * positive loop, 64 units a device in eight rows
-Xpr0 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
-Xpr1 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
-Xpr2 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
-Xpr3 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
-Xpr4 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
-Xpr5 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
-Xpr6 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
-Xpr7 IP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
-* helper of four units, so that its VBE and with it Q2's VCE stay low
+Xpr0 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+Xpr1 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+Xpr2 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+Xpr3 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+Xpr4 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+Xpr5 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+Xpr6 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+Xpr7 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
+* Q2 collector diodes, 16 units
+XQdpa0 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpa1 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpa2 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpa3 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpa4 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpa5 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpa6 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpa7 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpb0 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpb1 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpb2 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpb3 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpb4 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpb5 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpb6 IP IP CP VSSA npn13G2 Nx=1 selft=0
+XQdpb7 IP IP CP VSSA npn13G2 Nx=1 selft=0
+* helper of four units
 XQfpa VQH IP BP VSSA npn13G2 Nx=1 selft=0
 XQfpb VQH IP BP VSSA npn13G2 Nx=1 selft=0
 XQfpc VQH IP BP VSSA npn13G2 Nx=1 selft=0
 XQfpd VQH IP BP VSSA npn13G2 Nx=1 selft=0
-* Half the stack current sinks from node B, so that it falls as fast as IP does at 2 MHz.
+* A quarter of the stack current sinks from node B, so that it falls with IP at 2 MHz.
+* A larger sink starves the helper in the idle half-cycle at 25 mV rms.
 XQbpa BP V1 VSSA VSSA npn13G2 Nx=1 selft=0
+* Clamp node B one VBE below V2. Without it B falls to VSSA while Ip is still missing at
+* wake-up, and the helper sees the whole VQH rail.
 XQcpa V2 V2 BP VSSA npn13G2 Nx=1 selft=0
 XQcpb V2 V2 BP VSSA npn13G2 Nx=1 selft=0
 
 * negative loop
-Xnr0 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
-Xnr1 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
-Xnr2 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
-Xnr3 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
-Xnr4 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
-Xnr5 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
-Xnr6 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
-Xnr7 IN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr0 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr1 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr2 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr3 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr4 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr5 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr6 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+Xnr7 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
+* Q2 collector diodes
+XQdna0 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdna1 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdna2 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdna3 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdna4 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdna5 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdna6 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdna7 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdnb0 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdnb1 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdnb2 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdnb3 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdnb4 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdnb5 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdnb6 IN IN CN VSSA npn13G2 Nx=1 selft=0
+XQdnb7 IN IN CN VSSA npn13G2 Nx=1 selft=0
 XQfna VQH IN BN VSSA npn13G2 Nx=1 selft=0
 XQfnb VQH IN BN VSSA npn13G2 Nx=1 selft=0
 XQfnc VQH IN BN VSSA npn13G2 Nx=1 selft=0
