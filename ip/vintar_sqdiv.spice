@@ -30,7 +30,7 @@ Xu7 P B A C K SQ VSSA vintar_sqdiv_unit
 * vintar_sqaux returns into ISQ, the inputs and the Q1 nodes (AP, AN).
 .subckt vintar_sqdiv VSSA IP IN IDENP IDENN ISQ VQH VQL AP AN LK V1
 
-* rail stack, four units a diode
+* rail stack, four units a diode and eight in the bottom one
 XQd3a VQH VQH V2 VSSA npn13G2 Nx=1 selft=0
 XQd3b VQH VQH V2 VSSA npn13G2 Nx=1 selft=0
 XQd3c VQH VQH V2 VSSA npn13G2 Nx=1 selft=0
@@ -43,6 +43,10 @@ XQd1a V1 V1 VSSA VSSA npn13G2 Nx=1 selft=0
 XQd1b V1 V1 VSSA VSSA npn13G2 Nx=1 selft=0
 XQd1c V1 V1 VSSA VSSA npn13G2 Nx=1 selft=0
 XQd1d V1 V1 VSSA VSSA npn13G2 Nx=1 selft=0
+XQd1e V1 V1 VSSA VSSA npn13G2 Nx=1 selft=0
+XQd1f V1 V1 VSSA VSSA npn13G2 Nx=1 selft=0
+XQd1g V1 V1 VSSA VSSA npn13G2 Nx=1 selft=0
+XQd1h V1 V1 VSSA VSSA npn13G2 Nx=1 selft=0
 * The helpers draw the charge of the B nodes from VQH in bursts at each zero crossing.
 XCqh VQH VSSA cap_cmim w=36.5u l=36.5u
 
@@ -77,7 +81,7 @@ XQfpa VQH IP BP VSSA npn13G2 Nx=1 selft=0
 XQfpb VQH IP BP VSSA npn13G2 Nx=1 selft=0
 XQfpc VQH IP BP VSSA npn13G2 Nx=1 selft=0
 XQfpd VQH IP BP VSSA npn13G2 Nx=1 selft=0
-* A quarter of the stack current sinks from node B, so that it falls with IP at 2 MHz.
+* An eighth of the stack current sinks from node B, so that it falls with IP at 2 MHz.
 * A larger sink starves the helper in the idle half-cycle at 25 mV rms.
 XQbpa BP V1 VSSA VSSA npn13G2 Nx=1 selft=0
 * Clamp node B one VBE below V2. Without it B falls to VSSA while Ip is still missing at
