@@ -62,3 +62,41 @@ In the idle half-cycle the input current is below a nanoampere, less than the he
 
 ## Conformance at 25 mV rms
 conformance reads -2.34 % at 25 mV rms (tt), against 2 %, and -0.63 to -1.23 % from 50 to 500 mV rms. At Iden = 1 uA the base current of Q4, which Q3's emitter now supplies beside the sunk Iden, and the helper's sink current weigh most. Not yet mended; the row stays pending.
+
+## Leakage cancellation in the core (design review L5 and V3)
+At N = 64, core_law read +9.63 % at fast_hot at the grid point Iden = 20 uA, Ip = In = 1 uA (core bench, schematic). A single npn13G2 unit leaks 86 pA from collector to substrate at 125 C, nearly independent of its collector voltage, so the 128 Q4 units add 11 nA to an ideal 100 nA. The fix is 32 replica units (base and emitter on VSSA) whose collectors are held near 0.25 V by an nMOS cascode from V1. vintar_sqaux mirrors their current with 4u/4u pMOS units into ISQ (Q4), into each input (Q2 and its collector diode) and into each Q1 node. The same point now reads +0.06 % at fast_hot, and the grid holds from -1.06 % to +0.12 % there.
+
+## Collector-emitter voltage of the core, continued
+The soa bench showed that both misses happen at wake-up, not in steady state (slow_cold):
+
+| attempt | change | worst VCE |
+| --- | --- | --- |
+| 3 | diode of two units from V2 to each B node, sink halved | helper 1.51 V, Q2 1.66 V (IN rises above VQH while VQH is still charging) |
+| 4 | Q2 collects through a diode of 16 units (CP, CN) | 1.50 V (slow_cold), met |
+
+In steady state the helper reached only 1.08 V. At wake-up the reference and VQH are up before the conveyor delivers Ip, so the sink pulled B to 6 mV and the helper saw 2.27 V. The clamp holds B at one VBE below V2. Q2 now sees about one VBE (0.76 to 0.91 V) because its collector sits one diode below the input node.
+
+## Conformance at 25 mV rms, continued
+With the core at N = 64 the sine bench read -3.09 % at 25 mV rms (tt). A core transient with ideal class-AB inputs (1 uA rms at 500 kHz, Iden = 1 uA) read -0.54 % against Iin^2/Iden, which includes the +0.98 % class-AB cross term, so the core lost about 1.5 % against its own inputs.
+
+| attempt | change | core alone | sine bench, 25 mV |
+| --- | --- | --- | --- |
+| 1 | sink from node B tracking Ip (base on the Q1 node) | -2.11 % | not run |
+| 2 | sink halved to one unit, quarter of the stack current | -0.27 % | not run |
+| 3 | Q2 collector diodes | +0.84 % | -2.22 % |
+| 4 | bottom stack diode of eight units, sink an eighth of the stack current | +1.17 % | -2.02 % |
+| 5 | no sink | -3.57 % | not run |
+
+The helper's base current for its sink was the largest error at Iden = 1 uA. A tracking sink and no sink both let B lag at the falling edge and stall at the rising edge. The remaining -2.0 % lies mostly outside the core, because the core now reads about +0.2 % against its own inputs. The row stays pending.
+
+## Idle-branch recovery, continued
+The core_idle bench's crest-factor-3 loss is not mainly recovery. Within each pulse the core reads 1.4 % low in steady state (tt), because Q4's base current (Isq/beta at Isq/Iden = 9) comes out of Q3's emitter beside Iden, and the rise and fall transients nearly cancel. The grid of the core bench shows the same error at Isq/Iden = 9 (Iden = 1 uA, Ip = In = 3 uA).
+
+| attempt | change | 2 MHz sine | crest factor 3 |
+| --- | --- | --- | --- |
+| 1 | sink tracking Ip, clamp on B | -1.49 % | -3.05 % |
+| 2 | sink halved | -0.19 % | -1.44 % |
+| 3 | Q2 collector diodes | +0.44 % | -1.06 % |
+| 4 | sink an eighth of the stack current | +0.58 % | -1.06 % |
+
+These are core_idle runs at tt on the schematic. The fix is base-current compensation of Q4 (a replica of a Q4 unit whose base current is measured and mirrored into node C, scaled by 64), which was not built. The crest-factor-3 figure stays above the 0.5 % allowance.
