@@ -99,4 +99,4 @@ The core_idle bench's crest-factor-3 loss is not mainly recovery. Within each pu
 | 3 | Q2 collector diodes | +0.44 % | -1.06 % |
 | 4 | sink an eighth of the stack current | +0.58 % | -1.06 % |
 
-These are core_idle runs at tt on the schematic. The fix is base-current compensation of Q4 (a replica of a Q4 unit whose base current is measured and mirrored into node C, scaled by 64), which was not built. The crest-factor-3 figure stays above the 0.5 % allowance.
+These are core_idle runs at tt on the schematic. With attempt 4 the same bench reads +0.71 % and -1.50 % at fast_hot. The fix is base-current compensation of Q4 (a replica of a Q4 unit whose base current is measured and mirrored into node C, scaled by 64), which was not built. The crest-factor-3 figure stays above the 0.5 % allowance.
