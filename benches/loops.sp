@@ -1,6 +1,7 @@
 VINTAR loop stability bench
 .include ip/vintar_top.spice
 .include ip/vintar_sqdiv.spice
+.include ip/vintar_sqaux.spice
 .options method=gear reltol=1e-4
 * The conveyor's idle current is far below 1 nA at slow_cold; a 10 Tohm shunt on every
 * node lets the operating point converge there.
@@ -20,7 +21,7 @@ Lvi vi_x vi_xs 1T
 Cvi vi_xs vi_inj 1T
 Vviinj vi_inj 0 dc 0 ac 1
 
-* The squarer/divider core itself loads both outputs. Its rails and divisor are fed as the
+* The squarer/divider core itself, with its leakage return, loads both outputs. Its rails and divisor are fed as the
 * averager feeds them: 6 uA into VQH, VQL two VBE of the three, Iden of 8 uA (200 mV rms)
 * sunk from each loop and ISQ held near 0.9 V by the averager's cascode.
 Iviqh vdda vi_vqh 6u
@@ -28,7 +29,8 @@ Bvivql vi_vql 0 v = v(vi_vqh)*2/3
 Ividp vi_idp 0 8u
 Ividn vi_idn 0 8u
 Vvisq vi_sq 0 0.9
-Xvisq 0 vi_ip vi_in vi_idp vi_idn vi_sq vi_vqh vi_vql vintar_sqdiv
+Xvisq 0 vi_ip vi_in vi_idp vi_idn vi_sq vi_vqh vi_vql vi_ap vi_an vi_lk vi_v1 vintar_sqdiv
+Xviaux vdda 0 vi_sq vi_ip vi_in vi_ap vi_an vi_lk vi_v1 vintar_sqaux
 
 * ---- averager conveyor: loop broken at its feedback gate FBS ----
 Vavg avg_in 0 0.4
