@@ -4,15 +4,34 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all build stimulus reading test pytest signoff mismatch-corners core-idle datasheet clean
+# Magic and a Python that has KLayout's module, for the drawn core
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: all build layout stimulus reading test pytest signoff mismatch-corners core-idle datasheet clean
 
 all: build reading
 
-build: $(BUILD)/sim/vintar_seq_wake
+build: $(BUILD)/sim/vintar_seq_wake layout
+
+layout: $(BUILD)/layout/vintar_sqdiv.gds
 
 $(BUILD)/sim/vintar_seq_wake: benches/vintar_seq_wake.sv rtl/vintar_seq.sv
 	mkdir -p $(BUILD)/sim
 	iverilog -g2012 -o $@ $^
+
+# Squarer/divider core, drawn by layout/sqdiv.tcl around the kit's npn13G2 cell and the
+# cmim PCell
+$(BUILD)/layout/sqdiv_cqh.gds: layout/cqh.py
+	mkdir -p $(BUILD)/layout
+	$(KLAYOUT_PYTHON) layout/cqh.py $@
+
+$(BUILD)/layout/vintar_sqdiv.gds: layout/sqdiv.tcl $(BUILD)/layout/sqdiv_cqh.gds
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sqdiv.tcl < /dev/null > $(BUILD)/layout/sqdiv.log 2>&1
+	test -f $@ || { tail -20 $(BUILD)/layout/sqdiv.log; exit 1; }
+	grep -E '^(grid|core|wrote)' $(BUILD)/layout/sqdiv.log
 
 # Regenerate the wave bench's levels after a change to vintar/stimulus.py; a test checks that
 # the committed file is current.

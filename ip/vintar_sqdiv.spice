@@ -77,15 +77,4 @@ XQfnd VQH IN BN VSSA npn13G2 Nx=1 selft=0
 XQbna BN V1 VSSA VSSA npn13G2 Nx=1 selft=0
 XQbnb BN V1 VSSA VSSA npn13G2 Nx=1 selft=0
 
-* wire loads
-XCip IP VSSA cparasitic c=20f
-XCbp BP VSSA cparasitic c=40f
-XCap AP VSSA cparasitic c=30f
-XCcp IDENP VSSA cparasitic c=40f
-XCin IN VSSA cparasitic c=20f
-XCbn BN VSSA cparasitic c=40f
-XCan AN VSSA cparasitic c=30f
-XCcn IDENN VSSA cparasitic c=40f
-XCql VQL VSSA cparasitic c=40f
-XCsq ISQ VSSA cparasitic c=60f
 .ends vintar_sqdiv
