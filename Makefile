@@ -23,11 +23,11 @@ $(BUILD)/sim/vintar_seq_wake: benches/vintar_seq_wake.sv rtl/vintar_seq.sv
 
 # Squarer/divider core, drawn by layout/sqdiv.tcl around the kit's npn13G2 cell and the
 # cmim PCell
-$(BUILD)/layout/sqdiv_cqh.gds: layout/cqh.py
+$(BUILD)/layout/sqdiv_cells.gds: layout/cells.py
 	mkdir -p $(BUILD)/layout
-	$(KLAYOUT_PYTHON) layout/cqh.py $@
+	$(KLAYOUT_PYTHON) layout/cells.py $@
 
-$(BUILD)/layout/vintar_sqdiv.gds: layout/sqdiv.tcl $(BUILD)/layout/sqdiv_cqh.gds
+$(BUILD)/layout/vintar_sqdiv.gds: layout/sqdiv.tcl $(BUILD)/layout/sqdiv_cells.gds
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sqdiv.tcl < /dev/null > $(BUILD)/layout/sqdiv.log 2>&1
 	test -f $@ || { tail -20 $(BUILD)/layout/sqdiv.log; exit 1; }

@@ -12,6 +12,9 @@ array set kind {
     x  {VSSA VSSA VSSA}
 }
 
+# kinds drawn from another cell than the kit's npn13G2 (layout/cells.py)
+array set cell {x vintar_sqdiv_dummy}
+
 # loop units: one quad a unit, quads across and up (2 N in all); quad rows alternate
 # between the loops in the order p n n p
 set quads {16 8}
@@ -148,7 +151,7 @@ foreach n $nets {
 drc off
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
-gds read $out/sqdiv_cqh.gds
+gds read $out/sqdiv_cells.gds
 load vintar_sqdiv
 snap internal
 
@@ -158,8 +161,10 @@ for {set r 0} {$r < $rows} {incr r} {
     set y [expr {$r * $pitch_y}]
     for {set col 0} {$col < $cols} {incr col} {
         set x [expr {$col * $pitch_x}]
-        lassign $kind([lindex $grid $r $col]) c b e
-        getcell npn13G2 child 0 0 parent ${x}um ${y}um
+        set k [lindex $grid $r $col]
+        lassign $kind($k) c b e
+        set name [expr {[info exists cell($k)] ? $cell($k) : "npn13G2"}]
+        getcell $name child 0 0 parent ${x}um ${y}um
         identify q_${r}_${col}
 
         # collector up into the channel above
