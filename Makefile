@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build layout stimulus reading test pytest signoff mismatch-corners core-idle datasheet clean
+.PHONY: all build layout layout-png stimulus reading test pytest signoff mismatch-corners core-idle datasheet clean
 
 all: build reading
 
@@ -32,6 +32,10 @@ $(BUILD)/layout/vintar_sqdiv.gds: layout/sqdiv.tcl $(BUILD)/layout/sqdiv_cells.g
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sqdiv.tcl < /dev/null > $(BUILD)/layout/sqdiv.log 2>&1
 	test -f $@ || { tail -20 $(BUILD)/layout/sqdiv.log; exit 1; }
 	grep -E '^(grid|core|wrote)' $(BUILD)/layout/sqdiv.log
+
+# Picture of the drawn core for doc/layout.md: writes doc/sqdiv_layout.png
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/picture.py $(BUILD)/layout/vintar_sqdiv.gds doc/sqdiv_layout.png
 
 # Regenerate the wave bench's levels after a change to vintar/stimulus.py; a test checks that
 # the committed file is current.

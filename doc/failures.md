@@ -62,3 +62,14 @@ In the idle half-cycle the input current is below a nanoampere, less than the he
 
 ## Conformance at 25 mV rms
 conformance reads -2.34 % at 25 mV rms (tt), against 2 %, and -0.63 to -1.23 % from 50 to 500 mV rms. At Iden = 1 uA the base current of Q4, which Q3's emitter now supplies beside the sunk Iden, and the helper's sink current weigh most. Not yet mended; the row stays pending.
+
+## Drawing the squarer/divider core
+Each of these was met while layout/sqdiv.tcl was brought to a clean sign-off (signoff/sqdiv.toml, drc and lvs, and the core bench at tt).
+
+| seen | cause | fix |
+| --- | --- | --- |
+| npnG2.c, 4 errors at the outer edges | substrate-tap strips that filled the gaps between rows merged with the npn13G2 rings, and the merged Activ then needed 0.2 um of pSD around it, which Magic draws only at 0.03 um | the taps are contacts on the rings themselves, with no Activ of their own |
+| pSD.b, 646 errors at a row pitch of 7.15 um | the pSD of neighbouring rows left a 0.04 um gap | the row pitch stays at or below 7.10 um (pSD overlaps) or at or above 7.45 um (pSD clears by 0.31 um) |
+| 1.95 pF of wiring on AP and AN, 1.6 pF on BP and BN (first extraction) | loops in a checkerboard of quads put every loop net on every row, and each diode had two rails | quad rows alternate between the loops (p n n p) and each diode's base is strapped to its collector in Metal1: 0.42 pF |
+| core bench at tt took 191 s extracted against 8 s on the schematic | an npn13G2 whose collector, base and emitter share one net sends ngspice to gmin stepping at every operating point, even alone beside one diode | the dummies are the kit's cell without its emitter window, which extracts as no device: 17 s |
+| CntB.h1, 864 errors on the first such dummies | without an emitter the deck no longer treats the cell as an npn13G2, so its contact bars need 0.05 um of Metal1 | layout/cells.py widens the Metal1 around the dummies' contact bars |
