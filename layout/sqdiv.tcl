@@ -91,13 +91,15 @@ set cols [expr {$width + 2}]
 for {set r 0} {$r < $rows} {incr r} {
     set coll($r) {}
     set base($r) {}
-    set emit($r) {VSSA}
+    set emit($r) {}
     foreach k [lindex $grid $r] {
         lassign $kind($k) c b e
         if {$c ne "VSSA"} {add coll($r) $c}
         if {$b ne "VSSA" && $b ne $c} {add base($r) $b}
-        add emit($r) $e
+        if {$e ne "VSSA"} {add emit($r) $e}
     }
+    # VSSA goes last, so that it takes the middle rail where a row has three
+    lappend emit($r) VSSA
     if {[llength $emit($r)] > [llength $emitter_slots]} {
         error "row $r needs emitter rails for $emit($r)"
     }
