@@ -21,7 +21,7 @@ VINTAR is a true-RMS detector hard macro for the analog front end of a microcont
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the run `signoff run signoff/vintar.toml` (or `signoff/sqdiv.toml` for the core) named in each row, at the typical corner (tt: 3.3 V, 27 C) unless the row says otherwise. Figures at the other corners and every open item are in signoff/pending and in doc/datasheet.md.
+Every figure below except core_law was measured on the schematic, before the squarer/divider core was drawn, from the run `signoff run signoff/vintar.toml` (or `signoff/sqdiv.toml` for the core) named in each row, at the typical corner (tt: 3.3 V, 27 C) unless the row says otherwise. Figures at the other corners and every open item are in signoff/pending and in doc/datasheet.md.
 
 | row | figure | limit | run |
 | --- | --- | --- | --- |
@@ -36,9 +36,9 @@ Every figure below comes from the schematic (no block is drawn yet), from the ru
 | stability_vi, _avg, _buf (worst over the corners) | 48, 70, 69 degrees | at least 45 | same run, loops bench |
 | startup (worst over the corners) | 7.9 us | at most 10 us | same run, startup bench |
 | sine_err_mismatch, 10 samples | -5.9 % to +3.5 % | within 3 %, **missed** (N = 16) | same run, sine bench with mismatch |
-| core_law over the current grid | -1.54 % to -0.21 % (+2.17 % at fast_hot) | within 2 %, **missed at fast_hot** | `signoff run signoff/sqdiv.toml`, core bench |
+| core_law over the current grid, drawn core extracted | -1.56 % to -0.11 % (-1.71 % at slow_cold, +9.64 % at fast_hot) | within 2 %, **missed at fast_hot** | `signoff run signoff/sqdiv.toml`, core bench |
 
-Rows that are missed, and every part not built yet (the Verilog-A model, the sequencer's own bench and flow, the drawn core and the planted faults), are listed with their figures in signoff/pending, which CI prints.
+Rows that are missed, and every part not built yet (the Verilog-A model, the sequencer's own bench and flow, and three of the four planted faults), are listed with their figures in signoff/pending, which CI prints.
 
 ### Simulation time
 
@@ -65,9 +65,9 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 | `make` | builds the sequencer for the wake-up bench, then simulates the whole circuit at typical (200 mV rms sine at 500 kHz) and prints the reading, the true RMS and the error |
 | `make test` | runs the Python tests and the whole sign-off, `signoff run` on each configuration in signoff/ |
 
-`make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log. `make core-idle` runs the core alone at 2 MHz and with crest-factor-3 pulses, the record of the idle-branch recovery. `make datasheet` writes doc/datasheet.md and its plot from the last whole run, and `make stimulus` regenerates benches/stimulus.inc after a change to vintar/stimulus.py.
+`make layout` draws the squarer/divider core into build/layout/vintar_sqdiv.gds (doc/layout.md), and `make` and `make test` run it first, since both configurations simulate the core's extracted netlist. `make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log. `make core-idle` runs the core alone at 2 MHz and with crest-factor-3 pulses, the record of the idle-branch recovery. `make datasheet` writes doc/datasheet.md and its plot from the last whole run, and `make stimulus` regenerates benches/stimulus.inc after a change to vintar/stimulus.py.
 
-The project needs these tools on the PATH: `signoff`, ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13 (with ngspice's d_cosim library ivlng), GNU make, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages). `signoff` is the project's sign-off and is required: the last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools on the PATH: `signoff`, ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13 (with ngspice's d_cosim library ivlng), Magic 8.3 and KLayout 0.29 or later with its Python module (taken from PYTHON_EXE, or set KLAYOUT_PYTHON), GNU make, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages). `signoff` is the project's sign-off and is required: the last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Layout of the repository
 
@@ -76,6 +76,7 @@ The project needs these tools on the PATH: `signoff`, ngspice 45 with the IHP SG
 | ip/ | one SPICE subcircuit a block, and vintar_top.spice, which only wires them |
 | benches/ | ngspice decks of the benches, the stimulus include and the wake-up bench's Verilog wrapper |
 | vintar/ | Python: stimulus and exact RMS, the benches' post scripts, the reading report |
+| layout/ | sqdiv.tcl, the Magic script that draws the squarer/divider core, and the KLayout scripts for its kit cells and its picture |
 | rtl/ | vintar_seq.sv, the wake-up sequencer |
 | signoff/ | vintar.toml, sqdiv.toml, the locked limits copies and the pending list |
 | tests/ | pytest tests of the measurements |
