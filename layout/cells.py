@@ -1,5 +1,4 @@
-"""Kit cells for the squarer/divider core that Magic reads as they are: the VQH reservoir
-capacitor from the cmim PCell, and the dummy npn13G2."""
+"""Kit cells for the squarer/divider layout."""
 
 import os
 import sys

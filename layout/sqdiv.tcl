@@ -149,7 +149,7 @@ foreach n $nets {
     incr i
 }
 
-# Read the kit's npn13G2 and the capacitor as they are
+# Read the kit's npn13G2, the dummy and the capacitor as they are
 drc off
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
@@ -160,9 +160,9 @@ snap internal
 # Place the devices and draw each one's stubs
 set rails {}
 for {set r 0} {$r < $rows} {incr r} {
-    set y [expr {$r * $pitch_y}]
+    set y [format %.3f [expr {$r * $pitch_y}]]
     for {set col 0} {$col < $cols} {incr col} {
-        set x [expr {$col * $pitch_x}]
+        set x [format %.3f [expr {$col * $pitch_x}]]
         set k [lindex $grid $r $col]
         lassign $kind($k) c b e
         set name [expr {[info exists cell($k)] ? $cell($k) : "npn13G2"}]
@@ -238,8 +238,8 @@ foreach {n y} $rails {
 
 # Capacitor over the left trunks: the plate (Metal5) drops onto the VSSA trunk and the
 # top plate (TopMetal1) reaches past the plate's edge to drop onto the VQH trunk
-set cap_x [expr {$x_left + 0.6}]
-set cap_y [expr {$y_top - 1.0 - 37.1}]
+set cap_x [format %.3f [expr {$x_left + 0.6}]]
+set cap_y [format %.3f [expr {$y_top - 1.0 - 37.1}]]
 getcell vintar_sqdiv_cqh child 0 0 parent ${cap_x}um ${cap_y}um
 identify cqh
 set xs [lindex $trunk(VSSA) 0]
@@ -264,7 +264,6 @@ foreach n $ports {
 
 select top cell
 puts "core [box width] x [box height] um"
-file mkdir $out
 gds write $out/vintar_sqdiv.gds
 puts "wrote $out/vintar_sqdiv.gds"
 quit -noprompt
