@@ -71,6 +71,18 @@ The ports are labelled on Metal4 at the top ends of the left trunks:
 
 The internal nets AN, AP, BN, BP, V1 and V2 follow on trunks 9 to 14. The extraction is capacitance only, so the rails' resistance is not simulated.
 
+## Simulation
+
+Magic writes each npn13G2 of the extracted netlist with nx alone, so the extracted core runs with the kit's default self-heating (selft=1), while the schematic passes selft=0. The reading does not move with it, but the time does. For the sine bench at tt (200 mV rms, 500 kHz) run with ngspice directly, side by side on this machine:
+
+| netlist | reading | error | accepted steps | transient time |
+| --- | --- | --- | --- | --- |
+| schematic, no wire loads | 0.39770 V | -0.57 % | 6,559 | 92 s |
+| extracted, as signed off | 0.39642 V | -0.89 % | 6,720 | 372 s |
+| extracted, selft=0 added by hand | 0.39643 V | -0.89 % | 6,727 | 78 s |
+
+The 0.32 % between the schematic and the extracted core comes from the wiring capacitance.
+
 ## Changing the drawing
 
 The table at the top of layout/sqdiv.tcl decides what goes where. `kind` gives each device kind its collector, base and emitter nets, `cell` names the kinds drawn from another cell than the kit's npn13G2, `quads` gives the quads across and up (2N units in all, with an even number up), and `top_rows`, `bottom_rows`, `ring` and `filler` give the small groups and the dummies. The drawing code collects each row's nets, adds the rails that they need and widens the row pitch if a channel needs more than four rails.
