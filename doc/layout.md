@@ -83,6 +83,8 @@ Magic writes each npn13G2 of the extracted netlist with nx alone, so the extract
 
 The 0.32 % between the schematic and the extracted core comes from the wiring capacitance.
 
+These runs used an extraction from before the emitter rails were last reordered, with 10 fF less wiring. The committed layout reads 0.39639 V (-0.90 %) in `signoff sim signoff/vintar.toml sine --corner tt --at fin=500e3 --at arms=0.2 --samples 0`, in 383 s.
+
 ## Changing the drawing
 
 The table at the top of layout/sqdiv.tcl decides what goes where. `kind` gives each device kind its collector, base and emitter nets, `cell` names the kinds drawn from another cell than the kit's npn13G2, `quads` gives the quads across and up (2N units in all, with an even number up), and `top_rows`, `bottom_rows`, `ring` and `filler` give the small groups and the dummies. The drawing code collects each row's nets, adds the rails that they need and widens the row pitch if a channel needs more than four rails.
