@@ -4,7 +4,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all setup build stimulus reading test pytest signoff convergence mismatch-corners crossings core-idle datasheet clean
+# Magic and a Python that has KLayout's module, for the drawn core
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: all setup build layout layout-png stimulus reading test pytest signoff convergence mismatch-corners crossings core-idle datasheet clean
 
 all: setup build reading
 
@@ -13,11 +18,29 @@ setup:
 	$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
-build: $(BUILD)/sim/vintar_seq_wake
+build: $(BUILD)/sim/vintar_seq_wake layout
+
+layout: $(BUILD)/layout/vintar_sqdiv.gds
 
 $(BUILD)/sim/vintar_seq_wake: benches/vintar_seq_wake.sv rtl/vintar_seq.sv
 	mkdir -p $(BUILD)/sim
 	iverilog -g2012 -o $@ $^
+
+# Squarer/divider core, drawn by layout/sqdiv.tcl around the kit's npn13G2 cell and the
+# cmim PCell
+$(BUILD)/layout/sqdiv_cells.gds: layout/cells.py
+	mkdir -p $(BUILD)/layout
+	$(KLAYOUT_PYTHON) layout/cells.py $@
+
+$(BUILD)/layout/vintar_sqdiv.gds: layout/sqdiv.tcl $(BUILD)/layout/sqdiv_cells.gds
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sqdiv.tcl < /dev/null > $(BUILD)/layout/sqdiv.log 2>&1
+	test -f $@ || { tail -20 $(BUILD)/layout/sqdiv.log; exit 1; }
+	grep -E '^(grid|core|wrote)' $(BUILD)/layout/sqdiv.log
+
+# Picture of the drawn core for doc/layout.md: writes doc/sqdiv_layout.png
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/picture.py $(BUILD)/layout/vintar_sqdiv.gds doc/sqdiv_layout.png
 
 # Regenerate the wave bench's levels after a change to vintar/stimulus.py; a test checks that
 # the committed file is current.

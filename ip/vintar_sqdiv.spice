@@ -157,16 +157,4 @@ XQrd5 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
 XQrd6 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
 XQrd7 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
 
-* wire loads
-XCip IP VSSA cparasitic c=20f
-XCbp BP VSSA cparasitic c=40f
-XCap AP VSSA cparasitic c=30f
-XCcp IDENP VSSA cparasitic c=40f
-XCin IN VSSA cparasitic c=20f
-XCbn BN VSSA cparasitic c=40f
-XCan AN VSSA cparasitic c=30f
-XCcn IDENN VSSA cparasitic c=40f
-XCql VQL VSSA cparasitic c=40f
-XCsq ISQ VSSA cparasitic c=60f
-XClk LK VSSA cparasitic c=40f
 .ends vintar_sqdiv
