@@ -3,12 +3,15 @@
 # device kinds: collector, base and emitter nets
 array set kind {
     1p {AP AP VSSA}      1n {AN AN VSSA}
-    2p {IP BP AP}        2n {IN BN AN}
+    2p {CP BP AP}        2n {CN BN AN}
     3p {VQL BP IDENP}    3n {VQL BN IDENN}
     4p {ISQ IDENP VSSA}  4n {ISQ IDENN VSSA}
+    dp {IP IP CP}        dn {IN IN CN}
     fp {VQH IP BP}       fn {VQH IN BN}
     bp {BP V1 VSSA}      bn {BN V1 VSSA}
+    cp {V2 V2 BP}        cn {V2 V2 BN}
     d3 {VQH VQH V2}      d2 {V2 V2 V1}      d1 {V1 V1 VSSA}
+    r  {LK VSSA VSSA}
     x  {VSSA VSSA VSSA}
 }
 
@@ -21,15 +24,22 @@ set quads {16 8}
 set loops {p n}
 set quad {{1 3} {4 2}}
 
-# small groups, centred in rows above and below the quads
-set top_rows {{d1 d2 d3 d1 d2 d3 d3 d2 d1 d3 d2 d1}}
-set bottom_rows {{fp fn bn fp fn bp bp fn fp bn fn fp}}
+# small groups, centred in rows above and below the quads: the rail stack, then the Q2
+# collector diodes next to the quads
+set top_rows [list \
+    {d1 d2 d1 d3 d1 d2 d1 d3 d3 d1 d2 d1 d3 d1 d2 d1} \
+    [lrepeat 8 dp dn dn dp]]
+set bottom_rows {{fp cp fn fp cn fn bp bn fn cn fp fn cp fp}}
 
 # dummy ring, and the dummies that pad the group rows
 set ring x
 set filler x
 
-set ports {VSSA IP IN IDENP IDENN ISQ VQH VQL}
+# Put the leakage replicas on every other place of the ring's top and bottom rows, so
+# that they span the array's width as its units do.
+set edge_rows [list [lrepeat 16 r x] [lrepeat 16 x r]]
+
+set ports {VSSA IP IN IDENP IDENN ISQ VQH VQL AP AN LK V1}
 set out build/layout
 
 # pitches and widths (um); columns abut the kit cell's substrate rings
@@ -80,9 +90,10 @@ for {set i 0} {$i < $up} {incr i} {
     }
 }
 foreach row $bottom_rows {lappend inner [pad $row $width $filler]}
-set grid [list [lrepeat [expr {$width + 2}] $ring]]
+lassign $edge_rows edge_top edge_bottom
+set grid [list [concat $ring [pad $edge_top $width $ring] $ring]]
 foreach row $inner {lappend grid [concat $ring $row $ring]}
-lappend grid [lrepeat [expr {$width + 2}] $ring]
+lappend grid [concat $ring [pad $edge_bottom $width $ring] $ring]
 set grid [lreverse $grid]
 set rows [llength $grid]
 set cols [expr {$width + 2}]
