@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup build layout layout-png stimulus reading test pytest signoff convergence mismatch-corners crossings core-idle datasheet clean
+.PHONY: all setup build layout extracted layout-png stimulus reading test pytest signoff convergence mismatch-corners crossings core-idle datasheet clean
 
 all: setup build reading
 
@@ -18,9 +18,11 @@ setup:
 	$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
-build: $(BUILD)/sim/vintar_seq_wake layout
+build: $(BUILD)/sim/vintar_seq_wake layout extracted
 
 layout: $(BUILD)/layout/vintar_sqdiv.gds
+
+extracted: $(BUILD)/extracted/vintar_sqdiv_selft0.spice
 
 $(BUILD)/sim/vintar_seq_wake: benches/vintar_seq_wake.sv rtl/vintar_seq.sv
 	mkdir -p $(BUILD)/sim
@@ -37,6 +39,17 @@ $(BUILD)/layout/vintar_sqdiv.gds: layout/sqdiv.tcl $(BUILD)/layout/sqdiv_cells.g
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sqdiv.tcl < /dev/null > $(BUILD)/layout/sqdiv.log 2>&1
 	test -f $@ || { tail -20 $(BUILD)/layout/sqdiv.log; exit 1; }
 	grep -E '^(grid|core|wrote)' $(BUILD)/layout/sqdiv.log
+
+# Extracted core as the sign-off simulates it. Magic gives each npn13G2 nx alone, which leaves
+# the kit's self-heating network on (selft=1) and makes a whole-circuit run about five times
+# slower for the same reading, so selft=0 is added to every npn13G2 as in the schematic.
+$(BUILD)/extracted/vintar_sqdiv_selft0.spice: $(BUILD)/layout/vintar_sqdiv.gds ip/vintar_sqdiv.spice
+	$(SIGNOFF) extract signoff/sqdiv.toml vintar_sqdiv
+	sed -E 's/^(x[^ ]*( +[^ ]+){4} +npn13g2( .*)?)$$/\1 selft=0/I' $(BUILD)/extracted/vintar_sqdiv.spice > $@.tmp
+	test $$(grep -ciE '^x[^ ]*( +[^ ]+){4} +npn13g2( |$$)' $@.tmp) -gt 0
+	test $$(grep -ciE '^x[^ ]*( +[^ ]+){4} +npn13g2( |$$)' $@.tmp) -eq $$(grep -ciE ' selft=0$$' $@.tmp)
+	mv $@.tmp $@
+	echo "wrote $@: $$(grep -ci ' selft=0$$' $@) npn13G2 with selft=0"
 
 # Picture of the drawn core for doc/layout.md: writes doc/sqdiv_layout.png
 layout-png: layout
