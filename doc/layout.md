@@ -1,6 +1,6 @@
 # Squarer/divider layout
 
-The squarer/divider core (vintar_sqdiv) is drawn by one Magic script, layout/sqdiv.tcl, from the kit's npn13G2 cell as it stands in sg13g2_pr.gds and from the kit's cmim PCell for the VQH capacitor. Both are read into Magic with `gds readonly true`, so their layers reach the GDS unchanged. `make layout` writes build/layout/vintar_sqdiv.gds. signoff/sqdiv.toml checks it (KLayout DRC, LVS against ip/vintar_sqdiv.spice) and simulates its extracted netlist in core_law, and signoff/vintar.toml simulates the same netlist in every whole-circuit row.
+The squarer/divider core (vintar_sqdiv) is drawn by one Magic script, layout/sqdiv.tcl, from the kit's npn13G2 cell as it stands in sg13g2_pr.gds and from the kit's cmim PCell for the VQH capacitor. Both are read into Magic with `gds readonly true`, so their layers reach the GDS unchanged. `make layout` writes build/layout/vintar_sqdiv.gds. signoff/sqdiv.toml checks it (KLayout DRC, LVS against ip/vintar_sqdiv.spice) and simulates its extracted netlist, with selft=0 added, in core_law, and signoff/vintar.toml simulates the same netlist in every whole-circuit row.
 
 ![Drawn squarer/divider core](sqdiv_layout.png)
 
@@ -10,20 +10,33 @@ The picture shows Activ, the emitter windows, Metal1 to Metal4, the MIM and TopM
 
 | item | value |
 | --- | --- |
-| core | 214.6 x 144.3 um (30,975 um^2) |
-| device grid | 34 columns x 20 rows, at 6.30 um (the npn13G2 substrate rings abut) by 7.05 um |
-| devices | 536 npn13G2, 144 dummies, one cmim of 36.5 x 36.5 um |
-| extracted wiring | 3.07 pF in all, 0.44 pF on AP and AN, 0.42 and 0.45 pF on BP and BN, 0.38 pF on IDENP and IDENN |
+| core | 214.5 x 151.4 um (32,488 um^2) |
+| device grid | 34 columns x 21 rows, at 6.30 um (the npn13G2 substrate rings abut) by 7.05 um |
+| devices | 606 npn13G2, 108 dummies, one cmim of 36.5 x 36.5 um |
+| extracted wiring | 3.50 pF in all, 0.44 pF on AP and AN, 0.44 and 0.46 pF on BP and BN, 0.39 and 0.38 pF on IDENP and IDENN, 0.30 pF on CP and CN, 0.14 pF on LK |
 
 ## Placement
 
-Each unit of a loop is a quad of its four devices, with Q1 and Q2 on one diagonal and Q3 and Q4 on the other. A linear gradient then adds the same to VBE1 + VBE2 as to VBE3 + VBE4, and it cancels in Isq unit by unit. Quad rows alternate between the loops in the order p n n p, so both loops share one centroid, and the quads of the lower half are turned by 180 degrees, so that every device of each loop has its centroid at the centre of the array. The rail stack (d1 to d3) fills the top row and the helpers and node-B sinks fill the bottom row, each centred and mirror-symmetric. A ring of dummies surrounds the array.
+Each unit of a loop is a quad of its four devices, with Q1 and Q2 on one diagonal and Q3 and Q4 on the other. A linear gradient then adds the same to VBE1 + VBE2 as to VBE3 + VBE4, and it cancels in Isq unit by unit. Quad rows alternate between the loops in the order p n n p, so both loops share one centroid, and the quads of the lower half are turned by 180 degrees, so that every device of each loop has its centroid at the centre of the array.
 
-The map gives the device rows from the top. A name is the device and its loop (3p is a Q3 unit of the p loop), x is a dummy, and each row repeats its pattern across 16 quads.
+The small groups sit in full rows above and below the quads, each row centred and mirror-symmetric between the loops:
+
+| row | devices | emitter rails |
+| --- | --- | --- |
+| rail stack | 8 units of d1, 4 of d2 and 4 of d3 | VSSA, V1, V2 |
+| Q2 collector diodes | 16 units a loop (dp, dn), in the order p n n p | CP, CN, VSSA |
+| helpers, B-node clamps and sinks | 4 helpers (fp, fn), 2 clamps (cp, cn) and 1 sink (bp, bn) a loop | BP, BN, VSSA |
+
+The rail stack and the helper row need five emitter nets together, and a row holds three, so they take separate rows. The Q2 diodes fill a row of 32 exactly.
+
+A ring of dummies surrounds the array. The 32 leakage replicas (collector on LK, base and emitter on VSSA) take every other place of its top and bottom rows, so that they lie along the array's edges like the dummies and span its width as the loop units do. They are complete npn13G2 devices, because their collector-substrate leakage must match that of the units that they cancel.
+
+The map gives the device rows from the top. A name is the device and its loop (3p is a Q3 unit of the p loop), x is a dummy, r a leakage replica, and each quad row repeats its pattern across 16 quads.
 
 ```
-x  x  x  x  ...                           x   dummy ring
-x  ... d1 d2 d3 d1 d2 d3 d3 d2 d1 d3 d2 d1 ... x   rail stack, ten dummies each side
+x  r  x  r  x  ...  r  x  x                  ring, 16 replicas
+x  ... d1 d2 d1 d3 d1 d2 d1 d3 d3 d1 d2 d1 d3 d1 d2 d1 ... x   rail stack, eight dummies each side
+x  dp dn dn dp dp dn dn dp ...          x   Q2 collector diodes, 8 times p n n p
 x  1p 3p 1p 3p ...  x   quad row 1, loop p
 x  4p 2p 4p 2p ...  x
 x  1n 3n 1n 3n ...  x   quad row 2, loop n
@@ -38,11 +51,11 @@ x  2n 4n ...        x   quad rows 6 and 7, loop n, turned
 x  3n 1n ...        x
 x  2p 4p ...        x   quad row 8, loop p, turned
 x  3p 1p ...        x
-x  ... fp fn bn fp fn bp bp fn fp bn fn fp ... x   helpers and node-B sinks
-x  x  x  x  ...                           x   dummy ring
+x  ... fp cp fn fp cn fn bp bn fn cn fp fn cp fp ... x   helpers, clamps and sinks, nine dummies each side
+x  x  r  x  r  ...  x  r  x                  ring, 16 replicas
 ```
 
-The dummies are the kit's npn13G2 cell without its emitter window, with every terminal wired to VSSA. They keep the devices' surroundings and extract as no device at all. A dummy drawn as a complete npn13G2 with its terminals shorted would be dropped by LVS, but it stays in the extracted netlist, where it sends ngspice to gmin stepping at every operating point (the core bench at tt took 191 s with such dummies and 17 s without them).
+The dummies are the kit's npn13G2 cell without its emitter window, with every terminal wired to VSSA. They keep the devices' surroundings and extract as no device at all. A dummy drawn as a complete npn13G2 with its terminals shorted would be dropped by LVS, but it stays in the extracted netlist, where it sends ngspice to gmin stepping at every operating point (the core bench at tt took 191 s with such dummies and 17 s without them). The replicas do not have this problem, because their collector is on a net of its own.
 
 ## Rails
 
@@ -68,29 +81,37 @@ The ports are labelled on Metal4 at the top ends of the left trunks:
 | ISQ | 6 |
 | VQH | 7 |
 | VQL | 8 |
+| AP | 9 |
+| AN | 10 |
+| LK | 11 |
+| V1 | 12 |
 
-The internal nets AN, AP, BN, BP, V1 and V2 follow on trunks 9 to 14. The extraction is capacitance only, so the rails' resistance is not simulated.
+AP, AN, LK and V1 are ports because vintar_sqaux, which is MOS and is not drawn here, returns the replicas' current into them and biases the replica collectors from V1. The internal nets CN, BN, CP, BP and V2 follow on trunks 13 to 17. The extraction is capacitance only, so the rails' resistance is not simulated.
 
 ## Simulation
 
-Magic writes each npn13G2 of the extracted netlist with nx alone, so the extracted core runs with the kit's default self-heating (selft=1), while the schematic passes selft=0. The reading does not move with it, but the time does. For the sine bench at tt (200 mV rms, 500 kHz) run with ngspice directly, side by side on this machine:
+The sign-off does not simulate Magic's netlist as it stands. Magic writes each npn13G2 with nx alone, so the extracted core would run with the kit's default self-heating (selft=1), while the schematic passes selft=0 because self-heating at microwatts is below 0.1 K. The reading does not move with it, but the time does. `make extracted` runs `signoff extract signoff/sqdiv.toml vintar_sqdiv`, which matches the layout against the schematic and writes build/extracted/vintar_sqdiv.spice, and then writes build/extracted/vintar_sqdiv_selft0.spice with selft=0 added to every npn13G2 instance and nothing else changed. The `extracted` key of vintar_sqdiv in signoff/sqdiv.toml and signoff/vintar.toml names that file, and the sign-off checks that it matches the schematic and holds Magic's capacitance. `make` and `make test` build it after the GDS.
+
+The sine bench at tt (200 mV rms, 500 kHz), run with ngspice directly on the previous layout side by side on this machine, shows what selft=0 saves:
 
 | netlist | reading | error | accepted steps | transient time |
 | --- | --- | --- | --- | --- |
 | schematic, no wire loads | 0.39770 V | -0.57 % | 6,559 | 92 s |
-| extracted, as signed off | 0.39642 V | -0.89 % | 6,720 | 372 s |
-| extracted, selft=0 added by hand | 0.39643 V | -0.89 % | 6,727 | 78 s |
+| extracted, selft=1 | 0.39642 V | -0.89 % | 6,720 | 372 s |
+| extracted, selft=0 | 0.39643 V | -0.89 % | 6,727 | 78 s |
 
 The 0.32 % between the schematic and the extracted core comes from the wiring capacitance.
 
-These runs used an extraction from before the emitter rails were last reordered, with 10 fF less wiring. The committed layout reads 0.39639 V (-0.90 %) in `signoff sim signoff/vintar.toml sine --corner tt --at fin=500e3 --at arms=0.2 --samples 0`, in 383 s.
+The committed layout reads 0.39744 V (-0.64 %) in `signoff sim signoff/vintar.toml sine --corner tt --at fin=500e3 --at arms=0.2 --samples 0 -j 1`, which simulates the selft=0 netlist, in 136 s of wall time (beside another ngspice run). On the same netlist core_law (`signoff run signoff/sqdiv.toml`, core bench) holds from -1.11 to +0.31 % at tt, -1.19 to +0.22 % at slow_cold and -0.71 to +0.45 % at fast_hot, against 2 %.
 
 ## Changing the drawing
 
-The table at the top of layout/sqdiv.tcl decides what goes where. `kind` gives each device kind its collector, base and emitter nets, `cell` names the kinds drawn from another cell than the kit's npn13G2, `quads` gives the quads across and up (2N units in all, with an even number up), and `top_rows`, `bottom_rows`, `ring` and `filler` give the small groups and the dummies. The drawing code collects each row's nets, adds the rails that they need and widens the row pitch if a channel needs more than four rails.
+The table at the top of layout/sqdiv.tcl decides what goes where. `kind` gives each device kind its collector, base and emitter nets, `cell` names the kinds drawn from another cell than the kit's npn13G2, `quads` gives the quads across and up (2N units in all, with an even number up), `top_rows` and `bottom_rows` give the small groups, `ring` and `filler` the dummies, and `edge_rows` the top and bottom rows of the ring. The drawing code collects each row's nets, adds the rails that they need and widens the row pitch if a channel needs more than four rails.
 
-- To give the dummy ring its own collector net (for example a leakage replica), add a kind such as `r {VRING VSSA VSSA}`, set `ring r`, and add the replicas to the schematic, since a dummy that is not shorted is compared by LVS. Such a kind draws a complete npn13G2 unless `cell` names it.
-- To add a small group, add its kinds and a row to `top_rows` or `bottom_rows`. A row holds at most three emitter nets.
+- To add a small group, add its kinds and a row to `top_rows` or `bottom_rows`. A row holds at most three emitter nets, and the channel between two rows holds the collectors of the lower row and the bases of the upper one, at most four nets at this pitch.
+- A kind that is not shorted draws a complete npn13G2 unless `cell` names it, and LVS compares it, so it must be in the schematic.
 - To change N, change `quads`, for example `{16 16}` for N = 128.
+
+The file depends on the GDS and the schematic, so `make` writes it again after a change to either. Note that a run of `signoff sim` after an edit without `make` simulates the old file.
 
 Magic prints "CIF error in cell vintar_sqdiv, layer PSD: parent and child disagree" for the substrate contacts on the kit cell's rings. The kit's DRC deck passes the written GDS, so the message can be ignored.
