@@ -43,8 +43,11 @@ $(BUILD)/layout/vintar_sqdiv.gds: layout/sqdiv.tcl $(BUILD)/layout/sqdiv_cells.g
 # Extracted core as the sign-off simulates it. Magic gives each npn13G2 nx alone, which leaves
 # the kit's self-heating network on (selft=1) and makes a whole-circuit run about five times
 # slower for the same reading, so selft=0 is added to every npn13G2 as in the schematic.
+# With the extracted key set, signoff extract hands back this very file, so the key is
+# emptied here to get Magic's netlist.
 $(BUILD)/extracted/vintar_sqdiv_selft0.spice: $(BUILD)/layout/vintar_sqdiv.gds ip/vintar_sqdiv.spice
-	$(SIGNOFF) extract signoff/sqdiv.toml vintar_sqdiv
+	$(SIGNOFF) extract -D extracted= signoff/sqdiv.toml vintar_sqdiv
+	head -1 $(BUILD)/extracted/vintar_sqdiv.spice | grep -q 'extracted by Magic'
 	sed -E 's/^(x[^ ]*( +[^ ]+){4} +npn13g2( .*)?)$$/\1 selft=0/I' $(BUILD)/extracted/vintar_sqdiv.spice > $@.tmp
 	test $$(grep -ciE '^x[^ ]*( +[^ ]+){4} +npn13g2( |$$)' $@.tmp) -gt 0
 	test $$(grep -ciE '^x[^ ]*( +[^ ]+){4} +npn13g2( |$$)' $@.tmp) -eq $$(grep -ciE ' selft=0$$' $@.tmp)

@@ -90,7 +90,7 @@ AP, AN, LK and V1 are ports because vintar_sqaux, which is MOS and is not drawn 
 
 ## Simulation
 
-The sign-off does not simulate Magic's netlist as it stands. Magic writes each npn13G2 with nx alone, so the extracted core would run with the kit's default self-heating (selft=1), while the schematic passes selft=0 because self-heating at microwatts is below 0.1 K. The reading does not move with it, but the time does. `make extracted` runs `signoff extract signoff/sqdiv.toml vintar_sqdiv`, which matches the layout against the schematic and writes build/extracted/vintar_sqdiv.spice, and then writes build/extracted/vintar_sqdiv_selft0.spice with selft=0 added to every npn13G2 instance and nothing else changed. The `extracted` key of vintar_sqdiv in signoff/sqdiv.toml and signoff/vintar.toml names that file, and the sign-off checks that it matches the schematic and holds Magic's capacitance. `make` and `make test` build it after the GDS.
+The sign-off does not simulate Magic's netlist as it stands. Magic writes each npn13G2 with nx alone, so the extracted core would run with the kit's default self-heating (selft=1), while the schematic passes selft=0 because self-heating at microwatts is below 0.1 K. The reading does not move with it, but the time does. `make extracted` runs `signoff extract -D extracted= signoff/sqdiv.toml vintar_sqdiv`, which matches the layout against the schematic and writes Magic's netlist to build/extracted/vintar_sqdiv.spice, and then writes build/extracted/vintar_sqdiv_selft0.spice with selft=0 added to every npn13G2 instance and nothing else changed. The `extracted` key of vintar_sqdiv in signoff/sqdiv.toml and signoff/vintar.toml names that file, and the sign-off checks that it matches the schematic and holds Magic's capacitance. Note that the variable must be emptied for the extraction, because with the key set `signoff extract` hands back the project's file instead of Magic's, and fails where that file does not exist yet. `make` and `make test` build it after the GDS.
 
 The sine bench at tt (200 mV rms, 500 kHz), run with ngspice directly on the previous layout side by side on this machine, shows what selft=0 saves:
 
