@@ -112,6 +112,6 @@ The table at the top of layout/sqdiv.tcl decides what goes where. `kind` gives e
 - A kind that is not shorted draws a complete npn13G2 unless `cell` names it, and LVS compares it, so it must be in the schematic.
 - To change N, change `quads`, for example `{16 16}` for N = 128.
 
-The file depends on the GDS and the schematic, so `make` writes it again after a change to either. Note that a run of `signoff sim` after an edit without `make` simulates the old file.
+The selft=0 netlist depends on the GDS and the schematic, so `make` writes it again after a change to either. A `signoff sim` run after an edit without `make` simulates the old netlist.
 
 Magic prints "CIF error in cell vintar_sqdiv, layer PSD: parent and child disagree" for the substrate contacts on the kit cell's rings. The kit's DRC deck passes the written GDS, so the message can be ignored.
