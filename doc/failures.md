@@ -121,4 +121,4 @@ Each of these was met while layout/sqdiv.tcl was brought to a clean sign-off (si
 | CntB.h1, 864 errors on the first such dummies | without an emitter the deck no longer treats the cell as an npn13G2, so its contact bars need 0.05 um of Metal1 | layout/cells.py widens the Metal1 around the dummies' contact bars |
 
 ## Drawing the revised core
-The layout drawn for the first core no longer matched the schematic once the leakage replicas, the Q2 collector diodes and the B-node clamps were added (12 ports against 8, 606 npn13G2 against 548). The table of layout/sqdiv.tcl now holds the new kinds. The rail stack and the helpers could not share a row, because together they need five emitter nets and a row holds three, so the core grew by one row to 34 x 21 places (32,488 um^2). The replicas are complete npn13G2 devices in the ring's top and bottom rows. With this layout core_law holds on the extracted core from -1.19 to +0.45 % over the three corners (`signoff run signoff/sqdiv.toml`), so the fast_hot miss of the leakage section above is closed on the drawn core as well.
+The layout drawn for the first core no longer matched the schematic once the leakage replicas, the Q2 collector diodes and the B-node clamps were added (12 ports against 8, 606 npn13G2 against 536). The table of layout/sqdiv.tcl now holds the new kinds. The rail stack and the helpers could not share a row, because together they need five emitter nets and a row holds three, so the core grew by one row to 34 x 21 places (32,488 um^2). The replicas are complete npn13G2 devices in the ring's top and bottom rows. With this layout core_law holds on the extracted core from -1.19 to +0.45 % over the three corners (`signoff run signoff/sqdiv.toml`), so the fast_hot miss of the leakage section above is closed on the drawn core as well.
