@@ -6,13 +6,13 @@
 
 * 4 uA tail
 XMA0 NT VBP VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* pMOS pair reaches VAVG = 0; large area for offset
-XMA1 N1 FBS NT VDDA sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMA2 N2 VAVG NT VDDA sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* pMOS pair reaches VAVG = 0; 128 um2 each, since its offset enters the reading at half weight
+XMA1 N1 FBS NT VDDA sg13_hv_pmos w=32u l=4u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+XMA2 N2 VAVG NT VDDA sg13_hv_pmos w=32u l=4u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 
-* mirror load
-XMA3 N1 N1 VSSA VSSA sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMA4 N2 N1 VSSA VSSA sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* mirror load, at the current density of the second stage
+XMA3 N1 N1 VSSA VSSA sg13_hv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMA4 N2 N1 VSSA VSSA sg13_hv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * second stage, 8 uA
 XMA5 GF N2 VSSA VSSA sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -34,15 +34,15 @@ XRf6 RF6 RF7 VSSA rppd w=1u l=23.8u b=0
 XRf7 RF7 VSSA VSSA rppd w=1u l=23.8u b=0
 
 * Iden mirror: a cascoded pMOS copy, turned by an nMOS mirror into two sinks
-* 20 uA at 0.25 V overdrive
-XMI0 NI0 NDI VDDA VDDA sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* 294 um2 each, so that the copy matches to about 0.2 %; Vsg 1.2 V at 20 uA, slow_cold
+XMI0 NI0 NDI VDDA VDDA sg13_hv_pmos w=42u l=7u ng=2 as=14.28p ad=7.98p ps=85.36u pd=42.76u
 XMI1 NDI VCASP NI0 VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP0 NP0 NDI VDDA VDDA sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMP0 NP0 NDI VDDA VDDA sg13_hv_pmos w=42u l=7u ng=2 as=14.28p ad=7.98p ps=85.36u pd=42.76u
 XMP1 NDN VCASP NP0 VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* long sinks: node C swings 0.3 to 0.85 V with little change of current
-XMND NDN NDN VSSA VSSA sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMNP IDENP NDN VSSA VSSA sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMNN IDENN NDN VSSA VSSA sg13_hv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* long sinks of 1024 um2 at the old W/L: node C swings 0.3 to 0.85 V with little change of current
+XMND NDN NDN VSSA VSSA sg13_hv_nmos w=64u l=16u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XMNP IDENP NDN VSSA VSSA sg13_hv_nmos w=64u l=16u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XMNN IDENN NDN VSSA VSSA sg13_hv_nmos w=64u l=16u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 
 * power-down
 XMX3 NDI PDHB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -54,6 +54,42 @@ XCwFB FB VSSA cparasitic c=20f
 XCwGF GF VSSA cparasitic c=20f
 XCwNDI NDI VSSA cparasitic c=30f
 .ends vintar_avg_conv
+
+* Follower that holds the 7/8 part of C_avg in fast-settle. Its input is a gate on VAVG.
+* It runs whenever the bias does, and only its output switch follows FAST: turning the
+* pair off would dump its gate charge onto VAVG and VHOLD.
+.subckt vintar_avg_hold VDDA VSSA IN OUT VBP FASTH
+
+* 0.5 uA tail
+XMH0 NT VBP VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pMOS pair, 576 um2 each for about 0.15 mV of offset; the n-well on VDDA raises Vsg, so
+* that the input reaches 20 mV
+XMH2 N2 IN NT VDDA sg13_hv_pmos w=48u l=12u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
+XMH3 N1 F NT VDDA sg13_hv_pmos w=48u l=12u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
+* long load mirror, its offset divided by the pair's larger gm/I
+XMH4 N1 N1 VSSA VSSA sg13_hv_nmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMH5 N2 N1 VSSA VSSA sg13_hv_nmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Miller capacitor, 3.6 pF: stable with the output switch open or closed
+XCh F N2 cap_cmim w=49u l=49u
+
+* output stage, 4 uA, pulls F down to a few mV
+XMH6 F N2 VSSA VSSA sg13_hv_nmos w=8u l=1.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMH7 F VBP VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* output resistor, 6 units, and the output switch, closed only in fast-settle
+XRh0 F RH1 VSSA rppd w=1u l=23.8u b=0
+XRh1 RH1 RH2 VSSA rppd w=1u l=23.8u b=0
+XRh2 RH2 RH3 VSSA rppd w=1u l=23.8u b=0
+XRh3 RH3 RH4 VSSA rppd w=1u l=23.8u b=0
+XRh4 RH4 RH5 VSSA rppd w=1u l=23.8u b=0
+XRh5 RH5 RH6 VSSA rppd w=1u l=23.8u b=0
+* small, so that it injects about 2 fC when it opens
+XMHS RH6 FASTH OUT VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads
+XCwF F VSSA cparasitic c=20f
+XCwN2 N2 VSSA cparasitic c=10f
+.ends vintar_avg_hold
 
 .subckt vintar_avg VDDA VSSA ISQ IB PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL
 
@@ -84,28 +120,19 @@ XMQB VQL IB VSSA VSSA sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * Isq input: cascode holds the Q4 collectors near 0.9 V, low-voltage cascode mirror 32:1
 * 90 uA peaks with little VGS swing
 XMC0 GM VCASN ISQ VSSA sg13_hv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-* 32 mirror units of 4u/2u
-XMD0 ND0 GM VDDA VDDA sg13_hv_pmos w=128u l=2u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u
+* 32 mirror units of 7u/14u: 98 um2 each at about 8 V^-1 of gm/I for 0.4 % of ratio
+* sigma, and Vsg 1.36 V at 2.8 uA a unit (90 uA peaks, slow_cold)
+XMD0 ND0 GM VDDA VDDA sg13_hv_pmos w=224u l=14u ng=32 as=44.66p ad=42.56p ps=250.8u pd=236.2u
 * 32 cascode units of 2u/0.5u
 XMD1 GM VCASP ND0 VDDA sg13_hv_pmos w=64u l=0.5u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
 
-* a = 1/32 output unit, always on
+* a = 1/32 output unit, in place in both modes
 * one mirror unit
-XMO0 NO0 GM VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMO0 NO0 GM VDDA VDDA sg13_hv_pmos w=7u l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 * one cascode unit
 XMO1 VAVG VCASP NO0 VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* seven more units in fast-settle; otherwise steered to VSSA so the mirror never starves
-* seven mirror units
-XMF0 NF0 GM VDDA VDDA sg13_hv_pmos w=28u l=2u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
-* seven cascode units
-XMF1 NF1 VCASP NF0 VDDA sg13_hv_pmos w=14u l=0.5u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
-* steer to VAVG when FAST
-XMF2 VAVG FASTHB NF1 VDDA sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* steer to VSSA otherwise
-XMF3 VSSA FASTH NF1 VDDA sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* R_avg, 256 units; the top 32 alone in fast-settle
+* R_avg, 256 units, in place in both modes
 XRa000 VAVG RA1 VSSA rppd w=1u l=23.8u b=0
 XRa001 RA1 RA2 VSSA rppd w=1u l=23.8u b=0
 XRa002 RA2 RA3 VSSA rppd w=1u l=23.8u b=0
@@ -137,8 +164,8 @@ XRa027 RA27 RA28 VSSA rppd w=1u l=23.8u b=0
 XRa028 RA28 RA29 VSSA rppd w=1u l=23.8u b=0
 XRa029 RA29 RA30 VSSA rppd w=1u l=23.8u b=0
 XRa030 RA30 RA31 VSSA rppd w=1u l=23.8u b=0
-XRa031 RA31 TAP VSSA rppd w=1u l=23.8u b=0
-XRa032 TAP RA33 VSSA rppd w=1u l=23.8u b=0
+XRa031 RA31 RA32 VSSA rppd w=1u l=23.8u b=0
+XRa032 RA32 RA33 VSSA rppd w=1u l=23.8u b=0
 XRa033 RA33 RA34 VSSA rppd w=1u l=23.8u b=0
 XRa034 RA34 RA35 VSSA rppd w=1u l=23.8u b=0
 XRa035 RA35 RA36 VSSA rppd w=1u l=23.8u b=0
@@ -362,20 +389,92 @@ XRa252 RA252 RA253 VSSA rppd w=1u l=23.8u b=0
 XRa253 RA253 RA254 VSSA rppd w=1u l=23.8u b=0
 XRa254 RA254 RA255 VSSA rppd w=1u l=23.8u b=0
 XRa255 RA255 VSSA VSSA rppd w=1u l=23.8u b=0
-* about 2 kohm against the 200 kohm left in fast-settle
-XMS0 TAP FASTH VSSA VSSA sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* C_avg, 25 pF in eight equal plates: one on VAVG, seven on VHOLD
+XCa0 VAVG VSSA cap_cmim w=45.6u l=45.6u
+XCa1 VHOLD VSSA cap_cmim w=45.6u l=45.6u
+XCa2 VHOLD VSSA cap_cmim w=45.6u l=45.6u
+XCa3 VHOLD VSSA cap_cmim w=45.6u l=45.6u
+XCa4 VHOLD VSSA cap_cmim w=45.6u l=45.6u
+XCa5 VHOLD VSSA cap_cmim w=45.6u l=45.6u
+XCa6 VHOLD VSSA cap_cmim w=45.6u l=45.6u
+XCa7 VHOLD VSSA cap_cmim w=45.6u l=45.6u
 
-* C_avg, 25 pF in four plates
-XCa0 VAVG VSSA cap_cmim w=64.5u l=64.5u
-XCa1 VAVG VSSA cap_cmim w=64.5u l=64.5u
-XCa2 VAVG VSSA cap_cmim w=64.5u l=64.5u
-XCa3 VAVG VSSA cap_cmim w=64.5u l=64.5u
+* fast-settle: the follower holds VHOLD at VAVG's level while FAST
+Xhold VDDA VSSA VAVG VHOLD VBP FASTH vintar_avg_hold
+
+* join VHOLD to VAVG on a gate edge of about 12 us
+* about 3 kohm at tt once on; a few fC of channel charge
+XMJ0 VAVG GJ VHOLD VSSA sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* holds the gate low in fast-settle, so that the join opens at once
+XMJ1 GJ FASTH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRg00 FASTHB RG1 VSSA rppd w=0.5u l=47.6u b=0
+XRg01 RG1 RG2 VSSA rppd w=0.5u l=47.6u b=0
+XRg02 RG2 RG3 VSSA rppd w=0.5u l=47.6u b=0
+XRg03 RG3 RG4 VSSA rppd w=0.5u l=47.6u b=0
+XRg04 RG4 RG5 VSSA rppd w=0.5u l=47.6u b=0
+XRg05 RG5 RG6 VSSA rppd w=0.5u l=47.6u b=0
+XRg06 RG6 RG7 VSSA rppd w=0.5u l=47.6u b=0
+XRg07 RG7 RG8 VSSA rppd w=0.5u l=47.6u b=0
+XRg08 RG8 RG9 VSSA rppd w=0.5u l=47.6u b=0
+XRg09 RG9 RG10 VSSA rppd w=0.5u l=47.6u b=0
+XRg10 RG10 RG11 VSSA rppd w=0.5u l=47.6u b=0
+XRg11 RG11 RG12 VSSA rppd w=0.5u l=47.6u b=0
+XRg12 RG12 RG13 VSSA rppd w=0.5u l=47.6u b=0
+XRg13 RG13 RG14 VSSA rppd w=0.5u l=47.6u b=0
+XRg14 RG14 RG15 VSSA rppd w=0.5u l=47.6u b=0
+XRg15 RG15 RG16 VSSA rppd w=0.5u l=47.6u b=0
+XRg16 RG16 RG17 VSSA rppd w=0.5u l=47.6u b=0
+XRg17 RG17 RG18 VSSA rppd w=0.5u l=47.6u b=0
+XRg18 RG18 RG19 VSSA rppd w=0.5u l=47.6u b=0
+XRg19 RG19 RG20 VSSA rppd w=0.5u l=47.6u b=0
+XRg20 RG20 RG21 VSSA rppd w=0.5u l=47.6u b=0
+XRg21 RG21 RG22 VSSA rppd w=0.5u l=47.6u b=0
+XRg22 RG22 RG23 VSSA rppd w=0.5u l=47.6u b=0
+XRg23 RG23 RG24 VSSA rppd w=0.5u l=47.6u b=0
+XRg24 RG24 RG25 VSSA rppd w=0.5u l=47.6u b=0
+XRg25 RG25 RG26 VSSA rppd w=0.5u l=47.6u b=0
+XRg26 RG26 RG27 VSSA rppd w=0.5u l=47.6u b=0
+XRg27 RG27 RG28 VSSA rppd w=0.5u l=47.6u b=0
+XRg28 RG28 RG29 VSSA rppd w=0.5u l=47.6u b=0
+XRg29 RG29 RG30 VSSA rppd w=0.5u l=47.6u b=0
+XRg30 RG30 RG31 VSSA rppd w=0.5u l=47.6u b=0
+XRg31 RG31 RG32 VSSA rppd w=0.5u l=47.6u b=0
+XRg32 RG32 RG33 VSSA rppd w=0.5u l=47.6u b=0
+XRg33 RG33 RG34 VSSA rppd w=0.5u l=47.6u b=0
+XRg34 RG34 RG35 VSSA rppd w=0.5u l=47.6u b=0
+XRg35 RG35 RG36 VSSA rppd w=0.5u l=47.6u b=0
+XRg36 RG36 RG37 VSSA rppd w=0.5u l=47.6u b=0
+XRg37 RG37 RG38 VSSA rppd w=0.5u l=47.6u b=0
+XRg38 RG38 RG39 VSSA rppd w=0.5u l=47.6u b=0
+XRg39 RG39 RG40 VSSA rppd w=0.5u l=47.6u b=0
+XRg40 RG40 RG41 VSSA rppd w=0.5u l=47.6u b=0
+XRg41 RG41 RG42 VSSA rppd w=0.5u l=47.6u b=0
+XRg42 RG42 RG43 VSSA rppd w=0.5u l=47.6u b=0
+XRg43 RG43 RG44 VSSA rppd w=0.5u l=47.6u b=0
+XRg44 RG44 RG45 VSSA rppd w=0.5u l=47.6u b=0
+XRg45 RG45 RG46 VSSA rppd w=0.5u l=47.6u b=0
+XRg46 RG46 RG47 VSSA rppd w=0.5u l=47.6u b=0
+XRg47 RG47 RG48 VSSA rppd w=0.5u l=47.6u b=0
+XRg48 RG48 RG49 VSSA rppd w=0.5u l=47.6u b=0
+XRg49 RG49 RG50 VSSA rppd w=0.5u l=47.6u b=0
+XRg50 RG50 RG51 VSSA rppd w=0.5u l=47.6u b=0
+XRg51 RG51 RG52 VSSA rppd w=0.5u l=47.6u b=0
+XRg52 RG52 RG53 VSSA rppd w=0.5u l=47.6u b=0
+XRg53 RG53 RG54 VSSA rppd w=0.5u l=47.6u b=0
+XRg54 RG54 RG55 VSSA rppd w=0.5u l=47.6u b=0
+XRg55 RG55 RG56 VSSA rppd w=0.5u l=47.6u b=0
+XRg56 RG56 RG57 VSSA rppd w=0.5u l=47.6u b=0
+XRg57 RG57 RG58 VSSA rppd w=0.5u l=47.6u b=0
+XRg58 RG58 RG59 VSSA rppd w=0.5u l=47.6u b=0
+XRg59 RG59 GJ VSSA rppd w=0.5u l=47.6u b=0
+XCg GJ VSSA cap_cmim w=73u l=73u
 
 * conveyor
 Xconv VDDA VSSA VAVG FB FB VBP VCASP PDH PDHB IDENP IDENN vintar_avg_conv
 
 * post-filter, 26 units and 12 pF
-XRp00 VAVG RP1 VSSA rppd w=1u l=23.8u b=0
+* It hangs on VHOLD, so that its 12 pF never loads VAVG in fast-settle.
+XRp00 VHOLD RP1 VSSA rppd w=1u l=23.8u b=0
 XRp01 RP1 RP2 VSSA rppd w=1u l=23.8u b=0
 XRp02 RP2 RP3 VSSA rppd w=1u l=23.8u b=0
 XRp03 RP3 RP4 VSSA rppd w=1u l=23.8u b=0
@@ -417,6 +516,7 @@ XMX5 VCASN PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68
 * discharges 25 pF within a few us
 XMX7 VAVG PDH VSSA VSSA sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMX8 VFILT PDH VSSA VSSA sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMX10 VHOLD PDH VSSA VSSA sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 
 * wire loads
@@ -426,4 +526,6 @@ XCwIDENP IDENP VSSA cparasitic c=30f
 XCwIDENN IDENN VSSA cparasitic c=30f
 XCwISQ ISQ VSSA cparasitic c=30f
 XCwVFILT VFILT VSSA cparasitic c=20f
+XCwVHOLD VHOLD VSSA cparasitic c=40f
+XCwGJ GJ VSSA cparasitic c=10f
 .ends vintar_avg
