@@ -49,7 +49,7 @@ Vddd vddd 0 {{vddd}}
 Vcm vcm 0 {{vdd/2}}
 Vin vin vcm 0.2
 Vpd pd 0 0
-Vfast fast 0 {vddd}
+Vfast fast 0 {{vddd}}
 Xdut vdda 0 vddd vin vcm vout pd fast vintar_top
 .nodeset v(xdut.xavg.vavg)=0.4
 

@@ -62,3 +62,15 @@ In the idle half-cycle the input current is below a nanoampere, less than the he
 
 ## Conformance at 25 mV rms
 conformance reads -2.34 % at 25 mV rms (tt), against 2 %, and -0.63 to -1.23 % from 50 to 500 mV rms. At Iden = 1 uA the base current of Q4, which Q3's emitter now supplies beside the sunk Iden, and the helper's sink current weigh most. Not yet mended; the row stays pending.
+
+## Fast-settle follower switched off with its tail
+The first capacitance-only fast-settle turned the follower's tail and output stage off when FAST fell. The reading fell 1.5 % below its final value right after the release and came back with the loop's slow time constant (whole circuit, 200 mV rms at 500 kHz, tt). The pair's gates hold about 1.4 pF each, one on VAVG and one on the follower's output, and the collapse of the tail node dumped their charge onto VAVG (3 pF in fast-settle) and VHOLD. The follower now runs whenever the bias does, and a small nMOS switch after its output resistor opens at the release.
+
+## Fast-settle follower unstable with its output open
+With the output switch open in normal mode, the follower's second stage lost the load that set its gain, and the follower oscillated near 700 kHz. Its pair gate coupled this into VAVG, which then rode a 2.3 % oscillation and a slow beat of its mean (same bench, tt). A 3.6 pF Miller capacitor from the output to the first stage replaced the capacitor to ground, and the follower now settles without ringing with its switch open or closed (follower alone, 10 mV steps at 0.05, 0.4 and 1.0 V).
+
+## Fast-settle follower input range
+With the pair on its own n-well tied to the tail, the follower gave 82 mV for a 50 mV input (follower alone, tt), because the pair left its saturation region above the load diode. The n-well now sits on VDDA, which raises the pair's Vsg, and the follower's offset is 0.13 mV at 20 mV and below 0.05 mV from 50 mV to 1.0 V.
+
+## Operating point in normal mode
+The whole circuit's operating point with FAST low falls back to a transient that does not settle, since VHOLD and the follower's tail node have no DC path once the follower's output switch is open. The mismatch contribution bench therefore solves the operating point with FAST held, where the gain is the same.
