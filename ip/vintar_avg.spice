@@ -389,8 +389,10 @@ XRa252 RA252 RA253 VSSA rppd w=1u l=23.8u b=0
 XRa253 RA253 RA254 VSSA rppd w=1u l=23.8u b=0
 XRa254 RA254 RA255 VSSA rppd w=1u l=23.8u b=0
 XRa255 RA255 VSSA VSSA rppd w=1u l=23.8u b=0
-* C_avg, 25 pF in eight equal plates: one on VAVG, seven on VHOLD
-XCa0 VAVG VSSA cap_cmim w=45.6u l=45.6u
+* C_avg, 25 pF: 3.1 pF on VAVG, seven plates on VHOLD
+* The VAVG plate is 2.0 pF, since the follower and conveyor gates and the mirror drain add
+* about 1.1 pF there, so that tau_fast stays at R_avg C_avg / 8.
+XCa0 VAVG VSSA cap_cmim w=36.5u l=36.5u
 XCa1 VHOLD VSSA cap_cmim w=45.6u l=45.6u
 XCa2 VHOLD VSSA cap_cmim w=45.6u l=45.6u
 XCa3 VHOLD VSSA cap_cmim w=45.6u l=45.6u
