@@ -74,3 +74,6 @@ With the pair on its own n-well tied to the tail, the follower gave 82 mV for a 
 
 ## Operating point in normal mode
 The whole circuit's operating point with FAST low falls back to a transient that does not settle, since VHOLD and the follower's tail node have no DC path once the follower's output switch is open. The mismatch contribution bench therefore solves the operating point with FAST held, where the gain is the same.
+
+## Fast-settle time constant with equal plates
+With C_avg in eight equal plates and one of them on VAVG, tau_fast was 6.7 us instead of 5 us (averager alone, AC current into VAVG, tt). The follower's input gate, the conveyor's input gate and the a mirror's drain add about 1.1 pF to VAVG. The VAVG plate is now 2.0 pF, and tau_fast is 4.9 us. In normal mode the time constant is 59 us, because the post-filter's 12 pF hangs on the joined node, as it hung on VAVG before.
