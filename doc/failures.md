@@ -122,3 +122,18 @@ Each of these was met while layout/sqdiv.tcl was brought to a clean sign-off (si
 
 ## Drawing the revised core
 The layout drawn for the first core no longer matched the schematic once the leakage replicas, the Q2 collector diodes and the B-node clamps were added (12 ports against 8, 606 npn13G2 against 536). The table of layout/sqdiv.tcl now holds the new kinds. The rail stack and the helpers could not share a row, because together they need five emitter nets and a row holds three, so the core grew by one row to 34 x 21 places (32,488 um^2). The replicas are complete npn13G2 devices in the ring's top and bottom rows. With this layout core_law holds on the extracted core from -1.19 to +0.45 % over the three corners (`signoff run signoff/sqdiv.toml`), so the fast_hot miss of the leakage section above is closed on the drawn core as well.
+
+## Fast-settle follower switched off with its tail
+The first capacitance-only fast-settle turned the follower's tail and output stage off when FAST fell. The reading fell 1.5 % below its final value right after the release and came back with the loop's slow time constant (whole circuit, 200 mV rms at 500 kHz, tt). The pair's gates hold about 1.4 pF each, one on VAVG and one on the follower's output, and the collapse of the tail node dumped their charge onto VAVG (3 pF in fast-settle) and VHOLD. The follower now runs whenever the bias does, and a small nMOS switch after its output resistor opens at the release.
+
+## Fast-settle follower unstable with its output open
+With the output switch open in normal mode, the follower's second stage lost the load that set its gain, and the follower oscillated near 700 kHz. Its pair gate coupled this into VAVG, which then rode a 2.3 % oscillation and a slow beat of its mean (same bench, tt). A 3.6 pF Miller capacitor from the output to the first stage replaced the capacitor to ground, and the follower now settles without ringing with its switch open or closed (follower alone, 10 mV steps at 0.05, 0.4 and 1.0 V).
+
+## Fast-settle follower input range
+With the pair on its own n-well tied to the tail, the follower gave 82 mV for a 50 mV input (follower alone, tt), because the pair left its saturation region above the load diode. The n-well now sits on VDDA, which raises the pair's Vsg, and the follower's offset is 0.13 mV at 20 mV and below 0.05 mV from 50 mV to 1.0 V.
+
+## Operating point in normal mode
+The whole circuit's operating point with FAST low falls back to a transient that does not settle, since VHOLD and the follower's tail node have no DC path once the follower's output switch is open. The mismatch contribution bench therefore solves the operating point with FAST held, where the gain is the same.
+
+## Fast-settle time constant with equal plates
+With C_avg in eight equal plates and one of them on VAVG, tau_fast was 6.7 us instead of 5 us (averager alone, AC current into VAVG, tt). The follower's input gate, the conveyor's input gate and the a mirror's drain add about 1.1 pF to VAVG. The VAVG plate is now 2.0 pF, and tau_fast is 4.9 us. In normal mode the time constant is 59 us, because the post-filter's 12 pF hangs on the joined node, as it hung on VAVG before.
