@@ -56,19 +56,19 @@ XMp1 DP GP X GN sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u 
 
 * push copy to IN
 XMpd E1 DN VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 1u keeps DIBL low at 1 uA
-XMpdc DN CP E1 VDDA sg13_hv_pmos w=80u l=0.5u ng=2 as=27.2p ad=13.6p ps=160.7u pd=40.68u $ wide, low Vsg leaves the mirror room; two fingers halve the drain on DN
+XMpdc DN CP E1 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ wide, low Vsg leaves the mirror room
 XMpc E2 DN VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ mirror
-XMpcc IN CP E2 VDDA sg13_hv_pmos w=80u l=0.5u ng=2 as=27.2p ad=13.6p ps=160.7u pd=40.68u $ cascode
+XMpcc IN CP E2 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ cascode
 
 * pull copy, flipped to IP
-XMnd F1N DP VSSA VSSA sg13_hv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 64 um2 for matching at the W/L that fits under X at 40 uA
-XMndc DP CN F1N VSSA sg13_hv_nmos w=32u l=1u ng=2 as=10.88p ad=5.44p ps=64.68u pd=16.68u $ wide, low Vgs leaves the mirror room; two fingers halve the drain on DP
-XMnc F2N DP VSSA VSSA sg13_hv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ mirror
-XMncc FP CN F2N VSSA sg13_hv_nmos w=32u l=1u ng=2 as=10.88p ad=5.44p ps=64.68u pd=16.68u $ cascode
+XMnd F1N DP VSSA VSSA sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2u keeps DIBL low at 1 uA
+XMndc DP CN F1N VSSA sg13_hv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ wide, low Vgs leaves the mirror room
+XMnc F2N DP VSSA VSSA sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror
+XMncc FP CN F2N VSSA sg13_hv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ cascode
 XMpf E3 FP VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ mirror
-XMpfc FP CP E3 VDDA sg13_hv_pmos w=80u l=0.5u ng=2 as=27.2p ad=13.6p ps=160.7u pd=40.68u $ cascode
+XMpfc FP CP E3 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ cascode
 XMpg E4 FP VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ mirror
-XMpgc IP CP E4 VDDA sg13_hv_pmos w=80u l=0.5u ng=2 as=27.2p ad=13.6p ps=160.7u pd=40.68u $ cascode
+XMpgc IP CP E4 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ cascode
 
 * power-down clamps
 XMs1 IB PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
