@@ -119,3 +119,24 @@ Each of these was met while layout/sqdiv.tcl was brought to a clean sign-off (si
 | 1.95 pF of wiring on AP and AN, 1.6 pF on BP and BN (first extraction) | loops in a checkerboard of quads put every loop net on every row, and each diode had two rails | quad rows alternate between the loops (p n n p) and each diode's base is strapped to its collector in Metal1: 0.42 pF |
 | core bench at tt took 191 s extracted against 8 s on the schematic | an npn13G2 whose collector, base and emitter share one net sends ngspice to gmin stepping at every operating point, even alone beside one diode | the dummies are the kit's cell without its emitter window, which extracts as no device: 17 s |
 | CntB.h1, 864 errors on the first such dummies | without an emitter the deck no longer treats the cell as an npn13G2, so its contact bars need 0.05 um of Metal1 | layout/cells.py widens the Metal1 around the dummies' contact bars |
+
+## Matching of the conveyor's copy mirrors
+The conveyor's devices alone give 1.23 % sigma of reading (DC input through the whole loop, 10 seeds, tt, schematic, with the averager sized for matching), against the 0.35 % that its line may take. One group of devices at a time gave:
+
+| devices with mismatch | sigma of the copied current | sigma of reading |
+| --- | --- | --- |
+| push copy, pMOS 20u/1u (IN) | 1.16 % | 0.58 % |
+| pull copy, nMOS 8u/2u (IP) | 1.77 % | 0.89 % |
+| pull copy, pMOS 20u/1u (IP) | 1.16 % | 0.58 % |
+| R_in, four rppd units | 0.19 % | 0.19 % |
+| OTA offset | 2.82 %, opposite on the two signs | 0.07 % |
+
+Headroom fixes the W/L of every copy. At slow_cold and 40 uA the pMOS copies already take 1.08 V of VSG with DN 0.07 V above its floor, and the nMOS diode sits at 1.11 V, 0.24 V below X. At a fixed W/L the error falls as 1/L while the copy's pole falls as 1/L^2, so halving the error quarters the pole. The conveyor with the core as its load loses -0.59 % of rms at 2 MHz (8 uA rms, tt) as drawn. Larger copies lose more:
+
+| attempt | copies | conveyor at 2 MHz | vi line | whole circuit, tt |
+| --- | --- | --- | --- | --- |
+| 1 | pMOS 40u/2u, nMOS 16u/4u | -1.73 % | not run | not run |
+| 2 | pMOS 60u/3u, nMOS 24u/6u | -4.55 % | not run | not run |
+| 3 | nMOS 16u/4u alone, copy cascodes in two fingers | -0.85 % | 0.89 % | 2 MHz -1.02 % (was -0.75 %), 25 mV -2.07 % (was -1.90 %) |
+
+Attempt 3 moves the conformance reading at 25 mV past its 2 % and was not kept. The 2 MHz and 25 mV figures come from the sine bench at tt on the schematic, read from the output record because the post script found both still drifting (0.05 to 0.11 % between the last two windows). The line needs a copy scheme that does not trade area against the gate pole: a pull path with one mirror instead of two, or copies whose gates are driven from a bias of their own. Status: open.
