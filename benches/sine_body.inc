@@ -3,11 +3,13 @@
 .options method=gear reltol=1e-4
 .csparam fin={fin}
 
-* FAST is released at 30 us whatever the input's phase; after 10 us the post script reads
+* FAST is released at 28 us whatever the input's phase. The join of the held capacitance
+* and the follower's offset settle with tau/2; after 24 us the post script reads
 * the last of two windows of whole periods, each at least 5 us long
-.param trel=30u
+.param trel=28u tset=24u
 .param twin={ceil(5e-6*fin - 1e-9)/fin}
 .csparam trel={trel}
+.csparam tset={tset}
 .csparam twin={twin}
 .param tmax={1/(steps*fin)}
 .csparam tmax={tmax}
@@ -36,7 +38,7 @@ XCload vout 0 cap_cmim w=57.7u l=57.7u
 
 .control
 save vout
-let tstop = trel + 10e-6 + 2 * twin
+let tstop = trel + tset + 2 * twin
 let tstart = tstop - 2 * twin - 1 / fin
 tran $&tmax $&tstop $&tstart $&tmax
 wrdata vout.txt v(vout)

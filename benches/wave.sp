@@ -6,12 +6,16 @@ VINTAR waveform bench
 .param rmsw={shape == 1 ? rms_1 : shape == 2 ? rms_2 : rms_3}
 
 * One instance reads the shape (son = 1), then the sine of equal rms (son = 0). FAST is
-* released at 30 us for both; after 10 us the post script reads the last of two windows.
+* released at 28 us for both. The crest-factor-3 pulses ride a large ripple in fast-settle,
+* and its reading leaves the fast-settle mode about 4 % high, to settle with tau/2 after
+* the release, so that shape is read 75 us after it; the others, and the sine, 24 us after.
 .param son=1
-.param trel=30u
+.param trel=28u tsine=24u tshape={shape == 3 ? 75e-6 : 24e-6}
 .param twin={ceil(5e-6*fin - 1e-9)/fin}
 .csparam fin={fin}
 .csparam trel={trel}
+.csparam tsine={tsine}
+.csparam tshape={tshape}
 .csparam twin={twin}
 .csparam tmax={1/(steps*fin)}
 
@@ -46,14 +50,14 @@ XCload vout 0 cap_cmim w=57.7u l=57.7u
 
 .control
 save vout
-let tstop = trel + 10e-6 + 2 * twin
+let tstop = trel + tshape + 2 * twin
 let tstart = tstop - 2 * twin - 1 / fin
 tran $&tmax $&tstop $&tstart $&tmax
 wrdata vout_shape.txt v(vout)
 alterparam son=0
 reset
 save vout
-let tstop = trel + 10e-6 + 2 * twin
+let tstop = trel + tsine + 2 * twin
 let tstart = tstop - 2 * twin - 1 / fin
 tran $&tmax $&tstop $&tstart $&tmax
 wrdata vout_sine.txt v(vout)
