@@ -404,7 +404,7 @@ XCa7 VHOLD VSSA cap_cmim w=45.6u l=45.6u
 * fast-settle: the follower holds VHOLD at VAVG's level while FAST
 Xhold VDDA VSSA VAVG VHOLD VBP FASTH vintar_avg_hold
 
-* join VHOLD to VAVG on an RC gate edge of about 20 us (2.5 Mohm, 8 pF); the switch
+* join VHOLD to VAVG on an RC gate edge of about 12 us (1.5 Mohm, 8 pF); the switch
 * turns on over a few us, several input periods, starting about 4 us after FAST falls
 * about 3 kohm at tt once on; a few fC of channel charge
 XMJ0 VAVG GJ VHOLD VSSA sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
