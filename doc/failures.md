@@ -77,3 +77,6 @@ The whole circuit's operating point with FAST low falls back to a transient that
 
 ## Fast-settle time constant with equal plates
 With C_avg in eight equal plates and one of them on VAVG, tau_fast was 6.7 us instead of 5 us (averager alone, AC current into VAVG, tt). The follower's input gate, the conveyor's input gate and the a mirror's drain add about 1.1 pF to VAVG. The VAVG plate is now 2.0 pF, and tau_fast is 4.9 us. In normal mode the time constant is 59 us, because the post-filter's 12 pF hangs on the joined node, as it hung on VAVG before.
+
+## Large Iden sinks slow the idle branch at 2 MHz
+After the Iden sinks grew from 16u/4u to 64u/16u for matching, the 200 mV rms sine at 2 MHz read -2.95 % at fast_hot (sine bench, schematic), against -2.28 % for the first cut at the same point and window. The same deck with the sinks put back to 16u/4u read -2.31 %, so the loss comes from the sinks' drain and overlap capacitance on node C, which the idle branch must recharge each half-cycle. A wider join switch (8u instead of 2u) gave back only 0.17 %. Status: open. The sinks keep their matching size, the row still holds, and the next step is a sink whose drain capacitance does not grow with its area (a cascode within node C's swing, or a smaller sink set by a matched resistor ratio).
