@@ -158,3 +158,6 @@ Headroom fixes the W/L of every copy. At slow_cold and 40 uA the pMOS copies alr
 | 3 | nMOS 16u/4u alone, copy cascodes in two fingers | -0.85 % | 0.89 % | 2 MHz -1.02 % (was -0.75 %), 25 mV -2.07 % (was -1.90 %) |
 
 Attempt 3 moves the conformance reading at 25 mV past its 2 % and was not kept. The 2 MHz and 25 mV figures come from the sine bench at tt on the schematic, read from the output record because the post script found both still drifting (0.05 to 0.11 % between the last two windows). The line needs a copy scheme that does not trade area against the gate pole: a pull path with one mirror instead of two, or copies whose gates are driven from a bias of their own. Status: open.
+
+## Large Iden sinks slow the idle branch at 2 MHz
+After the Iden sinks grew from 16u/4u to 64u/16u for matching, the 200 mV rms sine at 2 MHz read -2.95 % at fast_hot (sine bench, schematic), against -2.28 % for the first cut at the same point and window. The same deck with the sinks put back to 16u/4u read -2.31 %, so the loss comes from the sinks' drain and overlap capacitance on node C, which the idle branch must recharge each half-cycle. A wider join switch (8u instead of 2u) gave back only 0.17 %. Status: open. The sinks keep their matching size, the row still holds, and the next step is a sink whose drain capacitance does not grow with its area (a cascode within node C's swing, or a smaller sink set by a matched resistor ratio).
