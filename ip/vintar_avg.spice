@@ -91,6 +91,26 @@ XCwF F VSSA cparasitic c=20f
 XCwN2 N2 VSSA cparasitic c=10f
 .ends vintar_avg_hold
 
+* sixteen rppd units of 6.25 kohm in series, one string of R_avg
+.subckt vintar_avg_r16 A B VSSA
+XR00 A N1 VSSA rppd w=1u l=23.8u b=0
+XR01 N1 N2 VSSA rppd w=1u l=23.8u b=0
+XR02 N2 N3 VSSA rppd w=1u l=23.8u b=0
+XR03 N3 N4 VSSA rppd w=1u l=23.8u b=0
+XR04 N4 N5 VSSA rppd w=1u l=23.8u b=0
+XR05 N5 N6 VSSA rppd w=1u l=23.8u b=0
+XR06 N6 N7 VSSA rppd w=1u l=23.8u b=0
+XR07 N7 N8 VSSA rppd w=1u l=23.8u b=0
+XR08 N8 N9 VSSA rppd w=1u l=23.8u b=0
+XR09 N9 N10 VSSA rppd w=1u l=23.8u b=0
+XR10 N10 N11 VSSA rppd w=1u l=23.8u b=0
+XR11 N11 N12 VSSA rppd w=1u l=23.8u b=0
+XR12 N12 N13 VSSA rppd w=1u l=23.8u b=0
+XR13 N13 N14 VSSA rppd w=1u l=23.8u b=0
+XR14 N14 N15 VSSA rppd w=1u l=23.8u b=0
+XR15 N15 B VSSA rppd w=1u l=23.8u b=0
+.ends vintar_avg_r16
+
 .subckt vintar_avg VDDA VSSA ISQ IB PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL
 
 * bias from the reference's 2 uA
@@ -132,263 +152,23 @@ XMO0 NO0 GM VDDA VDDA sg13_hv_pmos w=7u l=14u ng=1 as=2.38p ad=2.38p ps=14.68u p
 * one cascode unit
 XMO1 VAVG VCASP NO0 VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* R_avg, 256 units, in place in both modes
-XRa000 VAVG RA1 VSSA rppd w=1u l=23.8u b=0
-XRa001 RA1 RA2 VSSA rppd w=1u l=23.8u b=0
-XRa002 RA2 RA3 VSSA rppd w=1u l=23.8u b=0
-XRa003 RA3 RA4 VSSA rppd w=1u l=23.8u b=0
-XRa004 RA4 RA5 VSSA rppd w=1u l=23.8u b=0
-XRa005 RA5 RA6 VSSA rppd w=1u l=23.8u b=0
-XRa006 RA6 RA7 VSSA rppd w=1u l=23.8u b=0
-XRa007 RA7 RA8 VSSA rppd w=1u l=23.8u b=0
-XRa008 RA8 RA9 VSSA rppd w=1u l=23.8u b=0
-XRa009 RA9 RA10 VSSA rppd w=1u l=23.8u b=0
-XRa010 RA10 RA11 VSSA rppd w=1u l=23.8u b=0
-XRa011 RA11 RA12 VSSA rppd w=1u l=23.8u b=0
-XRa012 RA12 RA13 VSSA rppd w=1u l=23.8u b=0
-XRa013 RA13 RA14 VSSA rppd w=1u l=23.8u b=0
-XRa014 RA14 RA15 VSSA rppd w=1u l=23.8u b=0
-XRa015 RA15 RA16 VSSA rppd w=1u l=23.8u b=0
-XRa016 RA16 RA17 VSSA rppd w=1u l=23.8u b=0
-XRa017 RA17 RA18 VSSA rppd w=1u l=23.8u b=0
-XRa018 RA18 RA19 VSSA rppd w=1u l=23.8u b=0
-XRa019 RA19 RA20 VSSA rppd w=1u l=23.8u b=0
-XRa020 RA20 RA21 VSSA rppd w=1u l=23.8u b=0
-XRa021 RA21 RA22 VSSA rppd w=1u l=23.8u b=0
-XRa022 RA22 RA23 VSSA rppd w=1u l=23.8u b=0
-XRa023 RA23 RA24 VSSA rppd w=1u l=23.8u b=0
-XRa024 RA24 RA25 VSSA rppd w=1u l=23.8u b=0
-XRa025 RA25 RA26 VSSA rppd w=1u l=23.8u b=0
-XRa026 RA26 RA27 VSSA rppd w=1u l=23.8u b=0
-XRa027 RA27 RA28 VSSA rppd w=1u l=23.8u b=0
-XRa028 RA28 RA29 VSSA rppd w=1u l=23.8u b=0
-XRa029 RA29 RA30 VSSA rppd w=1u l=23.8u b=0
-XRa030 RA30 RA31 VSSA rppd w=1u l=23.8u b=0
-XRa031 RA31 RA32 VSSA rppd w=1u l=23.8u b=0
-XRa032 RA32 RA33 VSSA rppd w=1u l=23.8u b=0
-XRa033 RA33 RA34 VSSA rppd w=1u l=23.8u b=0
-XRa034 RA34 RA35 VSSA rppd w=1u l=23.8u b=0
-XRa035 RA35 RA36 VSSA rppd w=1u l=23.8u b=0
-XRa036 RA36 RA37 VSSA rppd w=1u l=23.8u b=0
-XRa037 RA37 RA38 VSSA rppd w=1u l=23.8u b=0
-XRa038 RA38 RA39 VSSA rppd w=1u l=23.8u b=0
-XRa039 RA39 RA40 VSSA rppd w=1u l=23.8u b=0
-XRa040 RA40 RA41 VSSA rppd w=1u l=23.8u b=0
-XRa041 RA41 RA42 VSSA rppd w=1u l=23.8u b=0
-XRa042 RA42 RA43 VSSA rppd w=1u l=23.8u b=0
-XRa043 RA43 RA44 VSSA rppd w=1u l=23.8u b=0
-XRa044 RA44 RA45 VSSA rppd w=1u l=23.8u b=0
-XRa045 RA45 RA46 VSSA rppd w=1u l=23.8u b=0
-XRa046 RA46 RA47 VSSA rppd w=1u l=23.8u b=0
-XRa047 RA47 RA48 VSSA rppd w=1u l=23.8u b=0
-XRa048 RA48 RA49 VSSA rppd w=1u l=23.8u b=0
-XRa049 RA49 RA50 VSSA rppd w=1u l=23.8u b=0
-XRa050 RA50 RA51 VSSA rppd w=1u l=23.8u b=0
-XRa051 RA51 RA52 VSSA rppd w=1u l=23.8u b=0
-XRa052 RA52 RA53 VSSA rppd w=1u l=23.8u b=0
-XRa053 RA53 RA54 VSSA rppd w=1u l=23.8u b=0
-XRa054 RA54 RA55 VSSA rppd w=1u l=23.8u b=0
-XRa055 RA55 RA56 VSSA rppd w=1u l=23.8u b=0
-XRa056 RA56 RA57 VSSA rppd w=1u l=23.8u b=0
-XRa057 RA57 RA58 VSSA rppd w=1u l=23.8u b=0
-XRa058 RA58 RA59 VSSA rppd w=1u l=23.8u b=0
-XRa059 RA59 RA60 VSSA rppd w=1u l=23.8u b=0
-XRa060 RA60 RA61 VSSA rppd w=1u l=23.8u b=0
-XRa061 RA61 RA62 VSSA rppd w=1u l=23.8u b=0
-XRa062 RA62 RA63 VSSA rppd w=1u l=23.8u b=0
-XRa063 RA63 RA64 VSSA rppd w=1u l=23.8u b=0
-XRa064 RA64 RA65 VSSA rppd w=1u l=23.8u b=0
-XRa065 RA65 RA66 VSSA rppd w=1u l=23.8u b=0
-XRa066 RA66 RA67 VSSA rppd w=1u l=23.8u b=0
-XRa067 RA67 RA68 VSSA rppd w=1u l=23.8u b=0
-XRa068 RA68 RA69 VSSA rppd w=1u l=23.8u b=0
-XRa069 RA69 RA70 VSSA rppd w=1u l=23.8u b=0
-XRa070 RA70 RA71 VSSA rppd w=1u l=23.8u b=0
-XRa071 RA71 RA72 VSSA rppd w=1u l=23.8u b=0
-XRa072 RA72 RA73 VSSA rppd w=1u l=23.8u b=0
-XRa073 RA73 RA74 VSSA rppd w=1u l=23.8u b=0
-XRa074 RA74 RA75 VSSA rppd w=1u l=23.8u b=0
-XRa075 RA75 RA76 VSSA rppd w=1u l=23.8u b=0
-XRa076 RA76 RA77 VSSA rppd w=1u l=23.8u b=0
-XRa077 RA77 RA78 VSSA rppd w=1u l=23.8u b=0
-XRa078 RA78 RA79 VSSA rppd w=1u l=23.8u b=0
-XRa079 RA79 RA80 VSSA rppd w=1u l=23.8u b=0
-XRa080 RA80 RA81 VSSA rppd w=1u l=23.8u b=0
-XRa081 RA81 RA82 VSSA rppd w=1u l=23.8u b=0
-XRa082 RA82 RA83 VSSA rppd w=1u l=23.8u b=0
-XRa083 RA83 RA84 VSSA rppd w=1u l=23.8u b=0
-XRa084 RA84 RA85 VSSA rppd w=1u l=23.8u b=0
-XRa085 RA85 RA86 VSSA rppd w=1u l=23.8u b=0
-XRa086 RA86 RA87 VSSA rppd w=1u l=23.8u b=0
-XRa087 RA87 RA88 VSSA rppd w=1u l=23.8u b=0
-XRa088 RA88 RA89 VSSA rppd w=1u l=23.8u b=0
-XRa089 RA89 RA90 VSSA rppd w=1u l=23.8u b=0
-XRa090 RA90 RA91 VSSA rppd w=1u l=23.8u b=0
-XRa091 RA91 RA92 VSSA rppd w=1u l=23.8u b=0
-XRa092 RA92 RA93 VSSA rppd w=1u l=23.8u b=0
-XRa093 RA93 RA94 VSSA rppd w=1u l=23.8u b=0
-XRa094 RA94 RA95 VSSA rppd w=1u l=23.8u b=0
-XRa095 RA95 RA96 VSSA rppd w=1u l=23.8u b=0
-XRa096 RA96 RA97 VSSA rppd w=1u l=23.8u b=0
-XRa097 RA97 RA98 VSSA rppd w=1u l=23.8u b=0
-XRa098 RA98 RA99 VSSA rppd w=1u l=23.8u b=0
-XRa099 RA99 RA100 VSSA rppd w=1u l=23.8u b=0
-XRa100 RA100 RA101 VSSA rppd w=1u l=23.8u b=0
-XRa101 RA101 RA102 VSSA rppd w=1u l=23.8u b=0
-XRa102 RA102 RA103 VSSA rppd w=1u l=23.8u b=0
-XRa103 RA103 RA104 VSSA rppd w=1u l=23.8u b=0
-XRa104 RA104 RA105 VSSA rppd w=1u l=23.8u b=0
-XRa105 RA105 RA106 VSSA rppd w=1u l=23.8u b=0
-XRa106 RA106 RA107 VSSA rppd w=1u l=23.8u b=0
-XRa107 RA107 RA108 VSSA rppd w=1u l=23.8u b=0
-XRa108 RA108 RA109 VSSA rppd w=1u l=23.8u b=0
-XRa109 RA109 RA110 VSSA rppd w=1u l=23.8u b=0
-XRa110 RA110 RA111 VSSA rppd w=1u l=23.8u b=0
-XRa111 RA111 RA112 VSSA rppd w=1u l=23.8u b=0
-XRa112 RA112 RA113 VSSA rppd w=1u l=23.8u b=0
-XRa113 RA113 RA114 VSSA rppd w=1u l=23.8u b=0
-XRa114 RA114 RA115 VSSA rppd w=1u l=23.8u b=0
-XRa115 RA115 RA116 VSSA rppd w=1u l=23.8u b=0
-XRa116 RA116 RA117 VSSA rppd w=1u l=23.8u b=0
-XRa117 RA117 RA118 VSSA rppd w=1u l=23.8u b=0
-XRa118 RA118 RA119 VSSA rppd w=1u l=23.8u b=0
-XRa119 RA119 RA120 VSSA rppd w=1u l=23.8u b=0
-XRa120 RA120 RA121 VSSA rppd w=1u l=23.8u b=0
-XRa121 RA121 RA122 VSSA rppd w=1u l=23.8u b=0
-XRa122 RA122 RA123 VSSA rppd w=1u l=23.8u b=0
-XRa123 RA123 RA124 VSSA rppd w=1u l=23.8u b=0
-XRa124 RA124 RA125 VSSA rppd w=1u l=23.8u b=0
-XRa125 RA125 RA126 VSSA rppd w=1u l=23.8u b=0
-XRa126 RA126 RA127 VSSA rppd w=1u l=23.8u b=0
-XRa127 RA127 RA128 VSSA rppd w=1u l=23.8u b=0
-XRa128 RA128 RA129 VSSA rppd w=1u l=23.8u b=0
-XRa129 RA129 RA130 VSSA rppd w=1u l=23.8u b=0
-XRa130 RA130 RA131 VSSA rppd w=1u l=23.8u b=0
-XRa131 RA131 RA132 VSSA rppd w=1u l=23.8u b=0
-XRa132 RA132 RA133 VSSA rppd w=1u l=23.8u b=0
-XRa133 RA133 RA134 VSSA rppd w=1u l=23.8u b=0
-XRa134 RA134 RA135 VSSA rppd w=1u l=23.8u b=0
-XRa135 RA135 RA136 VSSA rppd w=1u l=23.8u b=0
-XRa136 RA136 RA137 VSSA rppd w=1u l=23.8u b=0
-XRa137 RA137 RA138 VSSA rppd w=1u l=23.8u b=0
-XRa138 RA138 RA139 VSSA rppd w=1u l=23.8u b=0
-XRa139 RA139 RA140 VSSA rppd w=1u l=23.8u b=0
-XRa140 RA140 RA141 VSSA rppd w=1u l=23.8u b=0
-XRa141 RA141 RA142 VSSA rppd w=1u l=23.8u b=0
-XRa142 RA142 RA143 VSSA rppd w=1u l=23.8u b=0
-XRa143 RA143 RA144 VSSA rppd w=1u l=23.8u b=0
-XRa144 RA144 RA145 VSSA rppd w=1u l=23.8u b=0
-XRa145 RA145 RA146 VSSA rppd w=1u l=23.8u b=0
-XRa146 RA146 RA147 VSSA rppd w=1u l=23.8u b=0
-XRa147 RA147 RA148 VSSA rppd w=1u l=23.8u b=0
-XRa148 RA148 RA149 VSSA rppd w=1u l=23.8u b=0
-XRa149 RA149 RA150 VSSA rppd w=1u l=23.8u b=0
-XRa150 RA150 RA151 VSSA rppd w=1u l=23.8u b=0
-XRa151 RA151 RA152 VSSA rppd w=1u l=23.8u b=0
-XRa152 RA152 RA153 VSSA rppd w=1u l=23.8u b=0
-XRa153 RA153 RA154 VSSA rppd w=1u l=23.8u b=0
-XRa154 RA154 RA155 VSSA rppd w=1u l=23.8u b=0
-XRa155 RA155 RA156 VSSA rppd w=1u l=23.8u b=0
-XRa156 RA156 RA157 VSSA rppd w=1u l=23.8u b=0
-XRa157 RA157 RA158 VSSA rppd w=1u l=23.8u b=0
-XRa158 RA158 RA159 VSSA rppd w=1u l=23.8u b=0
-XRa159 RA159 RA160 VSSA rppd w=1u l=23.8u b=0
-XRa160 RA160 RA161 VSSA rppd w=1u l=23.8u b=0
-XRa161 RA161 RA162 VSSA rppd w=1u l=23.8u b=0
-XRa162 RA162 RA163 VSSA rppd w=1u l=23.8u b=0
-XRa163 RA163 RA164 VSSA rppd w=1u l=23.8u b=0
-XRa164 RA164 RA165 VSSA rppd w=1u l=23.8u b=0
-XRa165 RA165 RA166 VSSA rppd w=1u l=23.8u b=0
-XRa166 RA166 RA167 VSSA rppd w=1u l=23.8u b=0
-XRa167 RA167 RA168 VSSA rppd w=1u l=23.8u b=0
-XRa168 RA168 RA169 VSSA rppd w=1u l=23.8u b=0
-XRa169 RA169 RA170 VSSA rppd w=1u l=23.8u b=0
-XRa170 RA170 RA171 VSSA rppd w=1u l=23.8u b=0
-XRa171 RA171 RA172 VSSA rppd w=1u l=23.8u b=0
-XRa172 RA172 RA173 VSSA rppd w=1u l=23.8u b=0
-XRa173 RA173 RA174 VSSA rppd w=1u l=23.8u b=0
-XRa174 RA174 RA175 VSSA rppd w=1u l=23.8u b=0
-XRa175 RA175 RA176 VSSA rppd w=1u l=23.8u b=0
-XRa176 RA176 RA177 VSSA rppd w=1u l=23.8u b=0
-XRa177 RA177 RA178 VSSA rppd w=1u l=23.8u b=0
-XRa178 RA178 RA179 VSSA rppd w=1u l=23.8u b=0
-XRa179 RA179 RA180 VSSA rppd w=1u l=23.8u b=0
-XRa180 RA180 RA181 VSSA rppd w=1u l=23.8u b=0
-XRa181 RA181 RA182 VSSA rppd w=1u l=23.8u b=0
-XRa182 RA182 RA183 VSSA rppd w=1u l=23.8u b=0
-XRa183 RA183 RA184 VSSA rppd w=1u l=23.8u b=0
-XRa184 RA184 RA185 VSSA rppd w=1u l=23.8u b=0
-XRa185 RA185 RA186 VSSA rppd w=1u l=23.8u b=0
-XRa186 RA186 RA187 VSSA rppd w=1u l=23.8u b=0
-XRa187 RA187 RA188 VSSA rppd w=1u l=23.8u b=0
-XRa188 RA188 RA189 VSSA rppd w=1u l=23.8u b=0
-XRa189 RA189 RA190 VSSA rppd w=1u l=23.8u b=0
-XRa190 RA190 RA191 VSSA rppd w=1u l=23.8u b=0
-XRa191 RA191 RA192 VSSA rppd w=1u l=23.8u b=0
-XRa192 RA192 RA193 VSSA rppd w=1u l=23.8u b=0
-XRa193 RA193 RA194 VSSA rppd w=1u l=23.8u b=0
-XRa194 RA194 RA195 VSSA rppd w=1u l=23.8u b=0
-XRa195 RA195 RA196 VSSA rppd w=1u l=23.8u b=0
-XRa196 RA196 RA197 VSSA rppd w=1u l=23.8u b=0
-XRa197 RA197 RA198 VSSA rppd w=1u l=23.8u b=0
-XRa198 RA198 RA199 VSSA rppd w=1u l=23.8u b=0
-XRa199 RA199 RA200 VSSA rppd w=1u l=23.8u b=0
-XRa200 RA200 RA201 VSSA rppd w=1u l=23.8u b=0
-XRa201 RA201 RA202 VSSA rppd w=1u l=23.8u b=0
-XRa202 RA202 RA203 VSSA rppd w=1u l=23.8u b=0
-XRa203 RA203 RA204 VSSA rppd w=1u l=23.8u b=0
-XRa204 RA204 RA205 VSSA rppd w=1u l=23.8u b=0
-XRa205 RA205 RA206 VSSA rppd w=1u l=23.8u b=0
-XRa206 RA206 RA207 VSSA rppd w=1u l=23.8u b=0
-XRa207 RA207 RA208 VSSA rppd w=1u l=23.8u b=0
-XRa208 RA208 RA209 VSSA rppd w=1u l=23.8u b=0
-XRa209 RA209 RA210 VSSA rppd w=1u l=23.8u b=0
-XRa210 RA210 RA211 VSSA rppd w=1u l=23.8u b=0
-XRa211 RA211 RA212 VSSA rppd w=1u l=23.8u b=0
-XRa212 RA212 RA213 VSSA rppd w=1u l=23.8u b=0
-XRa213 RA213 RA214 VSSA rppd w=1u l=23.8u b=0
-XRa214 RA214 RA215 VSSA rppd w=1u l=23.8u b=0
-XRa215 RA215 RA216 VSSA rppd w=1u l=23.8u b=0
-XRa216 RA216 RA217 VSSA rppd w=1u l=23.8u b=0
-XRa217 RA217 RA218 VSSA rppd w=1u l=23.8u b=0
-XRa218 RA218 RA219 VSSA rppd w=1u l=23.8u b=0
-XRa219 RA219 RA220 VSSA rppd w=1u l=23.8u b=0
-XRa220 RA220 RA221 VSSA rppd w=1u l=23.8u b=0
-XRa221 RA221 RA222 VSSA rppd w=1u l=23.8u b=0
-XRa222 RA222 RA223 VSSA rppd w=1u l=23.8u b=0
-XRa223 RA223 RA224 VSSA rppd w=1u l=23.8u b=0
-XRa224 RA224 RA225 VSSA rppd w=1u l=23.8u b=0
-XRa225 RA225 RA226 VSSA rppd w=1u l=23.8u b=0
-XRa226 RA226 RA227 VSSA rppd w=1u l=23.8u b=0
-XRa227 RA227 RA228 VSSA rppd w=1u l=23.8u b=0
-XRa228 RA228 RA229 VSSA rppd w=1u l=23.8u b=0
-XRa229 RA229 RA230 VSSA rppd w=1u l=23.8u b=0
-XRa230 RA230 RA231 VSSA rppd w=1u l=23.8u b=0
-XRa231 RA231 RA232 VSSA rppd w=1u l=23.8u b=0
-XRa232 RA232 RA233 VSSA rppd w=1u l=23.8u b=0
-XRa233 RA233 RA234 VSSA rppd w=1u l=23.8u b=0
-XRa234 RA234 RA235 VSSA rppd w=1u l=23.8u b=0
-XRa235 RA235 RA236 VSSA rppd w=1u l=23.8u b=0
-XRa236 RA236 RA237 VSSA rppd w=1u l=23.8u b=0
-XRa237 RA237 RA238 VSSA rppd w=1u l=23.8u b=0
-XRa238 RA238 RA239 VSSA rppd w=1u l=23.8u b=0
-XRa239 RA239 RA240 VSSA rppd w=1u l=23.8u b=0
-XRa240 RA240 RA241 VSSA rppd w=1u l=23.8u b=0
-XRa241 RA241 RA242 VSSA rppd w=1u l=23.8u b=0
-XRa242 RA242 RA243 VSSA rppd w=1u l=23.8u b=0
-XRa243 RA243 RA244 VSSA rppd w=1u l=23.8u b=0
-XRa244 RA244 RA245 VSSA rppd w=1u l=23.8u b=0
-XRa245 RA245 RA246 VSSA rppd w=1u l=23.8u b=0
-XRa246 RA246 RA247 VSSA rppd w=1u l=23.8u b=0
-XRa247 RA247 RA248 VSSA rppd w=1u l=23.8u b=0
-XRa248 RA248 RA249 VSSA rppd w=1u l=23.8u b=0
-XRa249 RA249 RA250 VSSA rppd w=1u l=23.8u b=0
-XRa250 RA250 RA251 VSSA rppd w=1u l=23.8u b=0
-XRa251 RA251 RA252 VSSA rppd w=1u l=23.8u b=0
-XRa252 RA252 RA253 VSSA rppd w=1u l=23.8u b=0
-XRa253 RA253 RA254 VSSA rppd w=1u l=23.8u b=0
-XRa254 RA254 RA255 VSSA rppd w=1u l=23.8u b=0
-XRa255 RA255 VSSA VSSA rppd w=1u l=23.8u b=0
+* R_avg, 256 units in sixteen strings, in place in both modes
+XRa00 VAVG RA16 VSSA vintar_avg_r16
+XRa01 RA16 RA32 VSSA vintar_avg_r16
+XRa02 RA32 RA48 VSSA vintar_avg_r16
+XRa03 RA48 RA64 VSSA vintar_avg_r16
+XRa04 RA64 RA80 VSSA vintar_avg_r16
+XRa05 RA80 RA96 VSSA vintar_avg_r16
+XRa06 RA96 RA112 VSSA vintar_avg_r16
+XRa07 RA112 RA128 VSSA vintar_avg_r16
+XRa08 RA128 RA144 VSSA vintar_avg_r16
+XRa09 RA144 RA160 VSSA vintar_avg_r16
+XRa10 RA160 RA176 VSSA vintar_avg_r16
+XRa11 RA176 RA192 VSSA vintar_avg_r16
+XRa12 RA192 RA208 VSSA vintar_avg_r16
+XRa13 RA208 RA224 VSSA vintar_avg_r16
+XRa14 RA224 RA240 VSSA vintar_avg_r16
+XRa15 RA240 VSSA VSSA vintar_avg_r16
 * C_avg, 25 pF: 3.1 pF on VAVG, seven plates on VHOLD
 * The VAVG plate is 2.0 pF, since the follower and conveyor gates and the mirror drain add
 * about 1.1 pF there, so that tau_fast stays at R_avg C_avg / 8.
