@@ -26,7 +26,7 @@ Xu7 P B A C K SQ VSSA vintar_sqdiv_unit
 * current fed into VQH builds a three-VBE rail for the helper collectors; the averager
 * buffers it down one VGS into VQL for the Q3 collectors. No npn collector reaches VDDA.
 * Q2 collects through a diode (CP, CN), so its VCE is about the helper's VBE instead of
-* two VBE. LK gathers the collector-substrate leakage of 32 replica units, which
+* two VBE. LK gathers the collector-substrate leakage of 16 replica units, which
 * vintar_sqaux returns into ISQ, the inputs and the Q1 nodes (AP, AN).
 .subckt vintar_sqdiv VSSA IP IN IDENP IDENN ISQ VQH VQL AP AN LK V1
 
@@ -50,16 +50,12 @@ XQd1h V1 V1 VSSA VSSA npn13G2 Nx=1 selft=0
 * The helpers draw the charge of the B nodes from VQH in bursts at each zero crossing.
 XCqh VQH VSSA cap_cmim w=36.5u l=36.5u
 
-* positive loop, 64 units a device in eight rows
+* positive loop, 32 units a device in four rows
 Xpr0 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
 Xpr1 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
 Xpr2 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
 Xpr3 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
-Xpr4 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
-Xpr5 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
-Xpr6 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
-Xpr7 CP BP AP IDENP VQL ISQ VSSA vintar_sqdiv_row
-* Q2 collector diodes, 16 units
+* Q2 collector diodes, 8 units, a quarter of the Q2 array
 XQdpa0 IP IP CP VSSA npn13G2 Nx=1 selft=0
 XQdpa1 IP IP CP VSSA npn13G2 Nx=1 selft=0
 XQdpa2 IP IP CP VSSA npn13G2 Nx=1 selft=0
@@ -68,14 +64,6 @@ XQdpa4 IP IP CP VSSA npn13G2 Nx=1 selft=0
 XQdpa5 IP IP CP VSSA npn13G2 Nx=1 selft=0
 XQdpa6 IP IP CP VSSA npn13G2 Nx=1 selft=0
 XQdpa7 IP IP CP VSSA npn13G2 Nx=1 selft=0
-XQdpb0 IP IP CP VSSA npn13G2 Nx=1 selft=0
-XQdpb1 IP IP CP VSSA npn13G2 Nx=1 selft=0
-XQdpb2 IP IP CP VSSA npn13G2 Nx=1 selft=0
-XQdpb3 IP IP CP VSSA npn13G2 Nx=1 selft=0
-XQdpb4 IP IP CP VSSA npn13G2 Nx=1 selft=0
-XQdpb5 IP IP CP VSSA npn13G2 Nx=1 selft=0
-XQdpb6 IP IP CP VSSA npn13G2 Nx=1 selft=0
-XQdpb7 IP IP CP VSSA npn13G2 Nx=1 selft=0
 * helper of four units
 XQfpa VQH IP BP VSSA npn13G2 Nx=1 selft=0
 XQfpb VQH IP BP VSSA npn13G2 Nx=1 selft=0
@@ -94,10 +82,6 @@ Xnr0 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
 Xnr1 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
 Xnr2 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
 Xnr3 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
-Xnr4 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
-Xnr5 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
-Xnr6 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
-Xnr7 CN BN AN IDENN VQL ISQ VSSA vintar_sqdiv_row
 * Q2 collector diodes
 XQdna0 IN IN CN VSSA npn13G2 Nx=1 selft=0
 XQdna1 IN IN CN VSSA npn13G2 Nx=1 selft=0
@@ -107,14 +91,6 @@ XQdna4 IN IN CN VSSA npn13G2 Nx=1 selft=0
 XQdna5 IN IN CN VSSA npn13G2 Nx=1 selft=0
 XQdna6 IN IN CN VSSA npn13G2 Nx=1 selft=0
 XQdna7 IN IN CN VSSA npn13G2 Nx=1 selft=0
-XQdnb0 IN IN CN VSSA npn13G2 Nx=1 selft=0
-XQdnb1 IN IN CN VSSA npn13G2 Nx=1 selft=0
-XQdnb2 IN IN CN VSSA npn13G2 Nx=1 selft=0
-XQdnb3 IN IN CN VSSA npn13G2 Nx=1 selft=0
-XQdnb4 IN IN CN VSSA npn13G2 Nx=1 selft=0
-XQdnb5 IN IN CN VSSA npn13G2 Nx=1 selft=0
-XQdnb6 IN IN CN VSSA npn13G2 Nx=1 selft=0
-XQdnb7 IN IN CN VSSA npn13G2 Nx=1 selft=0
 XQfna VQH IN BN VSSA npn13G2 Nx=1 selft=0
 XQfnb VQH IN BN VSSA npn13G2 Nx=1 selft=0
 XQfnc VQH IN BN VSSA npn13G2 Nx=1 selft=0
@@ -123,7 +99,7 @@ XQbna BN V1 VSSA VSSA npn13G2 Nx=1 selft=0
 XQcna V2 V2 BN VSSA npn13G2 Nx=1 selft=0
 XQcnb V2 V2 BN VSSA npn13G2 Nx=1 selft=0
 
-* leakage replicas, one row of eight along each side of the array
+* leakage replicas, a quarter of the 64 Q4 units, eight along each side of the array
 XQra0 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
 XQra1 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
 XQra2 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
@@ -140,21 +116,5 @@ XQrb4 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
 XQrb5 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
 XQrb6 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
 XQrb7 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrc0 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrc1 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrc2 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrc3 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrc4 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrc5 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrc6 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrc7 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrd0 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrd1 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrd2 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrd3 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrd4 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrd5 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrd6 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
-XQrd7 LK VSSA VSSA VSSA npn13G2 Nx=1 selft=0
 
 .ends vintar_sqdiv
