@@ -20,7 +20,7 @@ array set cell {x vintar_sqdiv_dummy}
 
 # loop units: one quad a unit, quads across and up (2 N in all); quad rows alternate
 # between the loops in the order p n n p
-set quads {16 8}
+set quads {16 4}
 set loops {p n}
 set quad {{1 3} {4 2}}
 
@@ -28,16 +28,16 @@ set quad {{1 3} {4 2}}
 # collector diodes next to the quads
 set top_rows [list \
     {d1 d2 d1 d3 d1 d2 d1 d3 d3 d1 d2 d1 d3 d1 d2 d1} \
-    [lrepeat 8 dp dn dn dp]]
+    [lrepeat 4 dp dn dn dp]]
 set bottom_rows {{fp cp fn fp cn fn bp bn fn cn fp fn cp fp}}
 
 # dummy ring, and the dummies that pad the group rows
 set ring x
 set filler x
 
-# Put the leakage replicas on every other place of the ring's top and bottom rows, so
+# Put the leakage replicas on every fourth place of the ring's top and bottom rows, so
 # that they span the array's width as its units do.
-set edge_rows [list [lrepeat 16 r x] [lrepeat 16 x r]]
+set edge_rows [list [lrepeat 8 x r x x] [lrepeat 8 x x r x]]
 
 set ports {VSSA IP IN IDENP IDENN ISQ VQH VQL AP AN LK V1}
 set out build/layout

@@ -10,10 +10,10 @@ The picture shows Activ, the emitter windows, Metal1 to Metal4, the MIM and TopM
 
 | item | value |
 | --- | --- |
-| core | 214.5 x 151.4 um (32,488 um^2) |
-| device grid | 34 columns x 21 rows, at 6.30 um (the npn13G2 substrate rings abut) by 7.05 um |
-| devices | 606 npn13G2, 108 dummies, one cmim of 36.5 x 36.5 um |
-| extracted wiring | 3.50 pF in all, 0.44 pF on AP and AN, 0.44 and 0.46 pF on BP and BN, 0.39 and 0.38 pF on IDENP and IDENN, 0.30 pF on CP and CN, 0.14 pF on LK |
+| core | 214.5 x 95.0 um (20,372 um^2) |
+| device grid | 34 columns x 13 rows, at 6.30 um (the npn13G2 substrate rings abut) by 7.05 um |
+| devices | 318 npn13G2, 124 dummies, one cmim of 36.5 x 36.5 um |
+| extracted wiring | 2.16 pF in all, 0.23 pF on AP and AN, 0.27 and 0.28 pF on BP and BN, 0.21 and 0.20 pF on IDENP and IDENN, 0.18 and 0.19 pF on CP and CN, 0.10 pF on LK, 38 fF between IP and IN |
 
 ## Placement
 
@@ -24,35 +24,29 @@ The small groups sit in full rows above and below the quads, each row centred an
 | row | devices | emitter rails |
 | --- | --- | --- |
 | rail stack | 8 units of d1, 4 of d2 and 4 of d3 | VSSA, V1, V2 |
-| Q2 collector diodes | 16 units a loop (dp, dn), in the order p n n p | CP, CN, VSSA |
+| Q2 collector diodes | 8 units a loop (dp, dn), in the order p n n p | CP, CN, VSSA |
 | helpers, B-node clamps and sinks | 4 helpers (fp, fn), 2 clamps (cp, cn) and 1 sink (bp, bn) a loop | BP, BN, VSSA |
 
-The rail stack and the helper row need five emitter nets together, and a row holds three, so they take separate rows. The Q2 diodes fill a row of 32 exactly.
+The rail stack and the helper row need five emitter nets together, and a row holds three, so they take separate rows.
 
-A ring of dummies surrounds the array. The 32 leakage replicas (collector on LK, base and emitter on VSSA) take every other place of its top and bottom rows, so that they lie along the array's edges like the dummies and span its width as the loop units do. They are complete npn13G2 devices, because their collector-substrate leakage must match that of the units that they cancel.
+A ring of dummies surrounds the array. The 16 leakage replicas (collector on LK, base and emitter on VSSA) take every fourth place of its top and bottom rows, placed point-symmetric about the centre, so that they lie along the array's edges like the dummies and span its width as the loop units do. They are complete npn13G2 devices, because their collector-substrate leakage must match that of the units that they cancel.
 
-The map gives the device rows from the top. A name is the device and its loop (3p is a Q3 unit of the p loop), x is a dummy, r a leakage replica, and each quad row repeats its pattern across 16 quads.
+The map gives the device rows from the top. A name is the device and its loop (3p is a Q3 unit of the p loop), x is a dummy, r a leakage replica, and each quad row repeats its pattern across 16 quads. Each loop has 32 units in two quad rows, one of them turned.
 
 ```
-x  r  x  r  x  ...  r  x  x                  ring, 16 replicas
+x  x  r  x  x  x  r  x  ...  x  r  x  x  x           ring, 8 replicas
 x  ... d1 d2 d1 d3 d1 d2 d1 d3 d3 d1 d2 d1 d3 d1 d2 d1 ... x   rail stack, eight dummies each side
-x  dp dn dn dp dp dn dn dp ...          x   Q2 collector diodes, 8 times p n n p
+x  ... dp dn dn dp dp dn dn dp ... dp dn dn dp ... x   Q2 collector diodes, 4 times p n n p, eight dummies each side
 x  1p 3p 1p 3p ...  x   quad row 1, loop p
 x  4p 2p 4p 2p ...  x
 x  1n 3n 1n 3n ...  x   quad row 2, loop n
 x  4n 2n 4n 2n ...  x
-x  1n 3n ...        x   quad row 3, loop n
-x  4n 2n ...        x
-x  1p 3p ...        x   quad row 4, loop p
-x  4p 2p ...        x
-x  2p 4p 2p 4p ...  x   quad row 5, loop p, turned
-x  3p 1p 3p 1p ...  x
-x  2n 4n ...        x   quad rows 6 and 7, loop n, turned
-x  3n 1n ...        x
-x  2p 4p ...        x   quad row 8, loop p, turned
+x  2n 4n 2n 4n ...  x   quad row 3, loop n, turned
+x  3n 1n 3n 1n ...  x
+x  2p 4p ...        x   quad row 4, loop p, turned
 x  3p 1p ...        x
 x  ... fp cp fn fp cn fn bp bn fn cn fp fn cp fp ... x   helpers, clamps and sinks, nine dummies each side
-x  x  r  x  r  ...  x  r  x                  ring, 16 replicas
+x  x  x  r  x  x  x  r  ...  x  x  r  x  x           ring, 8 replicas
 ```
 
 The dummies are the kit's npn13G2 cell without its emitter window, with every terminal wired to VSSA. They keep the devices' surroundings and extract as no device at all. A dummy drawn as a complete npn13G2 with its terminals shorted would be dropped by LVS, but it stays in the extracted netlist, where it sends ngspice to gmin stepping at every operating point (the core bench at tt took 191 s with such dummies and 17 s without them). The replicas do not have this problem, because their collector is on a net of its own.
@@ -110,7 +104,7 @@ The table at the top of layout/sqdiv.tcl decides what goes where. `kind` gives e
 
 - To add a small group, add its kinds and a row to `top_rows` or `bottom_rows`. A row holds at most three emitter nets, and the channel between two rows holds the collectors of the lower row and the bases of the upper one, at most four nets at this pitch.
 - A kind that is not shorted draws a complete npn13G2 unless `cell` names it, and LVS compares it, so it must be in the schematic.
-- To change N, change `quads`, for example `{16 16}` for N = 128.
+- To change N, change `quads`, for example `{16 8}` for N = 64. The Q2 collector diodes (a quarter of N a loop) and the replicas (a quarter of the Q4 units) follow N in the schematic, so `top_rows` and `edge_rows` change with it.
 
 The selft=0 netlist depends on the GDS and the schematic, so `make` writes it again after a change to either. A `signoff sim` run after an edit without `make` simulates the old netlist.
 
