@@ -158,3 +158,21 @@ Headroom fixes the W/L of every copy. At slow_cold and 40 uA the pMOS copies alr
 | 3 | nMOS 16u/4u alone, copy cascodes in two fingers | -0.85 % | 0.89 % | 2 MHz -1.02 % (was -0.75 %), 25 mV -2.07 % (was -1.90 %) |
 
 Attempt 3 moves the conformance reading at 25 mV past its 2 % and was not kept. The 2 MHz and 25 mV figures come from the sine bench at tt on the schematic, read from the output record because the post script found both still drifting (0.05 to 0.11 % between the last two windows). The line needs a copy scheme that does not trade area against the gate pole: a pull path with one mirror instead of two, or copies whose gates are driven from a bias of their own. Status: open.
+
+## Wiring of the drawn core at 2 MHz
+At N = 64 the sine bench at 2 MHz and 200 mV rms read -3.01 % (tt) with the extracted core against -0.63 % on the schematic. The wiring (3.50 pF in all, 0.44 pF on each A node and on each B node, counting coupling) adds to the devices' own capacitance on the loop nodes, which must recharge at every half-cycle. The core now has N = 32, which halves the device capacitance on those nodes and shrinks the array to 34 x 13 places. The wiring fell to 2.16 pF (0.23 pF on each A node, 0.27 and 0.28 pF on the B nodes, 38 fF from IP to IN against 53 fF).
+
+| run (sine bench, 2 MHz, 200 mV rms, extracted core) | N = 64 | N = 32 |
+| --- | --- | --- |
+| tt | -3.01 % | -1.97 % |
+| fast_hot | not run | -3.52 % |
+
+The core_idle bench at tt isolates the core (ideal class-AB inputs with 70 nA of idle current, Iden held):
+
+| core | 2 MHz sine | crest factor 3 |
+| --- | --- | --- |
+| N = 64, extracted | -2.94 % | -5.65 % |
+| N = 32, schematic | +0.33 % | -0.80 % |
+| N = 32, extracted | -2.04 % | -4.05 % |
+
+Most of the remaining loss is still the wiring, which the idle branch must charge from its idle current before the input current reaches Q1 and Q2. The fast_hot reading at 2 MHz misses its 3 %. Status: open. Shorter loop rails (the A and B nets on fewer rows, or trunks on one side only) or a larger idle current in the conveyor are the next steps.

@@ -10,7 +10,7 @@ The picture shows Activ, the emitter windows, Metal1 to Metal4, the MIM and TopM
 
 | item | value |
 | --- | --- |
-| core | 214.5 x 95.0 um (20,372 um^2) |
+| core | 214.5 x 95.0 um (20,385 um^2) |
 | device grid | 34 columns x 13 rows, at 6.30 um (the npn13G2 substrate rings abut) by 7.05 um |
 | devices | 318 npn13G2, 124 dummies, one cmim of 36.5 x 36.5 um |
 | extracted wiring | 2.16 pF in all, 0.23 pF on AP and AN, 0.27 and 0.28 pF on BP and BN, 0.21 and 0.20 pF on IDENP and IDENN, 0.18 and 0.19 pF on CP and CN, 0.10 pF on LK, 38 fF between IP and IN |
@@ -96,7 +96,15 @@ The sine bench at tt (200 mV rms, 500 kHz), run with ngspice directly on the pre
 
 The 0.32 % between the schematic and the extracted core comes from the wiring capacitance.
 
-The committed layout reads 0.39744 V (-0.64 %) in `signoff sim signoff/vintar.toml sine --corner tt --at fin=500e3 --at arms=0.2 --samples 0 -j 1`, which simulates the selft=0 netlist, in 136 s of wall time (beside another ngspice run). On the same netlist core_law (`signoff run signoff/sqdiv.toml`, core bench) holds from -1.11 to +0.31 % at tt, -1.19 to +0.22 % at slow_cold and -0.71 to +0.45 % at fast_hot, against 2 %.
+The committed layout at N = 32 was simulated with `signoff sim signoff/vintar.toml sine --samples 0 -j 1` at 200 mV rms, on the selft=0 netlist, beside one other ngspice run:
+
+| corner | input | reading | error | wall time |
+| --- | --- | --- | --- | --- |
+| tt | 500 kHz | 0.39953 V | -0.12 % | 76 s |
+| tt | 2 MHz | 0.39213 V | -1.97 % | 223 s |
+| fast_hot | 2 MHz | 0.38591 V | -3.52 %, **missed** | 172 s |
+
+The 500 kHz reading was still moving by -0.058 % between its last two windows, past the post script's 0.05 %, so it was read from the output record with a limit of 0.1 %. On the same netlist core_law (`signoff run signoff/sqdiv.toml`, core bench) holds from -1.09 to +0.27 % at tt, -1.16 to +0.18 % at slow_cold and -0.73 to +0.40 % at fast_hot, against 2 %. The core bench solves operating points only, so the wiring does not move it, and the schematic gives the same figures.
 
 ## Changing the drawing
 
