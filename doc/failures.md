@@ -175,4 +175,4 @@ The core_idle bench at tt isolates the core (ideal class-AB inputs with 70 nA of
 | N = 32, schematic | +0.33 % | -0.80 % |
 | N = 32, extracted | -2.04 % | -4.05 % |
 
-Most of the remaining loss is still the wiring, which the idle branch must charge from its idle current before the input current reaches Q1 and Q2. The fast_hot reading at 2 MHz misses its 3 %. Status: open. Shorter loop rails (the A and B nets on fewer rows, or trunks on one side only) or a larger idle current in the conveyor are the next steps.
+On the schematic at N = 32 the same 2 MHz run reads -2.28 % at fast_hot, so the wiring costs 1.24 % there. Most of the remaining loss is still the wiring, which the idle branch must charge from its idle current before the input current reaches Q1 and Q2. The fast_hot reading at 2 MHz misses its 3 %. Status: open. Shorter loop rails (the A and B nets on fewer rows, or trunks on one side only) or a larger idle current in the conveyor are the next steps.
