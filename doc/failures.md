@@ -161,3 +161,21 @@ Attempt 3 moves the conformance reading at 25 mV past its 2 % and was not kept. 
 
 ## Large Iden sinks slow the idle branch at 2 MHz
 After the Iden sinks grew from 16u/4u to 64u/16u for matching, the 200 mV rms sine at 2 MHz read -2.95 % at fast_hot (sine bench, schematic), against -2.28 % for the first cut at the same point and window. The same deck with the sinks put back to 16u/4u read -2.31 %, so the loss comes from the sinks' drain and overlap capacitance on node C, which the idle branch must recharge each half-cycle. A wider join switch (8u instead of 2u) gave back only 0.17 %. Status: open. The sinks keep their matching size, the row still holds, and the next step is a sink whose drain capacitance does not grow with its area (a cascode within node C's swing, or a smaller sink set by a matched resistor ratio).
+
+## Wiring of the drawn core at 2 MHz
+At N = 64 the sine bench at 2 MHz and 200 mV rms read -3.01 % (tt) with the extracted core against -0.63 % on the schematic. The wiring (3.50 pF in all, 0.44 pF on each A node and on each B node, counting coupling) adds to the devices' own capacitance on the loop nodes, which must recharge at every half-cycle. The core now has N = 32, which halves the device capacitance on those nodes and shrinks the array to 34 x 13 places. The wiring fell to 2.16 pF (0.23 pF on each A node, 0.27 and 0.28 pF on the B nodes, 38 fF from IP to IN against 53 fF).
+
+| run (sine bench, 2 MHz, 200 mV rms, extracted core) | N = 64 | N = 32 |
+| --- | --- | --- |
+| tt | -3.01 % | -1.97 % |
+| fast_hot | not run | -3.52 % |
+
+The core_idle bench at tt isolates the core (ideal class-AB inputs with 70 nA of idle current, Iden held):
+
+| core | 2 MHz sine | crest factor 3 |
+| --- | --- | --- |
+| N = 64, extracted | -2.94 % | -5.65 % |
+| N = 32, schematic | +0.33 % | -0.80 % |
+| N = 32, extracted | -2.04 % | -4.05 % |
+
+On the schematic at N = 32 the same 2 MHz run reads -2.28 % at fast_hot, so the wiring costs 1.24 % there. Most of the remaining loss is still the wiring, which the idle branch must charge from its idle current before the input current reaches Q1 and Q2. The fast_hot reading at 2 MHz misses its 3 %. Status: open. Shorter loop rails (the A and B nets on fewer rows, or trunks on one side only) or a larger idle current in the conveyor are the next steps.
