@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
-BLOCKS = ["vintar_ls", "vintar_ref", "vintar_vi", "vintar_sqdiv", "vintar_avg", "vintar_buf", "vintar_top"]
+BLOCKS = ["vintar_ls", "vintar_ref", "vintar_vi", "vintar_sqdiv", "vintar_sqaux", "vintar_avg", "vintar_buf", "vintar_top"]
 IP = ROOT / "ip"
 KIT_DEVICES = re.compile(r"\b(sg13_hv_nmos|sg13_hv_pmos|rppd|npn13G2|cap_cmim)\b")
 
@@ -19,15 +19,16 @@ KIT_DEVICES = re.compile(r"\b(sg13_hv_nmos|sg13_hv_pmos|rppd|npn13G2|cap_cmim)\b
 GROUPS = [
     ("vintar_vi (conveyor, R_in)", "vintar_vi", None),
     ("vintar_sqdiv (npn13G2)", "vintar_sqdiv", None),
+    ("vintar_sqaux (leakage return)", "vintar_sqaux", None),
     ("vintar_ref", "vintar_ref", None),
     ("vintar_buf", "vintar_buf", None),
     ("vintar_avg: a mirror", "vintar_avg", r"XM[CDO]\d|XMF\d"),
-    ("vintar_avg: R_avg", "vintar_avg", r"XRa\d"),
+    ("vintar_avg: R_avg", "vintar_avg", r"XRa\d|XR\d\d "),
     ("vintar_avg: conveyor amplifier", "vintar_avg", r"XMA\d"),
     ("vintar_avg: R_fb", "vintar_avg", r"XRf\d"),
     ("vintar_avg: Iden copies", "vintar_avg", r"XMI\d|XMP\d|XMN[DPN]|XMFW"),
     ("vintar_avg: fast-settle follower", "vintar_avg", r"XMH\d"),
-    ("vintar_avg: rest", "vintar_avg", r"(?!XM[CDO]\d|XMF\d|XRa\d|XMA\d|XRf\d|XMI\d|XMP\d|XMN[DPN]|XMFW|XMH\d)X"),
+    ("vintar_avg: rest", "vintar_avg", r"(?!XM[CDO]\d|XMF\d|XRa\d|XR\d\d |XMA\d|XRf\d|XMI\d|XMP\d|XMN[DPN]|XMFW|XMH\d)X"),
 ]
 
 DECK = """VINTAR mismatch contribution, DC input through the whole loop

@@ -3,10 +3,12 @@
 .options method=gear reltol=1e-4
 .csparam fin={fin}
 
-* FAST is released at 28 us whatever the input's phase. The join of the held capacitance
-* and the follower's offset settle with tau/2; after 24 us the post script reads
+* FAST is released at 28 us whatever the input's phase. Fast-settle leaves the reading
+* high by a share that grows with the ripple on VAVG, about 0.4 % at 500 kHz and less at
+* 2 MHz, which settles with tau/2 (30 us) after the release. After 48 us below 1 MHz, and
+* 24 us above, the post script reads
 * the last of two windows of whole periods, each at least 5 us long
-.param trel=28u tset=24u
+.param trel=28u tset={fin > 1e6 ? 24e-6 : 48e-6}
 .param twin={ceil(5e-6*fin - 1e-9)/fin}
 .csparam trel={trel}
 .csparam tset={tset}

@@ -12,8 +12,9 @@ Vddd vddd 0 pwl(0 0 1u {vddd})
 Vcmi cmi 0 pwl(0 0 1u {vdd/2})
 
 * Reset, then four requests at VDDD with 10 ns edges; the 2 MHz clock runs inside the logic.
-* Each request wakes the macro from power-down, holds for 64 us and drops it again for 4 us.
-.param cycle=68u hold=64u
+* Each request wakes the macro from power-down, holds for 90 us, so that the
+* output has settled when its final value is read, and drops it again for 4 us.
+.param cycle=94u hold=90u
 .csparam tstop={2u+4*cycle}
 Vrst rst_n 0 pwl(0 0 0.5u 0 0.51u {vddd})
 Ven en 0 pwl(0 0 2u 0 2.01u {vddd} {2u+hold} {vddd} {2.01u+hold} 0

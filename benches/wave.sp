@@ -7,10 +7,11 @@ VINTAR waveform bench
 
 * One instance reads the shape (son = 1), then the sine of equal rms (son = 0). FAST is
 * released at 28 us for both. The crest-factor-3 pulses ride a large ripple in fast-settle,
-* and its reading leaves the fast-settle mode about 4 % high, to settle with tau/2 after
-* the release, so that shape is read 75 us after it; the others, and the sine, 24 us after.
+* and its reading leaves the fast-settle mode about 4 % high, to settle with tau/2 (30 us)
+* after the release, so that shape is read 110 us after it; the others, and the sine, 48 us
+* after.
 .param son=1
-.param trel=28u tsine=24u tshape={shape == 3 ? 75e-6 : 24e-6}
+.param trel=28u tsine=48u tshape={shape == 3 ? 110e-6 : 48e-6}
 .param twin={ceil(5e-6*fin - 1e-9)/fin}
 .csparam fin={fin}
 .csparam trel={trel}

@@ -77,3 +77,73 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Medium
      - The budget for systematic error becomes 0.6 % at every corner. A make target (mismatch-corners) runs the mismatch samples at slow_cold and fast_hot and records them.
      - make mismatch-corners, recorded in doc/mismatch-corners.log: sigma 3.2 % at slow_cold and 2.8 % at fast_hot, worst sample -6.7 % (slow_cold, 2 MHz), on the schematic at N = 16. The budget is not met yet; sine_err_mismatch stays pending.
+   * - L1
+     - `make` on a fresh clone read `--at fin=500e3,arms=0.2` as two values of fin, ran 33 runs with mismatch samples, and stopped with exit 2.
+     - High (first use)
+     - `make` runs one sine run at one point with no samples, and installs the Python packages it needs. .ci/run runs `make` before `make test`, as a new user would.
+     - .ci/run on a clean clone: `make` prints the reading, the true rms and the error.
+   * - L2
+     - Readings were taken about 10 us after the release of FAST, while the output still moved, and fast-settle had a gain of its own.
+     - High (every error row)
+     - Fast-settle changes the capacitance only: C_avg/8 stays on VAVG and 7/8 is held by a follower, joined on a 12 us gate edge. Every post script that reads a mean fails when its last window differs from the one before by more than 0.05 % of reading.
+     - tests/test_post.py and tests/test_measure.py (drifting records of either sign must fail); sine, wave and wakeup benches at every corner.
+   * - L3
+     - Mismatch came mostly from the averager's one-unit a = 1/32 output in weak inversion.
+     - High (binding row)
+     - A table of each block's share (doc/mismatch.md), then the a mirror at 7u/14u a unit, the Iden copies at 42u/7u and 64u/16u, the conveyor pair at 32u/4u: the averager's lines add up to 0.33 % against 0.35 %. The V-to-I conveyor (1.23 %) and the npn13G2 arrays now dominate, so the whole reading is still 2.26 % against 0.8 %.
+     - benches/mismatch_dc.py (DC input through the whole loop, mismatch in one block at a time, 10 seeds, tt); sine_err_mismatch, pending.
+   * - L4
+     - At N = 128 a 500 kHz sine run costs 3.0 times N = 16, and CI would pass 120 minutes on 2 cores.
+     - High (CI time)
+     - N = 32 (see L5 and the CPU table in the README). The maximum step comes from `make convergence`, only the measured nodes are saved, the wave bench runs one instance twice in one deck, and the wake-up bench runs one instance through four wake-ups with the clock inside the logic.
+     - README timing table from the whole run; doc/convergence.log.
+   * - L5
+     - Collector-substrate leakage of about 160 pA a unit put +9.6 % on core_law at fast_hot (N = 64).
+     - Medium (core_law)
+     - Leakage replicas in the dummy ring, biased like the arrays by an nMOS cascode, with a pMOS mirror (vintar_sqaux) returning their current into ISQ, into each input and into each A node.
+     - core_law at every corner on the extracted core: the leakage point reads under 0.1 % at fast_hot.
+   * - L6
+     - VOUT reached 0.78 V (tt) and 3.0 V (fast_hot) while PD was held during a VDDA ramp with VDDD low.
+     - High (ADC input)
+     - The level shifter's latch powers up in power-down, set by a capacitor from each latch node to the rail it must take.
+     - startup bench (whole macro held in power-down through a ramp) and wakeup bench: both fail when VOUT exceeds 0.1 V before PD is released.
+   * - L7
+     - A release of FAST at a phase the bench did not tune froze ripple on C_avg.
+     - High (wakeup, every reading)
+     - The capacitance-only fast-settle with a graded join; every bench releases FAST at a fixed 28 us.
+     - wakeup bench: one instance woken four times, the input's phase stepped an eighth of its period in each power-down, failing when VOUT leaves the 2 % band at or after READY.
+   * - L8
+     - The loops bench loaded the conveyor with a copy of a 16-unit core.
+     - Medium
+     - The loops bench loads the conveyor with vintar_sqdiv and vintar_sqaux, fed as the averager feeds them.
+     - stability_vi at every corner.
+   * - L9
+     - The beta helper saw 2.16 V and Q2 1.68 V at slow_cold.
+     - High (npn_vce)
+     - A clamp keeps each node B one VBE below V2, the helper sink is an eighth of the stack current, and each Q2 array collects through a diode of a quarter of its units.
+     - npn_vce at every corner (soa bench), and at the crossings (make crossings).
+   * - V1
+     - A graded release of the first cut's fast-settle passed through states of several times the gain.
+     - High (wakeup)
+     - As L2: the gain elements never change; only capacitance is joined.
+     - wakeup bench at every corner; fault_model will move C_avg/8 to C_avg/2 (pending with the model).
+   * - V2
+     - Release phases a whole clock cycle apart sample only two points of the ripple.
+     - High (wakeup)
+     - The input's phase steps by an eighth of its period (0.25 us at 500 kHz) between wake-ups, so the release meets four points of the 2f ripple. The clock stays a 2 MHz clock.
+     - wakeup bench, four wake-ups at every corner, judged by the worst.
+   * - V3
+     - No N meets both core_law and the mismatch line without cancelling the leakage.
+     - Medium
+     - Replicas as in L5; the grid is not narrowed.
+     - core_law at every corner, schematic and extracted.
+   * - V4
+     - The systematic lines of the budget did not add up.
+     - Medium
+     - The budget is kept per corner in the architecture. The measured whole reading is in the README; the 2 MHz line is not met extracted at fast_hot (sine_err, pending).
+     - sine_err, sine_err_mismatch, make mismatch-corners.
+   * - V5
+     - At N = 128 the priced benches passed 180 CPU-minutes.
+     - High (CI time)
+     - N = 32, chosen from the measured cost of a step and the wiring of the drawn core at 2 MHz.
+     - README timing table from the whole run.
