@@ -179,3 +179,14 @@ The core_idle bench at tt isolates the core (ideal class-AB inputs with 70 nA of
 | N = 32, extracted | -2.04 % | -4.05 % |
 
 On the schematic at N = 32 the same 2 MHz run reads -2.28 % at fast_hot, so the wiring costs 1.24 % there. Most of the remaining loss is still the wiring, which the idle branch must charge from its idle current before the input current reaches Q1 and Q2. The fast_hot reading at 2 MHz misses its 3 %. Status: open. Shorter loop rails (the A and B nets on fewer rows, or trunks on one side only) or a larger idle current in the conveyor are the next steps.
+
+## Fast-settle reading above the settled one
+With fast-settle by capacitance only, the reading still leaves fast-settle high and settles with tau/2 after the release, where tau is 59 us with the post-filter's 12 pF on the joined node. In a 150 us sine run (tt, 200 mV rms, 500 kHz, N = 64, schematic) VAVG itself sat at 0.4009 V in fast-settle against 0.3993 V settled, so the loop's own equilibrium in fast-settle is about 0.4 % high, not the follower's copy of it. The same run with crest-factor-3 pulses left fast-settle 3.9 % high. Three changes left the offset where it was:
+
+| attempt | change | reading 12 us and 120 us after the release |
+| --- | --- | --- |
+| 1 | Iden sinks back to 16u/4u | 0.4020 V, 0.4003 V |
+| 2 | averager conveyor pair and load back to 16u/2u and 4u/4u | 0.4012 V, 0.3993 V |
+| 3 | 1 Mohm of rppd before the follower's input, to filter the ripple it sees | 0.4028 V, 0.3996 V |
+
+The offset grows with the ripple on VAVG, which is eight times larger in fast-settle, so it points at a ripple-dependent bias of the loop, most likely the phase of the ripple against Ip^2 after the slow a = 1/32 mirror. Not mended. The benches read 48 us after the release below 1 MHz, 24 us above, and 110 us for the crest-factor-3 shape, so that the drift check passes.
