@@ -89,7 +89,7 @@ def main(argv):
         verdict = "converged" if worst < CONVERGED_PCT else "not converged"
         print(f"largest change {worst:.4f} % against {CONVERGED_PCT} %: {verdict}")
         return 0 if worst < CONVERGED_PCT else 1
-    print(f"VINTAR at {corner}, {at}")
+    print(f"VINTAR at {corner}, {at}, with the squarer/divider core as drawn and extracted")
     print(f"  reading   {figures['reading_v']:.5f} V")
     print(f"  true rms  {figures['true_rms_v']:.5f} V, so the ideal reading is {2 * figures['true_rms_v']:.5f} V")
     print(f"  error     {figures['err_pct']:+.3f} % of reading")
