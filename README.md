@@ -21,40 +21,47 @@ VINTAR is a true-RMS detector hard macro for the analog front end of a microcont
 
 ## Results
 
-Every figure below except core_law was measured on the schematic, before the squarer/divider core was drawn, from the run `signoff run signoff/vintar.toml` (or `signoff/sqdiv.toml` for the core) named in each row, at the typical corner (tt: 3.3 V, 27 C) unless the row says otherwise. Figures at the other corners and every open item are in signoff/pending and in doc/datasheet.md.
+The figures below come from one whole run of both configurations, `signoff run signoff/sqdiv.toml` and `signoff run signoff/vintar.toml`, on a clean clone through .ci/run. The squarer/divider core is simulated as drawn and extracted (capacitance only, with selft=0 on every npn13G2), every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). A reading is the mean of VOUT over the last window of whole periods, and every post script fails a reading whose last window differs from the one before by more than 0.05 %. Rows that are not met are listed with their figures in signoff/pending, which CI prints.
 
-| row | figure | limit | run |
+| row | worst figure, where | limit | status |
 | --- | --- | --- | --- |
-| function_typical: 200 mV rms sine at 500 kHz | -0.66 % of reading | within 3 % | `signoff run signoff/vintar.toml`, sine bench, tt |
-| sine_err at 200 kHz and 2 MHz | -1.02 %, -1.44 % (worst over the corners -2.19 %, fast_hot at 2 MHz) | within 3 % | same run, sine bench |
-| conformance, 25 to 500 mV rms | -2.34 % at 25 mV, -1.23 % to -0.63 % from 50 to 500 mV | within 2 %, **missed at 25 mV** | same run, sine bench |
-| square, triangle, crest factor 3 against a sine | -0.30 %, +0.06 %, -0.88 % (crest factor 3 -1.95 % at fast_hot) | within 1.5 %, **crest factor 3 missed at fast_hot** | same run, wave bench |
-| wakeup, 300 mV rms at 500 kHz, sequencer in d_cosim | 46.5 us | at most 60 us | same run, wakeup bench |
-| active_current at 500 mV rms | 237 uA | at most 360 uA | same run, supply bench |
-| powerdown_current (fast_hot, 3.6 V, 125 C) | 0.017 uA | at most 1 uA | same run, supply bench |
-| npn_vce | 1.85 V (2.16 V at slow_cold) | at most 1.6 V, **missed** | same run, soa bench |
-| stability_vi, _avg, _buf (worst over the corners) | 48, 70, 69 degrees | at least 45 | same run, loops bench |
-| startup (worst over the corners) | 7.9 us | at most 10 us | same run, startup bench |
-| sine_err_mismatch, 10 samples | -5.9 % to +3.5 % | within 3 %, **missed** (N = 16) | same run, sine bench with mismatch |
-| core_law over the current grid, drawn core extracted | -1.11 % to +0.31 % (-1.19 % to +0.22 % at slow_cold, -0.71 % to +0.45 % at fast_hot) | within 2 % | `signoff run signoff/sqdiv.toml`, core bench |
+| function_typical: 200 mV rms, 500 kHz | -0.34 %, tt | within 3 % | met |
+| function_corners | -0.43 %, fast_hot; slow_cold still drifts 0.051 % | within 3 % | open |
+| sine_err, 200 mV rms at 200 kHz and 2 MHz | -3.52 % at fast_hot, 2 MHz (-1.93 % at tt); the 200 kHz readings still drift 0.07 to 0.11 % | within 3 % | **missed** |
+| sine_err_mismatch, 10 samples at tt | -3.81 % to +2.29 % at 2 MHz; the 200 kHz readings still drift | within 3 % | **missed** |
+| conformance, 25 to 500 mV rms at 500 kHz, tt | -5.40 % at 25 mV, -2.42 % at 50 mV, -0.97 % to -0.06 % from 100 to 500 mV | within 2 % | **missed** |
+| square_vs_sine | -0.96 %, fast_hot; slow_cold still drifts | within 1.5 % | open |
+| triangle_vs_sine | +0.29 %, fast_hot; slow_cold still drifts | within 1.5 % | open |
+| crest3_vs_sine | -3.70 %, fast_hot (-2.22 % at tt) | within 1.5 % | **missed** |
+| wakeup, four release phases a corner | 46.8 us at every corner and phase; the final value moves 0.12 to 0.24 % between 4 us windows | at most 60 us | open |
+| active_current, 500 mV rms | 243.7 uA, tt | at most 360 uA | met |
+| powerdown_current | 0.52 uA, fast_hot | at most 1 uA | met |
+| npn_vce | 1.53 V, slow_cold | at most 1.6 V | met |
+| stability_vi, _avg, _buf | 48.0, 55.1, 69.3 degrees, fast_hot | at least 45 | met |
+| startup | 7.85 us, slow_cold | at most 10 us | met |
+| core_law, drawn core extracted (sqdiv) | -1.09 % to +0.27 % (tt), -1.16 % to +0.18 % (slow_cold), -0.73 % to +0.40 % (fast_hot) | within 2 % | met, SIGNOFF PASS with DRC, LVS and the layout fault |
+| ripple_200k (stretch) | not measured: the 200 kHz readings still drift | below 1 % | open |
 
-Rows that are missed, and every part not built yet (the Verilog-A model, the sequencer's own bench and flow, and three of the four planted faults), are listed with their figures in signoff/pending, which CI prints.
+The model, the sequencer's bench, reset test and flow, and two of the four planted faults are not built yet. The gain fault is planted but cannot be judged while function_corners is not met. The biggest open cause is a fast-settle offset: the loop leaves fast-settle about 0.4 % high at 500 kHz and more at 200 kHz and with crest factor 3, and that offset settles with tau/2 of about 30 us (doc/failures.md, "Fast-settle reading above the settled one").
 
 ### Simulation time
 
-The whole circuit holds 152 npn13G2, 192 hv MOS, 314 rppd units and 11 cap_cmim (4,728 circuit equations). Its first whole transient, the sine bench at tt (500 kHz, 50 us), took 6,467 accepted and 1,043 rejected steps and 44 CPU-seconds, inside the 10,000 steps and 3 CPU-minutes budgeted for a 500 kHz run. The table gives each bench's time in `signoff run signoff/vintar.toml` on this 8-core machine, as the sum over its runs of each run's wall time with one ngspice thread a run. The whole run took 12.8 minutes and about 101 CPU-minutes.
+The drawn core holds 318 npn13G2. The table gives each bench's time in the whole run, as the sum over its runs of each run's wall time with one ngspice thread a run, on this 8-core machine with eight runs at once (`python3 -m vintar.cputime build/signoff/vintar/spec`). The whole .ci/run took 40 minutes and 224 CPU-minutes, which is **over the 180 CPU-minutes budgeted**, so that a 2-core machine would pass CI's 120 minutes.
 
 | bench | runs | CPU-minutes | longest run |
 | --- | --- | --- | --- |
-| sine | 34 | 47.2 | 198 s (2 MHz) |
-| wave | 9 | 39.7 | 422 s (two instances, 500 kHz) |
-| wakeup | 3 | 8.8 | 203 s |
-| soa | 3 | 3.2 | 73 s |
-| supply | 2 | 1.4 | 42 s |
-| loops | 3 | 0.7 | 16 s |
-| startup | 3 | 0.3 | 6 s |
+| sine | 34 | 111.3 | 429 s |
+| wave | 9 | 42.9 | 371 s |
+| wakeup | 3 | 42.6 | 928 s (four wake-ups) |
+| soa | 3 | 5.1 | 122 s |
+| startup | 3 | 4.0 | 94 s |
+| supply | 2 | 2.4 | 74 s |
+| loops | 3 | 2.4 | 57 s |
+| core (sqdiv) | 3 | 2.6 | 72 s |
+| fault_gain (function_corners) | 3 | 6.6 | 149 s |
+| `make` reading | 1 | 2.1 | 128 s |
 
-The wave bench's longest run passes the budget's 3 CPU-minutes for a 500 kHz run because it simulates the shape and its sine side by side, and the 2 MHz sine run stays inside its 4 CPU-minutes.
+The maximum step is 1/200 of the input period (1/200 of 500 kHz in the wake-up bench, whose logic has a time precision of 10 ns). `make convergence` compares the sine bench with the same bench at half that step: at 2 MHz the reading moved by 0.025 % (0.39227 V against 0.39217 V, tt), just over the 0.02 % aimed at, and at 200 kHz and 500 kHz the convergence runs were still drifting, so no figure was taken there. The step was therefore not coarsened. The core has 32 units a loop device rather than the 128 planned: at 64 a 2 MHz run cost about 6 CPU-minutes, and the drawn core's wiring cost 2.4 % of reading at 2 MHz (doc/failures.md).
 
 ## Use
 
@@ -62,10 +69,10 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the sequencer for the wake-up bench, then simulates the whole circuit at typical (200 mV rms sine at 500 kHz) and prints the reading, the true RMS and the error |
+| `make` | installs the Python packages where missing, builds the sequencer for the wake-up bench, draws and extracts the squarer/divider core, then simulates the whole circuit at typical (one 200 mV rms sine at 500 kHz, no mismatch) and prints the reading, the true RMS and the error |
 | `make test` | runs the Python tests and the whole sign-off, `signoff run` on each configuration in signoff/ |
 
-`make layout` draws the squarer/divider core into build/layout/vintar_sqdiv.gds (doc/layout.md), and `make extracted` writes its extracted netlist with selft=0 on every npn13G2, build/extracted/vintar_sqdiv_selft0.spice. `make` and `make test` run both first, since both configurations simulate that netlist. `make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log. `make core-idle` runs the core alone at 2 MHz and with crest-factor-3 pulses, the record of the idle-branch recovery. `make datasheet` writes doc/datasheet.md and its plot from the last whole run, and `make stimulus` regenerates benches/stimulus.inc after a change to vintar/stimulus.py.
+`make layout` draws the squarer/divider core into build/layout/vintar_sqdiv.gds (doc/layout.md), and `make extracted` writes its extracted netlist with selft=0 on every npn13G2, build/extracted/vintar_sqdiv_selft0.spice. `make` and `make test` run both first, since both configurations simulate that netlist. `make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log; the log there is from the first cut (16 units a loop device) and has not been run again. `make crossings` runs each block's shortest bench (startup, loops, soa, core) at the crossings of the specification's ranges and records them in doc/crossings.log. `make convergence` runs the step convergence of the sine bench. `make core-idle` runs the core alone at 2 MHz and with crest-factor-3 pulses, the record of the idle-branch recovery. `make datasheet` writes doc/datasheet.md and its plot from the last whole run, and `make stimulus` regenerates benches/stimulus.inc after a change to vintar/stimulus.py.
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13 (with ngspice's d_cosim library ivlng), Magic 8.3 and KLayout 0.29 or later with its Python module (taken from PYTHON_EXE, or set KLAYOUT_PYTHON), GNU make, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages). `signoff` is the project's sign-off and is required: the last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
