@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand from the kit's model cards. A second reading of the plan and the specification added cases C1 and C2. Each finding below is kept with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A figure names the run that made it and comes from the schematic.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand from the kit's model cards. A second reading of the plan and the specification added cases C1 and C2, a review of the first landing findings L1 to L9, and a review of the revised plan V1 to V5. Each finding below is kept with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Figures in rows R1 to C2 come from the first cut's schematic; figures in rows L1 to V5 come from the whole run with the drawn core extracted, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -95,13 +95,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - L4
      - At N = 128 a 500 kHz sine run costs 3.0 times N = 16, and CI would pass 120 minutes on 2 cores.
      - High (CI time)
-     - N = 32 (see L5 and the CPU table in the README). The maximum step comes from `make convergence`, only the measured nodes are saved, the wave bench runs one instance twice in one deck, and the wake-up bench runs one instance through four wake-ups with the clock inside the logic.
-     - README timing table from the whole run; doc/convergence.log.
+     - N = 32. Only the measured nodes are saved, the wave bench runs one instance twice in one deck, and the wake-up bench runs one instance through four wake-ups with the clock inside the logic. Not closed: the whole run took 224 CPU-minutes, because the readings must wait 48 us (110 us for crest factor 3) after the release for the fast-settle offset to settle, and the step convergence at 2 MHz was 0.025 % at 1/200 of the period, so the step was not coarsened.
+     - README timing table from the whole run (.ci/run on a clean clone).
    * - L5
      - Collector-substrate leakage of about 160 pA a unit put +9.6 % on core_law at fast_hot (N = 64).
      - Medium (core_law)
      - Leakage replicas in the dummy ring, biased like the arrays by an nMOS cascode, with a pMOS mirror (vintar_sqaux) returning their current into ISQ, into each input and into each A node.
-     - core_law at every corner on the extracted core: the leakage point reads under 0.1 % at fast_hot.
+     - core_law at every corner on the extracted core (sqdiv, SIGNOFF PASS): -0.73 % to +0.40 % at fast_hot, the leakage point +0.08 %.
    * - L6
      - VOUT reached 0.78 V (tt) and 3.0 V (fast_hot) while PD was held during a VDDA ramp with VDDD low.
      - High (ADC input)
@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A release of FAST at a phase the bench did not tune froze ripple on C_avg.
      - High (wakeup, every reading)
      - The capacitance-only fast-settle with a graded join; every bench releases FAST at a fixed 28 us.
-     - wakeup bench: one instance woken four times, the input's phase stepped an eighth of its period in each power-down, failing when VOUT leaves the 2 % band at or after READY.
+     - wakeup bench: one instance woken four times, the input's phase stepped an eighth of its period in each power-down, failing when VOUT leaves the 2 % band at or after READY: 46.8 us at every corner and phase, but its final value still moves 0.12 to 0.24 % between 4 us windows, so the row is open.
    * - L8
      - The loops bench loaded the conveyor with a copy of a 16-unit core.
      - Medium
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The beta helper saw 2.16 V and Q2 1.68 V at slow_cold.
      - High (npn_vce)
      - A clamp keeps each node B one VBE below V2, the helper sink is an eighth of the stack current, and each Q2 array collects through a diode of a quarter of its units.
-     - npn_vce at every corner (soa bench), and at the crossings (make crossings).
+     - npn_vce at every corner (soa bench): 1.53 V worst, slow_cold; and at the crossings (make crossings, doc/crossings.log).
    * - V1
      - A graded release of the first cut's fast-settle passed through states of several times the gain.
      - High (wakeup)
@@ -145,5 +145,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - V5
      - At N = 128 the priced benches passed 180 CPU-minutes.
      - High (CI time)
-     - N = 32, chosen from the measured cost of a step and the wiring of the drawn core at 2 MHz.
+     - N = 32, from the measured cost of a 2 MHz run at 64 (about 6 CPU-minutes) and the drawn core's wiring at 2 MHz. The table still does not close: 224 CPU-minutes in the whole run, open.
      - README timing table from the whole run.
