@@ -190,3 +190,6 @@ With fast-settle by capacitance only, the reading still leaves fast-settle high 
 | 3 | 1 Mohm of rppd before the follower's input, to filter the ripple it sees | 0.4028 V, 0.3996 V |
 
 The offset grows with the ripple on VAVG, which is eight times larger in fast-settle, so it points at a ripple-dependent bias of the loop, most likely the phase of the ripple against Ip^2 after the slow a = 1/32 mirror. Not mended. The benches read 48 us after the release below 1 MHz, 24 us above, and 110 us for the crest-factor-3 shape, so that the drift check passes.
+
+## Core law at the crossing of slow MOS and fast passives
+`make crossings` ran each block's shortest bench at four crossings of the specification's ranges (doc/crossings.log). Every start-up, loop and collector-emitter figure held, but the core alone read -2.02 % of law error at ss MOS with bcs rppd and cap_cmim (2.7 V, 27 C), against 2 %. Not mended yet; it is listed in signoff/pending.
