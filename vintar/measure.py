@@ -133,6 +133,11 @@ def deviation_pct(reading_shape, rms_shape, reading_sine, rms_sine):
     return 100.0 * ((reading_shape / rms_shape) / (reading_sine / rms_sine) - 1.0)
 
 
+def _crossing(time, value, level, k):
+    """Time at which value passes level between samples k and k + 1, interpolated."""
+    return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
+
+
 def first_rise(time, value, level, after=None):
     """First time value crosses level upwards (after a given time), interpolated."""
     start = 0 if after is None else int(np.searchsorted(time, after))
@@ -140,8 +145,7 @@ def first_rise(time, value, level, after=None):
     index = np.nonzero(~above[:-1] & above[1:])[0]
     if index.size == 0:
         raise MeasureError(f"signal never rises through {level:g} V after {0 if after is None else after:g} s")
-    k = start + index[0]
-    return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
+    return _crossing(time, value, level, start + index[0])
 
 
 def first_fall(time, value, level, after=None):
@@ -172,11 +176,8 @@ def wake_time_us(time, vout, ready, request, logic_level, fin, band=0.02, window
 def edges(time, value, level):
     """Times of every rising and every falling crossing of level, interpolated."""
     above = value > level
-    def cross(index):
-        k = index
-        return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
-    rises = [cross(k) for k in np.nonzero(~above[:-1] & above[1:])[0]]
-    falls = [cross(k) for k in np.nonzero(above[:-1] & ~above[1:])[0]]
+    rises = [_crossing(time, value, level, k) for k in np.nonzero(~above[:-1] & above[1:])[0]]
+    falls = [_crossing(time, value, level, k) for k in np.nonzero(above[:-1] & ~above[1:])[0]]
     return rises, falls
 
 
