@@ -46,7 +46,7 @@ The model, the sequencer's bench, reset test and flow, and two of the four plant
 
 ### Simulation time
 
-The drawn core holds 318 npn13G2. The table gives each bench's time in the whole run, as the sum over its runs of each run's wall time with one ngspice thread a run, on this 8-core machine with eight runs at once (`python3 -m vintar.cputime build/signoff/vintar/spec`). The whole .ci/run took 40 minutes and 224 CPU-minutes, which is **over the 180 CPU-minutes budgeted**, so that a 2-core machine would pass CI's 120 minutes.
+The drawn core holds 318 npn13G2. The table gives each bench's time in the whole run, as the sum over its runs of each run's wall time with one ngspice thread a run, on this 8-core machine with eight runs at once (`python3 -m vintar.cputime build/signoff/vintar/spec`). Two whole .ci/runs on clean clones took 40 minutes and 224 CPU-minutes, and 34 minutes and 191 CPU-minutes on a less loaded machine (time as reported by the shell, user), with the same figures. Both are **over the 180 CPU-minutes budgeted**, so a 2-core machine would come close to CI's 120 minutes. The last run ended 44 passed, 0 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF OPEN.
 
 | bench | runs | CPU-minutes | longest run |
 | --- | --- | --- | --- |
