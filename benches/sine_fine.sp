@@ -1,4 +1,5 @@
 VINTAR sine bench at half the maximum step, for the convergence runs
-.param steps=400
+.options method=gear reltol=1e-4
+.param steps={fin > 1e6 ? 500 : 400}
 .include benches/sine_body.inc
 .end

@@ -12,9 +12,11 @@ Vddd vddd 0 pwl(0 0 1u {vddd})
 Vcmi cmi 0 pwl(0 0 1u {vdd/2})
 
 * Reset, then four requests at VDDD with 10 ns edges; the 2 MHz clock runs inside the logic.
-* Each request wakes the macro from power-down, holds for 90 us, so that the
+* Each request wakes the macro from power-down, holds for 60 us, so that the
 * output has settled when its final value is read, and drops it again for 4 us.
-.param cycle=94u hold=90u
+.param cycle=64u hold=60u
+* the input's phase steps in the middle of each 4 us power-down
+.param tphase={hold+4u}
 .csparam tstop={2u+4*cycle}
 Vrst rst_n 0 pwl(0 0 0.5u 0 0.51u {vddd})
 Ven en 0 pwl(0 0 2u 0 2.01u {vddd} {2u+hold} {vddd} {2.01u+hold} 0
@@ -36,8 +38,11 @@ Rfast fast_drv fast 1k
 * 300 mV rms at 500 kHz on the bench common mode, each through 50 ohm. The input's phase
 * steps by an eighth of its period in the power-down before each request, so that the
 * release of FAST, which falls on a clock edge, meets the fast-settle ripple at four phases.
+* The step time is a parameter of its own: written as a sum inside the B-source's
+* expression, it was read as time - hold + 4 us, and the phase stepped 8 us early, inside
+* the last reading window.
 Rcm cmi vcm 50
-Bin vin_src cmi v = {arms*sqrt(2)}*sin({2*pi*fin}*(time - {0.125/fin}*(floor((time - {hold+4e-6})/{cycle}) + 1)))
+Bin vin_src cmi v = {arms*sqrt(2)}*sin({2*pi*fin}*(time - {0.125/fin}*(floor((time - {tphase})/{cycle}) + 1)))
 Rin vin_src vin 50
 
 Xdut vdda 0 vddd vin vcm vout pd fast vintar_top

@@ -57,8 +57,9 @@ XCwNDI NDI VSSA cparasitic c=30f
 
 * Follower that holds the 7/8 part of C_avg in fast-settle. Its input is a gate on VAVG.
 * It runs whenever the bias does, and only its output switch follows FAST: turning the
-* pair off would dump its gate charge onto VAVG and VHOLD.
-.subckt vintar_avg_hold VDDA VSSA IN OUT VBP FASTH
+* pair off would dump its gate charge onto VAVG and VHOLD. F, its output before the
+* switch, also drives the post-filter in both modes.
+.subckt vintar_avg_hold VDDA VSSA IN OUT VBP FASTH F
 
 * 0.5 uA tail
 XMH0 NT VBP VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -110,6 +111,30 @@ XR13 N13 N14 VSSA rppd w=1u l=23.8u b=0
 XR14 N14 N15 VSSA rppd w=1u l=23.8u b=0
 XR15 N15 B VSSA rppd w=1u l=23.8u b=0
 .ends vintar_avg_r16
+
+* twenty narrow rppd units of 24.7 kohm in series, 494 kohm, for the ripple filters
+.subckt vintar_avg_rh20 A B VSSA
+XR00 A N1 VSSA rppd w=0.5u l=47.6u b=0
+XR01 N1 N2 VSSA rppd w=0.5u l=47.6u b=0
+XR02 N2 N3 VSSA rppd w=0.5u l=47.6u b=0
+XR03 N3 N4 VSSA rppd w=0.5u l=47.6u b=0
+XR04 N4 N5 VSSA rppd w=0.5u l=47.6u b=0
+XR05 N5 N6 VSSA rppd w=0.5u l=47.6u b=0
+XR06 N6 N7 VSSA rppd w=0.5u l=47.6u b=0
+XR07 N7 N8 VSSA rppd w=0.5u l=47.6u b=0
+XR08 N8 N9 VSSA rppd w=0.5u l=47.6u b=0
+XR09 N9 N10 VSSA rppd w=0.5u l=47.6u b=0
+XR10 N10 N11 VSSA rppd w=0.5u l=47.6u b=0
+XR11 N11 N12 VSSA rppd w=0.5u l=47.6u b=0
+XR12 N12 N13 VSSA rppd w=0.5u l=47.6u b=0
+XR13 N13 N14 VSSA rppd w=0.5u l=47.6u b=0
+XR14 N14 N15 VSSA rppd w=0.5u l=47.6u b=0
+XR15 N15 N16 VSSA rppd w=0.5u l=47.6u b=0
+XR16 N16 N17 VSSA rppd w=0.5u l=47.6u b=0
+XR17 N17 N18 VSSA rppd w=0.5u l=47.6u b=0
+XR18 N18 N19 VSSA rppd w=0.5u l=47.6u b=0
+XR19 N19 B VSSA rppd w=0.5u l=47.6u b=0
+.ends vintar_avg_rh20
 
 .subckt vintar_avg VDDA VSSA ISQ IB PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL
 
@@ -170,9 +195,10 @@ XRa13 RA208 RA224 VSSA vintar_avg_r16
 XRa14 RA224 RA240 VSSA vintar_avg_r16
 XRa15 RA240 VSSA VSSA vintar_avg_r16
 * C_avg, 25 pF: 3.1 pF on VAVG, seven plates on VHOLD
-* The VAVG plate is 2.0 pF, since the follower and conveyor gates and the mirror drain add
-* about 1.1 pF there, so that tau_fast stays at R_avg C_avg / 8.
-XCa0 VAVG VSSA cap_cmim w=36.5u l=36.5u
+* The VAVG plate is 1.7 pF, since the mirror drain and, below the ripple filters' poles,
+* the filters' capacitors and the follower and conveyor gates add about 1.4 pF there, so
+* that tau_fast stays at R_avg C_avg / 8.
+XCa0 VAVG VSSA cap_cmim w=33.7u l=33.7u
 XCa1 VHOLD VSSA cap_cmim w=45.6u l=45.6u
 XCa2 VHOLD VSSA cap_cmim w=45.6u l=45.6u
 XCa3 VHOLD VSSA cap_cmim w=45.6u l=45.6u
@@ -182,7 +208,12 @@ XCa6 VHOLD VSSA cap_cmim w=45.6u l=45.6u
 XCa7 VHOLD VSSA cap_cmim w=45.6u l=45.6u
 
 * fast-settle: the follower holds VHOLD at VAVG's level while FAST
-Xhold VDDA VSSA VAVG VHOLD VBP FASTH vintar_avg_hold
+* Its input sees VAVG through 1 Mohm, a pole of about 110 kHz with its pair's gate, so
+* that it holds VHOLD at VAVG's mean: fed with the whole fast-settle ripple (8 % peak to
+* peak at 200 kHz), its output sat about 0.6 % high, and the join carried that to VAVG.
+XRhf0 VAVG VAVGM VSSA vintar_avg_rh20
+XRhf1 VAVGM VAVGH VSSA vintar_avg_rh20
+Xhold VDDA VSSA VAVGH VHOLD VBP FASTH VFOL vintar_avg_hold
 
 * join VHOLD to VAVG on an RC gate edge of about 12 us (1.5 Mohm, 8 pF); the switch
 * turns on over a few us, several input periods, starting about 4 us after FAST falls
@@ -253,11 +284,27 @@ XRg59 RG59 GJ VSSA rppd w=0.5u l=47.6u b=0
 XCg GJ VSSA cap_cmim w=73u l=73u
 
 * conveyor
-Xconv VDDA VSSA VAVG FB FB VBP VCASP PDH PDHB IDENP IDENN vintar_avg_conv
+* It takes VAVG through a low-pass of about 80 kHz (3.46 Mohm, 0.3 pF and its own gate):
+* the a mirror and the Iden path lag at the ripple's frequency, and a divisor that
+* carries the fast-settle ripple with that lag raised the loop's fast-settle level by
+* 0.4 % at 500 kHz and 2 % at 200 kHz over its settled one. The pole sits above the
+* fast-settle loop's crossover of about 65 kHz, and its capacitance loads VAVG only
+* below it; an RC with 3.1 pF there had doubled tau_fast (doc/failures.md).
+XRif0 VAVG VIF1 VSSA vintar_avg_rh20
+XRif1 VIF1 VIF2 VSSA vintar_avg_rh20
+XRif2 VIF2 VIF3 VSSA vintar_avg_rh20
+XRif3 VIF3 VIF4 VSSA vintar_avg_rh20
+XRif4 VIF4 VIF5 VSSA vintar_avg_rh20
+XRif5 VIF5 VIF6 VSSA vintar_avg_rh20
+XRif6 VIF6 VAVGF VSSA vintar_avg_rh20
+XCif VAVGF VSSA cap_cmim w=14.1u l=14.1u
+Xconv VDDA VSSA VAVGF FB FB VBP VCASP PDH PDHB IDENP IDENN vintar_avg_conv
 
-* post-filter, 26 units and 12 pF
-* It hangs on VHOLD, so that its 12 pF never loads VAVG in fast-settle.
-XRp00 VHOLD RP1 VSSA rppd w=1u l=23.8u b=0
+* post-filter, 26 units and 12 pF, outside the loop (design review R5)
+* It hangs on the follower's output, so that its 12 pF loads neither VAVG nor VHOLD:
+* tau stays at R_avg C_avg = 40 us instead of 59 us, and the reading settles with
+* tau/2 after the release of FAST.
+XRp00 VFOL RP1 VSSA rppd w=1u l=23.8u b=0
 XRp01 RP1 RP2 VSSA rppd w=1u l=23.8u b=0
 XRp02 RP2 RP3 VSSA rppd w=1u l=23.8u b=0
 XRp03 RP3 RP4 VSSA rppd w=1u l=23.8u b=0

@@ -189,7 +189,35 @@ With fast-settle by capacitance only, the reading still leaves fast-settle high 
 | 2 | averager conveyor pair and load back to 16u/2u and 4u/4u | 0.4012 V, 0.3993 V |
 | 3 | 1 Mohm of rppd before the follower's input, to filter the ripple it sees | 0.4028 V, 0.3996 V |
 
-The offset grows with the ripple on VAVG, which is eight times larger in fast-settle, so it points at a ripple-dependent bias of the loop, most likely the phase of the ripple against Ip^2 after the slow a = 1/32 mirror. Not mended. The benches read 48 us after the release below 1 MHz, 24 us above, and 110 us for the crest-factor-3 shape, so that the drift check passes.
+The offset grows with the ripple on VAVG, which is eight times larger in fast-settle. Its cause was then found with ideal elements in a copy of the averager (sine bench, tt, 200 mV rms, 500 kHz, extracted core, FAST held to 40 us and the run taken to 240 us): the fast-settle level stood above the settled one by +0.41 % as drawn, +0.41 % with the Iden path replaced by a controlled source (Iden = VAVG/50 kohm), +0.48 % with the a = 1/32 mirror replaced by a controlled source, and -0.04 % with both replaced. The ripple on Iden should sit in quadrature with Ip^2, as an integrator's does; each of the two paths adds a lag at the ripple's frequency (about 50 and 70 degrees at 1 MHz, fitted to the three figures), and the mean of Ip^2/Iden then grows with the sine of the added lag. The ripple, and with it the offset, is about twelve times smaller in normal mode.
+
+| attempt | change | fast-settle level against settled, 500 kHz | kept |
+| --- | --- | --- | --- |
+| 4 | 25, 50 and 75 kohm of rppd in series with the VAVG plate, a lead against the lag | VAVG in fast-settle 0.40046, 0.40069, 0.40095 V against 0.40033 V without: larger, since the lag is past 90 degrees | no |
+| 5 | RC low-pass (300 kohm, 3.1 pF) between VAVG and the averager's conveyor, so that little ripple reaches Iden | -0.02 % (200 kHz: +0.46 % against +1.09 %), but the overshoot of VAVG after the release of PD (to about 1 V) then decays with tau_fast instead of about tau_fast/2, and fast-settle needs about 44 us instead of 28; with 100 kohm, +0.08 % and the same slow decay | no |
+| 6 | post-filter driven by the follower's output instead of hanging on VHOLD, outside the loop as design review R5 places it | offset unchanged, but it now settles with tau/2 of 17 to 29 us over the corners instead of 32 us at tt (tau = R_avg C_avg = 40 us) | yes |
+| 7 | the RC of attempt 5 driven by the follower's output, so that its capacitor does not load VAVG | the follower started late after the release of PD: VAVG rose to 2.5 V and rang, and at slow_cold the reading was still 28 % low when FAST fell | no |
+| 8 | the low-pass of attempt 5 made of 3.5 Mohm and 0.3 pF (about 80 kHz with the conveyor's gate), which adds little capacitance to VAVG, and 1 Mohm before the follower's input | fast-settle level against settled: -0.04 % at 500 kHz and +0.09 % at 200 kHz (tt), +0.10 % (fast_hot) and -0.25 % (slow_cold) at 200 kHz; no overshoot after the release of PD | yes |
+
+Attempt 8 needed the follower's input filter too: with the divisor filtered alone, VAVG's fast-settle level was right (-0.03 % at 200 kHz, tt), but the reading jumped +0.67 % at the join, because the follower, fed with the whole fast-settle ripple (8 % peak to peak at 200 kHz), held VHOLD above VAVG's mean. These runs used 134 filter units; the circuit has 140 (seven strings of twenty).
+
+Status: mended. After the release the reading now stays within 0.12 % of its settled value from 22 us on at 200 kHz and from 10 us on at 500 kHz (tt, slow_cold and fast_hot at 200 kHz, tt at 500 kHz, runs taken to 90 us after the release), and the sine bench reads the window that ends 30 us after the release (14 us at 2 MHz). At 25 and 50 mV rms (500 kHz, tt) the reading first rises by up to 0.34 % and settles with tau/2, so those read the window that ends 74 us after the release.
 
 ## Core law at the crossing of slow MOS and fast passives
 `make crossings` ran each block's shortest bench at four crossings of the specification's ranges (doc/crossings.log). Every start-up, loop and collector-emitter figure held, but the core alone read -2.02 % of law error at ss MOS with bcs rppd and cap_cmim (2.7 V, 27 C), against 2 %. Not mended yet; it is listed in signoff/pending.
+
+## Wake-up reading moved inside its last window
+The wakeup bench's final value moved by 0.12 to 0.24 % between its last two 4 us windows at every corner, although VOUT settled smoothly up to 84 us after each request. The input's phase, meant to step in the middle of each power-down, stepped 8 us before the request ended: in the B-source's expression `floor((time - {hold+4e-6})/{cycle})` the sum was read as time - hold + 4 us (an ngspice deck with that source alone switched at 86 us instead of 94 us). The step time is now a parameter of its own, and the same deck switches at 94 us. With the reading undisturbed, each request now holds for 70 us instead of 90 us.
+
+## CPU time of the whole run
+Beside the earlier reading (L4), these were tried against the 180 CPU-minutes:
+
+| attempt | change | figure | kept |
+| --- | --- | --- | --- |
+| 1 | reltol 1e-3, the ngspice default, in the sine bench | 2 MHz run at tt: 24,875 accepted steps and 335 s against 27,467 and 420 s, reading moved by 0.004 %; but the 500 kHz run at tt stopped at 2.67 us, just after the release of PD, with a time step too small in a core npn13G2 | no |
+| 2 | method=trap | 2 MHz run at tt: 393 s against 420 s, reading moved by 0.03 % | no |
+| 3 | post-filter outside the loop (above) and each frequency's reading at the first window that passes the drift check at every corner with margin | the 2 MHz run ends 14 us after the release instead of 34 us | yes |
+| 4 | wake-up bench's logic precision of 25 ns, for a step of 25 ns | Icarus takes a time precision of 1, 10 or 100 units only, and 100 ns is a twentieth of the input period | no |
+
+## Join at full scale at slow_cold
+With the ripple filters in place, the wave bench at slow_cold read both the 500 mV rms square wave and its sine 0.64 to 0.74 % low about 30 us after the release of FAST, and recovered with tau/2 (runs taken to 110 us after the release); at tt the same readings moved by less than 0.07 %, and at 250 mV rms by less than 0.33 % at any corner. The dip comes when the join switch closes, so VHOLD stood below VAVG at 1.0 V, most likely the follower near the top of its input range at 2.7 V and -40 C (its pair's n-well sits on VDDA). Not mended: the wave bench reads the square, the triangle and their sine 74 us after the release, where the drift check passes.
