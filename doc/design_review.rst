@@ -35,7 +35,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R5
      - At fast_hot tau is 33 us and the 2f ripple at 200 kHz is 1.2 % against the 1 % stretch row.
      - Low (stretch row)
-     - A post-filter of 26 rppd units and 12 pF (83 kHz) between VAVG and the buffer, outside the loop.
+     - A post-filter of 26 rppd units and 12 pF (83 kHz) between VAVG and the buffer, outside the loop. It first hung on the joined node VHOLD, inside the loop, where its 12 pF made tau 59 us; it is now driven by the fast-settle follower's output, and tau is R_avg C_avg = 40 us.
      - ripple_200k at every corner; the wakeup bench includes the filter's delay.
    * - R6
      - Ten mismatch samples against 1.4 % systematic error and 1.0 % sigma fail half the time.
@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - L2
      - Readings were taken about 10 us after the release of FAST, while the output still moved, and fast-settle had a gain of its own.
      - High (every error row)
-     - Fast-settle changes the capacitance only: C_avg/8 stays on VAVG and 7/8 is held by a follower, joined on a 12 us gate edge. Every post script that reads a mean fails when its last window differs from the one before by more than 0.05 % of reading.
+     - Fast-settle changes the capacitance only: C_avg/8 stays on VAVG and 7/8 is held by a follower, joined on a 12 us gate edge. Every post script that reads a mean fails when its last window differs from the one before by more than 0.05 % of reading. The loop still left fast-settle 0.4 % (500 kHz) to 2 % (200 kHz) high, because the a mirror and the Iden path lag at the ripple's frequency (found by replacing each with a controlled source); the divisor and the follower now see VAVG through low-pass filters, and the readings are taken 14 to 30 us after the release (74 us at 25 and 50 mV rms and for the 500 mV rms waveforms).
      - tests/test_post.py and tests/test_measure.py (drifting records of either sign must fail); sine, wave and wakeup benches at every corner.
    * - L3
      - Mismatch came mostly from the averager's one-unit a = 1/32 output in weak inversion.

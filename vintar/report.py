@@ -81,7 +81,7 @@ def main(argv):
         print(f"report: {exc}", file=sys.stderr)
         return 1
     if converge:
-        print("# Written by make convergence: sine bench at its maximum step and at half of it, schematic")
+        print("# Written by make convergence: sine bench at its maximum step and at half of it, extracted core")
         worst = 0.0
         for corner, at, coarse, fine, change in pairs:
             print(f"{corner} {at}: {coarse:.6f} V, at half the step {fine:.6f} V, change {change:+.4f} %")

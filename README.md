@@ -25,24 +25,24 @@ The figures below come from one whole run of both configurations, `signoff run s
 
 | row | worst figure, where | limit | status |
 | --- | --- | --- | --- |
-| function_typical: 200 mV rms, 500 kHz | -0.34 %, tt | within 3 % | met |
-| function_corners | -0.43 %, fast_hot; slow_cold still drifts 0.051 % | within 3 % | open |
-| sine_err, 200 mV rms at 200 kHz and 2 MHz | -3.52 % at fast_hot, 2 MHz (-1.93 % at tt); the 200 kHz readings still drift 0.07 to 0.11 % | within 3 % | **missed** |
-| sine_err_mismatch, 10 samples at tt | -3.81 % to +2.29 % at 2 MHz; the 200 kHz readings still drift | within 3 % | **missed** |
-| conformance, 25 to 500 mV rms at 500 kHz, tt | -5.40 % at 25 mV, -2.42 % at 50 mV, -0.97 % to -0.06 % from 100 to 500 mV | within 2 % | **missed** |
-| square_vs_sine | -0.96 %, fast_hot; slow_cold still drifts | within 1.5 % | open |
-| triangle_vs_sine | +0.29 %, fast_hot; slow_cold still drifts | within 1.5 % | open |
-| crest3_vs_sine | -3.70 %, fast_hot (-2.22 % at tt) | within 1.5 % | **missed** |
-| wakeup, four release phases a corner | 46.8 us at every corner and phase; the final value moves 0.12 to 0.24 % between 4 us windows | at most 60 us | open |
-| active_current, 500 mV rms | 243.7 uA, tt | at most 360 uA | met |
+| function_typical: 200 mV rms, 500 kHz | -0.51 %, tt | within 3 % | met |
+| function_corners | -0.59 %, slow_cold | within 3 % | met |
+| sine_err, 200 mV rms at 200 kHz and 2 MHz | -3.54 % at fast_hot, 2 MHz (-2.05 % at tt, -2.12 % at slow_cold); -0.41 % to -0.01 % at 200 kHz | within 3 % | **missed** |
+| sine_err_mismatch, 10 samples at tt | -3.71 % to +1.66 % over the 12 samples that settled; 8 samples still drift at their reading window (doc/failures.md) | within 3 % | **missed** |
+| conformance, 25 to 500 mV rms at 500 kHz, tt | -5.45 % at 25 mV, -2.47 % at 50 mV, -1.05 % to -0.30 % from 100 to 500 mV | within 2 % | **missed** |
+| square_vs_sine | -0.82 %, slow_cold | within 1.5 % | met |
+| triangle_vs_sine | +0.08 %, fast_hot | within 1.5 % | met |
+| crest3_vs_sine | -4.26 %, fast_hot (-2.75 % at tt, -2.57 % at slow_cold) | within 1.5 % | **missed** |
+| wakeup, four release phases a corner | 46.76 us at every corner and phase (READY decides; VOUT inside 2 % after 13.8 to 27.4 us) | at most 60 us | met |
+| active_current, 500 mV rms | 243.4 uA, tt | at most 360 uA | met |
 | powerdown_current | 0.52 uA, fast_hot | at most 1 uA | met |
 | npn_vce | 1.53 V, slow_cold | at most 1.6 V | met |
 | stability_vi, _avg, _buf | 48.0, 55.1, 69.3 degrees, fast_hot | at least 45 | met |
 | startup | 7.85 us, slow_cold | at most 10 us | met |
 | core_law, drawn core extracted (sqdiv) | -1.09 % to +0.27 % (tt), -1.16 % to +0.18 % (slow_cold), -0.73 % to +0.40 % (fast_hot) | within 2 % | met, SIGNOFF PASS with DRC, LVS and the layout fault |
-| ripple_200k (stretch) | not measured: the 200 kHz readings still drift | below 1 % | open |
+| ripple_200k (stretch) | 0.074 %, fast_hot | below 1 % | met |
 
-The model, the sequencer's bench, reset test and flow, and two of the four planted faults are not built yet. The gain fault is planted but cannot be judged while function_corners is not met. The biggest open cause is a fast-settle offset: the loop leaves fast-settle about 0.4 % high at 500 kHz and more at 200 kHz and with crest factor 3, and that offset settles with tau/2 of about 30 us (doc/failures.md, "Fast-settle reading above the settled one").
+The gain fault (one R_fb unit shorted) is caught by function_corners. The model, the sequencer's bench, reset test and flow, and the model and logic faults are not built yet. The fast-settle offset that held every reading back before (the loop left fast-settle 0.4 % high at 500 kHz and 2 % at 200 kHz, from the lag of the a mirror and the Iden path at the ripple's frequency) is mended by low-pass filters before the divisor and before the fast-settle follower, and the readings are now taken 14 to 30 us after the release (doc/failures.md, "Fast-settle reading above the settled one"). With mismatch, part of that offset and the follower's offset remain.
 
 ### Simulation time
 

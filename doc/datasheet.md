@@ -13,22 +13,22 @@ percentages of reading against twice the true rms of the applied waveform, edges
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| sine at 200 mV rms, 200 kHz and 2 MHz, untrimmed, extracted core, every corner | at least -3, at most 3 |  | % |  |  |  | not measured |
+| sine at 200 mV rms, 200 kHz and 2 MHz, untrimmed, extracted core, every corner | at least -3, at most 3 | -3.5408 | % | fast_hot arms=0.2 fin=2000000.0 | -3.5408 | -0.0126 | missed on the schematic |
 | the same, every sample of a fixed-seed mismatch run at typical | at least -3, at most 3 |  | % |  |  |  | not measured |
-| sine from 25 to 500 mV rms at 500 kHz, untrimmed, typical | at least -2, at most 2 | -5.4046 | % | tt arms=0.025 fin=500000.0 | -5.4046 | -0.0592 | missed on the schematic |
-| square wave at 500 mV rms against a sine of equal rms, 500 kHz, every corner | at least -1.5, at most 1.5 |  | % |  |  |  | not measured |
-| triangle wave at 500 mV rms against a sine of equal rms, 500 kHz, every corner | at least -1.5, at most 1.5 |  | % |  |  |  | not measured |
-| zero-mean pulse train of crest factor 3 (10 % duty) at 250 mV rms against a sine of equal rms, 500 kHz, every corner | at least -1.5, at most 1.5 |  | % |  |  |  | not measured |
-| power-down to ready with VOUT within 2 % of final, 300 mV rms at 500 kHz, sequencer acting, every corner | at most 60 |  | us |  |  |  | not measured |
-| supply current at 500 mV rms, 500 kHz sine | at most 360 | 243.69 | uA | tt | 243.69 | 243.69 | met on the schematic |
-| all supply current of the macro in power-down, taken from a transient | at most 1 | 0.5235 | uA | fast_hot | 0.5235 | 0.5235 | met on the schematic |
-| largest collector-emitter voltage of any npn13G2 at full scale and across power-down and wake-up, every corner | at most 1.6 | 1.533 | V | slow_cold | 0.27619 | 1.533 | met on the schematic |
-| whole circuit, sine at 200 mV rms and 500 kHz | at least -3, at most 3 | -0.3382 | % | tt arms=0.2 fin=500000.0 | -0.3382 | -0.3382 | met on the schematic |
-| whole circuit, sine at 200 mV rms and 500 kHz, every corner | at least -3, at most 3 |  | % |  |  |  | not measured |
+| sine from 25 to 500 mV rms at 500 kHz, untrimmed, typical | at least -2, at most 2 | -5.4494 | % | tt arms=0.025 fin=500000.0 | -5.4494 | -0.297 | missed on the schematic |
+| square wave at 500 mV rms against a sine of equal rms, 500 kHz, every corner | at least -1.5, at most 1.5 | -0.8203 | % | slow_cold shape=1 | -0.8203 | -0.6288 | met on the schematic |
+| triangle wave at 500 mV rms against a sine of equal rms, 500 kHz, every corner | at least -1.5, at most 1.5 | 0.0779 | % | fast_hot shape=2 | 0.0135 | 0.0779 | met on the schematic |
+| zero-mean pulse train of crest factor 3 (10 % duty) at 250 mV rms against a sine of equal rms, 500 kHz, every corner | at least -1.5, at most 1.5 | -4.2591 | % | fast_hot shape=3 | -4.2591 | -2.5666 | missed on the schematic |
+| power-down to ready with VOUT within 2 % of final, 300 mV rms at 500 kHz, sequencer acting, every corner | at most 60 | 46.761 | us | fast_hot | 46.753 | 46.761 | met on the schematic |
+| supply current at 500 mV rms, 500 kHz sine | at most 360 | 243.44 | uA | tt | 243.44 | 243.44 | met on the schematic |
+| all supply current of the macro in power-down, taken from a transient | at most 1 | 0.52186 | uA | fast_hot | 0.52186 | 0.52186 | met on the schematic |
+| largest collector-emitter voltage of any npn13G2 at full scale and across power-down and wake-up, every corner | at most 1.6 | 1.533 | V | slow_cold | 0.27587 | 1.533 | met on the schematic |
+| whole circuit, sine at 200 mV rms and 500 kHz | at least -3, at most 3 | -0.5145 | % | tt arms=0.2 fin=500000.0 | -0.5145 | -0.5145 | met on the schematic |
+| whole circuit, sine at 200 mV rms and 500 kHz, every corner | at least -3, at most 3 | -0.5879 | % | slow_cold arms=0.2 fin=500000.0 | -0.5879 | -0.4959 | met on the schematic |
 | phase margin of the V-to-I conveyor loop at input currents of 0, +/-3 uA and +/-40 uA, every corner | at least 45 | 48.01 | deg | fast_hot | 48.01 | 113.32 | met on the schematic |
 | phase margin of the averager's conveyor loop, normal and fast-settle, every corner | at least 45 | 55.118 | deg | fast_hot | 55.118 | 68.248 | met on the schematic |
 | phase margin of the output buffer with the 5 pF ADC load, every corner | at least 45 | 69.337 | deg | fast_hot | 69.337 | 84.868 | met on the schematic |
-| reference within 5 % of its final current after a supply ramp and after power-down is released, every corner | at most 10 | 7.8513 | us | slow_cold | 0.83684 | 7.8513 | met on the schematic |
+| reference within 5 % of its final current after a supply ramp and after power-down is released, every corner | at most 10 | 7.8513 | us | slow_cold | 0.83681 | 7.8513 | met on the schematic |
 | Verilog-A model against the transistors, 200 mV rms at 500 kHz, parameters from block runs at the same corner | at least -1, at most 1 |  | % |  |  |  | not measured |
 | failed checks of the self-checking sequencer bench around the macro's model | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -38,7 +38,7 @@ percentages of reading against twice the true rms of the applied waveform, edges
 | worst setup slack at the fast corner with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the fast corner with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | error at 10 mV rms sine, 500 kHz, from the model | at least -3, at most 3 |  | % |  |  |  | not measured (stretch) |
-| peak output ripple as a share of reading at 200 kHz, transistors | at most 1 |  | % |  |  |  | not measured (stretch) |
+| peak output ripple as a share of reading at 200 kHz, transistors | at most 1 | 0.0739 | % | fast_hot arms=0.2 fin=200000.0 | 0.0352 | 0.0739 | met on the schematic (stretch) |
 
 ## Conformance
 
@@ -46,83 +46,111 @@ percentages of reading against twice the true rms of the applied waveform, edges
 
 | input (mV rms) | error (%) |
 | --- | --- |
-| 25 | -5.405 |
-| 50 | -2.421 |
-| 100 | -0.972 |
-| 200 | -0.338 |
-| 350 | -0.122 |
-| 500 | -0.059 |
+| 25 | -5.449 |
+| 50 | -2.472 |
+| 100 | -1.055 |
+| 200 | -0.514 |
+| 350 | -0.330 |
+| 500 | -0.297 |
 
 ## Every value of the run
 
 | row | where | value | unit | netlist |
 | --- | --- | --- | --- | --- |
-| conformance | tt arms=0.025 fin=500000.0 | -5.4046 | % | schematic |
-| conformance | tt arms=0.05 fin=500000.0 | -2.4212 | % | schematic |
-| conformance | tt arms=0.1 fin=500000.0 | -0.9721 | % | schematic |
-| conformance | tt arms=0.2 fin=500000.0 | -0.3382 | % | schematic |
-| conformance | tt arms=0.35 fin=500000.0 | -0.1219 | % | schematic |
-| conformance | tt arms=0.5 fin=500000.0 | -0.0592 | % | schematic |
-| active_current | tt | 243.689 | uA | schematic |
-| powerdown_current | fast_hot | 0.523495 | uA | schematic |
-| npn_vce | tt | 0.673193 | V | schematic |
-| npn_vce | tt | 0.671542 | V | schematic |
-| npn_vce | tt | 0.849788 | V | schematic |
-| npn_vce | tt | 0.635096 | V | schematic |
-| npn_vce | tt | 1.06642 | V | schematic |
-| npn_vce | tt | 0.912362 | V | schematic |
-| npn_vce | tt | 1.06586 | V | schematic |
-| npn_vce | tt | 0.67694 | V | schematic |
-| npn_vce | tt | 0.674327 | V | schematic |
-| npn_vce | tt | 0.656916 | V | schematic |
-| npn_vce | tt | 1.31605 | V | schematic |
-| npn_vce | tt | 1.29423 | V | schematic |
-| npn_vce | tt | 1.34651 | V | schematic |
+| sine_err | tt arms=0.2 fin=200000.0 | -0.2985 | % | schematic |
+| sine_err | tt arms=0.2 fin=2000000.0 | -2.0533 | % | schematic |
+| sine_err | slow_cold arms=0.2 fin=200000.0 | -0.4103 | % | schematic |
+| sine_err | slow_cold arms=0.2 fin=2000000.0 | -2.1162 | % | schematic |
+| sine_err | fast_hot arms=0.2 fin=200000.0 | -0.0126 | % | schematic |
+| sine_err | fast_hot arms=0.2 fin=2000000.0 | -3.5408 | % | schematic |
+| conformance | tt arms=0.025 fin=500000.0 | -5.4494 | % | schematic |
+| conformance | tt arms=0.05 fin=500000.0 | -2.4716 | % | schematic |
+| conformance | tt arms=0.1 fin=500000.0 | -1.0549 | % | schematic |
+| conformance | tt arms=0.2 fin=500000.0 | -0.5145 | % | schematic |
+| conformance | tt arms=0.35 fin=500000.0 | -0.3301 | % | schematic |
+| conformance | tt arms=0.5 fin=500000.0 | -0.297 | % | schematic |
+| square_vs_sine | tt shape=1 | -0.6288 | % | schematic |
+| square_vs_sine | slow_cold shape=1 | -0.8203 | % | schematic |
+| square_vs_sine | fast_hot shape=1 | -0.8095 | % | schematic |
+| triangle_vs_sine | tt shape=2 | 0.0323 | % | schematic |
+| triangle_vs_sine | slow_cold shape=2 | 0.0135 | % | schematic |
+| triangle_vs_sine | fast_hot shape=2 | 0.0779 | % | schematic |
+| crest3_vs_sine | tt shape=3 | -2.7506 | % | schematic |
+| crest3_vs_sine | slow_cold shape=3 | -2.5666 | % | schematic |
+| crest3_vs_sine | fast_hot shape=3 | -4.2591 | % | schematic |
+| wakeup | tt | 46.753 | us | schematic |
+| wakeup | tt | 46.759 | us | schematic |
+| wakeup | tt | 46.754 | us | schematic |
+| wakeup | tt | 46.76 | us | schematic |
+| wakeup | slow_cold | 46.759 | us | schematic |
+| wakeup | slow_cold | 46.76 | us | schematic |
+| wakeup | slow_cold | 46.758 | us | schematic |
+| wakeup | fast_hot | 46.753 | us | schematic |
+| wakeup | fast_hot | 46.761 | us | schematic |
+| wakeup | fast_hot | 46.759 | us | schematic |
+| active_current | tt | 243.435 | uA | schematic |
+| powerdown_current | fast_hot | 0.521857 | uA | schematic |
+| npn_vce | tt | 0.673074 | V | schematic |
+| npn_vce | tt | 0.671544 | V | schematic |
+| npn_vce | tt | 0.849782 | V | schematic |
+| npn_vce | tt | 0.636946 | V | schematic |
+| npn_vce | tt | 1.0934 | V | schematic |
+| npn_vce | tt | 0.902525 | V | schematic |
+| npn_vce | tt | 1.06494 | V | schematic |
+| npn_vce | tt | 0.676958 | V | schematic |
+| npn_vce | tt | 0.674471 | V | schematic |
+| npn_vce | tt | 0.657041 | V | schematic |
+| npn_vce | tt | 1.31599 | V | schematic |
+| npn_vce | tt | 1.2948 | V | schematic |
+| npn_vce | tt | 1.34628 | V | schematic |
 | npn_vce | tt | 1.3431 | V | schematic |
-| npn_vce | tt | 0.639115 | V | schematic |
-| npn_vce | tt | 0.640598 | V | schematic |
-| npn_vce | tt | 0.402213 | V | schematic |
+| npn_vce | tt | 0.639031 | V | schematic |
+| npn_vce | tt | 0.639863 | V | schematic |
+| npn_vce | tt | 0.40231 | V | schematic |
 | npn_vce | tt | 0.708392 | V | schematic |
-| npn_vce | tt | 0.708342 | V | schematic |
-| npn_vce | slow_cold | 0.766056 | V | schematic |
-| npn_vce | slow_cold | 0.766489 | V | schematic |
-| npn_vce | slow_cold | 0.738471 | V | schematic |
-| npn_vce | slow_cold | 0.902812 | V | schematic |
-| npn_vce | slow_cold | 1.24971 | V | schematic |
-| npn_vce | slow_cold | 1.02775 | V | schematic |
-| npn_vce | slow_cold | 1.19074 | V | schematic |
-| npn_vce | slow_cold | 0.768497 | V | schematic |
-| npn_vce | slow_cold | 0.764292 | V | schematic |
-| npn_vce | slow_cold | 0.751106 | V | schematic |
-| npn_vce | slow_cold | 1.52916 | V | schematic |
-| npn_vce | slow_cold | 1.2878 | V | schematic |
+| npn_vce | tt | 0.708341 | V | schematic |
+| npn_vce | slow_cold | 0.766055 | V | schematic |
+| npn_vce | slow_cold | 0.766497 | V | schematic |
+| npn_vce | slow_cold | 0.739151 | V | schematic |
+| npn_vce | slow_cold | 0.902348 | V | schematic |
+| npn_vce | slow_cold | 1.27009 | V | schematic |
+| npn_vce | slow_cold | 0.990472 | V | schematic |
+| npn_vce | slow_cold | 1.19079 | V | schematic |
+| npn_vce | slow_cold | 0.766625 | V | schematic |
+| npn_vce | slow_cold | 0.764348 | V | schematic |
+| npn_vce | slow_cold | 0.751443 | V | schematic |
+| npn_vce | slow_cold | 1.51505 | V | schematic |
+| npn_vce | slow_cold | 1.23425 | V | schematic |
 | npn_vce | slow_cold | 1.53212 | V | schematic |
-| npn_vce | slow_cold | 1.53296 | V | schematic |
-| npn_vce | slow_cold | 0.760748 | V | schematic |
-| npn_vce | slow_cold | 0.524111 | V | schematic |
-| npn_vce | slow_cold | 0.461468 | V | schematic |
+| npn_vce | slow_cold | 1.53298 | V | schematic |
+| npn_vce | slow_cold | 0.74888 | V | schematic |
+| npn_vce | slow_cold | 0.470444 | V | schematic |
+| npn_vce | slow_cold | 0.460808 | V | schematic |
 | npn_vce | slow_cold | 0.794378 | V | schematic |
-| npn_vce | slow_cold | 0.794474 | V | schematic |
-| npn_vce | fast_hot | 0.543099 | V | schematic |
+| npn_vce | slow_cold | 0.794476 | V | schematic |
+| npn_vce | fast_hot | 0.543111 | V | schematic |
 | npn_vce | fast_hot | 0.525238 | V | schematic |
-| npn_vce | fast_hot | 0.741652 | V | schematic |
-| npn_vce | fast_hot | 0.46859 | V | schematic |
-| npn_vce | fast_hot | 0.791894 | V | schematic |
-| npn_vce | fast_hot | 0.808083 | V | schematic |
-| npn_vce | fast_hot | 0.911172 | V | schematic |
-| npn_vce | fast_hot | 0.541573 | V | schematic |
-| npn_vce | fast_hot | 0.53802 | V | schematic |
-| npn_vce | fast_hot | 0.513558 | V | schematic |
-| npn_vce | fast_hot | 1.03109 | V | schematic |
-| npn_vce | fast_hot | 1.0449 | V | schematic |
-| npn_vce | fast_hot | 1.08621 | V | schematic |
+| npn_vce | fast_hot | 0.742032 | V | schematic |
+| npn_vce | fast_hot | 0.468466 | V | schematic |
+| npn_vce | fast_hot | 0.800211 | V | schematic |
+| npn_vce | fast_hot | 0.824298 | V | schematic |
+| npn_vce | fast_hot | 0.909637 | V | schematic |
+| npn_vce | fast_hot | 0.541561 | V | schematic |
+| npn_vce | fast_hot | 0.538009 | V | schematic |
+| npn_vce | fast_hot | 0.513545 | V | schematic |
+| npn_vce | fast_hot | 1.03104 | V | schematic |
+| npn_vce | fast_hot | 1.03116 | V | schematic |
+| npn_vce | fast_hot | 1.08624 | V | schematic |
 | npn_vce | fast_hot | 1.0505 | V | schematic |
-| npn_vce | fast_hot | 0.490546 | V | schematic |
-| npn_vce | fast_hot | 0.505043 | V | schematic |
-| npn_vce | fast_hot | 0.276193 | V | schematic |
-| npn_vce | fast_hot | 0.589737 | V | schematic |
+| npn_vce | fast_hot | 0.490536 | V | schematic |
+| npn_vce | fast_hot | 0.490077 | V | schematic |
+| npn_vce | fast_hot | 0.275867 | V | schematic |
+| npn_vce | fast_hot | 0.589729 | V | schematic |
 | npn_vce | fast_hot | 0.574804 | V | schematic |
-| function_typical | tt arms=0.2 fin=500000.0 | -0.3382 | % | schematic |
+| function_typical | tt arms=0.2 fin=500000.0 | -0.5145 | % | schematic |
+| function_corners | tt arms=0.2 fin=500000.0 | -0.5145 | % | schematic |
+| function_corners | slow_cold arms=0.2 fin=500000.0 | -0.5879 | % | schematic |
+| function_corners | fast_hot arms=0.2 fin=500000.0 | -0.4959 | % | schematic |
 | stability_vi | tt | 107.031 | deg | schematic |
 | stability_vi | tt | 57.358 | deg | schematic |
 | stability_vi | tt | 54.4009 | deg | schematic |
@@ -157,8 +185,11 @@ percentages of reading against twice the true rms of the applied waveform, edges
 | stability_buf | fast_hot | 69.3368 | deg | schematic |
 | stability_buf | fast_hot | 69.362 | deg | schematic |
 | startup | tt | 5.9525 | us | schematic |
-| startup | tt | 1.03036 | us | schematic |
+| startup | tt | 1.03033 | us | schematic |
 | startup | slow_cold | 7.85127 | us | schematic |
-| startup | slow_cold | 1.58777 | us | schematic |
+| startup | slow_cold | 1.58836 | us | schematic |
 | startup | fast_hot | 4.65107 | us | schematic |
-| startup | fast_hot | 0.836844 | us | schematic |
+| startup | fast_hot | 0.836807 | us | schematic |
+| ripple_200k | tt arms=0.2 fin=200000.0 | 0.0424 | % | schematic |
+| ripple_200k | slow_cold arms=0.2 fin=200000.0 | 0.0352 | % | schematic |
+| ripple_200k | fast_hot arms=0.2 fin=200000.0 | 0.0739 | % | schematic |

@@ -210,14 +210,17 @@ Status: mended. After the release the reading now stays within 0.12 % of its set
 The wakeup bench's final value moved by 0.12 to 0.24 % between its last two 4 us windows at every corner, although VOUT settled smoothly up to 84 us after each request. The input's phase, meant to step in the middle of each power-down, stepped 8 us before the request ended: in the B-source's expression `floor((time - {hold+4e-6})/{cycle})` the sum was read as time - hold + 4 us (an ngspice deck with that source alone switched at 86 us instead of 94 us). The step time is now a parameter of its own, and the same deck switches at 94 us. With the reading undisturbed, each request now holds for 70 us instead of 90 us.
 
 ## CPU time of the whole run
-Beside the earlier reading (L4), these were tried against the 180 CPU-minutes:
+Beside the earlier reading (design review L4), these were tried against the 180 CPU-minutes:
 
 | attempt | change | figure | kept |
 | --- | --- | --- | --- |
 | 1 | reltol 1e-3, the ngspice default, in the sine bench | 2 MHz run at tt: 24,875 accepted steps and 335 s against 27,467 and 420 s, reading moved by 0.004 %; but the 500 kHz run at tt stopped at 2.67 us, just after the release of PD, with a time step too small in a core npn13G2 | no |
 | 2 | method=trap | 2 MHz run at tt: 393 s against 420 s, reading moved by 0.03 % | no |
-| 3 | post-filter outside the loop (above) and each frequency's reading at the first window that passes the drift check at every corner with margin | the 2 MHz run ends 14 us after the release instead of 34 us | yes |
+| 3 | the ripple filters and the post-filter outside the loop (above), with each reading at a window that passes the drift check at every corner with margin | readings end 14 us after the release at 2 MHz (34 us before), 30 us at 200 and 500 kHz (58 us before) | yes |
 | 4 | wake-up bench's logic precision of 25 ns, for a step of 25 ns | Icarus takes a time precision of 1, 10 or 100 units only, and 100 ns is a twentieth of the input period | no |
 
 ## Join at full scale at slow_cold
 With the ripple filters in place, the wave bench at slow_cold read both the 500 mV rms square wave and its sine 0.64 to 0.74 % low about 30 us after the release of FAST, and recovered with tau/2 (runs taken to 110 us after the release); at tt the same readings moved by less than 0.07 %, and at 250 mV rms by less than 0.33 % at any corner. The dip comes when the join switch closes, so VHOLD stood below VAVG at 1.0 V, most likely the follower near the top of its input range at 2.7 V and -40 C (its pair's n-well sits on VDDA). Not mended: the wave bench reads the square, the triangle and their sine 74 us after the release, where the drift check passes.
+
+## Mismatch samples still settling at the reading window
+In the whole run with the ripple filters, 8 of the 20 mismatch samples (tt) failed the drift check: 4 at 200 kHz (+0.06 to +0.17 % between the last two windows, which end 30 us after the release) and 4 at 2 MHz (-0.12 to +0.10 %, ending 14 us after it), where the samples without mismatch settle well inside 0.05 %. Two 200 kHz samples taken to 90 us after the release show why: their fast-settle level stood 0.21 and 0.25 % above the settled one, so the filters do not remove the whole fast-settle offset once the blocks mismatch, and the join first dipped the reading by 0.5 to 0.95 %, which then settled with tau/2 (drift below 0.05 % from 54 and 46 us after the release). The follower's offset, -0.8 and +0.4 mV in these samples, also reaches the reading now, since the post-filter hangs on the follower's output (0.2 % at 200 mV rms, and ten times that share at 25 mV rms). Not mended: waiting 60 us at 200 kHz and more at 2 MHz would cost about 40 CPU-minutes in the whole run, and sine_err_mismatch misses its 3 % anyway from the conveyor's copy mirrors (above). It stays in signoff/pending with the samples that settled.
