@@ -10,11 +10,14 @@ VINTAR waveform bench
 * One instance reads the shape (son = 1), then the sine of equal rms (son = 0). FAST is
 * released at 28 us for both (benches/frame.inc). At 500 mV rms (square and triangle) the
 * join of C_avg dips the reading by up to 0.74 % about 25 us after the release at
-* slow_cold, which settles with tau/2, so both readings end 74 us after it; at 250 mV rms
-* (crest factor 3) the shape's reading ends 34 us after it and the sine's 30 us (wave runs
-* taken to 110 us after the release, tt, slow_cold and fast_hot).
+* slow_cold (2.7 V), which settles with tau/2, so there both readings end 74 us after it;
+* at the other corners, and at 250 mV rms (crest factor 3) at every corner, the readings
+* end 30 us after it, the crest-factor-3 shape's 34 us (wave runs taken to 110 us after
+* the release: square and crest factor 3 at tt and slow_cold, crest factor 3 at fast_hot;
+* square and triangle at tt and fast_hot read at 30 us drift by 0.021 % at most).
 .param son=1
-.param tsine={shape == 3 ? 20e-6 : 64e-6} tshape={shape == 3 ? 24e-6 : 64e-6}
+.param tlong={vdd < 3 ? 64e-6 : 20e-6}
+.param tsine={shape == 3 ? 20e-6 : tlong} tshape={shape == 3 ? 24e-6 : tlong}
 .param twin={ceil(5e-6*fin - 1e-9)/fin}
 .csparam fin={fin}
 .csparam tsine={tsine}

@@ -218,9 +218,12 @@ Beside the earlier reading (design review L4), these were tried against the 180 
 | 2 | method=trap | 2 MHz run at tt: 393 s against 420 s, reading moved by 0.03 % | no |
 | 3 | the ripple filters and the post-filter outside the loop (above), with each reading at a window that passes the drift check at every corner with margin | readings end 14 us after the release at 2 MHz (34 us before), 30 us at 200 and 500 kHz (58 us before) | yes |
 | 4 | wake-up bench's logic precision of 25 ns, for a step of 25 ns | Icarus takes a time precision of 1, 10 or 100 units only, and 100 ns is a twentieth of the input period | no |
+| 5 | steps of 1/100 of the period at 200 and 500 kHz, in the sine and wave benches | halving the step moved the sine reading by 0.035 % (200 kHz) and 0.040 % (500 kHz) and the square wave's figure by 0.03 %, against 0.02 % | no |
+| 6 | wave bench: the square and the triangle read 30 us after the release at tt and fast_hot, 74 us at slow_cold only, where the join dips the reading (below) | their drift at 30 us is 0.021 % at most | yes |
+| 7 | wake-up bench: the sequencer's clock run only while it has work (reset, request to READY, request's fall to power-down), against the short steps that come every 250 ns | the same 48,513 accepted steps at tt, so the short steps do not come from the clock's edges | no |
 
 ## Join at full scale at slow_cold
 With the ripple filters in place, the wave bench at slow_cold read both the 500 mV rms square wave and its sine 0.64 to 0.74 % low about 30 us after the release of FAST, and recovered with tau/2 (runs taken to 110 us after the release); at tt the same readings moved by less than 0.07 %, and at 250 mV rms by less than 0.33 % at any corner. The dip comes when the join switch closes, so VHOLD stood below VAVG at 1.0 V, most likely the follower near the top of its input range at 2.7 V and -40 C (its pair's n-well sits on VDDA). Not mended: the wave bench reads the square, the triangle and their sine 74 us after the release, where the drift check passes.
 
 ## Mismatch samples still settling at the reading window
-In the whole run with the ripple filters, 8 of the 20 mismatch samples (tt) failed the drift check: 4 at 200 kHz (+0.06 to +0.17 % between the last two windows, which end 30 us after the release) and 4 at 2 MHz (-0.12 to +0.10 %, ending 14 us after it), where the samples without mismatch settle well inside 0.05 %. Two 200 kHz samples taken to 90 us after the release show why: their fast-settle level stood 0.21 and 0.25 % above the settled one, so the filters do not remove the whole fast-settle offset once the blocks mismatch, and the join first dipped the reading by 0.5 to 0.95 %, which then settled with tau/2 (drift below 0.05 % from 54 and 46 us after the release). The follower's offset, -0.8 and +0.4 mV in these samples, also reaches the reading now, since the post-filter hangs on the follower's output (0.2 % at 200 mV rms, and ten times that share at 25 mV rms). Not mended: waiting 60 us at 200 kHz and more at 2 MHz would cost about 40 CPU-minutes in the whole run, and sine_err_mismatch misses its 3 % anyway from the conveyor's copy mirrors (above). It stays in signoff/pending with the samples that settled.
+In the whole run with the ripple filters, 8 of the 20 mismatch samples (tt) failed the drift check: 4 at 200 kHz (+0.06 to +0.17 % between the last two windows, which end 30 us after the release) and 4 at 2 MHz (-0.12 to +0.10 %, ending 14 us after it), where the samples without mismatch settle well inside 0.05 %. Two 200 kHz samples taken to 90 us after the release show why: their fast-settle level stood 0.21 and 0.25 % above the settled one, so the filters do not remove the whole fast-settle offset once the blocks mismatch, and the join first dipped the reading by 0.5 to 0.95 %, which then settled with tau/2 (drift below 0.05 % from 54 and 46 us after the release). The follower's offset, -0.8 and +0.4 mV in these samples, also reaches the reading now, since the post-filter hangs on the follower's output (0.2 % at 200 mV rms, and ten times that share at 25 mV rms). Two 2 MHz samples taken to 50 us after the release settled in fast-settle to within 0.04 % of their final level; their drift came from the join alone, which carried the follower's offset of -0.77 and +0.97 mV (0.2 % of VAVG) onto VAVG and moved the reading by up to 0.15 % for about 30 us. A follower with a quarter of the offset (four times the pair's and the load's area) is the next step. Not mended: waiting 60 us at 200 kHz and more at 2 MHz would cost about 40 CPU-minutes in the whole run, and sine_err_mismatch misses its 3 % anyway from the conveyor's copy mirrors (above). It stays in signoff/pending with the samples that settled.
