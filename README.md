@@ -46,22 +46,21 @@ The gain fault (one R_fb unit shorted) is caught by function_corners. The model,
 
 ### Simulation time
 
-The drawn core holds 318 npn13G2. The table gives each bench's time in the whole run, as the sum over its runs of each run's wall time with one ngspice thread a run, on this 8-core machine with eight runs at once (`python3 -m vintar.cputime build/signoff/vintar/spec`). Two whole .ci/runs on clean clones took 40 minutes and 224 CPU-minutes, and 34 minutes and 191 CPU-minutes on a less loaded machine (time as reported by the shell, user), with the same figures. Both are **over the 180 CPU-minutes budgeted**, so a 2-core machine would come close to CI's 120 minutes. The last run ended 44 passed, 0 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF OPEN.
+The drawn core holds 318 npn13G2. The table gives each bench's time in the last .ci/run on a clean clone with an empty HOME, as the sum over its runs of each run's wall time with one ngspice thread a run, eight runs at once on this 8-core machine (`python3 -m vintar.cputime build/signoff/vintar/spec`). That .ci/run took 34 minutes and 200 CPU-minutes (user time as reported by the shell); the one before it, whose decks differed only in the square and triangle waiting 74 us at every corner, took 32 minutes and 189 CPU-minutes, with its sine bench at 82 CPU-minutes against 108 here for the same decks, so the same work varies by about a quarter between runs on this machine. Both are **over the 180 CPU-minutes budgeted**. Both ended 44 passed, 0 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF OPEN, with the same figures.
 
 | bench | runs | CPU-minutes | longest run |
 | --- | --- | --- | --- |
-| sine | 34 | 111.3 | 429 s |
-| wave | 9 | 42.9 | 371 s |
-| wakeup | 3 | 42.6 | 928 s (four wake-ups) |
-| soa | 3 | 5.1 | 122 s |
-| startup | 3 | 4.0 | 94 s |
-| supply | 2 | 2.4 | 74 s |
-| loops | 3 | 2.4 | 57 s |
-| core (sqdiv) | 3 | 2.6 | 72 s |
-| fault_gain (function_corners) | 3 | 6.6 | 149 s |
-| `make` reading | 1 | 2.1 | 128 s |
+| sine | 34 | 108.3 | 443 s |
+| wave | 9 | 35.1 | 383 s |
+| wakeup | 3 | 30.7 | 685 s (four wake-ups) |
+| soa | 3 | 5.6 | 124 s |
+| startup | 3 | 4.1 | 92 s |
+| supply | 2 | 2.4 | 72 s |
+| loops | 3 | 2.1 | 48 s |
+| core (sqdiv) | 3 | 3.1 | 77 s |
+| `make` reading | 1 | 2.1 | 129 s |
 
-The maximum step is 1/200 of the input period (1/200 of 500 kHz in the wake-up bench, whose logic has a time precision of 10 ns). `make convergence` compares the sine bench with the same bench at half that step: at 2 MHz the reading moved by 0.025 % (0.39227 V against 0.39217 V, tt), just over the 0.02 % aimed at, and at 200 kHz and 500 kHz the convergence runs were still drifting, so no figure was taken there. The step was therefore not coarsened. The core has 32 units a loop device rather than the 128 planned: at 64 a 2 MHz run cost about 6 CPU-minutes, and the drawn core's wiring cost 2.4 % of reading at 2 MHz (doc/failures.md).
+The sine bench's 13 runs at 2 MHz take about two thirds of its time. The maximum step is 1/200 of the input period at 200 and 500 kHz and 1/250 at 2 MHz: `make convergence` halves it, and the reading moves by -0.005 %, 0.000 % and +0.018 % (doc/convergence.log, tt, extracted core), against 0.02 %; at 1/100 the 200 and 500 kHz readings moved by 0.035 and 0.040 %, and at 1/200 the 2 MHz reading by 0.025 to 0.028 %. The wave bench takes 1/200 of 500 kHz (at 1/100 the square wave's figure moved by 0.03 %), and the wake-up bench 10 ns, the logic's time precision. Readings are taken where the drift check passes at every corner: 14 us after the release of FAST at 2 MHz, 30 us at 200 and 500 kHz, 74 us at 25 and 50 mV rms and for the 500 mV waveforms at slow_cold. A relative tolerance of 1e-3 saved a fifth of a 2 MHz run but stopped a 500 kHz run with a time step too small, so the benches keep 1e-4 (doc/failures.md, "CPU time of the whole run"). The core has 32 units a loop device rather than the 128 planned: at 64 a 2 MHz run cost about 6 CPU-minutes, and the drawn core's wiring cost 2.4 % of reading at 2 MHz.
 
 ## Use
 
@@ -72,7 +71,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 | `make` | installs the Python packages where missing, builds the sequencer for the wake-up bench, draws and extracts the squarer/divider core, then simulates the whole circuit at typical (one 200 mV rms sine at 500 kHz, no mismatch) and prints the reading, the true RMS and the error |
 | `make test` | runs the Python tests and the whole sign-off, `signoff run` on each configuration in signoff/ |
 
-`make layout` draws the squarer/divider core into build/layout/vintar_sqdiv.gds (doc/layout.md), and `make extracted` writes its extracted netlist with selft=0 on every npn13G2, build/extracted/vintar_sqdiv_selft0.spice. `make` and `make test` run both first, since both configurations simulate that netlist. `make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log; the log there is from the first cut (16 units a loop device) and has not been run again. `make crossings` runs each block's shortest bench (startup, loops, soa, core) at the crossings of the specification's ranges and records them in doc/crossings.log. `make convergence` runs the step convergence of the sine bench. `make core-idle` runs the core alone at 2 MHz and with crest-factor-3 pulses, the record of the idle-branch recovery. `make datasheet` writes doc/datasheet.md and its plot from the last whole run, and `make stimulus` regenerates benches/stimulus.inc after a change to vintar/stimulus.py.
+`make layout` draws the squarer/divider core into build/layout/vintar_sqdiv.gds (doc/layout.md), and `make extracted` writes its extracted netlist with selft=0 on every npn13G2, build/extracted/vintar_sqdiv_selft0.spice. `make` and `make test` run both first, since both configurations simulate that netlist. `make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log; the log there is from the first cut (16 units a loop device) and has not been run again. `make crossings` runs each block's shortest bench (startup, loops, soa, core) at the crossings of the specification's ranges and records them in doc/crossings.log; the log there was recorded before the averager's ripple filters and has not been run again. `make convergence` runs the step convergence of the sine bench. `make core-idle` runs the core alone at 2 MHz and with crest-factor-3 pulses, the record of the idle-branch recovery. `make datasheet` writes doc/datasheet.md and its plot from the last whole run, and `make stimulus` regenerates benches/stimulus.inc after a change to vintar/stimulus.py.
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13 (with ngspice's d_cosim library ivlng), Magic 8.3 and KLayout 0.29 or later with its Python module (taken from PYTHON_EXE, or set KLAYOUT_PYTHON), GNU make, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages). `signoff` is the project's sign-off and is required: the last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
