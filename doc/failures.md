@@ -207,7 +207,7 @@ Status: mended. After the release the reading now stays within 0.12 % of its set
 `make crossings` ran each block's shortest bench at four crossings of the specification's ranges (doc/crossings.log). Every start-up, loop and collector-emitter figure held, but the core alone read -2.02 % of law error at ss MOS with bcs rppd and cap_cmim (2.7 V, 27 C), against 2 %. Not mended yet; it is listed in signoff/pending.
 
 ## Wake-up reading moved inside its last window
-The wakeup bench's final value moved by 0.12 to 0.24 % between its last two 4 us windows at every corner, although VOUT settled smoothly up to 84 us after each request. The input's phase, meant to step in the middle of each power-down, stepped 8 us before the request ended: in the B-source's expression `floor((time - {hold+4e-6})/{cycle})` the sum was read as time - hold + 4 us (an ngspice deck with that source alone switched at 86 us instead of 94 us). The step time is now a parameter of its own, and the same deck switches at 94 us. With the reading undisturbed, each request now holds for 70 us instead of 90 us.
+The wakeup bench's final value moved by 0.12 to 0.24 % between its last two 4 us windows at every corner, although VOUT settled smoothly up to 84 us after each request. The input's phase, meant to step in the middle of each power-down, stepped 8 us before the request ended: in the B-source's expression `floor((time - {hold+4e-6})/{cycle})` the sum was read as time - hold + 4 us (an ngspice deck with that source alone switched at 86 us instead of 94 us). The step time is now a parameter of its own, and the same deck switches at 94 us. With the reading undisturbed and the ripple filters in place, each request now holds for 60 us instead of 90 us; at slow_cold the last 4 us window then drifts by 0.025 to 0.037 %, while the window ending 52 us after the request drifted by up to 0.116 % (windows of the first CI run's records).
 
 ## CPU time of the whole run
 Beside the earlier reading (design review L4), these were tried against the 180 CPU-minutes:
