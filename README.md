@@ -46,19 +46,19 @@ The gain fault (one R_fb unit shorted) is caught by function_corners. The model,
 
 ### Simulation time
 
-The drawn core holds 318 npn13G2. The table gives each bench's time in the last .ci/run on a clean clone with an empty HOME, as the sum over its runs of each run's wall time with one ngspice thread a run, eight runs at once on this 8-core machine (`python3 -m vintar.cputime build/signoff/vintar/spec`). That .ci/run took 34 minutes and 200 CPU-minutes (user time as reported by the shell); the one before it, whose decks differed only in the square and triangle waiting 74 us at every corner, took 32 minutes and 189 CPU-minutes, with its sine bench at 82 CPU-minutes against 108 here for the same decks, so the same work varies by about a quarter between runs on this machine. Both are **over the 180 CPU-minutes budgeted**. Both ended 44 passed, 0 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF OPEN, with the same figures.
+The drawn core holds 318 npn13G2. The table gives each bench's time in the last .ci/run, on a fresh clone with an empty HOME and CI=true, as the sum over its runs of each run's wall time with one ngspice thread a run, eight runs at once on this 8-core machine (`python3 -m vintar.cputime build/signoff/vintar/spec`). That whole .ci/run took 25 minutes and **148.5 CPU-minutes** (user time as reported by the shell), within the 180 budgeted. The two .ci/runs before it took 189 and 200 CPU-minutes (32 and 34 minutes); the second of them ran the same decks as the last, and its sine bench alone took 108 CPU-minutes against 70 here, so the same work varies by about a third between runs on this machine, and the budget is not held with margin. All three ended 44 passed, 0 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF OPEN, with the same figures.
 
 | bench | runs | CPU-minutes | longest run |
 | --- | --- | --- | --- |
-| sine | 34 | 108.3 | 443 s |
-| wave | 9 | 35.1 | 383 s |
-| wakeup | 3 | 30.7 | 685 s (four wake-ups) |
-| soa | 3 | 5.6 | 124 s |
-| startup | 3 | 4.1 | 92 s |
-| supply | 2 | 2.4 | 72 s |
-| loops | 3 | 2.1 | 48 s |
-| core (sqdiv) | 3 | 3.1 | 77 s |
-| `make` reading | 1 | 2.1 | 129 s |
+| sine | 34 | 69.9 | 245 s |
+| wave | 9 | 33.8 | 386 s |
+| wakeup | 3 | 24.5 | 539 s (four wake-ups) |
+| soa | 3 | 4.7 | 102 s |
+| startup | 3 | 3.1 | 71 s |
+| supply | 2 | 2.2 | 67 s |
+| loops | 3 | 1.7 | 37 s |
+| core (sqdiv) | 3 | 2.1 | 56 s |
+| `make` reading | 1 | 1.2 | 74 s |
 
 The sine bench's 13 runs at 2 MHz take about two thirds of its time. The maximum step is 1/200 of the input period at 200 and 500 kHz and 1/250 at 2 MHz: `make convergence` halves it, and the reading moves by -0.005 %, 0.000 % and +0.018 % (doc/convergence.log, tt, extracted core), against 0.02 %; at 1/100 the 200 and 500 kHz readings moved by 0.035 and 0.040 %, and at 1/200 the 2 MHz reading by 0.025 to 0.028 %. The wave bench takes 1/200 of 500 kHz (at 1/100 the square wave's figure moved by 0.03 %), and the wake-up bench 10 ns, the logic's time precision. Readings are taken where the drift check passes at every corner: 14 us after the release of FAST at 2 MHz, 30 us at 200 and 500 kHz, 74 us at 25 and 50 mV rms and for the 500 mV waveforms at slow_cold. A relative tolerance of 1e-3 saved a fifth of a 2 MHz run but stopped a 500 kHz run with a time step too small, so the benches keep 1e-4 (doc/failures.md, "CPU time of the whole run"). The core has 32 units a loop device rather than the 128 planned: at 64 a 2 MHz run cost about 6 CPU-minutes, and the drawn core's wiring cost 2.4 % of reading at 2 MHz.
 
