@@ -71,20 +71,32 @@ def wake_record(t_ready, tau=10e-6, bump=None):
 def test_wake_time_takes_the_later_of_ready_and_settling():
     settle = 10 * math.log(50)
     t, vout, ready, request = wake_record(30e-6)
-    total, t_ready, t_exit = measure.wake_time_us(t, vout, ready, request, 0.6, 500e3)
+    total, t_ready, t_exit, settled = measure.wake_time_us(t, vout, ready, request, 0.6, 500e3)
     assert t_ready == pytest.approx(30, abs=0.01)
     assert t_exit == pytest.approx(settle, abs=0.02)
     assert total == pytest.approx(settle, abs=0.02)
     t, vout, ready, request = wake_record(45e-6)
-    total, t_ready, t_exit = measure.wake_time_us(t, vout, ready, request, 0.6, 500e3)
+    total, t_ready, t_exit, settled = measure.wake_time_us(t, vout, ready, request, 0.6, 500e3)
     assert total == pytest.approx(45, abs=0.01)
     assert t_exit == pytest.approx(settle, abs=0.02)
 
 
 def test_wake_time_counts_an_exit_after_ready():
     t, vout, ready, request = wake_record(30e-6, bump=(60e-6, 70e-6))
-    total, _, _ = measure.wake_time_us(t, vout, ready, request, 0.6, 500e3)
+    total, _, _, settled = measure.wake_time_us(t, vout, ready, request, 0.6, 500e3)
     assert total == pytest.approx(65, abs=0.02)
+
+
+def test_wake_time_of_an_output_still_settling_is_a_lower_bound():
+    # tau of 60 us: still drifting by far more than 0.05 % at the end of 120 us
+    t, vout, ready, request = wake_record(30e-6, tau=60e-6)
+    total, t_ready, _, settled = measure.wake_time_us(t, vout, ready, request, 0.6, 500e3)
+    assert not settled
+    assert t_ready == pytest.approx(30, abs=0.01)
+    # the record ends 115 us after the request; one more 4 us window
+    assert total == pytest.approx(119, abs=0.01)
+    t, vout, ready, request = wake_record(30e-6)
+    assert measure.wake_time_us(t, vout, ready, request, 0.6, 500e3)[3]
 
 
 def test_wake_time_fails_without_ready():

@@ -158,10 +158,16 @@ def wake_time_us(time, vout, ready, request, logic_level, fin, band=0.02, window
 
     The final value is the settled mean of the record's last window. VOUT outside the band at
     or after READY counts, so a reading that leaves the band after READY fails the row.
+    Where the last window still drifts past DRIFT_PCT, the output has not reached a valid
+    reading within the record, and the earliest time at which one more window could show it
+    settled, the record's end plus a window, is returned as a lower bound with settled False.
     """
     t_request = first_rise(time, request, logic_level)
     t_ready = first_rise(time, ready, logic_level, after=t_request)
-    final, _ = settled_mean(time, vout, fin, window)
+    final, drift = settled_mean(time, vout, fin, window, limit_pct=math.inf)
+    if abs(drift) > DRIFT_PCT:
+        bound = 1e6 * (time[-1] + window - t_request)
+        return bound, 1e6 * (t_ready - t_request), bound, False
     if final <= 0:
         raise MeasureError(f"final output {final} is not positive")
     outside = np.abs(vout - final) > band * final
@@ -170,7 +176,8 @@ def wake_time_us(time, vout, ready, request, logic_level, fin, band=0.02, window
     if last.size and last[-1] == len(time) - 1:
         raise MeasureError("output is outside the band at the end of the record")
     t_exit = float(time[last[-1] + 1]) if last.size else t_request
-    return 1e6 * (max(t_ready, t_exit) - t_request), 1e6 * (t_ready - t_request), 1e6 * (t_exit - t_request)
+    return (1e6 * (max(t_ready, t_exit) - t_request), 1e6 * (t_ready - t_request),
+            1e6 * (t_exit - t_request), True)
 
 
 def edges(time, value, level):
@@ -187,7 +194,7 @@ def wake_cycles(time, vout, ready, request, pd, logic_level, fin, band=0.02, win
     A cycle runs from its request's rise to its fall. VOUT must stay below the clamp limit
     before PD is released: from the start of the record in the first cycle, and over the
     last settle seconds before the release in later ones, whose power-down is short.
-    Returns (total, ready, settle time in us, peak before the release) for each cycle.
+    Returns (total, ready, settle time in us, peak before the release, settled) for each cycle.
     """
     rises, falls = edges(time, request, logic_level)
     if not rises:
@@ -205,7 +212,8 @@ def wake_cycles(time, vout, ready, request, pd, logic_level, fin, band=0.02, win
         clamp_from = start if number == 0 else t_release - settle
         shown = t >= clamp_from
         peak = check_clamped(t[shown], v[shown], t_release)
-        total, t_ready, t_exit = wake_time_us(t, v, ready[inside], request[inside], logic_level, fin, band, window)
-        results.append((total, t_ready, t_exit, peak))
+        total, t_ready, t_exit, settled = wake_time_us(t, v, ready[inside], request[inside], logic_level,
+                                                       fin, band, window)
+        results.append((total, t_ready, t_exit, peak, settled))
         start = t_end
     return results

@@ -52,7 +52,9 @@ def wakeup():
     cycles = measure.wake_cycles(time, vout, ready, request, pd, vddd / 2, fin)
     if len(cycles) != stimulus.WAKE_PHASES:
         raise measure.MeasureError(f"expected {stimulus.WAKE_PHASES} wake-up cycles, found {len(cycles)}")
-    for total, t_ready, t_exit, peak in cycles:
+    for number, (total, t_ready, t_exit, peak, settled) in enumerate(cycles, 1):
+        if not settled:
+            print(f"request {number}: VOUT still drifts at the end of its hold; t_wake_us is a lower bound")
         print(f"vout_pd_peak_v = {peak:.4f}")
         print(f"t_ready_us = {t_ready:.3f}")
         print(f"t_settle_us = {t_exit:.3f}")
