@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup build layout extracted layout-png stimulus reading test pytest signoff convergence mismatch-corners crossings core-idle datasheet clean
+.PHONY: all setup build layout extracted layout-png stimulus reading test pytest signoff flow convergence mismatch-corners crossings core-idle datasheet clean
 
 all: setup build reading
 
@@ -77,6 +77,10 @@ pytest:
 signoff: build
 	$(SIGNOFF) run signoff/sqdiv.toml
 	$(SIGNOFF) run signoff/vintar.toml
+
+# Sequencer through the stock OpenROAD flow on ihp-sg13g2, timed at slow and fast (doc/flow.md)
+flow:
+	$(PYTHON) -m vintar.flow $(BUILD)/flow
 
 # Maximum step of the sine bench: each reading at its step and at half of it, tt
 convergence: setup build
