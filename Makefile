@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup build layout extracted layout-png stimulus reading test pytest signoff convergence mismatch-corners crossings core-idle datasheet clean
+.PHONY: all setup build layout extracted layout-png stimulus reading logic test pytest signoff convergence mismatch-corners crossings core-idle datasheet clean
 
 all: setup build reading
 
@@ -68,6 +68,10 @@ reading: setup build
 	$(SIGNOFF) sim signoff/vintar.toml sine --corner tt --at fin=500e3 --at arms=0.2 --samples 0 \
 		--out $(BUILD)/signoff/reading | tee $(BUILD)/reading.log
 	$(PYTHON) -m vintar.report $(BUILD)/reading.log
+
+# Sequencer's self-checking bench and reset test, as the logic bench of signoff/vintar.toml
+logic:
+	$(PYTHON) -m vintar.logic $(BUILD)/logic
 
 test: setup build pytest signoff
 

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The fast-settle count starts when PD falls, so a 24-cycle hold spends most of itself on bias start-up; VOUT is 26 % low when READY rises and reaches the 2 % band at 60.6 us (tt) and 73 us (slow_cold).
      - High (binding row)
      - The hold is 60 cycles of the 2 MHz bench clock and covers start-up and settling; fs_cycles has 11 bits; a post-filter after VAVG; READY follows a counted tail (C1).
-     - wakeup bench at every corner, sequencer acting in d_cosim, reporting the later of READY and VOUT's last exit from the 2 % band. The sequencer's own bench for holds of 0, 1 and 2047 is not built yet (pending).
+     - wakeup bench at every corner, sequencer acting in d_cosim, reporting the later of READY and VOUT's last exit from the 2 % band. The logic bench checks the hold and the tail cycle by cycle for holds of 0, 1, 60 and 2047 (doc/sequencer.md).
    * - R2
      - The core_law grid asked for Isq up to 4 mA and currents of 50 nA, where emitter resistance and collector-substrate leakage dominate.
      - Medium

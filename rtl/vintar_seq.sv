@@ -22,6 +22,7 @@ module vintar_seq (
     logic        en_sync;
     logic [10:0] count;
     logic [10:0] hold;
+    logic [10:0] hold_request;
 
     // synchronise the request
     always_ff @(posedge clk or negedge rst_n) begin
@@ -34,29 +35,28 @@ module vintar_seq (
         end
     end
 
-    // a hold of 0 is taken as 1
-    assign hold = (fs_cycles == 11'd0) ? 11'd1 : fs_cycles;
+    // take a hold of 0 as 1
+    assign hold_request = (fs_cycles == 11'd0) ? 11'd1 : fs_cycles;
 
     // Fast-settle runs for the hold, then a tail of half the hold lets the ripple frozen
-    // at the release decay before READY is asserted.
+    // at the release decay before READY is asserted. The hold is sampled once, as the
+    // request leaves OFF, so that fs_cycles may change while a request runs.
+    // The run branch is taken only on a known high en_sync, so that an unknown request
+    // leaves the simulated sequencer in OFF.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= OFF;
             count <= 11'd0;
+            hold  <= 11'd0;
             pd    <= 1'b1;
             fast  <= 1'b0;
             ready <= 1'b0;
-        end else if (!en_sync) begin
-            state <= OFF;
-            count <= 11'd0;
-            pd    <= 1'b1;
-            fast  <= 1'b0;
-            ready <= 1'b0;
-        end else begin
+        end else if (en_sync) begin
             case (state)
                 OFF: begin
                     state <= SETTLE;
-                    count <= hold - 11'd1;
+                    hold  <= hold_request;
+                    count <= hold_request - 11'd1;
                     pd    <= 1'b0;
                     fast  <= 1'b1;
                 end
@@ -82,6 +82,12 @@ module vintar_seq (
                     ready <= 1'b1;
                 end
             endcase
+        end else begin
+            state <= OFF;
+            count <= 11'd0;
+            pd    <= 1'b1;
+            fast  <= 1'b0;
+            ready <= 1'b0;
         end
     end
 

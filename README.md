@@ -42,7 +42,7 @@ The figures below come from one whole run of both configurations, `signoff run s
 | core_law, drawn core extracted (sqdiv) | -1.09 % to +0.27 % (tt), -1.16 % to +0.18 % (slow_cold), -0.73 % to +0.40 % (fast_hot) | within 2 % | met, SIGNOFF PASS with DRC, LVS and the layout fault |
 | ripple_200k (stretch) | 0.074 %, fast_hot | below 1 % | met |
 
-The gain fault (one R_fb unit shorted) is caught by function_corners. The model, the sequencer's bench, reset test and flow, and the model and logic faults are not built yet. The fast-settle offset that held every reading back before (the loop left fast-settle 0.4 % high at 500 kHz and 2 % at 200 kHz, from the lag of the a mirror and the Iden path at the ripple's frequency) is mended by low-pass filters before the divisor and before the fast-settle follower, and the readings are now taken 14 to 30 us after the release (doc/failures.md, "Fast-settle reading above the settled one"). With mismatch, part of that offset and the follower's offset remain.
+The gain fault (one R_fb unit shorted) is caught by function_corners. The sequencer's logic bench (logic_bench and logic_reset) and the logic fault (the hold counted one cycle short) are new since that run and have been run alone, not yet in a whole run: `signoff sim signoff/vintar.toml logic` gives failures = 0 and x_outputs = 0, and the fault's copy gives 1,137 failures (doc/sequencer.md). The model, the sequencer's flow script and the model fault are not built yet. The fast-settle offset that held every reading back before (the loop left fast-settle 0.4 % high at 500 kHz and 2 % at 200 kHz, from the lag of the a mirror and the Iden path at the ripple's frequency) is mended by low-pass filters before the divisor and before the fast-settle follower, and the readings are now taken 14 to 30 us after the release (doc/failures.md, "Fast-settle reading above the settled one"). With mismatch, part of that offset and the follower's offset remain.
 
 ### Simulation time
 
@@ -71,7 +71,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 | `make` | installs the Python packages where missing, builds the sequencer for the wake-up bench, draws and extracts the squarer/divider core, then simulates the whole circuit at typical (one 200 mV rms sine at 500 kHz, no mismatch) and prints the reading, the true RMS and the error |
 | `make test` | runs the Python tests and the whole sign-off, `signoff run` on each configuration in signoff/ |
 
-`make layout` draws the squarer/divider core into build/layout/vintar_sqdiv.gds (doc/layout.md), and `make extracted` writes its extracted netlist with selft=0 on every npn13G2, build/extracted/vintar_sqdiv_selft0.spice. `make` and `make test` run both first, since both configurations simulate that netlist. `make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log; the log there is from the first cut (16 units a loop device) and has not been run again. `make crossings` runs each block's shortest bench (startup, loops, soa, core) at the crossings of the specification's ranges and records them in doc/crossings.log. `make convergence` runs the step convergence of the sine bench. `make core-idle` runs the core alone at 2 MHz and with crest-factor-3 pulses, the record of the idle-branch recovery. `make datasheet` writes doc/datasheet.md and its plot from the last whole run, and `make stimulus` regenerates benches/stimulus.inc after a change to vintar/stimulus.py.
+`make layout` draws the squarer/divider core into build/layout/vintar_sqdiv.gds (doc/layout.md), and `make extracted` writes its extracted netlist with selft=0 on every npn13G2, build/extracted/vintar_sqdiv_selft0.spice. `make` and `make test` run both first, since both configurations simulate that netlist. `make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log; the log there is from the first cut (16 units a loop device) and has not been run again. `make crossings` runs each block's shortest bench (startup, loops, soa, core) at the crossings of the specification's ranges and records them in doc/crossings.log. `make convergence` runs the step convergence of the sine bench. `make core-idle` runs the core alone at 2 MHz and with crest-factor-3 pulses, the record of the idle-branch recovery. `make logic` runs the sequencer's self-checking bench and reset test in Icarus, as the logic bench of the sign-off does. `make datasheet` writes doc/datasheet.md and its plot from the last whole run, and `make stimulus` regenerates benches/stimulus.inc after a change to vintar/stimulus.py.
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13 (with ngspice's d_cosim library ivlng), Magic 8.3 and KLayout 0.29 or later with its Python module (taken from PYTHON_EXE, or set KLAYOUT_PYTHON), GNU make, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages). `signoff` is the project's sign-off and is required: the last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -83,7 +83,7 @@ The project needs these tools on the PATH: `signoff`, ngspice 45 with the IHP SG
 | benches/ | ngspice decks of the benches, the stimulus include and the wake-up bench's Verilog wrapper |
 | vintar/ | Python: stimulus and exact RMS, the benches' post scripts, the reading report |
 | layout/ | sqdiv.tcl, the Magic script that draws the squarer/divider core, and the KLayout scripts for its kit cells and its picture |
-| rtl/ | vintar_seq.sv, the wake-up sequencer |
+| rtl/ | vintar_seq.sv, the wake-up sequencer, with its self-checking bench, the macro model that the bench runs and the reset test (doc/sequencer.md) |
 | signoff/ | vintar.toml, sqdiv.toml, the locked limits copies and the pending list |
 | tests/ | pytest tests of the measurements |
 | doc/ | datasheet, design review, design failures |

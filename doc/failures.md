@@ -227,3 +227,9 @@ With the ripple filters in place, the wave bench at slow_cold read both the 500 
 
 ## Mismatch samples still settling at the reading window
 In the whole run with the ripple filters, 8 of the 20 mismatch samples (tt) failed the drift check: 4 at 200 kHz (+0.06 to +0.17 % between the last two windows, which end 30 us after the release) and 4 at 2 MHz (-0.12 to +0.10 %, ending 14 us after it), where the samples without mismatch settle well inside 0.05 %. Two 200 kHz samples taken to 90 us after the release show why: their fast-settle level stood 0.21 and 0.25 % above the settled one, so the filters do not remove the whole fast-settle offset once the blocks mismatch, and the join first dipped the reading by 0.5 to 0.95 %, which then settled with tau/2 (drift below 0.05 % from 54 and 46 us after the release). The follower's offset, -0.8 and +0.4 mV in these samples, also reaches the reading now, since the post-filter hangs on the follower's output (0.2 % at 200 mV rms, and ten times that share at 25 mV rms). Two 2 MHz samples taken to 50 us after the release settled in fast-settle to within 0.04 % of their final level; their drift came from the join alone, which carried the follower's offset of -0.77 and +0.97 mV (0.2 % of VAVG) onto VAVG and moved the reading by up to 0.15 % for about 30 us. A follower with a quarter of the offset (four times the pair's and the load's area) is the next step. Not mended: waiting 60 us at 200 kHz and more at 2 MHz would cost about 40 CPU-minutes in the whole run, and sine_err_mismatch misses its 3 % anyway from the conveyor's copy mirrors (above). It stays in signoff/pending with the samples that settled.
+
+## Hold read while a request ran
+The sequencer as first written loaded the tail from fs_cycles itself when FAST fell, so a change of fs_cycles during a request moved its tail. Against the logic bench it failed 40 checks: READY came late after fs_cycles moved to 0 in the tail of a 60-cycle request, and early or late in the random requests. The hold is now sampled into a register on the edge that takes the sequencer out of OFF, and both the fast-settle count and the tail are taken from that register; the bench reads failures = 0.
+
+## Reset test blind to an output left out of the reset
+A first reset test clocked the sequencer for four cycles with rst_n and en unknown before it asserted rst_n. A copy of the sequencer with ready left out of its reset still gave x_outputs = 0, because an unknown en takes the sequencer's OFF branch, which clears every output before the reset arrives. The test now asserts rst_n before the first clock edge, and the same copy gives x_outputs = 5.
