@@ -47,7 +47,7 @@ fast is therefore high for exactly H cycles, and ready rises floor(H/2) + 1 cycl
 | 2 MHz | 2047 | 1023.5 us | 1536.5 to 1537.0 us |
 | 50 MHz | 1500 | 30 us | 45.06 to 45.08 us |
 
-The hold must cover the reference's start-up and the settling in fast-settle. The specification's wake-up row (at most 60 us from the request to a valid reading, at 300 mV rms and 500 kHz) is met with a 60-cycle hold at 2 MHz, which the whole-circuit wakeup bench measures with this sequencer acting in ngspice. At 50 MHz, 1,500 cycles give the same 30 us of hold.
+The hold must cover the reference's start-up and the settling in fast-settle. The specification's wake-up row (at most 60 us from the request to a valid reading, at 300 mV rms and 500 kHz) is met with a 60-cycle hold at 2 MHz, which the whole-circuit wakeup bench measures with this sequencer acting in ngspice: 46.753 to 46.76 us over its four release phases at tt, with the squarer/divider core extracted and the other blocks as schematics, where READY decides and VOUT entered the 2 % band for the last time 17.7 to 21.8 us after the request. At 50 MHz, 1,500 cycles give the same 30 us of hold.
 
 ## Verification
 
