@@ -8,8 +8,13 @@ BUILD := build
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+OPENVAF ?= openvaf
 
-.PHONY: all setup build layout extracted layout-png stimulus reading test pytest signoff convergence mismatch-corners crossings core-idle datasheet clean
+# parameter set of the model records, as the model bench prints them
+PARAMS ?= tests/cases/model_params_nominal.json
+RECORDS := model-amplitude model-waveform model-frequency model-wakeup
+
+.PHONY: all setup build layout extracted model layout-png stimulus reading test pytest signoff convergence mismatch-corners crossings core-idle datasheet model-records $(RECORDS) clean
 
 all: setup build reading
 
@@ -18,11 +23,17 @@ setup:
 	$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
-build: $(BUILD)/sim/vintar_seq_wake layout extracted
+build: $(BUILD)/sim/vintar_seq_wake layout extracted model
 
 layout: $(BUILD)/layout/vintar_sqdiv.gds
 
 extracted: $(BUILD)/extracted/vintar_sqdiv_selft0.spice
+
+model: $(BUILD)/model/vintar.osdi
+
+$(BUILD)/model/vintar.osdi: model/vintar.va
+	mkdir -p $(BUILD)/model
+	$(OPENVAF) model/vintar.va -o $@
 
 $(BUILD)/sim/vintar_seq_wake: benches/vintar_seq_wake.sv rtl/vintar_seq.sv
 	mkdir -p $(BUILD)/sim
@@ -97,6 +108,13 @@ crossings: setup build
 # Idle-branch recovery of the core alone (no row uses this bench)
 core-idle: build
 	$(SIGNOFF) sim signoff/sqdiv.toml core_idle --out $(BUILD)/signoff/core-idle
+
+# Long records of the model, written into doc/model-NAME.csv and .log; each exits with an
+# error when a point failed, after writing it down
+model-records: $(RECORDS)
+
+$(RECORDS): setup model
+	$(PYTHON) -m vintar.records $(@:model-%=%) --params $(PARAMS)
 
 datasheet:
 	$(PYTHON) -m vintar.datasheet

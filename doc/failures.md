@@ -227,3 +227,12 @@ With the ripple filters in place, the wave bench at slow_cold read both the 500 
 
 ## Mismatch samples still settling at the reading window
 In the whole run with the ripple filters, 8 of the 20 mismatch samples (tt) failed the drift check: 4 at 200 kHz (+0.06 to +0.17 % between the last two windows, which end 30 us after the release) and 4 at 2 MHz (-0.12 to +0.10 %, ending 14 us after it), where the samples without mismatch settle well inside 0.05 %. Two 200 kHz samples taken to 90 us after the release show why: their fast-settle level stood 0.21 and 0.25 % above the settled one, so the filters do not remove the whole fast-settle offset once the blocks mismatch, and the join first dipped the reading by 0.5 to 0.95 %, which then settled with tau/2 (drift below 0.05 % from 54 and 46 us after the release). The follower's offset, -0.8 and +0.4 mV in these samples, also reaches the reading now, since the post-filter hangs on the follower's output (0.2 % at 200 mV rms, and ten times that share at 25 mV rms). Two 2 MHz samples taken to 50 us after the release settled in fast-settle to within 0.04 % of their final level; their drift came from the join alone, which carried the follower's offset of -0.77 and +0.97 mV (0.2 % of VAVG) onto VAVG and moved the reading by up to 0.15 % for about 30 us. A follower with a quarter of the offset (four times the pair's and the load's area) is the next step. Not mended: waiting 60 us at 200 kHz and more at 2 MHz would cost about 40 CPU-minutes in the whole run, and sine_err_mismatch misses its 3 % anyway from the conveyor's copy mirrors (above). It stays in signoff/pending with the samples that settled.
+
+## Model reading low by (omega h)^2
+The first model read 200 mV rms at 500 kHz 0.05 % low with a 10 ns step (tau_post 1.9 us, gain 2, no offset, f_core far above the input), and 0.003 % low with a 2 ns step. Its mean square was 0.1 % low. The square of the input went straight into the equation of the integrated node, which moves little in one step, so ngspice's convergence test passed while the square was still linearized at the previous step's input, low by gain^2 (dx)^2 on every step. A B-source into a capacitor showed the same 0.1 %, and a relative tolerance of 1e-6 did not mend it. The square now has an algebraic node of its own, in mV^2, and the model decks run with a relative tolerance of 1e-5: the same reading is 0.0007 % low (0.010 % at the default tolerance, 0.0012 % at 1e-4).
+
+## Output times printed equal
+The model's waveform record failed at the pulse train of crest factor 1.5 with "time does not increase". Two time points 0.3 ps apart, next to a corner of the PWL input, were printed with the same value by wrdata at its default precision. The model decks now set numdgt=15. The benches' decks print at the default precision, and measure.read_wrdata would refuse such a pair there too.
+
+## Triangle reading with the step at the core's time constant
+The triangle at 500 kHz read -0.5074 % with a step of 1/200 of its period (10 ns), -0.5147 % at 5 ns and -0.5165 % at 2.5 ns (model, nominal set, 0.5 V rms), so the first waveform record gave it +0.0065 % against the sine where the core's pole must make it about 0.003 % lower. No short edge follows the triangle's corners, so the solver stepped the core pole's transient after each corner at twice its 5.3 ns time constant, where trapezoidal integration damps it far too fast. Every input with corners now keeps the step below half that time constant: the triangle reads -0.0023 % against the sine, and halving the step moves it by 0.0007 %.
