@@ -111,6 +111,13 @@ def test_a_file_that_is_no_model_fails(tmp_path):
         model.run(IDEAL, tmp_path, 0.1, 1e-6, 10e-9, osdi=fake)
 
 
+def test_a_misspelt_parameter_fails(tmp_path, monkeypatch):
+    card = model.Params.model_card
+    monkeypatch.setattr(model.Params, "model_card", lambda self: card(self).replace("gain=", "gian="))
+    with pytest.raises(model.ModelError, match="unrecognized"):
+        model.run(IDEAL, tmp_path, 0.1, 1e-6, 10e-9)
+
+
 def test_garbled_or_short_output_fails(tmp_path):
     path = tmp_path / "vout.txt"
     path.write_text(" 0 0.1\n 1e-6 0.2\n 2e-6 garbled\n")
@@ -124,7 +131,8 @@ def test_garbled_or_short_output_fails(tmp_path):
 
 
 @pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 1e-6",
-                                  "Error: unknown parameter (gian)", "simulation(s) aborted"])
+                                  "unrecognized parameter (gian) - ignored", "Parameter tau is out of bounds!",
+                                  "Warning: Model issue on line 2 :", "simulation(s) aborted"])
 def test_solver_failures_in_the_log_fail(line):
     with pytest.raises(model.ModelError):
         model.check_log(f"Circuit: x\n{line}\nNo. of Data Rows : 10\n")

@@ -259,9 +259,10 @@ def deck(params, stimulus_value, tstop, tmax, pd=None, fast=None, osdi=None, out
     ])
 
 
-# ngspice reports these in its log, and may still exit with status 0
-LOG_FAILURES = re.compile(r"error|too small|aborted|singular|not found|unknown|cannot|can't|could not|"
-                          r"failed|no such|fatal", re.IGNORECASE)
+# ngspice reports these in its log, and may still exit with status 0; a model parameter it
+# does not know is only a warning, and is then ignored
+LOG_FAILURES = re.compile(r"error|warning|too small|aborted|singular|not found|unknown|unrecognized|ignored|"
+                          r"out of bounds|cannot|can't|could not|failed|no such|fatal", re.IGNORECASE)
 
 
 def check_log(text):
