@@ -233,3 +233,12 @@ The sequencer as first written loaded the tail from fs_cycles itself when FAST f
 
 ## Reset test blind to an output left out of the reset
 A first reset test clocked the sequencer for four cycles with rst_n and en unknown before it asserted rst_n. A copy of the sequencer with ready left out of its reset still gave x_outputs = 0, because an unknown en takes the sequencer's OFF branch, which clears every output before the reset arrives. The test now asserts rst_n before the first clock edge, and the same copy gives x_outputs = 5.
+
+## Model reading low by (omega h)^2
+The first model read 200 mV rms at 500 kHz 0.05 % low with a 10 ns step (tau_post 1.9 us, gain 2, no offset, f_core far above the input), and 0.003 % low with a 2 ns step. Its mean square was 0.1 % low. The square of the input went straight into the equation of the integrated node, which moves little in one step, so ngspice's convergence test passed while the square was still linearized at the previous step's input, low by gain^2 (dx)^2 on every step. A B-source into a capacitor showed the same 0.1 %, and a relative tolerance of 1e-6 did not mend it. The square now has an algebraic node of its own, in mV^2, and the model decks run with a relative tolerance of 1e-5: the same reading is 0.0007 % low (0.010 % at the default tolerance, 0.0012 % at 1e-4).
+
+## Output times printed equal
+The model's waveform record failed at the pulse train of crest factor 1.5 with "time does not increase". Two time points 0.3 ps apart, next to a corner of the PWL input, were printed with the same value by wrdata at its default precision. The model decks now set numdgt=15. The benches' decks print at the default precision, and measure.read_wrdata would refuse such a pair there too.
+
+## Triangle reading with the step at the core's time constant
+The triangle at 500 kHz read -0.5074 % with a step of 1/200 of its period (10 ns), -0.5147 % at 5 ns and -0.5165 % at 2.5 ns (model, nominal set, 0.5 V rms), so the first waveform record gave it +0.0065 % against the sine where the core's pole must make it about 0.003 % lower. No short edge follows the triangle's corners, so the solver stepped the core pole's transient after each corner at twice its 5.3 ns time constant, where trapezoidal integration damps it far too fast. Every input with corners now keeps the step below half that time constant: the triangle reads -0.0023 % against the sine, and halving the step moves it by 0.0007 %.
