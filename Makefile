@@ -10,11 +10,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 OPENVAF ?= openvaf
 
-# parameter set of the model records, as the model bench prints them
-PARAMS ?= tests/cases/model_params_nominal.json
+# parameter set of the model records: the model bench's figures at tt (make model-params)
+PARAMS ?= $(BUILD)/model/params_tt.json
 RECORDS := model-amplitude model-waveform model-frequency model-wakeup
 
-.PHONY: all setup build layout extracted model layout-png stimulus reading logic test pytest signoff flow convergence mismatch-corners crossings core-idle datasheet model-records $(RECORDS) clean
+.PHONY: all setup build layout extracted model layout-png stimulus reading logic test pytest signoff flow convergence mismatch-corners crossings core-idle datasheet model-params model-records $(RECORDS) clean
 
 all: setup build reading
 
@@ -121,8 +121,18 @@ core-idle: build
 # error when a point failed, after writing it down
 model-records: $(RECORDS)
 
-$(RECORDS): setup model
+$(RECORDS): setup model $(PARAMS)
 	$(PYTHON) -m vintar.records $(@:model-%=%) --params $(PARAMS)
+
+# The model's parameters at tt, taken by the model bench from block runs of the transistors
+model-params: $(BUILD)/model/params_tt.json
+
+$(BUILD)/model/params_tt.json: setup build
+	$(SIGNOFF) sim signoff/vintar.toml model --corner tt --out $(BUILD)/signoff/model-params
+	$(PYTHON) -c "import json, sys; from vintar.model import Params; \
+		figures = Params.from_lines(open(sys.argv[1]).read()).figures(); \
+		json.dump(figures, open(sys.argv[2], 'w'), indent=1); print(figures)" \
+		$(BUILD)/signoff/model-params/spec/model/tt/command.log $@
 
 datasheet:
 	$(PYTHON) -m vintar.datasheet

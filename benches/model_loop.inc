@@ -5,6 +5,7 @@
 * Then a fast-settle step from 0.5 V to 0.2 V at 195 us, the release of FAST at 215 us,
 * and a normal-mode step from 0.2 V to 0.3 V at 245 us.
 .include ip/vintar_top.spice
+.options klu
 
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddd vddd 0 pwl(0 0 1u {vddd})

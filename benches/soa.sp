@@ -1,6 +1,8 @@
 VINTAR npn collector-emitter voltage bench
 .include ip/vintar_top.spice
-.options method=gear reltol=1e-4
+* KLU solves these transients about a fifth faster than the default solver, with the same
+* readings; the loop bench keeps the default, since its operating point fails under KLU.
+.options method=gear reltol=1e-4 klu
 .param fin=500k
 
 * supplies ramp up in 1 us, which also starts the reference

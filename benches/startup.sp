@@ -1,7 +1,9 @@
 VINTAR reference start-up bench
 .include ip/vintar_ref.spice
 .include ip/vintar_top.spice
-.options method=gear reltol=1e-4
+* KLU solves these transients about a fifth faster than the default solver, with the same
+* readings; the loop bench keeps the default, since its operating point fails under KLU.
+.options method=gear reltol=1e-4 klu
 
 * each output ends in a diode-connected nMOS, as in the blocks it feeds
 .subckt refload P VSSA

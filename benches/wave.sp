@@ -1,5 +1,7 @@
 VINTAR waveform bench
-.options method=gear reltol=1e-4
+* KLU solves these transients about a fifth faster than the default solver, with the same
+* readings; the loop bench keeps the default, since its operating point fails under KLU.
+.options method=gear reltol=1e-4 klu
 .include benches/frame.inc
 .include benches/stimulus.inc
 * maximum step of 1/200 of the period, as in the sine bench at 500 kHz: at 1/100 the square

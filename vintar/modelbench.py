@@ -199,7 +199,7 @@ def core_bandwidth(directory):
 
 
 def transistor_reading(directory, fin=SINE_FIN, arms=SINE_ARMS):
-    body = (f".param fin={fin} arms={arms} steps=200\n"
+    body = (f".options klu\n.param fin={fin} arms={arms} steps=200\n"
             ".include benches/sine_body.inc\n")
     deck = _deck(directory, "sine", body)
     _ngspice(directory, deck)
