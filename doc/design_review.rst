@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The core_law grid asked for Isq up to 4 mA and currents of 50 nA, where emitter resistance and collector-substrate leakage dominate.
      - Medium
      - The grid is the reachable steady state: Iden 1 to 20 uA, Ip and In from 1 uA to 3 Iden, Isq at most 90 uA. The leakage floor below 1 uA at 125 C is a stated limit.
-     - core bench over that grid in the sqdiv configuration at every corner, on the schematic until the core is drawn. It still misses at fast_hot (+2.2 % at Iden = 20 uA, Ip = In = 1 uA), which is pending.
+     - core bench over that grid in the sqdiv configuration at every corner, on the extracted core (SIGNOFF PASS), after the leakage cancellation of L5 and V3; make crossings runs it at four crossings of the ranges.
    * - R3
      - The conveyor's loop gain follows the class-AB transconductance, about 100 times from no signal to 40 uA.
      - High (stability)
@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R4
      - The model tau dy/dt = ((Gx)^2 - y^2)/y is singular at y = 0 after power-down.
      - High (model)
-     - The model will integrate w = y^2, clamp it at zero and force it to zero in PD.
-     - Model bench with a power-down to wake-up sequence and a zero-input start; not built yet (pending).
+     - model/vintar.va integrates w = y^2 with (tau_eff/2) dw/dt = (gain x)^2 + voff^2 - w, clamps it at zero, forces it to zero in PD, and takes y = sqrt(w + y0^2) - y0 with y0 = 1 uV, so that dy/dw stays finite at w = 0.
+     - The model bench runs, at every corner, a power-down to wake-up sequence (model_wake_us) and a zero-input start from power-down (model_zero_mv) through the model with the corner's parameters; either fails the bench on any ngspice error or time step too small. tests/test_model.py starts the model at zero input with voff = 0.
    * - R5
      - At fast_hot tau is 33 us and the 2f ripple at 200 kHz is 1.2 % against the 1 % stretch row.
      - Low (stretch row)
@@ -55,13 +55,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - M1
      - The class-AB cross term is +3.0 % at 10 mV rms with Iq = 70 nA (model_10mv, stretch).
      - Low (stretch row)
-     - None yet: the replica subtraction belongs with the model.
-     - model_10mv, pending with the model.
+     - None: the class-AB cross term is not subtracted. The model's voff is fitted to the whole loop's DC levels from 20 to 500 mV, where the cross term is small.
+     - model_10mv (stretch, printed) from the model bench at every corner.
    * - M2
      - Zero input gives about 10 mV at VOUT; an overdrive that clips VAVG recovers in about 93 us.
      - Low (not a row)
-     - None; the datasheet is to state both.
-     - Not run yet.
+     - None; the datasheet states both from transistor runs.
+     - make apps (benches/apps.sp at tt, doc/apps.log): overdrive recovery and the zero-input output.
    * - M3
      - The level shifter at VDDD = 1.08 V with slow hv MOS at -40 C could not be judged from the model cards.
      - Medium
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A graded release of the first cut's fast-settle passed through states of several times the gain.
      - High (wakeup)
      - As L2: the gain elements never change; only capacitance is joined.
-     - wakeup bench at every corner; fault_model will move C_avg/8 to C_avg/2 (pending with the model).
+     - wakeup bench at every corner; fault_model leaves C_avg/2 on VAVG in fast-settle instead of C_avg/8: the model bench's tau_fast moves from 5.7 to 20.7 us (tt), and the wakeup row fails, since VOUT still drifts at the end of each request's hold.
    * - V2
      - Release phases a whole clock cycle apart sample only two points of the ripple.
      - High (wakeup)
