@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup build layout extracted layout-png stimulus reading logic test pytest signoff flow convergence mismatch-corners crossings core-idle datasheet clean
+.PHONY: all setup build layout extracted layout-png stimulus reading logic test pytest signoff flow convergence mismatch-corners crossings core-idle apps datasheet clean
 
 all: setup build reading
 
@@ -106,7 +106,20 @@ crossings: setup build
 core-idle: build
 	$(SIGNOFF) sim signoff/sqdiv.toml core_idle --out $(BUILD)/signoff/core-idle
 
-datasheet:
+# Overdrive recovery and zero-input output of the whole circuit, recorded in doc/apps.log for
+# the datasheet (no row uses the apps bench)
+apps: setup extracted
+	echo "# Written by make apps: signoff sim of the apps bench, squarer/divider core extracted, other blocks schematic" > doc/apps.log
+	echo "# signoff sim signoff/vintar.toml apps --corner tt --at case=1,2 --samples 0 -j 2" >> doc/apps.log
+	$(SIGNOFF) sim signoff/vintar.toml apps --corner tt --at case=1,2 --samples 0 -j 2 \
+		--out $(BUILD)/signoff/apps | tee -a doc/apps.log
+	echo "# signoff sim signoff/vintar.toml apps --corner fast_hot --at case=2 --samples 0" >> doc/apps.log
+	$(SIGNOFF) sim signoff/vintar.toml apps --corner fast_hot --at case=2 --samples 0 \
+		--out $(BUILD)/signoff/apps-hot | tee -a doc/apps.log
+	$(PYTHON) -m vintar.apps --log doc/apps.log
+
+# Datasheet from the last whole run of both configurations and the model's records
+datasheet: setup
 	$(PYTHON) -m vintar.datasheet
 
 clean:

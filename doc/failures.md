@@ -233,3 +233,6 @@ The sequencer as first written loaded the tail from fs_cycles itself when FAST f
 
 ## Reset test blind to an output left out of the reset
 A first reset test clocked the sequencer for four cycles with rst_n and en unknown before it asserted rst_n. A copy of the sequencer with ready left out of its reset still gave x_outputs = 0, because an unknown en takes the sequencer's OFF branch, which clears every output before the reset arrives. The test now asserts rst_n before the first clock edge, and the same copy gives x_outputs = 5.
+
+## Overdrive record too short for its drift check
+The first run of the apps bench (tt, overdrive from 40 to 60 us, record to 240 us) gave no figure: the post script took the settled value from the record's last two windows, and they still moved by -0.053 % against 0.05 %, because VOUT returns from 1.78 V with tau/2 and was still +0.06 % above the reading at 240 us. The reference is now the reading before the burst, held to the same drift check, with the burst moved to 50 us so that the reading has settled after the release of FAST. The same run then gave a recovery of 126.5 us (doc/apps.log), and the record's last window, 155 us after the burst, is still +0.50 % from that reading.
