@@ -14,7 +14,7 @@ OPENVAF ?= openvaf
 PARAMS ?= $(BUILD)/model/params_tt.json
 RECORDS := model-amplitude model-waveform model-frequency model-wakeup
 
-.PHONY: all setup build layout extracted model layout-png stimulus reading logic test pytest signoff flow convergence mismatch-corners crossings core-idle datasheet model-params model-records $(RECORDS) clean
+.PHONY: all setup build layout extracted model layout-png stimulus reading logic test pytest signoff flow convergence mismatch-corners crossings core-idle apps datasheet model-params model-records $(RECORDS) clean
 
 all: setup build reading
 
@@ -134,7 +134,20 @@ $(BUILD)/model/params_tt.json: setup build
 		json.dump(figures, open(sys.argv[2], 'w'), indent=1); print(figures)" \
 		$(BUILD)/signoff/model-params/spec/model/tt/command.log $@
 
-datasheet:
+# Overdrive recovery and zero-input output of the whole circuit, recorded in doc/apps.log for
+# the datasheet (no row uses the apps bench)
+apps: setup extracted
+	echo "# Written by make apps: signoff sim of the apps bench, squarer/divider core extracted, other blocks schematic" > doc/apps.log
+	echo "# signoff sim signoff/vintar.toml apps --corner tt --at case=1,2 --samples 0 -j 2" >> doc/apps.log
+	$(SIGNOFF) sim signoff/vintar.toml apps --corner tt --at case=1,2 --samples 0 -j 2 \
+		--out $(BUILD)/signoff/apps | tee -a doc/apps.log
+	echo "# signoff sim signoff/vintar.toml apps --corner fast_hot --at case=2 --samples 0" >> doc/apps.log
+	$(SIGNOFF) sim signoff/vintar.toml apps --corner fast_hot --at case=2 --samples 0 \
+		--out $(BUILD)/signoff/apps-hot | tee -a doc/apps.log
+	$(PYTHON) -m vintar.apps --log doc/apps.log
+
+# Datasheet from the last whole run of both configurations and the model's records
+datasheet: setup
 	$(PYTHON) -m vintar.datasheet
 
 clean:

@@ -242,3 +242,6 @@ The model's waveform record failed at the pulse train of crest factor 1.5 with "
 
 ## Triangle reading with the step at the core's time constant
 The triangle at 500 kHz read -0.5074 % with a step of 1/200 of its period (10 ns), -0.5147 % at 5 ns and -0.5165 % at 2.5 ns (model, nominal set, 0.5 V rms), so the first waveform record gave it +0.0065 % against the sine where the core's pole must make it about 0.003 % lower. No short edge follows the triangle's corners, so the solver stepped the core pole's transient after each corner at twice its 5.3 ns time constant, where trapezoidal integration damps it far too fast. Every input with corners now keeps the step below half that time constant: the triangle reads -0.0023 % against the sine, and halving the step moves it by 0.0007 %.
+
+## Overdrive record too short for its drift check
+The first run of the apps bench (tt, overdrive from 40 to 60 us, record to 240 us) gave no figure: the post script took the settled value from the record's last two windows, and they still moved by -0.053 % against 0.05 %, because VOUT returns from 1.78 V with tau/2 and was still +0.06 % above the reading at 240 us. The reference is now the reading before the burst, held to the same drift check, with the burst moved to 50 us so that the reading has settled after the release of FAST. The same run then gave a recovery of 126.5 us (doc/apps.log), and the record's last window, 155 us after the burst, is still +0.50 % from that reading.
