@@ -14,7 +14,7 @@ Iin vdd in 1u
 Idp idp 0 1u
 Idn idn 0 1u
 Xdut 0 ip in idp idn sq vqh vql ap an lk v1 vintar_sqdiv
-Xaux vdd 0 sq ip in ap an lk v1 vintar_sqaux
+Xaux vdd 0 sq ip in ap an lk v1 idp idn vqh vql vintar_sqaux
 
 .control
 set noaskquit

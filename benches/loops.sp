@@ -30,7 +30,7 @@ Ividp vi_idp 0 8u
 Ividn vi_idn 0 8u
 Vvisq vi_sq 0 0.9
 Xvisq 0 vi_ip vi_in vi_idp vi_idn vi_sq vi_vqh vi_vql vi_ap vi_an vi_lk vi_v1 vintar_sqdiv
-Xviaux vdda 0 vi_sq vi_ip vi_in vi_ap vi_an vi_lk vi_v1 vintar_sqaux
+Xviaux vdda 0 vi_sq vi_ip vi_in vi_ap vi_an vi_lk vi_v1 vi_idp vi_idn vi_vqh vi_vql vintar_sqaux
 
 * ---- averager conveyor: loop broken at its feedback gate FBS ----
 Vavg avg_in 0 0.4

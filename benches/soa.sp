@@ -27,7 +27,7 @@ XCload vout 0 cap_cmim w=57.7u l=57.7u
 
 * one line for each collector and emitter pair of the core's npn13G2 devices
 .control
-save xdut.idenn xdut.idenp xdut.in xdut.ip xdut.isq xdut.vqh xdut.vql xdut.an xdut.ap xdut.xsq.bn xdut.xsq.bp xdut.v1 xdut.xsq.v2 xdut.lk xdut.xsq.cp xdut.xsq.cn
+save xdut.idenn xdut.idenp xdut.in xdut.ip xdut.isq xdut.vqh xdut.vql xdut.an xdut.ap xdut.xsq.bn xdut.xsq.bp xdut.v1 xdut.xsq.v2 xdut.lk xdut.xsq.cp xdut.xsq.cn xdut.xsqaux.xbp.r xdut.xsqaux.xbn.r xdut.xsqaux.xbp.mb xdut.xsqaux.xbn.mb
 tran 5n 40u 0 5n
 let vce_q1p = v(xdut.ap)
 meas tran q1p max vce_q1p
@@ -67,6 +67,16 @@ let vce_qdp = v(xdut.ip) - v(xdut.xsq.cp)
 meas tran qdp max vce_qdp
 let vce_qdn = v(xdut.in) - v(xdut.xsq.cn)
 meas tran qdn max vce_qdn
+
+* base-current return replicas and their cascodes in vintar_sqaux
+let vce_qrbp = v(xdut.xsqaux.xbp.r)
+meas tran qrbp max vce_qrbp
+let vce_qrbn = v(xdut.xsqaux.xbn.r)
+meas tran qrbn max vce_qrbn
+let vce_qmbp = v(xdut.vql) - v(xdut.xsqaux.xbp.r)
+meas tran qmbp max vce_qmbp
+let vce_qmbn = v(xdut.vql) - v(xdut.xsqaux.xbn.r)
+meas tran qmbn max vce_qmbn
 echo "vce_max_v = $&q1p"
 echo "vce_max_v = $&q1n"
 echo "vce_max_v = $&q2p"
@@ -86,5 +96,9 @@ echo "vce_max_v = $&qcn"
 echo "vce_max_v = $&qr"
 echo "vce_max_v = $&qdp"
 echo "vce_max_v = $&qdn"
+echo "vce_max_v = $&qrbp"
+echo "vce_max_v = $&qrbn"
+echo "vce_max_v = $&qmbp"
+echo "vce_max_v = $&qmbn"
 .endc
 .end

@@ -1,8 +1,43 @@
-* VINTAR squarer/divider leakage return
+* VINTAR squarer/divider leakage and base-current return
+
+* Q4 base-current return for one loop. Qr copies an eighth of the loop's Q4 current at
+* Q4's current density, and Qm carries that copy as Qr's cascode, so that Qm's base current
+* is Isq/(8 beta). The mirror returns nine times it into node C (C), which replaces the
+* base current of the 32 Q4 units and of Qr. Without it Q3 carries Iden + Isq/beta, which
+* costs 2 % of law at Isq/Iden = 9 where beta falls to about 360 (hbt wcs at 27 C).
+.subckt vintar_sqaux_base VDDA VSSA C VQH VQL
+* four units, a quarter of a Q4 row, at Q4's current density
+XQr0 R C VSSA VSSA npn13G2 Nx=1 selft=0
+XQr1 R C VSSA VSSA npn13G2 Nx=1 selft=0
+XQr2 R C VSSA VSSA npn13G2 Nx=1 selft=0
+XQr3 R C VSSA VSSA npn13G2 Nx=1 selft=0
+* cascode of Qr at the same density; its collector on VQL keeps both VCE below one volt
+XQm0 VQL MB R VSSA npn13G2 Nx=1 selft=0
+XQm1 VQL MB R VSSA npn13G2 Nx=1 selft=0
+XQm2 VQL MB R VSSA npn13G2 Nx=1 selft=0
+XQm3 VQL MB R VSSA npn13G2 Nx=1 selft=0
+* Qm's base follower carries only the base current (under 30 nA); long and narrow for a
+* VGS near 0.85 V, which puts Qr's collector about 0.5 V above VSSA
+XMf S VQH MB VSSA sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1:9 mirror of small units, for a pole near 1 MHz at the largest base current
+XMd S S VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo0 C S VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo1 C S VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo2 C S VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo3 C S VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo4 C S VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo5 C S VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo6 C S VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo7 C S VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo8 C S VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* wire loads
+XCs S VSSA cparasitic c=10f
+XCr R VSSA cparasitic c=10f
+.ends vintar_sqaux_base
 
 * Every pMOS is one 4u/4u unit that carries the leakage of 8 npn units (0.7 nA at 125 C),
 * so that the drain junction leakage of the diode and of each output cancels.
-.subckt vintar_sqaux VDDA VSSA ISQ IP IN AP AN LK V1
+.subckt vintar_sqaux VDDA VSSA ISQ IP IN AP AN LK V1 IDENP IDENN VQH VQL
 
 * cascode holds the replica collectors near 0.25 V, below the npn VCE limit
 XMk G V1 LK VSSA sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -44,5 +79,9 @@ XMb3 AN G VDDA VDDA sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 
 * wire load
 XCg G VSSA cparasitic c=30f
+
+* Q4 base-current return, one for each loop
+Xbp VDDA VSSA IDENP VQH VQL vintar_sqaux_base
+Xbn VDDA VSSA IDENN VQH VQL vintar_sqaux_base
 
 .ends vintar_sqaux

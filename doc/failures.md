@@ -204,7 +204,7 @@ Attempt 8 needed the follower's input filter too: with the divisor filtered alon
 Status: mended. After the release the reading now stays within 0.12 % of its settled value from 22 us on at 200 kHz and from 10 us on at 500 kHz (tt, slow_cold and fast_hot at 200 kHz, tt at 500 kHz, runs taken to 90 us after the release), and the sine bench reads the window that ends 30 us after the release (14 us at 2 MHz). At 25 and 50 mV rms (500 kHz, tt) the reading first rises by up to 0.34 % and settles with tau/2, so those read the window that ends 74 us after the release.
 
 ## Core law at the crossing of slow MOS and fast passives
-`make crossings` ran each block's shortest bench at four crossings of the specification's ranges (doc/crossings.log). Every start-up, loop and collector-emitter figure held, but the core alone read -2.02 % of law error at ss MOS with bcs rppd and cap_cmim (2.7 V, 27 C), against 2 %. Not mended yet; it is listed in signoff/pending.
+`make crossings` ran each block's shortest bench at four crossings of the specification's ranges (doc/crossings.log). Every start-up, loop and collector-emitter figure held, but the core alone read -2.02 % of law error at ss MOS with bcs rppd and cap_cmim (2.7 V, 27 C), against 2 %, at Iden = 1 uA and Ip = In = 3 uA. The error there is Q4's base current: Q3's emitter supplies Iden and the base current of the 32 Q4 units, Isq/beta, which is 2 % of law at Isq/Iden = 9 where beta falls to about 360 (hbt wcs at 27 C). Mended without a change to the drawn core: vintar_sqaux now has, for each loop, a replica of four npn13G2 units (Qr) at Q4's current density with a cascode of four more (Qm), whose base current, Isq/(8 beta), a 1:9 pMOS mirror returns into node C. `make crossings` then read core_law from -0.02 to +0.46 % at the four crossings (0.10 to 0.41 % at ss_bcs), and the largest collector-emitter voltage stayed 1.53 V (doc/crossings.log, schematic).
 
 ## Wake-up reading moved inside its last window
 The wakeup bench's final value moved by 0.12 to 0.24 % between its last two 4 us windows at every corner, although VOUT settled smoothly up to 84 us after each request. The input's phase, meant to step in the middle of each power-down, stepped 8 us before the request ended: in the B-source's expression `floor((time - {hold+4e-6})/{cycle})` the sum was read as time - hold + 4 us (an ngspice deck with that source alone switched at 86 us instead of 94 us). The step time is now a parameter of its own, and the same deck switches at 94 us. With the reading undisturbed and the ripple filters in place, each request now holds for 60 us instead of 90 us; at slow_cold the last 4 us window then drifts by 0.025 to 0.037 %, while the window ending 52 us after the request drifted by up to 0.116 % (windows of the first CI run's records).
