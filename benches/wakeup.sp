@@ -1,7 +1,7 @@
 VINTAR wake-up bench, sequencer acting
 .include ip/vintar_top.spice
 * KLU solves these transients about a fifth faster than the default solver, with the same
-* readings; the loop bench keeps the default, since its operating point fails under KLU.
+* readings; the loop and waveform benches keep the default, since operating points failed there under KLU.
 .options method=gear reltol=1e-4 klu
 .param fin=500k arms=0.3
 * the largest step is the logic's time precision of 10 ns

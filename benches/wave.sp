@@ -1,7 +1,6 @@
 VINTAR waveform bench
-* KLU solves these transients about a fifth faster than the default solver, with the same
-* readings; the loop bench keeps the default, since its operating point fails under KLU.
-.options method=gear reltol=1e-4 klu
+* default solver: under KLU the operating point of the second transient failed at slow_cold
+.options method=gear reltol=1e-4
 .include benches/frame.inc
 .include benches/stimulus.inc
 * maximum step of 1/200 of the period, as in the sine bench at 500 kHz: at 1/100 the square

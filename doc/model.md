@@ -51,18 +51,22 @@ The nominal set is in tests/cases/model_params_nominal.json, written as the mode
 
 ## Taking the parameters from block runs
 
-Each parameter is meant to be taken from a short run of the blocks at the corner where the model is used, through the sign-off's header and netlist.
+The model bench (`python3 -m vintar.modelbench`, the command bench `model` of signoff/vintar.toml) takes every parameter from runs of the transistors at the corner it runs at, through the sign-off's header and netlist, with the squarer/divider core as drawn and extracted. It shares no result with another bench and writes no cache. Its decks are benches/model_loop.inc and benches/model_core.inc.
 
 | parameter | run | fit |
 | --- | --- | --- |
-| vbuf_off | buffer with its real load, VFILT held at a reading near 0.4 V | VOUT - VFILT |
-| gain, voff | whole loop with DC inputs of both polarities (for example 0, +/-50, +/-200 and +/-400 mV through the 50 ohm source) | straight line of (VOUT - vbuf_off)^2 against x^2: slope gain^2, intercept voff^2 |
-| tau, tau_fast | averager driven by a step of its input current, FAST held low and then high | slope of ln(w_end - w) against time, with w = VAVG^2, is -2/tau_eff |
-| t_join | the same step with FAST released at the step | time constant of tau_eff's move from tau_fast to tau |
-| f_core | conveyor and core with sines at a low frequency and at 2 MHz | ratio r of their mean squares of Ip and In, f_core = f / sqrt(1/r - 1) |
-| tau_post | post-filter with a step of VAVG | time constant of its output |
+| gain, voff | whole loop in fast-settle, DC inputs of +/-20, +/-50, +/-200 and +/-500 mV through the 50 ohm source, lowest first, each read over the last 2 us of its segment | least squares of VAVG = sqrt((gain x)^2 + voff^2) in relative error, x the source voltage |
+| tau_fast | the same run, a step from 0.5 V to 0.2 V in fast-settle | (tau_eff/2) dw/dt = w_end - w fitted to w = VAVG^2 over the 20 us after the step |
+| tau | the same run, FAST released, then a step from 0.2 V to 0.3 V | the same law over the 100 us after the step |
+| t_join | the same run, the gate of the join switch after FAST falls | time constant of a first-order rise |
+| tau_post, vbuf_off | the same run, VOUT against VAVG over the normal-mode step | first-order pole and offset from VAVG to VOUT |
+| f_core | conveyor driving the core and its leakage and base-current return, Iden held at 8 uA a loop, ISQ on a 0.9 V source, DC input of +/-0.1 V | -3 dB frequency of the small-signal ISQ against VIN, mean of both signs |
 
-Because the model draws no input current, the loss of the 50 ohm source against R_in (about 0.2 %) is part of gain when x is taken as the source voltage, as the benches apply it. Take x the same way in every run.
+Because the model draws no input current, the loss of the 50 ohm source against R_in (about 0.2 %) is part of gain, since x is the source voltage in the fit as in the benches.
+
+The bench then runs the whole circuit with the sine bench's body at 200 mV rms and 500 kHz, and the model with the corner's parameters at the same point, and prints agree_pct, 100 (model / transistors - 1). It also prints the model's err_10mv_pct at 10 mV rms, and the two cases of design review R4 through the model: a power-down to wake-up sequence (model_wake_us) and a start at zero input from power-down (model_zero_mv). Any failed simulation or fit makes it exit non-zero. The figures of the last whole run, corner by corner, are in the datasheet.
+
+The long records below take the tt parameters of the model bench: `make model-records` first runs `make model-params`, which runs the model bench at tt and writes build/model/params_tt.json.
 
 ## Running the model
 
@@ -91,41 +95,29 @@ The long sweeps are make targets that are not run in CI. Each writes doc/model-N
 
 All four take about one CPU-minute together.
 
-### Results with the nominal set
+### Results with the tt parameters of the model bench
 
-The figures below come from the model, from one run of `make model-records` with the nominal set (gain 1.99, voff 2 mV, tau 40 us, tau_fast 5 us, f_core 30 MHz, t_join 2 us, tau_post 1.9 us, vbuf_off 0). They show the model's own behaviour with a placeholder set and say nothing about the transistors until the set comes from the model bench. Errors are against 2 x the exact rms, so the gain of 1.99 alone gives -0.5 %.
+The figures below come from the model, from one run of `make model-records` with the parameters that the model bench took at tt from the transistors (gain 1.99723, voff 0, tau 36.4 us, tau_fast 5.68 us, f_core 24.8 MHz, t_join 12.0 us, tau_post 3.61 us, vbuf_off -0.029 mV), with the Q4 base-current return in the core's auxiliary block. The CSV files hold every point.
 
-| sine at 500 kHz | 10 mV | 20 mV | 50 mV | 200 mV | 500 mV | 1 V |
+| sine at 500 kHz | 10 mV | 25 mV | 50 mV | 200 mV | 500 mV | 1 V |
 | --- | --- | --- | --- | --- | --- | --- |
-| error, % | -0.02 | -0.39 | -0.50 | -0.51 | -0.51 | -0.51 |
+| error, % (model) | -0.31 | -0.22 | -0.19 | -0.17 | -0.16 | -0.16 |
 
-At 10 mV rms the offset in quadrature (+0.5 %) cancels the gain. Inputs above 707 mV rms exceed the pin's range of VCM +/- 1.0 V peak, which the model does not clip.
+The fit gives voff = 0, since the whole loop's DC levels from 20 to 500 mV hold their gain within 0.2 %. The transistors lose far more at small inputs under a sine (conformance reads -5.45 % at 25 mV rms), a dynamic loss of the idle branch that the model's single pole does not carry, so the model's small-signal figures, model_10mv among them, are optimistic. Inputs above 707 mV rms exceed the pin's range, which the model does not clip.
 
-| shape at 500 kHz | rms | error, % | against a sine, % |
-| --- | --- | --- | --- |
-| square | 500 mV | -0.81 | -0.30 |
-| triangle | 500 mV | -0.52 | -0.002 |
-| crest factor 1.5 | 500 mV | -0.87 | -0.35 |
-| crest factor 2 | 473 mV | -0.99 | -0.48 |
-| crest factor 3 | 314 mV | -1.38 | -0.87 |
-| crest factor 4 | 234 mV | -1.95 | -1.44 |
-| crest factor 5 | 186 mV | -2.70 | -2.20 |
-
-The waveform losses come from the core's pole alone, which removes part of the 10 ns edges and of the narrow pulses' harmonics.
-
-| 200 mV rms sine | 20 kHz | 50 kHz | 200 kHz | 500 kHz | 2 MHz | 3 MHz | 5 MHz |
+| shape at 500 kHz | square | triangle | crest 1.5 | crest 2 | crest 3 | crest 4 | crest 5 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| error, % | -0.74 | -0.54 | -0.50 | -0.51 | -0.72 | -0.99 | -1.85 |
+| against a sine of equal rms, % (model) | -0.39 | -0.003 | -0.46 | -0.63 | -1.14 | -1.89 | -2.90 |
 
-Above 500 kHz the reading follows the pole, 1/sqrt(1 + (f/f_core)^2). At 20 kHz the mean square carries a ripple of 20 % at 40 kHz, and the root of a rippling mean square reads low by about r^2/16, 0.24 %.
+The waveform losses come from the core's pole alone, which removes part of the 10 ns edges and of the narrow pulses' harmonics. The transistors lose more on the crest-factor-3 pulse (crest3_vs_sine in the datasheet), from the idle branch's recovery.
 
-| hold, cycles of 2 MHz | 1 | 4 | 8 | 12 | 16 | 20 | 60 | 80 |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| READY after en, us | 2.5 | 5.0 | 8.0 | 11.0 | 14.0 | 17.0 | 47.0 | 62.0 |
-| VOUT inside 2 % after en, us | 62.4 | 51.1 | 38.1 | 26.1 | 17.1 | 14.2 | 13.4 | 13.4 |
-| wake-up, us | 62.4 | 51.1 | 38.1 | 26.1 | 17.1 | 17.0 | 47.0 | 62.0 |
+| 200 mV rms sine | 20 kHz | 50 kHz | 200 kHz | 500 kHz | 1 MHz | 2 MHz | 5 MHz |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| error, % (model) | -0.43 | -0.19 | -0.15 | -0.17 | -0.23 | -0.47 | -2.12 |
 
-The wake-up time is the later of READY and VOUT's last exit from the 2 % band, counted from the rise of en. The sequencer (rtl/vintar_seq.sv) drops PD three clock cycles after en at the latest, drops FAST `hold` cycles after PD, and raises READY floor(hold/2) + 1 cycles after FAST. The model starts averaging the moment PD falls, while the circuit first spends a few microseconds starting its reference and bias, so the model's settling is shorter than the circuit's for short holds. With the nominal set, every hold of the record from 2 to 60 cycles meets the specification's 60 us, the 60-cycle hold of the benches gives 47.0 us, set by READY, and READY alone passes 60 us for holds above 77 cycles.
+Above 500 kHz the reading follows the pole, 1/sqrt(1 + (f/f_core)^2). At 20 kHz the mean square carries a large ripple at 40 kHz, and the root of a rippling mean square reads low.
+
+With the sequencer's timing at a 2 MHz clock (READY half the hold plus one cycle after FAST falls), the model's wake-up is 47.0 us at a hold of 60 cycles, decided by READY, with VOUT inside the 2 % band from 19.3 us; a hold of 80 cycles gives 62 us, and a hold of 1 cycle 41.6 us, decided by the slow settling after a fast-settle that ends at once. The model starts averaging as soon as PD falls, without the reference's start-up, so it is optimistic for short holds.
 
 ## Limits of the model
 
