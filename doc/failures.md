@@ -204,7 +204,7 @@ Attempt 8 needed the follower's input filter too: with the divisor filtered alon
 Status: mended. After the release the reading now stays within 0.12 % of its settled value from 22 us on at 200 kHz and from 10 us on at 500 kHz (tt, slow_cold and fast_hot at 200 kHz, tt at 500 kHz, runs taken to 90 us after the release), and the sine bench reads the window that ends 30 us after the release (14 us at 2 MHz). At 25 and 50 mV rms (500 kHz, tt) the reading first rises by up to 0.34 % and settles with tau/2, so those read the window that ends 74 us after the release.
 
 ## Core law at the crossing of slow MOS and fast passives
-`make crossings` ran each block's shortest bench at four crossings of the specification's ranges (doc/crossings.log). Every start-up, loop and collector-emitter figure held, but the core alone read -2.02 % of law error at ss MOS with bcs rppd and cap_cmim (2.7 V, 27 C), against 2 %, at Iden = 1 uA and Ip = In = 3 uA. The error there is Q4's base current: Q3's emitter supplies Iden and the base current of the 32 Q4 units, Isq/beta, which is 2 % of law at Isq/Iden = 9 where beta falls to about 360 (hbt wcs at 27 C). Mended without a change to the drawn core: vintar_sqaux now has, for each loop, a replica of four npn13G2 units (Qr) at Q4's current density with a cascode of four more (Qm), whose base current, Isq/(8 beta), a 1:9 pMOS mirror returns into node C. `make crossings` then read core_law from -0.02 to +0.46 % at the four crossings (0.10 to 0.41 % at ss_bcs), and the largest collector-emitter voltage stayed 1.53 V (doc/crossings.log, schematic).
+`make crossings` ran each block's shortest bench at four crossings of the specification's ranges (doc/crossings.log). Every start-up, loop and collector-emitter figure held, but the core alone read -2.02 % of law error at ss MOS with bcs rppd and cap_cmim (2.7 V, 27 C), against 2 %, at Iden = 1 uA and Ip = In = 3 uA. The error there is Q4's base current: Q3's emitter supplies Iden and the base current of the 32 Q4 units, Isq/beta, which is 2 % of law at Isq/Iden = 9 where beta falls to about 360 (hbt wcs at 27 C). Mended without a change to the drawn core: vintar_sqaux now has, for each loop, a replica of four npn13G2 units (Qr) at Q4's current density with a cascode of four more (Qm), whose base current, Isq/(8 beta), a 1:9 pMOS mirror returns into node C. `make crossings` then read core_law from +0.02 to +0.46 % at the four crossings (0.10 to 0.41 % at ss_bcs), and the largest collector-emitter voltage stayed 1.53 V (doc/crossings.log, schematic).
 
 ## Wake-up reading moved inside its last window
 The wakeup bench's final value moved by 0.12 to 0.24 % between its last two 4 us windows at every corner, although VOUT settled smoothly up to 84 us after each request. The input's phase, meant to step in the middle of each power-down, stepped 8 us before the request ended: in the B-source's expression `floor((time - {hold+4e-6})/{cycle})` the sum was read as time - hold + 4 us (an ngspice deck with that source alone switched at 86 us instead of 94 us). The step time is now a parameter of its own, and the same deck switches at 94 us. With the reading undisturbed and the ripple filters in place, each request now holds for 60 us instead of 90 us; at slow_cold the last 4 us window then drifts by 0.025 to 0.037 %, while the window ending 52 us after the request drifted by up to 0.116 % (windows of the first CI run's records).
@@ -221,6 +221,8 @@ Beside the earlier reading (design review L4), these were tried against the 180 
 | 5 | steps of 1/100 of the period at 200 and 500 kHz, in the sine and wave benches | halving the step moved the sine reading by 0.035 % (200 kHz) and 0.040 % (500 kHz) and the square wave's figure by 0.03 %, against 0.02 % | no |
 | 6 | wave bench: the square and the triangle read 30 us after the release at tt and fast_hot, 74 us at slow_cold only, where the join dips the reading (below) | their drift at 30 us is 0.021 % at most | yes |
 | 7 | wake-up bench: the sequencer's clock run only while it has work (reset, request to READY, request's fall to power-down), against the short steps that come every 250 ns | the same 48,513 accepted steps at tt, so the short steps do not come from the clock's edges | no |
+| 8 | the KLU solver (`.options klu`) in the transient benches | same readings (500 kHz, tt: -0.5150 % against -0.5145 %; 2 MHz unchanged), a 64 us wake-up deck without the sequencer 74.5 s against 91.9 s; but the loop bench's operating point and, at slow_cold, the wave bench's second transient stopped with a time step too small | yes, except in the loop and wave benches |
+| 9 | wake-up bench without d_cosim, PD and FAST from sources at the sequencer's times (one 64 us request, tt) | 8,762 accepted and 1,401 rejected steps against 12,617 and 3,225 with the sequencer acting, so the co-simulation costs about half as much again; the row asks for the sequencer acting | no |
 
 ## Join at full scale at slow_cold
 With the ripple filters in place, the wave bench at slow_cold read both the 500 mV rms square wave and its sine 0.64 to 0.74 % low about 30 us after the release of FAST, and recovered with tau/2 (runs taken to 110 us after the release); at tt the same readings moved by less than 0.07 %, and at 250 mV rms by less than 0.33 % at any corner. The dip comes when the join switch closes, so VHOLD stood below VAVG at 1.0 V, most likely the follower near the top of its input range at 2.7 V and -40 C (its pair's n-well sits on VDDA). Not mended: the wave bench reads the square, the triangle and their sine 74 us after the release, where the drift check passes.

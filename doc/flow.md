@@ -48,24 +48,24 @@ The script prints its figures as the flow rows of the specification read them:
 
 ```
 violations = 0
-setup_slow_ns = 11.8616
-hold_slow_ns = 0.2305
-setup_fast_ns = 13.0387
-hold_fast_ns = 0.0683
+setup_slow_ns = 12.3220
+hold_slow_ns = 0.1771
+setup_fast_ns = 13.2075
+hold_fast_ns = 0.0663
 ```
 
 ## Results
 
-The figures come from `signoff sim signoff/vintar.toml flow --out /tmp/flow/run1`, and `make flow` gave the same figures.
+The figures come from the flow bench of the last whole run of signoff/vintar.toml (.ci/run on a clean clone), on the sequencer with the registered hold; `make flow` gave the same figures.
 
 | row | figure | limit | status |
 | --- | --- | --- | --- |
 | flow_violations | 0 (0 DRC, 0 antenna, 0 open nets) | at most 0 | met |
-| slack_setup_slow | 11.8616 ns, at count[9] | at least 0 | met |
-| slack_hold_slow | 0.2305 ns, at en_sync | at least 0 | met |
-| slack_setup_fast | 13.0387 ns, at count[9] | at least 0 | met |
-| slack_hold_fast | 0.0683 ns, at en_sync | at least 0 | met |
+| slack_setup_slow | 12.322 ns, at count[6] | at least 0 | met |
+| slack_hold_slow | 0.1771 ns, at hold[5] | at least 0 | met |
+| slack_setup_fast | 13.2075 ns, at count[7] | at least 0 | met |
+| slack_hold_fast | 0.0663 ns, at en_sync | at least 0 | met |
 
-The run took 98.5 CPU-seconds (user and system time of the signoff command) and 79 s of wall time, and `make flow` took 91.6 CPU-seconds. Detailed routing takes about a third of that.
+A run of `make flow` took 85 s of user time and 15 s of system time. Detailed routing takes about a third of that.
 
 The flow's own `make lvs` is not used, since it fails as installed. The layout is not checked with the kit's DRC deck here, and no GDS, ODB or DEF is committed.
