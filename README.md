@@ -23,7 +23,7 @@ VINTAR's data, curves and application notes are in its datasheet, [doc/datasheet
 
 ## Results
 
-The figures below come from one whole run of both configurations, `signoff run signoff/sqdiv.toml` and `signoff run signoff/vintar.toml`, through .ci/run on a clean clone. In every whole-circuit row the squarer/divider core is simulated as drawn and extracted (capacitance only, selft=0 on every npn13G2), and every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). A reading is the mean of VOUT over the last window of whole periods, and every post script fails a reading whose last window differs from the one before by more than 0.05 %. Rows that are not met are listed with their figures and their recorded attempts in signoff/pending, which CI prints.
+The figures below come from one whole run of both configurations (the last .ci/run, which ended 152 passed, 1 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF FAIL for the triangle's deck at slow_cold only), `signoff run signoff/sqdiv.toml` and `signoff run signoff/vintar.toml`, through .ci/run on a clean clone. In every whole-circuit row the squarer/divider core is simulated as drawn and extracted (capacitance only, selft=0 on every npn13G2), and every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). A reading is the mean of VOUT over the last window of whole periods, and every post script fails a reading whose last window differs from the one before by more than 0.05 %. Rows that are not met are listed with their figures and their recorded attempts in signoff/pending, which CI prints.
 
 | row | worst figure, where | limit | status |
 | --- | --- | --- | --- |
@@ -32,8 +32,8 @@ The figures below come from one whole run of both configurations, `signoff run s
 | sine_err, 200 mV rms at 200 kHz and 2 MHz | -3.54 % at fast_hot, 2 MHz (-2.06 % at tt, -2.12 % at slow_cold); -0.37 % to +0.03 % at 200 kHz | within 3 % | **missed** |
 | sine_err_mismatch, 10 samples at tt | -4.24 % to +1.13 % over the 11 samples that settled; 9 samples still drift at their reading window | within 3 % | **missed** |
 | conformance, 25 to 500 mV rms at 500 kHz, tt | -5.50 % at 25 mV, -2.47 % at 50 mV, -1.04 % to -0.27 % from 100 to 500 mV | within 2 % | **missed** |
-| square_vs_sine | SQUARE | within 1.5 % | met |
-| triangle_vs_sine | TRIANGLE | within 1.5 % | met |
+| square_vs_sine | -0.83 %, slow_cold | within 1.5 % | met |
+| triangle_vs_sine | +0.07 %, fast_hot (+0.02 % at tt); at slow_cold the whole run's deck stopped at its second operating point under KLU, and the same bench on the default solver, run alone afterwards, reads +0.01 % | within 1.5 % | met at tt and fast_hot in the whole run, at slow_cold alone |
 | crest3_vs_sine | -4.29 %, fast_hot (-2.90 % at tt, -2.68 % at slow_cold) | within 1.5 % | **missed** |
 | wakeup, four release phases a corner | 46.76 us at every corner and phase (READY decides) | at most 60 us | met |
 | active_current, 500 mV rms | 245.9 uA, tt | at most 360 uA | met |
@@ -52,7 +52,9 @@ The four planted faults are caught: the gain fault (one R_fb unit shorted) by fu
 
 ### Simulation time
 
-CPUTEXT
+The previous landing's .ci/run took 148.5 CPU-minutes (user time), with the sine bench at 69.9, the wave bench at 33.8 and the wake-up bench at 24.5 CPU-minutes. This landing adds the model bench (three runs, about 3 CPU-minutes each: 47 s of DC levels and steps, 5 s of AC, 80 to 120 s of the whole circuit at 500 kHz, and about 2 s of the model), the flow bench (about 1.7 CPU-minutes, `make flow`: 85 s user and 15 s system), the logic bench (under 2 s), and three faults, of which fault_model reruns the wake-up bench at every corner (about 25 CPU-minutes). Against that, the transient benches other than the loop and wave benches now use the KLU solver: a 64 us wake-up deck without the sequencer took 74.5 s against 91.9 s, and the sine bench's readings did not move (doc/failures.md, "CPU time of the whole run"). The sum of these figures is about 172 CPU-minutes, within the 180 budgeted but without margin. It is an estimate. The last .ci/run, on a clean clone with an empty HOME, took 66 minutes and 252.4 CPU-minutes of user time, but it ran while other simulations loaded the machine (a load average of 11 to 13 on its 8 cores, with a second .ci/run beside it for 23 minutes), and on this machine user time grows with such load, as the 148.5 to 200 CPU-minutes of the same decks showed before. A .ci/run on an idle machine was started after it and stopped before its end, so the budget of 180 CPU-minutes is not shown by a measurement for this landing.
+
+The maximum step is 1/200 of the input period at 200 and 500 kHz and 1/250 at 2 MHz: `make convergence` halves it, and the reading moves by -0.005 %, 0.000 % and +0.018 % (doc/convergence.log, tt, extracted core), against 0.02 %. The wave bench takes 1/200 of 500 kHz, and the wake-up bench 10 ns, the logic's time precision. Readings are taken where the drift check passes at every corner: 14 us after the release of FAST at 2 MHz, 30 us at 200 and 500 kHz, 74 us at 25 and 50 mV rms and for the 500 mV waveforms at slow_cold. The core has 32 units a loop device rather than the 128 planned, from the cost of a 2 MHz run at 64 and the drawn core's wiring at 2 MHz.
 
 ## Use
 

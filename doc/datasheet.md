@@ -64,40 +64,40 @@ Every row of the specification with its limit, the worst figure of the whole run
 
 | row | condition | limit | worst | where | range | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sine_err | sine at 200 mV rms, 200 kHz and 2 MHz, untrimmed, extracted core, every corner | within +/-3 % | -3.5408 % | fast_hot, 200 mV rms, 2 MHz | -3.5408 to -0.0126 % | extracted core | **missed** |
+| sine_err | sine at 200 mV rms, 200 kHz and 2 MHz, untrimmed, extracted core, every corner | within +/-3 % | -3.5361 % | fast_hot, 200 mV rms, 2 MHz | -3.5361 to 0.0259 % | extracted core | **missed** |
 | sine_err_mismatch | the same, every sample of a fixed-seed mismatch run at typical | within +/-3 % | not measured | none | none | extracted core | not measured |
-| conformance | sine from 25 to 500 mV rms at 500 kHz, untrimmed, typical | within +/-2 % | -5.4494 % | tt, 25 mV rms, 500 kHz | -5.4494 to -0.297 % | extracted core | **missed** |
-| square_vs_sine | square wave at 500 mV rms against a sine of equal rms, 500 kHz, every corner | within +/-1.5 % | -0.8203 % | slow_cold, square | -0.8203 to -0.6072 % | extracted core | met |
-| triangle_vs_sine | triangle wave at 500 mV rms against a sine of equal rms, 500 kHz, every corner | within +/-1.5 % | 0.0678 % | fast_hot, triangle | 0.0135 to 0.0678 % | extracted core | met |
-| crest3_vs_sine | zero-mean pulse train of crest factor 3 (10 % duty) at 250 mV rms against a sine of equal rms, 500 kHz, every corner | within +/-1.5 % | -4.2591 % | fast_hot, crest factor 3 | -4.2591 to -2.5666 % | extracted core | **missed** |
-| wakeup | power-down to ready with VOUT within 2 % of final, 300 mV rms at 500 kHz, sequencer acting, every corner | at most 60 us | 46.761 us | fast_hot | 46.753 to 46.761 us | extracted core | met |
-| active_current | supply current at 500 mV rms, 500 kHz sine | at most 360 uA | 243.44 uA | tt | 243.44 to 243.44 uA | extracted core | met |
-| powerdown_current | all supply current of the macro in power-down, taken from a transient | at most 1 uA | 0.52186 uA | fast_hot | 0.52186 to 0.52186 uA | extracted core | met |
-| npn_vce | largest collector-emitter voltage of any npn13G2 at full scale and across power-down and wake-up, every corner | at most 1.6 V | 1.533 V | slow_cold | 0.27587 to 1.533 V | extracted core | met |
-| function_typical | whole circuit, sine at 200 mV rms and 500 kHz | within +/-3 % | -0.5145 % | tt, 200 mV rms, 500 kHz | -0.5145 to -0.5145 % | extracted core | met |
-| function_corners | whole circuit, sine at 200 mV rms and 500 kHz, every corner | within +/-3 % | -0.5879 % | slow_cold, 200 mV rms, 500 kHz | -0.5879 to -0.4959 % | extracted core | met |
+| conformance | sine from 25 to 500 mV rms at 500 kHz, untrimmed, typical | within +/-2 % | -5.4976 % | tt, 25 mV rms, 500 kHz | -5.4976 to -0.2709 % | extracted core | **missed** |
+| square_vs_sine | square wave at 500 mV rms against a sine of equal rms, 500 kHz, every corner | within +/-1.5 % | -0.8251 % | slow_cold, square | -0.8251 to -0.6104 % | extracted core | met |
+| triangle_vs_sine | triangle wave at 500 mV rms against a sine of equal rms, 500 kHz, every corner | within +/-1.5 % | not measured | none | none | extracted core | not measured |
+| crest3_vs_sine | zero-mean pulse train of crest factor 3 (10 % duty) at 250 mV rms against a sine of equal rms, 500 kHz, every corner | within +/-1.5 % | -4.2933 % | fast_hot, crest factor 3 | -4.2933 to -2.6827 % | extracted core | **missed** |
+| wakeup | power-down to ready with VOUT within 2 % of final, 300 mV rms at 500 kHz, sequencer acting, every corner | at most 60 us | 46.76 us | tt | 46.754 to 46.76 us | extracted core | met |
+| active_current | supply current at 500 mV rms, 500 kHz sine | at most 360 uA | 245.91 uA | tt | 245.91 to 245.91 uA | extracted core | met |
+| powerdown_current | all supply current of the macro in power-down, taken from a transient | at most 1 uA | 0.54758 uA | fast_hot | 0.54758 to 0.54758 uA | extracted core | met |
+| npn_vce | largest collector-emitter voltage of any npn13G2 at full scale and across power-down and wake-up, every corner | at most 1.6 V | 1.5325 V | slow_cold | 0.27554 to 1.5325 V | extracted core | met |
+| function_typical | whole circuit, sine at 200 mV rms and 500 kHz | within +/-3 % | -0.492 % | tt, 200 mV rms, 500 kHz | -0.492 to -0.492 % | extracted core | met |
+| function_corners | whole circuit, sine at 200 mV rms and 500 kHz, every corner | within +/-3 % | -0.5557 % | slow_cold, 200 mV rms, 500 kHz | -0.5557 to -0.4587 % | extracted core | met |
 | stability_vi | phase margin of the V-to-I conveyor loop at input currents of 0, +/-3 uA and +/-40 uA, every corner | at least 45 deg | 48.01 deg | fast_hot | 48.01 to 113.32 deg | extracted core | met |
 | stability_avg | phase margin of the averager's conveyor loop, normal and fast-settle, every corner | at least 45 deg | 55.118 deg | fast_hot | 55.118 to 68.248 deg | extracted core | met |
 | stability_buf | phase margin of the output buffer with the 5 pF ADC load, every corner | at least 45 deg | 69.337 deg | fast_hot | 69.337 to 84.868 deg | extracted core | met |
 | startup | reference within 5 % of its final current after a supply ramp and after power-down is released, every corner | at most 10 us | 7.8513 us | slow_cold | 0.83681 to 7.8513 us | extracted core | met |
-| model_agreement | Verilog-A model against the transistors, 200 mV rms at 500 kHz, parameters from block runs at the same corner | within +/-1 % | not measured | none | none | model against the transistors | not measured |
-| logic_bench | failed checks of the self-checking sequencer bench around the macro's model | at most 0 | not measured | none | none | RTL in Icarus | not measured |
-| logic_reset | outputs unknown after reset in Icarus | at most 0 | not measured | none | none | RTL in Icarus | not measured |
-| flow_violations | routing and DRC violations of the routed sequencer | at most 0 | not measured | none | none | routed sequencer | not measured |
-| slack_setup_slow | worst setup slack at the slow corner with a 5 % derate | at least 0 ns | not measured | none | none | routed sequencer | not measured |
-| slack_hold_slow | worst hold slack at the slow corner with a 5 % derate | at least 0 ns | not measured | none | none | routed sequencer | not measured |
-| slack_setup_fast | worst setup slack at the fast corner with a 5 % derate | at least 0 ns | not measured | none | none | routed sequencer | not measured |
-| slack_hold_fast | worst hold slack at the fast corner with a 5 % derate | at least 0 ns | not measured | none | none | routed sequencer | not measured |
-| model_10mv | error at 10 mV rms sine, 500 kHz, from the model | within +/-3 % | not measured | none | none | model | not measured (stretch) |
-| ripple_200k | peak output ripple as a share of reading at 200 kHz, transistors | at most 1 % | 0.0739 % | fast_hot, 200 mV rms, 200 kHz | 0.0352 to 0.0739 % | extracted core | met (stretch) |
+| model_agreement | Verilog-A model against the transistors, 200 mV rms at 500 kHz, parameters from block runs at the same corner | within +/-1 % | 0.6646 % | fast_hot | 0.3269 to 0.6646 % | model against the transistors | met |
+| logic_bench | failed checks of the self-checking sequencer bench around the macro's model | at most 0 | 0 | no corner | 0 to 0 | RTL in Icarus | met |
+| logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | no corner | 0 to 0 | RTL in Icarus | met |
+| flow_violations | routing and DRC violations of the routed sequencer | at most 0 | 0 | no corner | 0 to 0 | routed sequencer | met |
+| slack_setup_slow | worst setup slack at the slow corner with a 5 % derate | at least 0 ns | 12.322 ns | no corner | 12.322 to 12.322 ns | routed sequencer | met |
+| slack_hold_slow | worst hold slack at the slow corner with a 5 % derate | at least 0 ns | 0.1771 ns | no corner | 0.1771 to 0.1771 ns | routed sequencer | met |
+| slack_setup_fast | worst setup slack at the fast corner with a 5 % derate | at least 0 ns | 13.207 ns | no corner | 13.207 to 13.207 ns | routed sequencer | met |
+| slack_hold_fast | worst hold slack at the fast corner with a 5 % derate | at least 0 ns | 0.0663 ns | no corner | 0.0663 to 0.0663 ns | routed sequencer | met |
+| model_10mv | error at 10 mV rms sine, 500 kHz, from the model | within +/-3 % | 5.4885 % | fast_hot | -0.5005 to 5.4885 % | model | **missed (stretch)** |
+| ripple_200k | peak output ripple as a share of reading at 200 kHz, transistors | at most 1 % | 0.0741 % | fast_hot, 200 mV rms, 200 kHz | 0.0342 to 0.0741 % | extracted core | met (stretch) |
 
 The squarer/divider core alone, from the whole run of signoff/sqdiv.toml, which also checks its DRC and LVS:
 
 | row | condition | limit | worst | where | range | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| core_law | worst error of (Isq+ + Isq-) against (Ip^2 + In^2)/Iden over the core's current grid, DC, every corner | within +/-2 % | -1.1612 % | slow_cold | -1.1612 to 0.40342 % | extracted core alone | met |
+| core_law | worst error of (Isq+ + Isq-) against (Ip^2 + In^2)/Iden over the core's current grid, DC, every corner | within +/-2 % | 0.48573 % | fast_hot | 0.016171 to 0.48573 % | extracted core alone | met |
 
-sine_err_mismatch gave no figure in 8 of its 20 sample runs, and the sign-off wrote the row as not measured. The samples that gave a figure are under Mismatch below.
+sine_err_mismatch gave no figure in 9 of its 20 sample runs, and the sign-off wrote the row as not measured. The samples that gave a figure are under Mismatch below.
 
 ### Model parameters
 
@@ -105,9 +105,9 @@ The model bench of the whole run of signoff/vintar.toml takes the model's parame
 
 | corner | gain (V/V) | voff (mV) | tau (us) | tau_fast (us) | f_core (MHz) | t_join (us) | tau_post (us) | vbuf_off (mV) | agreement (%) | error at 10 mV rms (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
-| slow_cold | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
-| fast_hot | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured | not measured |
+| tt | 1.9972 | 0 | 36.447 | 5.679 | 24.777 | 11.987 | 3.606 | -0.029 | 0.3269 | -0.3093 |
+| slow_cold | 1.9962 | 0 | 43.624 | 6.622 | 29.641 | 14.361 | 4.198 | -0.0578 | 0.3365 | -0.5005 |
+| fast_hot | 2.0046 | 6.6753 | 30.178 | 4.886 | 18.92 | 9.915 | 3.08 | -0.0229 | 0.6646 | 5.4885 |
 
 ## Typical curves
 
@@ -117,52 +117,51 @@ Where a plot holds model and transistor points, the model is drawn in blue as a 
 
 ![VOUT against the input's rms](datasheet_transfer.png)
 
-Model: generated by `python3 -m vintar.records amplitude --params tests/cases/model_params_nominal.json` (make model-amplitude) from the Verilog-A model model/vintar.va in ngspice, parameters: gain 1.99, voff_mv 2, tau_us 40, tau_fast_us 5, f_core_mhz 30, t_join_us 2, tau_post_us 1.9, vbuf_off_mv 0. Transistors: the conformance row of the whole run of signoff/vintar.toml at tt (extracted core). The shaded span is the specified input range.
+Model: generated by `python3 -m vintar.records amplitude --params build/model/params_tt.json` (make model-amplitude) from the Verilog-A model model/vintar.va in ngspice, parameters: gain 1.99723, voff_mv 0, tau_us 36.447, tau_fast_us 5.679, f_core_mhz 24.777, t_join_us 11.987, tau_post_us 3.606, vbuf_off_mv -0.029. Transistors: the conformance row of the whole run of signoff/vintar.toml at tt (extracted core). The shaded span is the specified input range.
 
 ### Error against amplitude
 
 ![Error against input amplitude](datasheet_amplitude.png)
 
-Model: generated by `python3 -m vintar.records amplitude --params tests/cases/model_params_nominal.json` (make model-amplitude) from the Verilog-A model model/vintar.va in ngspice, parameters: gain 1.99, voff_mv 2, tau_us 40, tau_fast_us 5, f_core_mhz 30, t_join_us 2, tau_post_us 1.9, vbuf_off_mv 0. Transistors: the conformance row at tt and function_corners at the other corners, whole run of signoff/vintar.toml (extracted core). The band is the conformance limit over its range.
+Model: generated by `python3 -m vintar.records amplitude --params build/model/params_tt.json` (make model-amplitude) from the Verilog-A model model/vintar.va in ngspice, parameters: gain 1.99723, voff_mv 0, tau_us 36.447, tau_fast_us 5.679, f_core_mhz 24.777, t_join_us 11.987, tau_post_us 3.606, vbuf_off_mv -0.029. Transistors: the conformance row at tt and function_corners at the other corners, whole run of signoff/vintar.toml (extracted core). The band is the conformance limit over its range.
 
 | input (mV rms) | tt (%) | slow_cold (%) | fast_hot (%) |
 | --- | --- | --- | --- |
-| 25 | -5.45 | not measured | not measured |
+| 25 | -5.50 | not measured | not measured |
 | 50 | -2.47 | not measured | not measured |
-| 100 | -1.05 | not measured | not measured |
-| 200 | -0.51 | -0.59 | -0.50 |
-| 350 | -0.33 | not measured | not measured |
-| 500 | -0.30 | not measured | not measured |
+| 100 | -1.04 | not measured | not measured |
+| 200 | -0.49 | -0.56 | -0.46 |
+| 350 | -0.31 | not measured | not measured |
+| 500 | -0.27 | not measured | not measured |
 
 ### Error against frequency
 
 ![Error against input frequency](datasheet_frequency.png)
 
-Model: generated by `python3 -m vintar.records frequency --params tests/cases/model_params_nominal.json` (make model-frequency) from the Verilog-A model model/vintar.va in ngspice, parameters: gain 1.99, voff_mv 2, tau_us 40, tau_fast_us 5, f_core_mhz 30, t_join_us 2, tau_post_us 1.9, vbuf_off_mv 0. Transistors: sine_err and function_corners, whole run of signoff/vintar.toml (extracted core). The band is the sine error limit over the specified frequencies.
+Model: generated by `python3 -m vintar.records frequency --params build/model/params_tt.json` (make model-frequency) from the Verilog-A model model/vintar.va in ngspice, parameters: gain 1.99723, voff_mv 0, tau_us 36.447, tau_fast_us 5.679, f_core_mhz 24.777, t_join_us 11.987, tau_post_us 3.606, vbuf_off_mv -0.029. Transistors: sine_err and function_corners, whole run of signoff/vintar.toml (extracted core). The band is the sine error limit over the specified frequencies.
 
 | frequency | tt (%) | slow_cold (%) | fast_hot (%) |
 | --- | --- | --- | --- |
-| 200 kHz | -0.30 | -0.41 | -0.01 |
-| 500 kHz | -0.51 | -0.59 | -0.50 |
-| 2 MHz | -2.05 | -2.12 | -3.54 |
+| 200 kHz | -0.27 | -0.37 | +0.03 |
+| 500 kHz | -0.49 | -0.56 | -0.46 |
+| 2 MHz | -2.06 | -2.12 | -3.54 |
 
 ### Deviation against crest factor
 
 ![Deviation from a sine of equal rms against crest factor](datasheet_crest.png)
 
-Model: generated by `python3 -m vintar.records waveform --params tests/cases/model_params_nominal.json` (make model-waveform) from the Verilog-A model model/vintar.va in ngspice, parameters: gain 1.99, voff_mv 2, tau_us 40, tau_fast_us 5, f_core_mhz 30, t_join_us 2, tau_post_us 1.9, vbuf_off_mv 0. The model's points are crosses: sine, square, triangle, crest1.5, crest2, crest3, crest4, crest5, with the pulse trains joined, each against a sine of equal rms. Transistors: square_vs_sine and triangle_vs_sine at 500 mV rms and crest3_vs_sine at 250 mV rms, each against a sine of equal rms in the same deck, whole run of signoff/vintar.toml (extracted core). The crest factors are those of the applied waveforms, 10 ns edges included.
+Model: generated by `python3 -m vintar.records waveform --params build/model/params_tt.json` (make model-waveform) from the Verilog-A model model/vintar.va in ngspice, parameters: gain 1.99723, voff_mv 0, tau_us 36.447, tau_fast_us 5.679, f_core_mhz 24.777, t_join_us 11.987, tau_post_us 3.606, vbuf_off_mv -0.029. The model's points are crosses: sine, square, triangle, crest1.5, crest2, crest3, crest4, crest5, with the pulse trains joined, each against a sine of equal rms. Transistors: square_vs_sine and triangle_vs_sine at 500 mV rms and crest3_vs_sine at 250 mV rms, each against a sine of equal rms in the same deck, whole run of signoff/vintar.toml (extracted core). The crest factors are those of the applied waveforms, 10 ns edges included.
 
 | crest factor | tt (%) | slow_cold (%) | fast_hot (%) |
 | --- | --- | --- | --- |
-| 1.003 | -0.61 | -0.82 | -0.79 |
-| 1.732 | +0.02 | +0.01 | +0.07 |
-| 3.028 | -2.75 | -2.57 | -4.26 |
+| 1.003 | -0.61 | -0.83 | -0.79 |
+| 3.028 | -2.90 | -2.68 | -4.29 |
 
 ### Wake-up
 
 ![VOUT, PD, en and READY through a wake-up](datasheet_wakeup.png)
 
-Transistors: the wakeup bench at tt, whole run of signoff/vintar.toml (extracted core), with the sequencer acting in Icarus, 60 cycles of hold at 2 MHz and 300 mV rms at 500 kHz. The plot shows the first of its four requests, which starts with the supplies' ramp. The bench does not save FAST, which falls 30 us after PD. Over the four requests READY rose 46.75 to 46.76 us after en, and VOUT was inside 2 % of its final value from 17.65 to 21.79 us after en.
+Transistors: the wakeup bench at tt, whole run of signoff/vintar.toml (extracted core), with the sequencer acting in Icarus, 60 cycles of hold at 2 MHz and 300 mV rms at 500 kHz. The plot shows the first of its four requests, which starts with the supplies' ramp. The bench does not save FAST, which falls 30 us after PD. Over the four requests READY rose 46.76 to 46.76 us after en, and VOUT was inside 2 % of its final value from 17.66 to 22.7 us after en.
 
 ### Mismatch
 
@@ -172,18 +171,18 @@ Transistors: the samples of sine_err_mismatch (fixed seeds, tt) in the whole run
 
 | sample | 200 kHz | 2 MHz |
 | --- | --- | --- |
-| 1 | -1.26 % | -2.88 % |
-| 2 | not settled, moved by +0.1692 % between its last windows | not settled, moved by -0.1224 % between its last windows |
-| 3 | +1.06 % | not settled, moved by -0.0518 % between its last windows |
-| 4 | +1.66 % | not settled, moved by +0.0989 % between its last windows |
-| 5 | -1.62 % | -3.31 % |
-| 6 | +0.19 % | -1.76 % |
-| 7 | not settled, moved by +0.0605 % between its last windows | -3.71 % |
-| 8 | not settled, moved by +0.0924 % between its last windows | +1.49 % |
-| 9 | not settled, moved by +0.0841 % between its last windows | -3.53 % |
-| 10 | +0.34 % | not settled, moved by -0.0818 % between its last windows |
+| 1 | -1.63 % | -3.29 % |
+| 2 | not settled, moved by +0.1491 % between its last windows | -4.24 % |
+| 3 | +1.13 % | -0.63 % |
+| 4 | not settled, moved by +0.0823 % between its last windows | not settled, moved by -0.0912 % between its last windows |
+| 5 | -1.80 % | -3.55 % |
+| 6 | -0.21 % | not settled, moved by +0.0932 % between its last windows |
+| 7 | not settled, moved by +0.0742 % between its last windows | -3.09 % |
+| 8 | not settled, moved by +0.1166 % between its last windows | not settled, moved by -0.0855 % between its last windows |
+| 9 | not settled, moved by +0.0951 % between its last windows | not settled, moved by -0.0995 % between its last windows |
+| 10 | +0.45 % | -1.56 % |
 
-The samples that gave a figure have 0.0614 % mean and 1.28 % sigma over 6 samples at 200 kHz, and -2.28 % mean and 1.98 % sigma over 6 samples at 2 MHz.
+The samples that gave a figure have -0.41 % mean and 1.28 % sigma over 5 samples at 200 kHz, and -2.73 % mean and 1.36 % sigma over 6 samples at 2 MHz.
 
 The share of each block in the spread, from doc/mismatch.md (Contributions after the averager was sized for matching). Source: schematic.
 
@@ -212,9 +211,9 @@ Transistors: the supply bench, whole run of signoff/vintar.toml (extracted core)
 
 | corner | active (uA) | power-down (uA) |
 | --- | --- | --- |
-| tt | 243.4 | 0.551 |
+| tt | 245.9 | 0.569 |
 | slow_cold | not measured | not measured |
-| fast_hot | 295.4 | 0.522 |
+| fast_hot | 298.2 | 0.548 |
 
 ### Layout of the squarer/divider core
 
@@ -240,11 +239,11 @@ Set fs_cycles so that the hold covers the reference's start-up and the settling 
 
 ![Wake-up against hold, and hold against clock](datasheet_hold.png)
 
-Left, model: generated by `python3 -m vintar.records wakeup --params tests/cases/model_params_nominal.json` (make model-wakeup) from the Verilog-A model model/vintar.va in ngspice, parameters: gain 1.99, voff_mv 2, tau_us 40, tau_fast_us 5, f_core_mhz 30, t_join_us 2, tau_post_us 1.9, vbuf_off_mv 0. The model starts averaging as PD falls and has no start-up, so its settling is shorter than the circuit's for short holds. Markers, transistors: the wakeup bench at each corner, whole run of signoff/vintar.toml (extracted core), the worst of four release phases (filled: wake-up, open: VOUT inside 2 %). Right: fs_cycles for the same hold time at each clock, with the largest count of 11 bits.
+Left, model: generated by `python3 -m vintar.records wakeup --params build/model/params_tt.json` (make model-wakeup) from the Verilog-A model model/vintar.va in ngspice, parameters: gain 1.99723, voff_mv 0, tau_us 36.447, tau_fast_us 5.679, f_core_mhz 24.777, t_join_us 11.987, tau_post_us 3.606, vbuf_off_mv -0.029. The model starts averaging as PD falls and has no start-up, so its settling is shorter than the circuit's for short holds. Markers, transistors: the wakeup bench at each corner, whole run of signoff/vintar.toml (extracted core), the worst of four release phases (filled: wake-up, open: VOUT inside 2 %). Right: fs_cycles for the same hold time at each clock, with the largest count of 11 bits.
 
 ### Overdrive recovery
 
-An input overdriven past full scale, 1.5 V peak at 500 kHz for 20 us, charges the averager far above its reading. VOUT peaked at 1.778 V and was back within 2 % of the reading before the burst, 0.3977 V at 200 mV rms, 126.5 us after the burst ended. The last window of the record still read +0.50 % from it. Allow this time after an overload before you take a reading. Power-down discharges the averaging and post-filter nodes, so a power-down and a new wake-up may clear an overload sooner, but that sequence has not been run.
+An input overdriven past full scale, 1.5 V peak at 500 kHz for 20 us, charges the averager far above its reading. VOUT peaked at 1.78 V and was back within 2 % of the reading before the burst, 0.3978 V at 200 mV rms, 126.5 us after the burst ended. The last window of the record still read +0.50 % from it. Allow this time after an overload before you take a reading. Power-down discharges the averaging and post-filter nodes, so a power-down and a new wake-up may clear an overload sooner, but that sequence has not been run.
 
 Source: extracted core, the apps bench (benches/apps.sp) at tt, run by `make apps` and recorded in doc/apps.log.
 
@@ -256,7 +255,7 @@ With no input, VOUT settles at a floor of a few millivolts:
 | --- | --- | --- |
 | tt | 7.724 | 3.862 |
 | slow_cold | not measured | not measured |
-| fast_hot | 14.64 | 7.322 |
+| fast_hot | 14.65 | 7.323 |
 
 Source: extracted core, the apps bench (benches/apps.sp), run by `make apps` and recorded in doc/apps.log. The equivalent input is VOUT over the nominal gain of 2.
 
@@ -264,9 +263,9 @@ Source: extracted core, the apps bench (benches/apps.sp), run by `make apps` and
 
 These figures come from the hot corner, fast_hot (125 C, 3.6 V):
 
-- The macro draws 0.522 uA in power-down (supply bench, whole run of signoff/vintar.toml, extracted core).
-  The same bench reads 0.551 uA at tt, no less than at fast_hot, so the figure is not set by leakage alone.
-- The core's law error over its current grid stays within -0.73 to +0.40 % (core bench, whole run of signoff/sqdiv.toml, extracted core alone). The collector-substrate leakage of the npn13G2 arrays is cancelled by leaking replicas.
-- With no input, VOUT settles at 14.64 mV (apps bench, extracted core).
+- The macro draws 0.548 uA in power-down (supply bench, whole run of signoff/vintar.toml, extracted core).
+  The same bench reads 0.569 uA at tt, no less than at fast_hot, so the figure is not set by leakage alone.
+- The core's law error over its current grid stays within +0.08 to +0.49 % (core bench, whole run of signoff/sqdiv.toml, extracted core alone). The collector-substrate leakage of the npn13G2 arrays is cancelled by leaking replicas.
+- With no input, VOUT settles at 14.65 mV (apps bench, extracted core).
 
 The smallest inputs (25 mV rms) have not been run on the transistors at fast_hot.

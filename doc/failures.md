@@ -206,6 +206,13 @@ Status: mended. After the release the reading now stays within 0.12 % of its set
 ## Core law at the crossing of slow MOS and fast passives
 `make crossings` ran each block's shortest bench at four crossings of the specification's ranges (doc/crossings.log). Every start-up, loop and collector-emitter figure held, but the core alone read -2.02 % of law error at ss MOS with bcs rppd and cap_cmim (2.7 V, 27 C), against 2 %, at Iden = 1 uA and Ip = In = 3 uA. The error there is Q4's base current: Q3's emitter supplies Iden and the base current of the 32 Q4 units, Isq/beta, which is 2 % of law at Isq/Iden = 9 where beta falls to about 360 (hbt wcs at 27 C). Mended without a change to the drawn core: vintar_sqaux now has, for each loop, a replica of four npn13G2 units (Qr) at Q4's current density with a cascode of four more (Qm), whose base current, Isq/(8 beta), a 1:9 pMOS mirror returns into node C. `make crossings` then read core_law from +0.02 to +0.46 % at the four crossings (0.10 to 0.41 % at ss_bcs), and the largest collector-emitter voltage stayed 1.53 V (doc/crossings.log, schematic).
 
+| attempt | return | core_law | cost where the idle branch recovers (core_idle, tt, extracted: 2 MHz, crest factor 3) | in the product |
+| --- | --- | --- | --- | --- |
+| 1 | four replica units a loop, 1:9 mirror | +0.02 to +0.46 % at the crossings; +0.02 to +0.49 % at the sign-off corners (last whole run, extracted) | -2.15 % and -4.32 % against -2.04 % and -4.05 % without it | yes |
+| 2 | one replica unit a loop, 1:33 mirror | +0.02 to +0.48 % at the crossings; +0.02 to +0.53 % at the sign-off corners (core bench, extracted) | -2.07 % and -4.12 % | no, measured after the last whole run |
+
+Both returns are exact for the DC law only. Their mirrors run at a few nA and cannot follow a 200 ns pulse, so within each pulse they add only capacitance on node C, about two thirds of it from the replica's collector swing. Attempt 2 costs less on the two rows that already miss (sine_err at 2 MHz and crest3_vs_sine) and is the next change to take, after a whole run.
+
 ## Wake-up reading moved inside its last window
 The wakeup bench's final value moved by 0.12 to 0.24 % between its last two 4 us windows at every corner, although VOUT settled smoothly up to 84 us after each request. The input's phase, meant to step in the middle of each power-down, stepped 8 us before the request ended: in the B-source's expression `floor((time - {hold+4e-6})/{cycle})` the sum was read as time - hold + 4 us (an ngspice deck with that source alone switched at 86 us instead of 94 us). The step time is now a parameter of its own, and the same deck switches at 94 us. With the reading undisturbed and the ripple filters in place, each request now holds for 60 us instead of 90 us; at slow_cold the last 4 us window then drifts by 0.025 to 0.037 %, while the window ending 52 us after the request drifted by up to 0.116 % (windows of the first CI run's records).
 
@@ -221,7 +228,7 @@ Beside the earlier reading (design review L4), these were tried against the 180 
 | 5 | steps of 1/100 of the period at 200 and 500 kHz, in the sine and wave benches | halving the step moved the sine reading by 0.035 % (200 kHz) and 0.040 % (500 kHz) and the square wave's figure by 0.03 %, against 0.02 % | no |
 | 6 | wave bench: the square and the triangle read 30 us after the release at tt and fast_hot, 74 us at slow_cold only, where the join dips the reading (below) | their drift at 30 us is 0.021 % at most | yes |
 | 7 | wake-up bench: the sequencer's clock run only while it has work (reset, request to READY, request's fall to power-down), against the short steps that come every 250 ns | the same 48,513 accepted steps at tt, so the short steps do not come from the clock's edges | no |
-| 8 | the KLU solver (`.options klu`) in the transient benches | same readings (500 kHz, tt: -0.5150 % against -0.5145 %; 2 MHz unchanged), a 64 us wake-up deck without the sequencer 74.5 s against 91.9 s; but the loop bench's operating point and, at slow_cold, the wave bench's second transient stopped with a time step too small | yes, except in the loop and wave benches |
+| 8 | the KLU solver (`.options klu`) in the transient benches | same readings (500 kHz, tt: -0.5150 % against -0.5145 %; 2 MHz unchanged), a 64 us wake-up deck without the sequencer 74.5 s against 91.9 s; but the loop bench's operating point and, at slow_cold, the wave bench's second transient (the triangle's deck, in the whole run) stopped with a time step too small; the same deck on the default solver, run alone, read the triangle +0.01 % against its sine | yes, except in the loop and wave benches |
 | 9 | wake-up bench without d_cosim, PD and FAST from sources at the sequencer's times (one 64 us request, tt) | 8,762 accepted and 1,401 rejected steps against 12,617 and 3,225 with the sequencer acting, so the co-simulation costs about half as much again; the row asks for the sequencer acting | no |
 
 ## Join at full scale at slow_cold
