@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import measure, stimulus
+from . import measure, report, stimulus
 
 FIN = 500e3
 BAND = 0.02
@@ -117,13 +117,10 @@ def read_log(text):
         case = int(float(match.group("case")))
         if case not in FIGURES:
             raise measure.MeasureError(f"unknown case in: {line.strip()}")
-        figures = {}
-        for item in match.group("figures").split(", "):
-            name, _, value = item.partition("=")
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                raise measure.MeasureError(f"unreadable figure {item!r} in: {line.strip()}") from None
+        try:
+            figures = report.figures(match.group("figures"), line)
+        except ValueError as exc:
+            raise measure.MeasureError(str(exc)) from None
         missing = [name for name in FIGURES[case] if name not in figures]
         if missing:
             raise measure.MeasureError(f"case {case} at {match.group('corner')} printed no {', '.join(missing)}")

@@ -7,6 +7,18 @@ LINE = re.compile(r"^(?P<bench>sine|sine_fine) (?P<corner>\S+) (?P<at>[^:]*): (?
 CONVERGED_PCT = 0.02
 
 
+def figures(items, line):
+    """The `name=value, name=value` figures that `signoff sim` prints for one run."""
+    found = {}
+    for item in items.split(", "):
+        name, _, value = item.partition("=")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise ValueError(f"unreadable figure {item!r} in: {line.strip()}") from None
+    return found
+
+
 def runs(text):
     """Every sine and sine_fine run of a `signoff sim` log as (bench, corner, at, figures)."""
     found = []
@@ -14,14 +26,8 @@ def runs(text):
         match = LINE.match(line.strip())
         if not match:
             continue
-        figures = {}
-        for item in match.group("figures").split(", "):
-            name, _, value = item.partition("=")
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                raise ValueError(f"unreadable figure {item!r} in: {line.strip()}") from None
-        found.append((match.group("bench"), match.group("corner"), match.group("at"), figures))
+        found.append((match.group("bench"), match.group("corner"), match.group("at"),
+                      figures(match.group("figures"), line)))
     return found
 
 
