@@ -153,6 +153,22 @@ def first_fall(time, value, level, after=None):
     return first_rise(time, -value, -level, after)
 
 
+def band_exit(time, vout, start, final, band=0.02):
+    """Time from which VOUT stays inside the band around final, counting from start.
+
+    Samples before start count as outside, so the result is never earlier than the first
+    sample at or after start. VOUT outside the band at the end of the record fails.
+    """
+    if final <= 0:
+        raise MeasureError(f"final output {final} is not positive")
+    outside = np.abs(vout - final) > band * final
+    outside[time < start] = True
+    last = np.nonzero(outside)[0]
+    if last.size and last[-1] == len(time) - 1:
+        raise MeasureError("output is outside the band at the end of the record")
+    return float(time[last[-1] + 1]) if last.size else start
+
+
 def wake_time_us(time, vout, ready, request, logic_level, fin, band=0.02, window=4e-6):
     """Later of READY rising and VOUT's last exit from the band around its final value, from the request.
 
@@ -168,14 +184,7 @@ def wake_time_us(time, vout, ready, request, logic_level, fin, band=0.02, window
     if abs(drift) > DRIFT_PCT:
         bound = 1e6 * (time[-1] + window - t_request)
         return bound, 1e6 * (t_ready - t_request), bound, False
-    if final <= 0:
-        raise MeasureError(f"final output {final} is not positive")
-    outside = np.abs(vout - final) > band * final
-    outside[time < t_request] = True
-    last = np.nonzero(outside)[0]
-    if last.size and last[-1] == len(time) - 1:
-        raise MeasureError("output is outside the band at the end of the record")
-    t_exit = float(time[last[-1] + 1]) if last.size else t_request
+    t_exit = band_exit(time, vout, t_request, final, band)
     return (1e6 * (max(t_ready, t_exit) - t_request), 1e6 * (t_ready - t_request),
             1e6 * (t_exit - t_request), True)
 

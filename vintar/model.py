@@ -366,19 +366,12 @@ def final_value(time, vout, window, limit_v=1e-6, limit_pct=measure.DRIFT_PCT):
 
 def last_exit(time, vout, start, final, band=BAND):
     """Time after start at which VOUT last leaves the band around final (0 if it never does)."""
-    if final <= 0:
-        raise ModelError(f"final value {final} is not positive")
-    after = time >= start
-    if not np.any(after):
+    if not np.any(time >= start):
         raise ModelError(f"record ends before {start * 1e6:.3f} us")
-    t, v = time[after], vout[after]
-    outside = np.abs(v - final) > band * final
-    if outside[-1]:
-        raise ModelError("VOUT is outside the band at the end of the record")
-    index = np.nonzero(outside)[0]
-    if index.size == 0:
-        return 0.0
-    return float(t[index[-1] + 1] - start)
+    try:
+        return measure.band_exit(time, vout, start, final, band) - start
+    except measure.MeasureError as exc:
+        raise ModelError(str(exc)) from None
 
 
 def sequence(hold_cycles, clock=CLOCK):
