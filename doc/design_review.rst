@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - 70 runs at 4 CPU-minutes exceed the 200 CPU-minute budget; the longest transient was 27,000 steps.
      - Medium (CI time)
      - Benches start in fast-settle, release it at an input zero crossing near 30 us and read 10 us of whole periods from 40 us; steps are 1/200 of the input period.
-     - CPU time of each bench in the README. The last landing's .ci/run took 148.5 CPU-minutes; with the model, logic and flow benches, the two new faults and the KLU solver, this landing's total is estimated at about 172; its .ci/run took 252.4 CPU-minutes under other load, so the budget is not shown (README).
+     - CPU time of each bench in the README. The last landing's .ci/run took 148.5 CPU-minutes; with the model, logic and flow benches, the two new faults and the KLU solver, this landing's .ci/run took 230.5 CPU-minutes on an idle machine, over the 180 budgeted (signoff/pending, ci_cpu).
    * - R8
      - The idle branch parks at Iq^2/Ion and must recharge the loop nodes at each half cycle: about -1.35 % at 2 MHz and -1.4 % on the crest-factor-3 pulse in diode form.
      - Medium
@@ -95,7 +95,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - L4
      - At N = 128 a 500 kHz sine run costs 3.0 times N = 16, and CI would pass 120 minutes on 2 cores.
      - High (CI time)
-     - N = 32. Only the measured nodes are saved, the wave bench runs one instance twice in one deck, and the wake-up bench runs one instance through four wake-ups with the clock inside the logic. With the fast-settle offset mended, the readings are taken 14 to 30 us after the release (74 us in a few cases) instead of 48 to 110 us, and the steps come from the convergence runs (1/250 of the period at 2 MHz, 1/200 below). The previous landing's .ci/run took 148.5 CPU-minutes (189 and 200 in the two before it, the second with the same decks). The transient benches other than the loop and wave benches now use KLU, about a fifth faster for the same readings. This landing's .ci/run took 252.4 CPU-minutes under other load (a load average of 11 to 13 on 8 cores); the estimate on an idle machine is about 172, so the budget is not shown by a measurement.
+     - N = 32. Only the measured nodes are saved, the wave bench runs one instance twice in one deck, and the wake-up bench runs one instance through four wake-ups with the clock inside the logic. With the fast-settle offset mended, the readings are taken 14 to 30 us after the release (74 us in a few cases) instead of 48 to 110 us, and the steps come from the convergence runs (1/250 of the period at 2 MHz, 1/200 below). The previous landing's .ci/run took 148.5 CPU-minutes (189 and 200 in the two before it, the second with the same decks). The transient benches other than the loop and wave benches now use KLU, about a fifth faster for the same readings. This landing's .ci/run took 230.5 CPU-minutes on an idle machine, over the budget: it is pending (ci_cpu), with ten recorded attempts.
      - README timing section.
    * - L5
      - Collector-substrate leakage of about 160 pA a unit put +9.6 % on core_law at fast_hot (N = 64).
@@ -145,5 +145,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - V5
      - At N = 128 the priced benches passed 180 CPU-minutes.
      - High (CI time)
-     - N = 32, from the measured cost of a 2 MHz run at 64 (about 6 CPU-minutes) and the drawn core's wiring at 2 MHz. The previous landing's .ci/run took 148.5 CPU-minutes; this landing's total is estimated at about 172 with the model bench and fault_model, and measured at 252.4 under other load; the 13 sine runs at 2 MHz take about two thirds of the sine bench.
+     - N = 32, from the measured cost of a 2 MHz run at 64 (about 6 CPU-minutes) and the drawn core's wiring at 2 MHz. The previous landing's .ci/run took 148.5 CPU-minutes; this landing's .ci/run took 230.5 with the model bench and fault_model, over the budget (pending); the 13 sine runs at 2 MHz take about two thirds of the sine bench.
      - README timing table from the whole run.

@@ -23,7 +23,7 @@ VINTAR's data, curves and application notes are in its datasheet, [doc/datasheet
 
 ## Results
 
-The figures below come from one whole run of both configurations (the last .ci/run, which ended 152 passed, 1 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF FAIL for the triangle's deck at slow_cold only), `signoff run signoff/sqdiv.toml` and `signoff run signoff/vintar.toml`, through .ci/run on a clean clone. In every whole-circuit row the squarer/divider core is simulated as drawn and extracted (capacitance only, selft=0 on every npn13G2), and every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). A reading is the mean of VOUT over the last window of whole periods, and every post script fails a reading whose last window differs from the one before by more than 0.05 %. Rows that are not met are listed with their figures and their recorded attempts in signoff/pending, which CI prints.
+The figures below come from one whole run of both configurations (the last .ci/run, which ended 153 passed, 0 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF OPEN), `signoff run signoff/sqdiv.toml` and `signoff run signoff/vintar.toml`, through .ci/run on a clean clone. In every whole-circuit row the squarer/divider core is simulated as drawn and extracted (capacitance only, selft=0 on every npn13G2), and every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). A reading is the mean of VOUT over the last window of whole periods, and every post script fails a reading whose last window differs from the one before by more than 0.05 %. Rows that are not met are listed with their figures and their recorded attempts in signoff/pending, which CI prints.
 
 | row | worst figure, where | limit | status |
 | --- | --- | --- | --- |
@@ -33,7 +33,7 @@ The figures below come from one whole run of both configurations (the last .ci/r
 | sine_err_mismatch, 10 samples at tt | -4.24 % to +1.13 % over the 11 samples that settled; 9 samples still drift at their reading window | within 3 % | **missed** |
 | conformance, 25 to 500 mV rms at 500 kHz, tt | -5.50 % at 25 mV, -2.47 % at 50 mV, -1.04 % to -0.27 % from 100 to 500 mV | within 2 % | **missed** |
 | square_vs_sine | -0.83 %, slow_cold | within 1.5 % | met |
-| triangle_vs_sine | +0.07 %, fast_hot (+0.02 % at tt); at slow_cold the whole run's deck stopped at its second operating point under KLU, and the same bench on the default solver, run alone afterwards, reads +0.01 % | within 1.5 % | met at tt and fast_hot in the whole run, at slow_cold alone |
+| triangle_vs_sine | +0.07 %, fast_hot (+0.02 % at tt, +0.01 % at slow_cold) | within 1.5 % | met |
 | crest3_vs_sine | -4.29 %, fast_hot (-2.90 % at tt, -2.68 % at slow_cold) | within 1.5 % | **missed** |
 | wakeup, four release phases a corner | 46.76 us at every corner and phase (READY decides) | at most 60 us | met |
 | active_current, 500 mV rms | 245.9 uA, tt | at most 360 uA | met |
@@ -52,7 +52,24 @@ The four planted faults are caught: the gain fault (one R_fb unit shorted) by fu
 
 ### Simulation time
 
-The previous landing's .ci/run took 148.5 CPU-minutes (user time), with the sine bench at 69.9, the wave bench at 33.8 and the wake-up bench at 24.5 CPU-minutes. This landing adds the model bench (three runs, about 3 CPU-minutes each: 47 s of DC levels and steps, 5 s of AC, 80 to 120 s of the whole circuit at 500 kHz, and about 2 s of the model), the flow bench (about 1.7 CPU-minutes, `make flow`: 85 s user and 15 s system), the logic bench (under 2 s), and three faults, of which fault_model reruns the wake-up bench at every corner (about 25 CPU-minutes). Against that, the transient benches other than the loop and wave benches now use the KLU solver: a 64 us wake-up deck without the sequencer took 74.5 s against 91.9 s, and the sine bench's readings did not move (doc/failures.md, "CPU time of the whole run"). The sum of these figures is about 172 CPU-minutes, within the 180 budgeted but without margin. It is an estimate. The last .ci/run, on a clean clone with an empty HOME, took 66 minutes and 252.4 CPU-minutes of user time, but it ran while other simulations loaded the machine (a load average of 11 to 13 on its 8 cores, with a second .ci/run beside it for 23 minutes), and on this machine user time grows with such load, as the 148.5 to 200 CPU-minutes of the same decks showed before. A .ci/run on an idle machine was started after it and stopped before its end, so the budget of 180 CPU-minutes is not shown by a measurement for this landing.
+The last .ci/run, on a fresh clone with an empty HOME and CI=true on this otherwise idle 8-core machine, took 48 minutes and **230.5 CPU-minutes** of user time (1.2 of system time). That is over the 180 CPU-minutes budgeted, so that CI ends within 120 minutes on a 2-core machine, and the overrun is listed in signoff/pending (ci_cpu). The table gives each bench's share of that run as the sum over its runs of each run's wall time, one ngspice thread a run and eight runs at once; `make` adds about 2 CPU-minutes for its reading.
+
+| bench | runs | CPU-minutes | longest run |
+| --- | --- | --- | --- |
+| sine | 34 | 83.1 | 283 s |
+| wave | 9 | 52.4 | 587 s |
+| wakeup | 3 | 30.4 | 640 s (four wake-ups) |
+| fault_model (wakeup at every corner) | 3 | 29.3 | 610 s |
+| model | 3 | 8.0 | 171 s |
+| soa | 3 | 5.8 | 129 s |
+| fault_gain (function_corners) | 3 | 5.1 | 111 s |
+| startup | 3 | 3.9 | 84 s |
+| supply | 2 | 2.8 | 87 s |
+| loops | 3 | 2.4 | 51 s |
+| flow | 1 | 1.7 | 99 s |
+| logic, fault_logic | 2 | under 0.1 | 1 s |
+
+The same decks took 148.5 CPU-minutes in the previous landing's first .ci/run and 189 and 200 in two later ones, so this machine's figure varies by about a third; the sine bench alone took 70 then and 83 here, although it now uses the KLU solver. The 13 sine runs at 2 MHz take about two thirds of the sine bench, the wave bench's two runs at slow_cold read 74 us after the release because of the join's dip at full scale there, and fault_model reruns the whole wake-up bench at every corner. The attempts against the budget, ten so far, are in doc/failures.md ("CPU time of the whole run").
 
 The maximum step is 1/200 of the input period at 200 and 500 kHz and 1/250 at 2 MHz: `make convergence` halves it, and the reading moves by -0.005 %, 0.000 % and +0.018 % (doc/convergence.log, tt, extracted core), against 0.02 %. The wave bench takes 1/200 of 500 kHz, and the wake-up bench 10 ns, the logic's time precision. Readings are taken where the drift check passes at every corner: 14 us after the release of FAST at 2 MHz, 30 us at 200 and 500 kHz, 74 us at 25 and 50 mV rms and for the 500 mV waveforms at slow_cold. The core has 32 units a loop device rather than the 128 planned, from the cost of a 2 MHz run at 64 and the drawn core's wiring at 2 MHz.
 
