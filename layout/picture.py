@@ -6,7 +6,7 @@ import sys
 import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-WIDTH, HEIGHT = 900, 620
+WIDTH, HEIGHT = 900, 350
 
 # Activ, EmWind, Metal1 to Metal4, MIM and TopMetal1
 SHOWN = {(1, 0), (33, 0), (8, 0), (10, 0), (30, 0), (50, 0), (36, 0), (126, 0)}

@@ -548,4 +548,11 @@ select top cell
 puts "core [box width] x [box height] um"
 gds write $out/vintar_sqdiv.gds
 puts "wrote $out/vintar_sqdiv.gds"
+
+# Count the GDS writer's feedback by its text (doc/layout.md says what each one is)
+feedback save $out/sqdiv_feedback.tcl
+set file [open $out/sqdiv_feedback.tcl]
+foreach {- text} [regexp -all -inline {feedback add "([^"]*)"} [read $file]] {incr message($text)}
+close $file
+foreach text [lsort [array names message]] {puts "core gds feedback, $message($text) times: $text"}
 quit -noprompt
