@@ -135,7 +135,7 @@ set first_loop [expr {$rows - 2 - $loop_bottom}]
 set last_loop [expr {$rows - 2 - $loop_top}]
 
 # Channel j runs below row j. A row faces its collectors up and its bases down, or the
-# other way when it is mirrored.
+# other way when it is turned.
 proc collector_channel {r} {expr {[lindex $::turns $r] ? $r : $r + 1}}
 proc base_channel {r} {expr {[lindex $::turns $r] ? $r + 1 : $r}}
 
@@ -270,7 +270,7 @@ for {set j [expr {$first_loop + 1}]} {$j <= $last_loop} {incr j} {
     set pitch($j) [expr {max($pitch($j), $pitch($mirror))}]
 }
 
-# Row positions, then each channel's middle and rails
+# Place the rows, then each channel's middle and rails
 set y_row(0) 0.0
 for {set r 1} {$r < $rows} {incr r} {
     set y_row($r) [expr {$y_row([expr {$r - 1}]) + $pitch($r)}]
@@ -339,7 +339,7 @@ foreach loop {p n} {
     }
 }
 
-# Lanes and extents
+# Lay out the trunk lanes on both sides
 set x_left -3.15
 set x_right [expr {($cols - 1) * $pitch_x + 3.15}]
 foreach side {left right} sign {1 -1} edge [list $x_left $x_right] {
@@ -448,7 +448,7 @@ for {set j 0} {$j <= $rows} {incr j} {
     }
 }
 
-# Rails: VSSA across the array, every other net from its trunk to its last contact
+# Draw the rails: VSSA across the array, every other net from its trunk to its last contact
 foreach id [lsort [array names rail_y]] {
     set n [lindex [split $id /] 1]
     set y $rail_y($id)
@@ -494,7 +494,7 @@ foreach side {left right} {
     }
 }
 
-# Trunks, each spanning its own rails; VSSA on the outer lane of either side
+# Draw the trunks, each over its own rails, and VSSA on the outer lane of both sides
 set y_bottom [expr {$y_row(-1) + 3.58}]
 set y_top [expr {$y_row($rows) - 3.13}]
 foreach n [array names trunk_y] {
@@ -515,9 +515,9 @@ foreach side {left right} {
 }
 set lane(VSSA) $lane_left(VSSA)
 
-# Capacitor left of the array, on the height of the loop rows: its plate (Metal5) drops
-# onto the outer VSSA trunk, and a TopMetal1 strap from its top plate drops onto the VQH
-# trunk
+# Place the capacitor left of the array, level with the loop rows. Its plate (Metal5)
+# drops onto the outer VSSA trunk, and a TopMetal1 strap from its top plate onto the VQH
+# trunk.
 set xs $lane_left(VSSA)
 set cap_x [format %.3f [expr {$xs + 0.5 - 37.1}]]
 set cap_y [format %.3f [expr {$y_centre - 18.25}]]

@@ -255,3 +255,14 @@ The triangle at 500 kHz read -0.5074 % with a step of 1/200 of its period (10 ns
 
 ## Overdrive record too short for its drift check
 The first run of the apps bench (tt, overdrive from 40 to 60 us, record to 240 us) gave no figure: the post script took the settled value from the record's last two windows, and they still moved by -0.053 % against 0.05 %, because VOUT returns from 1.78 V with tau/2 and was still +0.06 % above the reading at 240 us. The reference is now the reading before the burst, held to the same drift check, with the burst moved to 50 us so that the reading has settled after the release of FAST. The same run then gave a recovery of 126.5 us (doc/apps.log), and the record's last window, 155 us after the burst, is still +0.50 % from that reading.
+
+## Coupling between the loops in the drawn core
+The previous drawing coupled the two loops' nets (extracted AP-AN and IDENP-IDENN 24 fF, BN-CP 24 fF, IP-IN 38 fF, 2.16 pF of wiring in all), because every net had trunks on both sides over the whole height, every rail ran the whole width and neighbouring trunks belonged to the two loops. core_idle at tt lost -2.15 % of mean square at 2 MHz and -4.32 % at crest factor 3 with it. layout/sqdiv.tcl now draws one trunk a net, each loop's on its own side and spanning only its rails, rails trimmed to their last contact, Q1 over Q2 and Q3 over Q4 with short links in place of the A rails, one base rail for Q2 and Q3, a VSSA line between any two lines of different loops, and the capacitor off the array (doc/layout.md has the tables). Three problems came up on the way:
+
+| seen | cause | fix |
+| --- | --- | --- |
+| LVS: ports ISQ, VQH and VQL shorted (first drawing with turned rows) | in a channel between two collector sides, the upright row's collector stub and the turned row's collector stub took the same place in the column | a turned row draws its collector stubs on the other side of the column, as a 180-degree turn of the cell (symmetric in x) puts them |
+| BP and BN 165 and 156 fF, CP 128 fF, IP 66 fF (first clean extraction) | the helpers, clamps, sinks and Q2 collector diodes of both loops were spread along their rows, so each loop's rails ran from its trunk across the whole array | each loop's small groups sit on the side of its trunks: BP and BN 152 and 145 fF, IP 54 fF, 1.35 pF in all |
+| BP 25 fF to AP and 24 fF to IDENP | each link ran in the middle of the column, 0.3 um from the facing device's base stub | the link takes the place of the device's own base stub, on the other side of the column: BP and BN 137 and 130 fF, AP and AN 116 and 111 fF, 1.32 pF |
+
+With the new drawing core_idle reads +0.28 % at 2 MHz and -1.80 % at crest factor 3 (tt; +0.18 and -1.65 % at slow_cold, +0.44 and -2.10 % at fast_hot), and the largest coupling between the loops is 0.06 fF. The B nets stay above the 120 fF that was estimated for one base rail, because the rails of both pairs still cross the whole array. The whole circuit at 200 mV rms and 2 MHz (sine bench, extracted core) now reads -0.91 % at tt and -2.21 % at fast_hot, against -2.06 and -3.54 % with the previous drawing. Status: the coupling is mended and sine_err holds at 2 MHz; conformance still misses by 0.21 % at fast_hot, 2 MHz, which the core alone does not explain.
