@@ -3,17 +3,22 @@ VINTAR npn collector-emitter voltage bench
 * KLU solves these transients about a fifth faster than the default solver, with the same
 * readings; the loop and waveform benches keep the default, since operating points failed there under KLU.
 .options method=gear reltol=1e-4 klu
-.param fin=500k
+.param fin=500k per={1/fin} edge=10n
+.include benches/stimulus.inc
 
 * supplies ramp up in 1 us, which also starts the reference
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddd vddd 0 pwl(0 0 1u {vddd})
 
-* full-scale peak of 1.0 V at 500 kHz on the bench common mode, each through 50 ohm
+* input at 500 kHz on the bench common mode, each through 50 ohm: first a sine of 1.0 V
+* peak, beyond full scale, for the largest VCE; then the full-scale sine of 500 mV rms and
+* the crest-factor-3 pulse train of 250 mV rms for the smallest
+.param sineamp=1.0 pulseon=0
 Vcm vcm_src 0 pwl(0 0 1u {vdd/2})
 Vcmi cmi 0 pwl(0 0 1u {vdd/2})
 Rcm vcm_src vcm 50
-Vin vin_src cmi sin(0 1.0 {fin})
+Vpulse pulse_src cmi pulse({pulseon*cr_low} {pulseon*cr_high} 0 {edge} {edge} {0.1*per-edge} {per})
+Vin vin_src pulse_src sin(0 {sineamp} {fin})
 Rin vin_src vin 50
 
 * wake at 2 us, FAST until 20 us, power-down again at 36 us
@@ -100,5 +105,39 @@ echo "vce_max_v = $&qrbp"
 echo "vce_max_v = $&qrbn"
 echo "vce_max_v = $&qmbp"
 echo "vce_max_v = $&qmbn"
+
+* smallest VCE of any Q2 and Q3 unit, full-scale sine (500 mV rms) and crest-factor-3
+* pulses (250 mV rms), read after the release of FAST and stopped before power-down
+foreach drive 1 3
+  if $drive = 1
+    alterparam sineamp=0.707106781
+  else
+    alterparam sineamp=0
+    alterparam pulseon=1
+  end
+  reset
+  save xdut.idenn xdut.idenp xdut.vql xdut.an xdut.ap xdut.xsq.cp xdut.xsq.cn
+  tran 5n 32u 0 5n
+  let low_q2p = v(xdut.xsq.cp) - v(xdut.ap)
+  let low_q2n = v(xdut.xsq.cn) - v(xdut.an)
+  let low_q3p = v(xdut.vql) - v(xdut.idenp)
+  let low_q3n = v(xdut.vql) - v(xdut.idenn)
+  meas tran m2p min low_q2p from=24u to=32u
+  meas tran m2n min low_q2n from=24u to=32u
+  meas tran m3p min low_q3p from=24u to=32u
+  meas tran m3n min low_q3n from=24u to=32u
+  let low = m2p
+  if m2n < low
+    let low = m2n
+  end
+  if m3p < low
+    let low = m3p
+  end
+  if m3n < low
+    let low = m3n
+  end
+  echo "drive $drive: Q2 $&m2p $&m2n, Q3 $&m3p $&m3n"
+  echo "vce_min_v = $&low"
+end
 .endc
 .end
