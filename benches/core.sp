@@ -13,8 +13,9 @@ Iip vdd ip 1u
 Iin vdd in 1u
 Idp idp 0 1u
 Idn idn 0 1u
+Iirb vdd irb {1u/21}
 Xdut 0 ip in idp idn sq vqh vql ap an lk v1 vintar_sqdiv
-Xaux vdd 0 sq ip in ap an lk v1 idp idn vqh vql vintar_sqaux
+Xaux vdd 0 sq ip in ap an lk v1 idp idn vqh vql irb vintar_sqaux
 
 .control
 set noaskquit
@@ -22,6 +23,8 @@ let worst = 0
 foreach iden 1e-6 2e-6 5e-6 10e-6 20e-6
   alter Idp dc = $iden
   alter Idn dc = $iden
+  let irb = $iden / 21
+  alter Iirb dc = $&irb
   foreach ip 1e-6 2e-6 3e-6 6e-6 10e-6 20e-6 30e-6 40e-6 60e-6
     foreach in 1e-6 3e-6 10e-6 30e-6
       let lim = 3 * $iden

@@ -1,4 +1,4 @@
-VINTAR squarer/divider idle-branch recovery
+VINTAR squarer/divider idle-branch recovery on ideal class-AB sources
 .include ip/vintar_sqdiv.spice
 .include ip/vintar_sqaux.spice
 .options method=gear reltol=1e-4
@@ -28,12 +28,14 @@ Iden1p dp1 0 8u
 Iden1n dn1 0 8u
 Iden3p dp3 0 10u
 Iden3n dn3 0 10u
+Iirb1 vdd irb1 {8u/21}
+Iirb3 vdd irb3 {10u/21}
 Vsq1 sq1 0 0.9
 Vsq3 sq3 0 0.9
 Xsine 0 ip1 in1 dp1 dn1 sq1 vqh1 vql1 ap1 an1 lk1 v11 vintar_sqdiv
-Xaux1 vdd 0 sq1 ip1 in1 ap1 an1 lk1 v11 dp1 dn1 vqh1 vql1 vintar_sqaux
+Xaux1 vdd 0 sq1 ip1 in1 ap1 an1 lk1 v11 dp1 dn1 vqh1 vql1 irb1 vintar_sqaux
 Xcrest 0 ip3 in3 dp3 dn3 sq3 vqh3 vql3 ap3 an3 lk3 v13 vintar_sqdiv
-Xaux3 vdd 0 sq3 ip3 in3 ap3 an3 lk3 v13 dp3 dn3 vqh3 vql3 vintar_sqaux
+Xaux3 vdd 0 sq3 ip3 in3 ap3 an3 lk3 v13 dp3 dn3 vqh3 vql3 irb3 vintar_sqaux
 
 .control
 save v(iin1) v(iin3) i(vsq1) i(vsq3)

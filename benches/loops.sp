@@ -29,8 +29,9 @@ Bvivql vi_vql 0 v = v(vi_vqh)*2/3
 Ividp vi_idp 0 8u
 Ividn vi_idn 0 8u
 Vvisq vi_sq 0 0.9
+Ividr vdda vi_irb {8u/21}
 Xvisq 0 vi_ip vi_in vi_idp vi_idn vi_sq vi_vqh vi_vql vi_ap vi_an vi_lk vi_v1 vintar_sqdiv
-Xviaux vdda 0 vi_sq vi_ip vi_in vi_ap vi_an vi_lk vi_v1 vi_idp vi_idn vi_vqh vi_vql vintar_sqaux
+Xviaux vdda 0 vi_sq vi_ip vi_in vi_ap vi_an vi_lk vi_v1 vi_idp vi_idn vi_vqh vi_vql vi_irb vintar_sqaux
 
 * ---- averager conveyor: loop broken at its feedback gate FBS ----
 Vavg avg_in 0 0.4
@@ -40,7 +41,8 @@ Icavg avg_vcasp 0 1u
 XMavgc avg_vcasp avg_vcasp vdda vdda sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Vavgp avg_idp 0 0.5
 Vavgn avg_idn 0 0.5
-Xavgc vdda 0 avg_in avg_fbs avg_fb avg_vbp avg_vcasp 0 vdda avg_idp avg_idn vintar_avg_conv
+Vavgr avg_irb 0 0.8
+Xavgc vdda 0 avg_in avg_fbs avg_fb avg_vbp avg_vcasp 0 vdda avg_idp avg_idn avg_irb vintar_avg_conv
 Lavg avg_fb avg_fbs 1T
 Cavg avg_fbs avg_inj 1T
 Vavginj avg_inj 0 dc 0 ac 1

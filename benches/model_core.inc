@@ -21,8 +21,9 @@ Bql vql 0 v = v(vqh)*2/3
 Idp idp 0 8u
 Idn idn 0 8u
 Vsq sq 0 0.9
+Iirb vdda irb {8u/21}
 Xsq 0 ip in idp idn sq vqh vql ap an lk v1 vintar_sqdiv
-Xaux vdda 0 sq ip in ap an lk v1 idp idn vqh vql vintar_sqaux
+Xaux vdda 0 sq ip in ap an lk v1 idp idn vqh vql irb vintar_sqaux
 
 .control
 foreach level 0.1 -0.1
