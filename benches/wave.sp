@@ -9,16 +9,11 @@ VINTAR waveform bench
 .param rmsw={shape == 1 ? rms_1 : shape == 2 ? rms_2 : rms_3}
 
 * One instance reads the shape (son = 1), then the sine of equal rms (son = 0). FAST is
-* released at 28 us for both (benches/frame.inc). At 500 mV rms (square and triangle) the
-* join of C_avg dips the reading by up to 0.74 % about 25 us after the release at
-* slow_cold (2.7 V), which settles with tau/2, so there both readings end 74 us after it;
-* at the other corners, and at 250 mV rms (crest factor 3) at every corner, the readings
-* end 30 us after it, the crest-factor-3 shape's 34 us (wave runs taken to 110 us after
-* the release: square and crest factor 3 at tt and slow_cold, crest factor 3 at fast_hot;
-* square and triangle at tt and fast_hot read at 30 us drift by 0.021 % at most).
+* released at 28 us for both (benches/frame.inc), and both readings end 36 us after it at
+* every corner, the crest-factor-3 shape's 34 us. At 500 mV rms and slow_cold the join of
+* C_avg still dips the sine's reading by about 0.2 %, lowest 26 us after the release.
 .param son=1
-.param tlong={vdd < 3 ? 64e-6 : 20e-6}
-.param tsine={shape == 3 ? 20e-6 : tlong} tshape={shape == 3 ? 24e-6 : tlong}
+.param tsine={shape == 3 ? 20e-6 : 24e-6} tshape=24e-6
 .param twin={ceil(5e-6*fin - 1e-9)/fin}
 .csparam fin={fin}
 .csparam tsine={tsine}

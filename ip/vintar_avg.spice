@@ -66,8 +66,9 @@ XCwNDI NDI VSSA cparasitic c=30f
 * switch, also drives the post-filter in both modes.
 .subckt vintar_avg_hold VDDA VSSA IN OUT VBP FASTH F
 
-* 0.5 uA tail
-XMH0 NT VBP VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2 uA tail, for a slew rate of 0.55 V/us on the Miller capacitor: at 0.5 uA the output
+* still slewed down from the wake-up overshoot of VAVG when FAST fell (full scale, slow_cold)
+XMH0 NT VBP VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * pMOS pair, 576 um2 each for about 0.15 mV of offset; the n-well on VDDA raises Vsg, so
 * that the input reaches 20 mV
 XMH2 N2 IN NT VDDA sg13_hv_pmos w=48u l=12u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
