@@ -66,14 +66,17 @@ save i(vip1) i(vin1) i(vsq1) i(vdp1) i(vdn1) i(vip3) i(vin3) i(vsq3) i(vdp3) i(v
 tran 1n $&tstop $&tfrom 1n
 
 * core: mean of Isq against Ip^2/Iden + In^2/Iden of its own inputs
-* whole: against (Ip - In)^2/Iden, so that the conveyor's floor and losses count too
+* whole: against (Ip - In)^2/Iden, so that the conveyor's floor and losses count too. Its
+* Iden is the larger sink at each instant, since the idle loop's sink leaves saturation.
 foreach k 1 3
   let ip = i(vip$k)
   let in = i(vin$k)
   let isq = i(vsq$k)
-  let law = ip*ip/i(vdp$k) + in*in/i(vdn$k)
-  let ideal = (ip - in)*(ip - in)*2/(i(vdp$k) + i(vdn$k))
-  let iden = (i(vdp$k) + i(vdn$k))/2
+  let idp = i(vdp$k)
+  let idn = i(vdn$k)
+  let law = ip*ip/idp + in*in/idn
+  let iden = (idp + idn + abs(idp - idn))/2
+  let ideal = (ip - in)*(ip - in)/iden
   meas tran m_isq avg isq from=$&tfrom to=$&tstop
   meas tran m_law avg law from=$&tfrom to=$&tstop
   meas tran m_ideal avg ideal from=$&tfrom to=$&tstop

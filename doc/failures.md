@@ -255,3 +255,37 @@ The triangle at 500 kHz read -0.5074 % with a step of 1/200 of its period (10 ns
 
 ## Overdrive record too short for its drift check
 The first run of the apps bench (tt, overdrive from 40 to 60 us, record to 240 us) gave no figure: the post script took the settled value from the record's last two windows, and they still moved by -0.053 % against 0.05 %, because VOUT returns from 1.78 V with tau/2 and was still +0.06 % above the reading at 240 us. The reference is now the reading before the burst, held to the same drift check, with the burst moved to 50 us so that the reading has settled after the release of FAST. The same run then gave a recovery of 126.5 us (doc/apps.log), and the record's last window, 155 us after the burst, is still +0.50 % from that reading.
+
+## Q4 base-current return on 200 ns pulses
+The return of four replica units and a 1:9 pMOS mirror was right at DC, but on pulses it returned nothing. Driven alone with 200 ns pulses every 2 us (sqaux_return bench, tt, schematic: `signoff sim signoff/vintar.toml sqaux_return --corner tt --samples 0`, run once on the previous vintar_sqaux), it left Q3 the whole base current over the top of each pulse, 49.6 nA at 30 uA and 140.6 nA at 90 uA. The core on ideal sources (core_idle_ideal, tt, extracted) lost -2.15 % at 2 MHz and -4.32 % at crest factor 3. Between pulses Qm's base current is a few pA, so the follower and the mirror sit far below threshold and take microseconds to turn on, and the charge of Qm's base-emitter capacitance, which follows the swing of Qr's collector, comes out of the mirror's input too.
+
+The fix sinks a standing current Ib from MB, so that the follower and the mirror carry Ib plus the base current, and nine matched units take 9 Ib back out of node C. Ib is Iden/168, from an Iden/21 copy in the averager over an eight-unit diode in vintar_sqaux, so that a mismatch between the mirror and the nine sinks is a gain error. The sizes were found on a copy of the return alone in build/ (VQH 2.4 V and VQL 1.6 V from sources, tt), by the first-order reading error of its gap, -Isq Igap/Iden averaged over the pulse train. That figure also holds the charging of node C at the edges, about +0.5 % for every variant, so only the differences between rows count:
+
+| attempt | change | 30 uA pulses, Iden 3.33 uA | 90 uA pulses, Iden 10 uA |
+| --- | --- | --- | --- |
+| 0 | no return at all | -0.54 % | |
+| 1 | return as it was | -1.10 % | -1.30 % |
+| 2 | Ib = Iden/100, sinks 1u/8u | +0.94 %: the sinks' length modulation returns 2 % too much of 9 Ib | |
+| 3 | Ib = Iden/200, sinks 1u/32u | +0.39 % | -0.14 % |
+| 4 | Ib = Iden/133, sinks 1u/32u | +0.68 % | +0.04 % |
+| 5 | Ib = Iden/100, sinks 1u/32u | +0.91 % | +0.18 % |
+| 6 | attempt 3 with mirror units of 1u/2u | +1.55 %: the faster mirror passes Qm's charge surge | |
+| 7 | attempt 3 with 4 Ib also through Qm, to hold Qr's collector | -0.08 % | -0.51 %: slower, since the surge no longer offsets the mirror's lag |
+| 8 | attempt 3 with one Qm unit instead of four | -0.52 % | -0.73 % |
+
+Attempt 3's ratio (Iden/168 as built) is kept. The return bench then leaves a gap over the top of the pulse of -6.2 and +9.4 nA at tt, -12.3 and -0.6 nA at slow_cold, and -1.0 and +31.0 nA at fast_hot (30 and 90 uA pulses), against 49.6 and 140.6 nA before. At 90 uA and fast_hot the mirror still lags, 42.8 nA 50 ns into the pulse and 20.9 nA at 150 ns. core_law holds from +0.05 to +0.54 % at the three corners (core bench, extracted), and the core on ideal sources loses -1.69 % at 2 MHz and -3.82 % at crest factor 3 (tt), against -2.15 % and -4.32 % with the old return. The mismatch of the 1:9 mirror of 1u/4u units against the nine sinks was not simulated. As a gain error it is 9 Ib/Iden, about 5 %, times the ratio error, about 0.3 % at a ratio sigma of 7 % (estimated, not measured).
+
+## Join at full scale at slow_cold, continued
+The dip came from the fast-settle follower, not from its input range. Alone with ideal neighbours at slow_cold, a DC sweep of its input from 0 to 1.3 V gave an offset below 0.03 mV, with 0.6 V left across its tail at 1.0 V. In a copy of the wave deck saved to 72 us after the release (square wave, slow_cold, schematic), the follower's output still stood at 1.28 V 8 us before the release while its input sat at 0.995 V: VAVG overshoots at wake-up at full scale, and the output slewed down at 0.09 V/us, near the 0.14 V/us that a 0.5 uA tail gives on the 3.6 pF Miller capacitor. It then undershot, and at the release VHOLD stood at 0.9769 V against VAVG at 0.9871 V, so the join pulled the reading from 0.9885 V down to 0.9805 V (-0.81 %).
+
+| attempt | change | result |
+| --- | --- | --- |
+| 1 | follower alone, 1.3 to 0.98 V step into 21.9 pF through its output resistor (slow_cold): tail 0.5, 1 and 2 uA | VHOLD undershoots by 0.55, 0.12 and 0.03 %; a 20 mV step overshoots by 11 to 15 % with 2 uA at slow_cold and fast_hot, with the output switch open or closed |
+| 2 | 2 uA tail in the circuit, same copy of the wave deck (sine, slow_cold) | VHOLD 0.9950 V at the release against VAVG 0.9958 V, which rose to 0.9964 V before the join; the reading dips 0.15 %, lowest 0 to 2 us after 26 us, and recovers with tau/2 |
+| 3 | wave bench with both readings ending 30 us after the release at every corner (`signoff sim signoff/vintar.toml wave --corner slow_cold --at shape=1 --samples 0`) | the sine's reading still moved by -0.066 % between the last two windows, above 0.05 % |
+| 4 | both readings ending 36 us after the release at every corner, same command | drift 0.020 %, square wave -0.836 % against its sine |
+
+The tail is 2 uA (attempt 2), and the wave bench waits 36 us after the release at every corner instead of 74 us at slow_cold and 30 us elsewhere. The rest of the dip is the fast-settle level, which sits 0.07 % below the settled one at this point, and the lag of VHOLD behind the follower's output through its resistor.
+
+## Q2 collector-emitter voltage after a pulse
+The soa bench now prints the smallest collector-emitter voltage of any Q2 and Q3 unit, read from 4 to 12 us after the release of FAST (`signoff sim signoff/vintar.toml soa --corner X --samples 0`, schematic). On the full-scale sine it is 0.44 V (tt), 0.50 V (slow_cold) and 0.34 V (fast_hot), all Q3, so VQL needs no move at slow_cold. On the crest-factor-3 pulses it is 0.33 V (tt) and 0.44 V (slow_cold), but 0.152 V at fast_hot, in Q2 of the p loop, against the project row's 0.2 V. A copy of that run with the waveform saved shows where: on the pulses' tops Q2 holds 0.36 to 0.42 V, and the dip comes 20 to 100 ns after each pulse falls, lowest 40 ns after it. Q2's VCE is about the helper's VBE less VT ln 4 (its collector diode runs at four times its density), and the helper turns off as IP falls. Q2's collector and the helper belong to vintar_sqdiv, which is being redrawn, so the row stays pending with its figure; a larger collector diode or a helper of fewer units would raise it by VT ln 2 a step, about 34 mV at 125 C (estimated, not simulated).
