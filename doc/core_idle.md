@@ -35,7 +35,7 @@ Extracted core, schematic elsewhere, with the Q4 base-current return biased by i
 
 The averager sets Iden (the larger sink, averaged over the window) at 7.97 and 9.83 uA at tt, at 8.64 and 10.60 uA at fast_hot, and at 7.31 and 9.04 uA at slow_cold, where fast-settle has not quite finished 28 us after power-up; the figures use the instantaneous currents, so only the operating point differs a little from the ideal bench's 8 and 10 uA. With the previous return, which followed only the mean of the base current, core_idle_ideal read -2.15 % and -4.32 % at tt.
 
-Driven by the conveyor, the core loses less at crest factor 3 than on ideal sources, and about as much at 2 MHz. The cause was not isolated: the conveyor's idle current is not a product law, and its least In over the sine's window is 20 nA at tt and 53 nA at fast_hot. At 2 MHz the whole figure lies 2.2 % (slow_cold), 2.9 % (tt) and 6.7 % (fast_hot) above the core's own, which is the conveyor's floor 2 Ip In and its crossover, the part that the floor loop of the architecture is meant to cancel.
+Driven by the conveyor, the core loses less than on ideal sources at crest factor 3 at every corner, and at 2 MHz at tt and fast_hot. The cause was not isolated: the conveyor's idle current is not a product law, and its least In over the sine's window is 20 nA at tt and 53 nA at fast_hot. At 2 MHz the whole figure lies 2.2 % (slow_cold), 2.9 % (tt) and 6.7 % (fast_hot) above the core's own, which is the conveyor's floor 2 Ip In and its crossover, the part that the floor loop of the architecture is meant to cancel.
 
 ## Q4 base-current return alone
 
