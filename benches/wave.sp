@@ -9,11 +9,13 @@ VINTAR waveform bench
 .param rmsw={shape == 1 ? rms_1 : shape == 2 ? rms_2 : rms_3}
 
 * One instance reads the shape (son = 1), then the sine of equal rms (son = 0). FAST is
-* released at 28 us for both (benches/frame.inc), and both readings end 36 us after it at
-* every corner, the crest-factor-3 shape's 34 us. At 500 mV rms and slow_cold the join of
-* C_avg still dips the sine's reading by about 0.2 %, lowest 26 us after the release.
+* released at 28 us for both (benches/frame.inc), and at every corner the readings end
+* 36 us after it, the crest-factor-3 shape's 64 us. At 500 mV rms and slow_cold the join
+* of C_avg still dips the sine's reading by about 0.2 %, lowest 26 us after the release.
+* The crest-factor-3 shape leaves fast-settle about 0.2 % high and relaxes with tau/2; at
+* 34 us it still moved by 0.09 % between its windows (tt).
 .param son=1
-.param tsine={shape == 3 ? 20e-6 : 24e-6} tshape=24e-6
+.param tsine={shape == 3 ? 20e-6 : 24e-6} tshape={shape == 3 ? 52e-6 : 24e-6}
 .param twin={ceil(5e-6*fin - 1e-9)/fin}
 .csparam fin={fin}
 .csparam tsine={tsine}

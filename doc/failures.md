@@ -289,3 +289,13 @@ The tail is 2 uA (attempt 2), and the wave bench waits 36 us after the release a
 
 ## Q2 collector-emitter voltage after a pulse
 The soa bench now prints the smallest collector-emitter voltage of any Q2 and Q3 unit, read from 4 to 12 us after the release of FAST (`signoff sim signoff/vintar.toml soa --corner X --samples 0`, schematic). On the full-scale sine it is 0.44 V (tt), 0.50 V (slow_cold) and 0.34 V (fast_hot), all Q3, so VQL needs no move at slow_cold. On the crest-factor-3 pulses it is 0.33 V (tt) and 0.44 V (slow_cold), but 0.152 V at fast_hot, in Q2 of the p loop, against the project row's 0.2 V. A copy of that run with the waveform saved shows where: on the pulses' tops Q2 holds 0.36 to 0.42 V, and the dip comes 20 to 100 ns after each pulse falls, lowest 40 ns after it. Q2's VCE is about the helper's VBE less VT ln 4 (its collector diode runs at four times its density), and the helper turns off as IP falls. Q2's collector and the helper belong to vintar_sqdiv, which is being redrawn, so the row stays pending with its figure; a larger collector diode or a helper of fewer units would raise it by VT ln 2 a step, about 34 mV at 125 C (estimated, not simulated).
+
+## Crest-factor-3 reading with the faster follower
+With the 2 uA tail, the wave bench's crest-factor-3 shape at tt failed its drift check at 34 us after the release (`signoff sim signoff/vintar.toml wave --corner tt --at shape=3 --samples 0`): -0.089 % between its last two windows, where the 0.5 uA tail had passed. Copies of that run saved to 72 us after the release (tt, schematic) drift alike with either Q4 return, so the tail is the cause: the shape leaves fast-settle high and relaxes with tau/2.
+
+| run | reading at 34 us | drift ending at 34 us | at 52 us | at 72 us |
+| --- | --- | --- | --- | --- |
+| standing-current return | 0.48706 V | -0.098 % | -0.042 % | -0.017 % |
+| previous return | 0.48444 V | -0.096 % | -0.045 % | -0.017 % |
+
+The return raises the crest-factor-3 reading by 0.54 %. The shape's reading now ends 64 us after the release at every corner, which costs CPU time that the slow_cold waits of the square and triangle gave back. A tail between 0.5 and 2 uA, or a follower that slews fast without holding the fast-settle level, was not tried.
