@@ -298,4 +298,4 @@ With the 2 uA tail, the wave bench's crest-factor-3 shape at tt failed its drift
 | standing-current return | 0.48706 V | -0.098 % | -0.042 % | -0.017 % |
 | previous return | 0.48444 V | -0.096 % | -0.045 % | -0.017 % |
 
-The return raises the crest-factor-3 reading by 0.54 %. The shape's reading now ends 64 us after the release at every corner, which costs CPU time that the slow_cold waits of the square and triangle gave back. A tail between 0.5 and 2 uA, or a follower that slews fast without holding the fast-settle level, was not tried.
+The return raises the crest-factor-3 reading by 0.54 %. The shape's reading now ends 64 us after the release at every corner: it drifts by -0.024 % at tt and +0.027 % at slow_cold and reads -2.55 % and -2.26 % against its sine (fast_hot not run). This costs CPU time that the slow_cold waits of the square and triangle gave back. A tail between 0.5 and 2 uA, or a follower that slews fast without holding the fast-settle level, was not tried.
