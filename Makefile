@@ -113,9 +113,10 @@ crossings: setup build
 	echo "# Written by make crossings: signoff sim of benches/crossings.toml, schematic" > doc/crossings.log
 	$(SIGNOFF) sim benches/crossings.toml startup loops soa core --out $(BUILD)/signoff/crossings | tee -a doc/crossings.log
 
-# Idle-branch recovery of the core alone (no row uses this bench)
+# Idle-branch recovery of the core, driven by the conveyor and on ideal sources (no row uses
+# these benches; doc/core_idle.md)
 core-idle: build
-	$(SIGNOFF) sim signoff/sqdiv.toml core_idle --out $(BUILD)/signoff/core-idle
+	$(SIGNOFF) sim signoff/sqdiv.toml core_idle core_idle_ideal --out $(BUILD)/signoff/core-idle
 
 # Long records of the model, written into doc/model-NAME.csv and .log; each exits with an
 # error when a point failed, after writing it down

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand from the kit's model cards. A second reading of the plan and the specification added cases C1 and C2, a review of the first landing findings L1 to L9, and a review of the revised plan V1 to V5. Each finding below is kept with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Figures in rows R1 to C2 come from the first cut's schematic; figures in rows L1 to V5 come from the whole run with the drawn core extracted, unless the row says otherwise.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand from the kit's model cards. A second reading of the plan and the specification added cases C1 and C2, a review of the first landing findings L1 to L9, a review of the revised plan V1 to V5, a review of the landed design T1 to T11 and a review of the plan revised after it W1 to W5. Rows T6 to T9, T11 and W2 to W4 are open: their fixes are planned and not built. Each finding below is kept with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. Figures in rows R1 to C2 come from the first cut's schematic; figures in rows L1 to V5 come from the whole run with the drawn core extracted, and figures in rows T1 to W5 from single bench runs (signoff sim, one corner each) named in doc/core_idle.md, doc/layout.md and doc/failures.md, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,83 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - High (CI time)
      - N = 32, from the measured cost of a 2 MHz run at 64 (about 6 CPU-minutes) and the drawn core's wiring at 2 MHz. The previous landing's .ci/run took 148.5 CPU-minutes; this landing's .ci/run took 230.5 with the model bench and fault_model, over the budget (pending); the 13 sine runs at 2 MHz take about two thirds of the sine bench.
      - README timing table from the whole run.
+   * - T1
+     - Each loop idles for half a period and its nodes discharge, so the signal recharges them at every half-cycle; the output lost about 2.5 mV at 25, 50 and 100 mV rms (-5.50, -2.47 and -1.04 %), -2.06 % at 2 MHz (tt) and -3.54 % (fast_hot). The conveyor's idle current was 5.4 nA at tt, set by the body effect of the pull follower's n-well.
+     - High (conformance, sine_err at 2 MHz, crest3_vs_sine)
+     - The core's nets first (T4), which took most of the 2 MHz loss. A translinear class-AB output with Iq of 105 to 273 nA and a floor loop on a third Iden sink was built and run (doc/failures.md, "Translinear class-AB conveyor with a floor loop"), but its 160 nA shifters turn the followers on only as fast as their bias charges the gates, and the macro read -17.5 % at 2 MHz with it, so it is not in the product. The conveyor keeps its 5 nA idle current.
+     - sine bench at 25 and 50 mV rms (conformance, tt) and at 2 MHz at every corner (sine_err); core_idle and core_idle_ideal at every corner (doc/core_idle.md). conformance stays pending.
+   * - T2
+     - benches/core_idle.sp drove the core from ideal class-AB currents with Iq = 70 nA and an ideal VQL, so the conveyor's part of the loss never entered that record.
+     - Medium (record)
+     - core_idle now chains vintar_ref, vintar_vi, the core, vintar_sqaux and vintar_avg (real VQH, VQL and Iden, FAST held), and reads the loss against the core's own inputs and against (Ip - In)^2/Iden; the ideal-source bench is kept as core_idle_ideal, the core's own record.
+     - make core-idle at every corner (doc/core_idle.md).
+   * - T3
+     - The Q4 base-current return ran its 1:9 mirror on the base current alone and returned only the mean: on 200 ns pulses it left Q3 49.6 nA at 30 uA and 140.6 nA at 90 uA (tt).
+     - Medium (crest3_vs_sine)
+     - The return carries a standing current of Iden/168, from an Iden/21 copy in the averager, and nine matched sinks take its copy out of node C, so its mismatch is a gain error. The gap is -6.2 and +9.4 nA at tt.
+     - sqaux_return bench (the return alone on 200 ns pulses) at every corner; core_law; crest3_vs_sine (wave bench, still pending).
+   * - T4
+     - The drawn core coupled the loops' nets: AP and AN 235 fF, BP and BN 266 and 283 fF, 2.16 pF of wiring; AP-AN, IDENP-IDENN and BN-CP 24 fF, IP-IN 38 fF.
+     - High (sine_err at 2 MHz)
+     - Redrawn: one trunk a net on its loop's side spanning only its rails, rails trimmed, vertical Q1/Q2 and Q3/Q4 pairs with short links, one base rail for Q2 and Q3, a VSSA line between the loops, the MIM off the array, and a centroid check in the script that stops on an off-centre loop device or unequal second moments. Wiring 1.32 pF, AP and AN 116 and 111 fF, B nets 137 and 130 fF (above the 120 fF estimated), largest coupling between the loops 0.06 fF.
+     - sqdiv configuration (DRC, LVS, core_law at three corners, layout fault): SIGNOFF PASS. Capacitance table from `python3 -m vintar.layoutcap` in doc/layout.md; core_idle_ideal at 2 MHz +0.28 % (tt) against -2.15 %.
+   * - T5
+     - Q3 might saturate at slow_cold full scale, since the soa bench checked only the largest VCE.
+     - Medium (risk)
+     - The soa bench also prints the smallest VCE of any Q2 and Q3 unit on a full-scale sine and on crest-factor-3 pulses, held by the project row npn_vce_low at 0.2 V. Q3 keeps 0.34 V or more, so VQL did not move; Q2 of the p loop falls to 0.152 V at fast_hot for about 100 ns after each pulse falls, which is Q2's collector diode in vintar_sqdiv.
+     - soa bench at every corner; npn_vce_low pending at fast_hot.
+   * - T6
+     - The model's parameters are fitted from the whole macro (benches/model_loop.inc instantiates vintar_top), so model_agreement compares the macro with itself.
+     - High (model_agreement)
+     - Open: each parameter is to come from a block deck of its own at the corner (the architecture, Model, logic and layout).
+     - Open. model_agreement at every corner still runs on the macro-fitted parameters.
+   * - T7
+     - fault_model is caught by the transistor row wakeup, so the model bench never runs under it, and it reruns the wake-up bench at every corner (29 CPU-minutes).
+     - Medium (planted fault, CI time)
+     - Open: the model is to carry t_start and print its own wake-up time under a project row, and the fault is to become the join switch driven from the power-down level.
+     - Open. fault_model still rests on spec:wakeup.
+   * - T8
+     - tests/test_logic.py repeats the sign-off's logic rows; three checks of the sequencer bench compare the bench's own hold; agreement, the time table and the flow's violation sum have no test of both orders.
+     - Medium (tests)
+     - Open.
+     - Open.
+   * - T9
+     - doc/convergence.log, doc/model.md's halving table and the sequencer's macro-model constants do not match their runs; the supply bench reads the power-down current before it settles.
+     - Medium (documents)
+     - Open.
+     - Open.
+   * - T10
+     - CI took 230.5 CPU-minutes; the wave bench waited 74 us at slow_cold only, chosen by the supply, for a dip when C_avg is joined; fault_model reruns the wake-up bench.
+     - High (CI time)
+     - The dip was the fast-settle follower still slewing at the release (0.5 uA tail on 3.6 pF); with a 2 uA tail it fell from 0.81 % to about 0.15 %, and the wave bench reads square and triangle 36 us after the release at every corner. The faster follower leaves the crest-factor-3 shape relaxing longer, so that shape reads 64 us after the release. fault_model and the rest of the CPU budget are open.
+     - README timing table from the CI run; ci_cpu pending.
+   * - T11
+     - At N = 32 the npn13G2 line alone is 1.25 % sigma and the conveyor's copy mirrors 1.23 %, so ten samples cannot all stay inside 3 %.
+     - High (sine_err_mismatch)
+     - Open: N and the conveyor's copies are to be chosen from the priced CPU table and the mismatch budget (the architecture, Budgets).
+     - Open. sine_err_mismatch stays pending.
+   * - W1
+     - The idle current alone does not remove the crossover loss at 2 MHz: the core alone lost -2.14 % with 5 nA and -2.04 % with 200 nA.
+     - High (sine_err at 2 MHz)
+     - The core's nets (T4): on the redrawn core the ideal-source bench reads +0.27 % (5 nA) and +0.34 % (200 nA) at 2 MHz (tt), against -2.17 and -2.06 % on the previous drawing.
+     - core_idle_ideal at every corner; sine_err at 2 MHz.
+   * - W2
+     - At N = 64 the budget's own lines give 1.07 % sigma, so ten fixed samples pass only with the 2 MHz systematic error at 0.55 % or less at tt.
+     - High (sine_err_mismatch)
+     - Open: the budget is stated for ten fixed draws at both frequencies; the copy mirrors' 0.4 % is a requirement of the conveyor.
+     - Open.
+   * - W3
+     - At N = 64 the present benches would take about 289 CPU-minutes.
+     - High (CI time)
+     - Open: price every bench first, then cut runs and their length as well as the cost of a step.
+     - Open. ci_cpu stays pending.
+   * - W4
+     - Half of C_avg left on VAVG wakes the model in 37 to 50 us, inside the limit, so a model wake-up row would not catch that slip.
+     - Medium (planted fault)
+     - Open: the planted slip is to become the join switch driven from the power-down level, which leaves the whole of C_avg on VAVG.
+     - Open.
+   * - W5
+     - The floor cancellation needs the followers deep in weak inversion; at an inversion coefficient of 0.01 the replica over-cancels by 0.25 % of reading.
+     - Medium (conformance)
+     - The translinear output was sized at an inversion coefficient of 0.004 to 0.0055 (estimated from a gm/Id sweep of 10u/0.5u devices) and its product law held within -4.13 to -1.08 % of Iq^2 over a 25 mV rms sine; it is not in the product (T1).
+     - Open with T1.

@@ -310,3 +310,28 @@ With the 2 uA tail, the wave bench's crest-factor-3 shape at tt failed its drift
 | previous return | 0.48444 V | -0.096 % | -0.045 % | -0.017 % |
 
 The return raises the crest-factor-3 reading by 0.54 %. The shape's reading now ends 64 us after the release at every corner: it drifts by -0.024 % at tt and +0.027 % at slow_cold and reads -2.55 % and -2.26 % against its sine (fast_hot not run). This costs CPU time that the slow_cold waits of the square and triangle gave back. A tail between 0.5 and 2 uA, or a follower that slews fast without holding the fast-settle level, was not tried.
+
+## Translinear class-AB conveyor with a floor loop
+A translinear class-AB output (followers and their diode shifters in one loop of gate-source voltages, a zero-signal replica giving IPR and INR, and a floor loop of npn13G2 units dividing IPR + INR by a third sink of the Iden mirror and sourcing 2 Iq^2/Iden back into ISQ) was built and run, and is not in the product. Its commits are kept in the history, in the merge "Keep the translinear class-AB conveyor and floor-loop cut in the history". Its own DC bench (vintar_vi into the schematic core, `signoff sim signoff/vintar.toml vi_dc --corner C --samples 0` on that cut) met every DC aim:
+
+| figure | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| Iq, VIN at VCM | 167 nA | 105 nA | 273 nA |
+| mean of Ip In over a 25 mV rms sine against Iq^2 | -2.51 % | -4.13 % | -1.08 % |
+| floor residual at 25 mV rms, percent of reading | +0.105 % | -0.007 % | +0.499 % |
+| floor residual at 200 mV rms | +0.002 % | +0.000 % | +0.005 % |
+
+stability_vi read 56 to 60 degrees. The way there, each step one change against the row before, on decks of vintar_vi into the core in build/ (tt):
+
+| step | change | result |
+| --- | --- | --- |
+| 1 | shifter sources from a pMOS copy at the top and an nMOS copy of a second pMOS copy at the bottom | replica idle currents 17 % apart, from 0.86 V against 2.7 V of drain voltage; equal source devices then agree within 1.4 % |
+| 2 | replica followers on a node tied to X | 21 nA of imbalance into X, about 0.5 mV of input offset; the replica's followers float on a node of their own and agree with the main stage within 0.8 % |
+| 3 | followers and shifters at l = 0.5 um | Iq 85 to 245 nA, a spread of 2.9 against the 3.0 the window leaves, from DIBL; l = 0.7 um gives 105 to 273 nA |
+| 4 | each pMOS n-well on its own source | product law +9.08 %, since the product keeps the pMOS slope factor; both pMOS n-wells on X give -2.45 % (on VDDA -2.92 %, with three quarters of the loop's bandwidth lost) |
+| 5 | followers 80u/1u and 280u/1u, 8 uA OTA, 0.5 pF from A to each gate | 0.855 uA rms delivered of 1.0 uA at 25 mV rms, 500 kHz; at 2 MHz the output collapsed to 1.5 uA rms of 8 |
+| 6 | OTA at 32 uA, l = 0.7 um, 5.4 pF from A to each gate | 0.962 uA at 25 mV rms; 7.64 uA rms at 2 MHz against the present conveyor's 7.90 |
+
+The whole macro with step 6 read about -17.5 % at 200 mV rms and 2 MHz (sine bench, tt, extracted core), moving by -1.9 % between its last two windows, and about -7.0 % at 25 mV rms and 500 kHz (-4.2 % with the floor loop removed), neither settled. The startup bench's margin of the floor loop below the main loops read -1,250 nA (zero input), -1,348 nA (25 mV rms) and -855 nA (500 mV rms) at tt, 7 us after PD falls, while Iden is still near zero.
+
+Cause: a diode shifter biased at 160 nA turns its follower off hard but on only as fast as its bias charges the follower's gate, about half a picofarad at this inversion coefficient. Once the OTA output slews, one gate falls below the other and both followers stay off until the bias recharges them, a charge pump; the capacitors from A to the gates only slow it. The floor loop, for its part, follows Iden's wake-up with no limit on its output. Status: open. The output stage needs a driver that turns each follower on as hard as off (or shifters biased well above Iq with a matched ratio), and the floor loop an output limit of about 1 uA with a figure that compares means over a period. The conveyor keeps its body-effect idle current of about 5 nA, so conformance at 25 mV rms stays pending.
