@@ -13,7 +13,7 @@ VINTAR waveform bench
 * 36 us after it, the crest-factor-3 shape's 64 us. At 500 mV rms and slow_cold the join
 * of C_avg still dips the sine's reading by about 0.2 %, lowest 26 us after the release.
 * The crest-factor-3 shape leaves fast-settle about 0.2 % high and relaxes with tau/2; at
-* 34 us it still moved by 0.09 % between its windows (tt).
+* 34 us it still moved by 0.08 % between its windows (fast_hot).
 .param son=1
 .param tsine={shape == 3 ? 20e-6 : 24e-6} tshape={shape == 3 ? 52e-6 : 24e-6}
 .param twin={ceil(5e-6*fin - 1e-9)/fin}

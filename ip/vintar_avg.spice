@@ -66,9 +66,10 @@ XCwNDI NDI VSSA cparasitic c=30f
 * switch, also drives the post-filter in both modes.
 .subckt vintar_avg_hold VDDA VSSA IN OUT VBP FASTH F
 
-* 2 uA tail, for a slew rate of 0.55 V/us on the Miller capacitor: at 0.5 uA the output
-* still slewed down from the wake-up overshoot of VAVG when FAST fell (full scale, slow_cold)
-XMH0 NT VBP VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 1 uA tail, for a slew rate of 0.28 V/us on the Miller capacitor: at 0.5 uA the output
+* still slewed down from the wake-up overshoot of VAVG when FAST fell (full scale,
+* slow_cold), and at 2 uA the 200 kHz reading at fast_hot had not settled 30 us after it
+XMH0 NT VBP VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pMOS pair, 576 um2 each for about 0.15 mV of offset; the n-well on VDDA raises Vsg, so
 * that the input reaches 20 mV
 XMH2 N2 IN NT VDDA sg13_hv_pmos w=48u l=12u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u

@@ -335,3 +335,18 @@ stability_vi read 56 to 60 degrees. The way there, each step one change against 
 The whole macro with step 6 read about -17.5 % at 200 mV rms and 2 MHz (sine bench, tt, extracted core), moving by -1.9 % between its last two windows, and about -7.0 % at 25 mV rms and 500 kHz (-4.2 % with the floor loop removed), neither settled. The startup bench's margin of the floor loop below the main loops read -1,250 nA (zero input), -1,348 nA (25 mV rms) and -855 nA (500 mV rms) at tt, 7 us after PD falls, while Iden is still near zero.
 
 Cause: a diode shifter biased at 160 nA turns its follower off hard but on only as fast as its bias charges the follower's gate, about half a picofarad at this inversion coefficient. Once the OTA output slews, one gate falls below the other and both followers stay off until the bias recharges them, a charge pump; the capacitors from A to the gates only slow it. The floor loop, for its part, follows Iden's wake-up with no limit on its output. Status: open. The output stage needs a driver that turns each follower on as hard as off (or shifters biased well above Iq with a matched ratio), and the floor loop an output limit of about 1 uA with a figure that compares means over a period. The conveyor keeps its body-effect idle current of about 5 nA, so conformance at 25 mV rms stays pending.
+
+## Fast-settle follower tail between 0.5 and 2 uA
+With the 2 uA tail of "Join at full scale at slow_cold, continued" and the redrawn core, the sine bench at 200 mV rms and 200 kHz did not settle at fast_hot: its mean moved by -0.114 % between the last two windows, 30 us after the release (`signoff sim signoff/vintar.toml sine --corner fast_hot --at fin=200e3 --at arms=0.2 --samples 0`, extracted core). That point is a sine_err row, met before the change. Each run below is one bench at one corner on the merged design with only the tail changed:
+
+| tail | run | drift between the last windows | figure |
+| --- | --- | --- | --- |
+| 2 uA | sine, 200 kHz, fast_hot | -0.114 %, not settled | none |
+| 0.5 uA | sine, 200 kHz, fast_hot | -0.007 % | +0.22 % |
+| 0.5 uA | wave, crest factor 3 read at 34 us, tt / slow_cold / fast_hot | -0.022 / +0.030 / -0.044 % | -1.33 / -1.31 / -3.88 % |
+| 1 uA | sine, 200 kHz, tt / slow_cold / fast_hot | +0.012 / +0.037 / -0.031 % | -0.03 / -0.19 / +0.27 % |
+| 1 uA | sine, 500 kHz, slow_cold / fast_hot | +0.027 / +0.001 % | -0.17 / +0.01 % |
+| 1 uA | wave, square read at 36 us, slow_cold | +0.030 % | -0.40 % (with 0.5 uA and 74 us: -0.83 %) |
+| 1 uA | wave, crest factor 3 read at 34 us, fast_hot | -0.081 %, not settled | none |
+
+The tail is 1 uA: it removes the join's dip at slow_cold as far as a 36 us wait for square and triangle at every corner, and keeps every sine point settled. The crest-factor-3 shape reads 64 us after the release, as with 2 uA. Status: mended for the square and triangle; the crest-factor-3 shape's longer wait is open against the CPU budget.
