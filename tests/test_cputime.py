@@ -5,9 +5,9 @@ import pytest
 from vintar import cputime
 
 
-def make_run(folder, start, end):
+def make_run(folder, start, end, log="run.log"):
     os.makedirs(folder)
-    for name, stamp in (("run.log.cmd", start), ("run.log", end)):
+    for name, stamp in ((log + ".cmd", start), (log, end)):
         path = os.path.join(folder, name)
         open(path, "w").close()
         os.utime(path, (stamp, stamp))
@@ -31,3 +31,12 @@ def test_missing_or_backward_stamps_fail(tmp_path):
     make_run(tmp_path / "wave" / "tt", 1000, 900)
     with pytest.raises(ValueError):
         cputime.run_seconds(str(tmp_path / "wave" / "tt"))
+
+
+def test_command_bench_logs_count_as_runs(tmp_path):
+    make_run(tmp_path / "flow" / "tt", 1000, 1099, log="command.log")
+    make_run(tmp_path / "model" / "tt", 1000, 1171, log="command.log")
+    make_run(tmp_path / "model" / "fast_hot", 1000, 1020, log="command.log")
+    times = cputime.bench_times(str(tmp_path))
+    assert times["flow"] == (1, pytest.approx(99), pytest.approx(99))
+    assert times["model"] == (2, pytest.approx(191), pytest.approx(171))

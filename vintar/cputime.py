@@ -5,11 +5,15 @@ import sys
 
 
 def run_seconds(folder):
-    """Wall time of one run: its command stamp to the last write of its log."""
-    start = os.path.join(folder, "run.log.cmd")
-    end = os.path.join(folder, "run.log")
-    if not (os.path.isfile(start) and os.path.isfile(end)):
-        raise ValueError(f"{folder}: holds no run.log.cmd and run.log")
+    """Wall time of one run: its command stamp to the last write of its log. A deck's run
+    logs to run.log, a command bench's to command.log."""
+    for log in ("run.log", "command.log"):
+        start = os.path.join(folder, log + ".cmd")
+        end = os.path.join(folder, log)
+        if os.path.isfile(start) and os.path.isfile(end):
+            break
+    else:
+        raise ValueError(f"{folder}: holds no run.log.cmd and run.log, nor command.log.cmd and command.log")
     seconds = os.path.getmtime(end) - os.path.getmtime(start)
     if seconds < 0:
         raise ValueError(f"{folder}: its log ends before its command starts")
