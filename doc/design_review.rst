@@ -151,7 +151,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Each loop idles for half a period and its nodes discharge, so the signal recharges them at every half-cycle; the output lost about 2.5 mV at 25, 50 and 100 mV rms (-5.50, -2.47 and -1.04 %), -2.06 % at 2 MHz (tt) and -3.54 % (fast_hot). The conveyor's idle current was 5.4 nA at tt, set by the body effect of the pull follower's n-well.
      - High (conformance, sine_err at 2 MHz, crest3_vs_sine)
      - The core's nets first (T4), which took most of the 2 MHz loss. A translinear class-AB output with Iq of 105 to 273 nA and a floor loop on a third Iden sink was built and run (doc/failures.md, "Translinear class-AB conveyor with a floor loop"), but its 160 nA shifters turn the followers on only as fast as their bias charges the gates, and the macro read -17.5 % at 2 MHz with it, so it is not in the product. The conveyor keeps its 5 nA idle current.
-     - sine bench at 25 and 50 mV rms (conformance, tt) and at 2 MHz at every corner (sine_err); core_idle and core_idle_ideal at every corner (doc/core_idle.md). conformance stays pending.
+     - sine bench in the last .ci/run: conformance -2.51 % at 25 mV rms and -0.89 % at 50 mV (tt), still pending; sine_err at 2 MHz -0.69 % (tt), -0.77 % (slow_cold) and -2.09 % (fast_hot), met; crest3_vs_sine -3.95 % at fast_hot, pending. core_idle and core_idle_ideal at every corner (doc/core_idle.md).
    * - T2
      - benches/core_idle.sp drove the core from ideal class-AB currents with Iq = 70 nA and an ideal VQL, so the conveyor's part of the loss never entered that record.
      - Medium (record)
@@ -170,8 +170,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - T5
      - Q3 might saturate at slow_cold full scale, since the soa bench checked only the largest VCE.
      - Medium (risk)
-     - The soa bench also prints the smallest VCE of any Q2 and Q3 unit on a full-scale sine and on crest-factor-3 pulses, held by the project row npn_vce_low at 0.2 V. Q3 keeps 0.34 V or more, so VQL did not move; Q2 of the p loop falls to 0.152 V at fast_hot for about 100 ns after each pulse falls, which is Q2's collector diode in vintar_sqdiv.
-     - soa bench at every corner; npn_vce_low pending at fast_hot.
+     - The soa bench also prints the smallest VCE of any Q2 and Q3 unit on a full-scale sine and on crest-factor-3 pulses, held by the project row npn_vce_low at 0.2 V. Q3 keeps 0.34 V or more, so VQL did not move. Q2 of the p loop dips for about 100 ns after each crest-factor-3 pulse falls: 0.152 V at fast_hot on the previous drawing (single soa run), 0.212 V on the redrawn core in the whole run.
+     - soa bench at every corner: npn_vce_low met, 0.212 V worst (fast_hot), 0.34 V (tt), 0.44 V (slow_cold), in the last .ci/run.
    * - T6
      - The model's parameters are fitted from the whole macro (benches/model_loop.inc instantiates vintar_top), so model_agreement compares the macro with itself.
      - High (model_agreement)
@@ -196,7 +196,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - CI took 230.5 CPU-minutes; the wave bench waited 74 us at slow_cold only, chosen by the supply, for a dip when C_avg is joined; fault_model reruns the wake-up bench.
      - High (CI time)
      - The dip was the fast-settle follower still slewing at the release (0.5 uA tail on 3.6 pF); with a 2 uA tail it fell from 0.81 % to about 0.15 %, and the wave bench reads square and triangle 36 us after the release at every corner. The faster follower leaves the crest-factor-3 shape relaxing longer, so that shape reads 64 us after the release. fault_model and the rest of the CPU budget are open.
-     - README timing table from the CI run; ci_cpu pending.
+     - README timing table from the last .ci/run: 207.4 CPU-minutes against 230.5 before; ci_cpu pending.
    * - T11
      - At N = 32 the npn13G2 line alone is 1.25 % sigma and the conveyor's copy mirrors 1.23 %, so ten samples cannot all stay inside 3 %.
      - High (sine_err_mismatch)
@@ -206,7 +206,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The idle current alone does not remove the crossover loss at 2 MHz: the core alone lost -2.14 % with 5 nA and -2.04 % with 200 nA.
      - High (sine_err at 2 MHz)
      - The core's nets (T4): on the redrawn core the ideal-source bench reads +0.27 % (5 nA) and +0.34 % (200 nA) at 2 MHz (tt), against -2.17 and -2.06 % on the previous drawing.
-     - core_idle_ideal at every corner; sine_err at 2 MHz.
+     - core_idle_ideal at every corner; sine_err at 2 MHz, met in the last .ci/run (-2.09 % worst, fast_hot).
    * - W2
      - At N = 64 the budget's own lines give 1.07 % sigma, so ten fixed samples pass only with the 2 MHz systematic error at 0.55 % or less at tt.
      - High (sine_err_mismatch)

@@ -23,55 +23,59 @@ VINTAR's data, curves and application notes are in its datasheet, [doc/datasheet
 
 ## Results
 
-The figures below come from one whole run of both configurations (the last .ci/run, which ended 153 passed, 0 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF OPEN), `signoff run signoff/sqdiv.toml` and `signoff run signoff/vintar.toml`, through .ci/run on a clean clone. In every whole-circuit row the squarer/divider core is simulated as drawn and extracted (capacitance only, selft=0 on every npn13G2), and every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). A reading is the mean of VOUT over the last window of whole periods, and every post script fails a reading whose last window differs from the one before by more than 0.05 %. Rows that are not met are listed with their figures and their recorded attempts in signoff/pending, which CI prints.
+The figures below come from one whole run of both configurations (the last .ci/run, which ended 158 passed, 0 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF OPEN), `signoff run signoff/sqdiv.toml` and `signoff run signoff/vintar.toml`, through .ci/run on a clean clone. In every whole-circuit row the squarer/divider core is simulated as drawn and extracted (capacitance only, selft=0 on every npn13G2), and every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). A reading is the mean of VOUT over the last window of whole periods, and every post script fails a reading whose last window differs from the one before by more than 0.05 %. Rows that are not met are listed with their figures and their recorded attempts in signoff/pending, which CI prints.
 
 | row | worst figure, where | limit | status |
 | --- | --- | --- | --- |
-| function_typical: 200 mV rms, 500 kHz | -0.49 %, tt | within 3 % | met |
-| function_corners | -0.56 %, slow_cold | within 3 % | met |
-| sine_err, 200 mV rms at 200 kHz and 2 MHz | -3.54 % at fast_hot, 2 MHz (-2.06 % at tt, -2.12 % at slow_cold); -0.37 % to +0.03 % at 200 kHz | within 3 % | **missed** |
-| sine_err_mismatch, 10 samples at tt | -4.24 % to +1.13 % over the 11 samples that settled; 9 samples still drift at their reading window | within 3 % | **missed** |
-| conformance, 25 to 500 mV rms at 500 kHz, tt | -5.50 % at 25 mV, -2.47 % at 50 mV, -1.04 % to -0.27 % from 100 to 500 mV | within 2 % | **missed** |
-| square_vs_sine | -0.83 %, slow_cold | within 1.5 % | met |
-| triangle_vs_sine | +0.07 %, fast_hot (+0.02 % at tt, +0.01 % at slow_cold) | within 1.5 % | met |
-| crest3_vs_sine | -4.29 %, fast_hot (-2.90 % at tt, -2.68 % at slow_cold) | within 1.5 % | **missed** |
+| function_typical: 200 mV rms, 500 kHz | -0.07 %, tt | within 3 % | met |
+| function_corners | -0.17 %, slow_cold | within 3 % | met |
+| sine_err, 200 mV rms at 200 kHz and 2 MHz | -2.09 % at fast_hot, 2 MHz (-0.69 % at tt, -0.77 % at slow_cold); -0.19 % to +0.27 % at 200 kHz | within 3 % | met |
+| sine_err_mismatch, 10 samples at tt | -4.82 % to +2.95 % over the 15 samples that settled; 5 samples still drift at their reading window | within 3 % | **missed** |
+| conformance, 25 to 500 mV rms at 500 kHz, tt | -2.51 % at 25 mV, -0.89 % at 50 mV, -0.23 % to -0.05 % from 100 to 500 mV | within 2 % | **missed** at 25 mV |
+| square_vs_sine | -0.67 %, fast_hot | within 1.5 % | met |
+| triangle_vs_sine | +0.07 %, fast_hot (+0.03 % at tt, +0.01 % at slow_cold) | within 1.5 % | met |
+| crest3_vs_sine | -3.95 %, fast_hot (-1.37 % at tt, -1.30 % at slow_cold) | within 1.5 % | **missed** at fast_hot |
 | wakeup, four release phases a corner | 46.76 us at every corner and phase (READY decides) | at most 60 us | met |
-| active_current, 500 mV rms | 245.9 uA, tt | at most 360 uA | met |
-| powerdown_current | 0.55 uA, fast_hot | at most 1 uA | met |
+| active_current, 500 mV rms | 250.3 uA, tt | at most 360 uA | met |
+| powerdown_current | 0.67 uA, fast_hot | at most 1 uA | met |
 | npn_vce | 1.53 V, slow_cold | at most 1.6 V | met |
+| npn_vce_low (project row): smallest VCE of any Q2 and Q3 unit, full-scale sine and crest-factor-3 peaks | 0.212 V, fast_hot (0.34 V at tt, 0.44 V at slow_cold) | at least 0.2 V | met |
 | stability_vi, _avg, _buf | 48.0, 55.1, 69.3 degrees, fast_hot | at least 45 | met |
 | startup | 7.85 us, slow_cold | at most 10 us | met |
-| model_agreement: model against transistors, 200 mV rms, 500 kHz | +0.33 % (tt), +0.34 % (slow_cold), +0.66 % (fast_hot) | within 1 % | met |
-| logic_bench, logic_reset | 0 failures in 25,786 checks; 0 unknown outputs | 0 | met |
+| model_agreement: model against transistors, 200 mV rms, 500 kHz | -0.05 % (tt), +0.01 % (slow_cold), +0.23 % (fast_hot) | within 1 % | met |
+| logic_bench, logic_reset | 0 failures; 0 unknown outputs | 0 | met |
 | flow_violations, slack_* (sequencer at 50 MHz, 5 % derate) | 0 violations; setup 12.32 ns (slow), 13.21 ns (fast); hold 0.177 ns (slow), 0.066 ns (fast) | 0, at least 0 | met |
-| core_law, drawn core extracted (sqdiv) | +0.16 % to +0.32 % (tt), +0.02 % to +0.25 % (slow_cold), +0.08 % to +0.49 % (fast_hot) | within 2 % | met, SIGNOFF PASS with DRC, LVS and the layout fault |
-| ripple_200k (stretch) | 0.074 %, fast_hot | below 1 % | met |
-| model_10mv (stretch, model) | -0.31 % (tt), -0.50 % (slow_cold), +5.49 % (fast_hot, where the fitted voff is 6.7 mV) | within 3 % | missed at fast_hot |
+| core_law, drawn core extracted (sqdiv) | +0.05 % to +0.54 % over the three corners, worst at fast_hot | within 2 % | met, SIGNOFF PASS with DRC, LVS and the layout fault |
+| ripple_200k (stretch) | 0.13 %, fast_hot | below 1 % | met |
+| model_10mv (stretch, model) | -0.39 % (tt), -0.50 % (slow_cold), +5.21 % (fast_hot, where the fitted voff is 6.6 mV) | within 3 % | missed at fast_hot |
 
-The four planted faults are caught: the gain fault (one R_fb unit shorted) by function_corners, the model fault (half of C_avg left on VAVG in fast-settle, which moves the model bench's tau_fast from 5.7 to 20.7 us at tt) by wakeup, the logic fault (the hold counted one cycle short) by logic_bench, and the layout fault by the sqdiv configuration. The Verilog-A model's parameters at each corner are in the datasheet.
+The four planted faults are caught: the gain fault (one R_fb unit shorted) by function_corners (-6.59 %), the model fault (half of C_avg left on VAVG in fast-settle) by wakeup (64.0 us at tt), the logic fault (the hold counted one cycle short) by logic_bench (1,137 failed checks), and the layout fault (one Q3 unit of the p loop with its emitter on VSSA) by LVS in the sqdiv configuration. The Verilog-A model's parameters at each corner are in the datasheet.
+
+The conveyor still takes its idle current from the body effect of its pull follower (about 5 nA at tt), not from the translinear class-AB stage with a defined Iq of 100 to 300 nA and the idle-floor loop of the architecture. A cut of that stage met its DC aims but lost its idle currents at 2 MHz and is not in the product (doc/failures.md, "Translinear class-AB conveyor with a floor loop"); both parts are listed in signoff/pending.
 
 ### Simulation time
 
-The last .ci/run, on a fresh clone with an empty HOME and CI=true on this otherwise idle 8-core machine, took 48 minutes and **230.5 CPU-minutes** of user time (1.2 of system time). That is over the 180 CPU-minutes budgeted, so that CI ends within 120 minutes on a 2-core machine, and the overrun is listed in signoff/pending (ci_cpu). The table gives each bench's share of that run as the sum over its runs of each run's wall time, one ngspice thread a run and eight runs at once; `make` adds about 2 CPU-minutes for its reading.
+The last .ci/run, on a fresh clone with an empty HOME and CI=true on this otherwise idle 8-core machine, took 42 minutes and **207.4 CPU-minutes** of user time (0.9 of system time). That is over the 180 CPU-minutes budgeted, so that CI ends within 120 minutes on a 2-core machine, and the overrun is listed in signoff/pending (ci_cpu). The table gives each bench's share of that run as the sum over its runs of each run's wall time, one ngspice thread a run and eight runs at once (`python3 -m vintar.cputime` on the run's spec folders); `make` adds about 2 CPU-minutes for its reading.
 
 | bench | runs | CPU-minutes | longest run |
 | --- | --- | --- | --- |
-| sine | 34 | 83.1 | 283 s |
-| wave | 9 | 52.4 | 587 s |
-| wakeup | 3 | 30.4 | 640 s (four wake-ups) |
-| fault_model (wakeup at every corner) | 3 | 29.3 | 610 s |
-| model | 3 | 8.0 | 171 s |
-| soa | 3 | 5.8 | 129 s |
-| fault_gain (function_corners) | 3 | 5.1 | 111 s |
-| startup | 3 | 3.9 | 84 s |
-| supply | 2 | 2.8 | 87 s |
-| loops | 3 | 2.4 | 51 s |
-| flow | 1 | 1.7 | 99 s |
+| sine | 34 | 73.5 | 250 s |
+| wave | 9 | 43.4 | 367 s |
+| wakeup | 3 | 26.9 | 558 s (four wake-ups) |
+| fault_model (wakeup at every corner) | 3 | 24.0 | 492 s |
+| soa | 3 | 12.8 | 271 s |
+| model | 3 | 6.6 | 139 s |
+| startup | 3 | 3.9 | 86 s |
+| fault_gain (function_corners) | 3 | 3.7 | 76 s |
+| core (sqdiv) | 3 | 3.3 | 80 s |
+| supply | 2 | 2.6 | 84 s |
+| loops | 3 | 2.4 | 52 s |
+| flow | 1 | 1.3 | 77 s |
 | logic, fault_logic | 2 | under 0.1 | 1 s |
 
-The same decks took 148.5 CPU-minutes in the previous landing's first .ci/run and 189 and 200 in two later ones, so this machine's figure varies by about a third; the sine bench alone took 70 then and 83 here, although it now uses the KLU solver. The 13 sine runs at 2 MHz take about two thirds of the sine bench, the wave bench's two runs at slow_cold read 74 us after the release because of the join's dip at full scale there, and fault_model reruns the whole wake-up bench at every corner. The attempts against the budget, ten so far, are in doc/failures.md ("CPU time of the whole run").
+The previous landing's decks took 230.5 CPU-minutes. The redrawn core's smaller wiring shortened the sine and wave runs, and the square and triangle now read 36 us after the release at every corner instead of 74 us at slow_cold; the soa bench doubled, because it now runs the crest-factor-3 peaks as well, and the crest-factor-3 shape reads 64 us after the release. The 13 sine runs at 2 MHz still take about two thirds of the sine bench, and fault_model reruns the whole wake-up bench at every corner. The attempts against the budget, eleven so far, are in doc/failures.md ("CPU time of the whole run").
 
-The maximum step is 1/200 of the input period at 200 and 500 kHz and 1/250 at 2 MHz: `make convergence` halves it, and the reading moves by -0.005 %, 0.000 % and +0.018 % (doc/convergence.log, tt, extracted core), against 0.02 %. The wave bench takes 1/200 of 500 kHz, and the wake-up bench 10 ns, the logic's time precision. Readings are taken where the drift check passes at every corner: 14 us after the release of FAST at 2 MHz, 30 us at 200 and 500 kHz, 74 us at 25 and 50 mV rms, 36 us for the square and triangle waves and their sines, and 64 us for the crest-factor-3 shape. The core has 32 units a loop device rather than the 128 planned, from the cost of a 2 MHz run at 64 and the drawn core's wiring at 2 MHz.
+The maximum step is 1/200 of the input period at 200 and 500 kHz and 1/250 at 2 MHz: `make convergence` halves it, and the reading moved by -0.005 %, 0.000 % and +0.018 % (doc/convergence.log, tt, extracted core of the previous drawing; not run again on the redrawn core), against 0.02 %. The wave bench takes 1/200 of 500 kHz, and the wake-up bench 10 ns, the logic's time precision. Readings are taken where the drift check passes at every corner: 14 us after the release of FAST at 2 MHz, 30 us at 200 and 500 kHz, 74 us at 25 and 50 mV rms, 36 us for the square and triangle waves and their sines, and 64 us for the crest-factor-3 shape. The core has 32 units a loop device rather than the 128 planned, from the cost of a 2 MHz run at 64 and the drawn core's wiring at 2 MHz.
 
 ## Use
 

@@ -64,23 +64,23 @@ Every row of the specification with its limit, the worst figure of the whole run
 
 | row | condition | limit | worst | where | range | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sine_err | sine at 200 mV rms, 200 kHz and 2 MHz, untrimmed, extracted core, every corner | within +/-3 % | -3.5361 % | fast_hot, 200 mV rms, 2 MHz | -3.5361 to 0.0259 % | extracted core | **missed** |
+| sine_err | sine at 200 mV rms, 200 kHz and 2 MHz, untrimmed, extracted core, every corner | within +/-3 % | -2.0852 % | fast_hot, 200 mV rms, 2 MHz | -2.0852 to 0.2689 % | extracted core | met |
 | sine_err_mismatch | the same, every sample of a fixed-seed mismatch run at typical | within +/-3 % | not measured | none | none | extracted core | not measured |
-| conformance | sine from 25 to 500 mV rms at 500 kHz, untrimmed, typical | within +/-2 % | -5.4976 % | tt, 25 mV rms, 500 kHz | -5.4976 to -0.2709 % | extracted core | **missed** |
-| square_vs_sine | square wave at 500 mV rms against a sine of equal rms, 500 kHz, every corner | within +/-1.5 % | -0.825 % | slow_cold, square | -0.825 to -0.6106 % | extracted core | met |
-| triangle_vs_sine | triangle wave at 500 mV rms against a sine of equal rms, 500 kHz, every corner | within +/-1.5 % | 0.0655 % | fast_hot, triangle | 0.0114 to 0.0655 % | extracted core | met |
-| crest3_vs_sine | zero-mean pulse train of crest factor 3 (10 % duty) at 250 mV rms against a sine of equal rms, 500 kHz, every corner | within +/-1.5 % | -4.2933 % | fast_hot, crest factor 3 | -4.2933 to -2.6832 % | extracted core | **missed** |
-| wakeup | power-down to ready with VOUT within 2 % of final, 300 mV rms at 500 kHz, sequencer acting, every corner | at most 60 us | 46.76 us | tt | 46.754 to 46.76 us | extracted core | met |
-| active_current | supply current at 500 mV rms, 500 kHz sine | at most 360 uA | 245.91 uA | tt | 245.91 to 245.91 uA | extracted core | met |
-| powerdown_current | all supply current of the macro in power-down, taken from a transient | at most 1 uA | 0.54758 uA | fast_hot | 0.54758 to 0.54758 uA | extracted core | met |
-| npn_vce | largest collector-emitter voltage of any npn13G2 at full scale and across power-down and wake-up, every corner | at most 1.6 V | 1.5325 V | slow_cold | 0.27554 to 1.5325 V | extracted core | met |
-| function_typical | whole circuit, sine at 200 mV rms and 500 kHz | within +/-3 % | -0.492 % | tt, 200 mV rms, 500 kHz | -0.492 to -0.492 % | extracted core | met |
-| function_corners | whole circuit, sine at 200 mV rms and 500 kHz, every corner | within +/-3 % | -0.5557 % | slow_cold, 200 mV rms, 500 kHz | -0.5557 to -0.4587 % | extracted core | met |
+| conformance | sine from 25 to 500 mV rms at 500 kHz, untrimmed, typical | within +/-2 % | -2.5089 % | tt, 25 mV rms, 500 kHz | -2.5089 to -0.0471 % | extracted core | **missed** |
+| square_vs_sine | square wave at 500 mV rms against a sine of equal rms, 500 kHz, every corner | within +/-1.5 % | -0.666 % | fast_hot, square | -0.666 to -0.2661 % | extracted core | met |
+| triangle_vs_sine | triangle wave at 500 mV rms against a sine of equal rms, 500 kHz, every corner | within +/-1.5 % | 0.0704 % | fast_hot, triangle | 0.0056 to 0.0704 % | extracted core | met |
+| crest3_vs_sine | zero-mean pulse train of crest factor 3 (10 % duty) at 250 mV rms against a sine of equal rms, 500 kHz, every corner | within +/-1.5 % | -3.9525 % | fast_hot, crest factor 3 | -3.9525 to -1.2976 % | extracted core | **missed** |
+| wakeup | power-down to ready with VOUT within 2 % of final, 300 mV rms at 500 kHz, sequencer acting, every corner | at most 60 us | 46.76 us | tt | 46.751 to 46.76 us | extracted core | met |
+| active_current | supply current at 500 mV rms, 500 kHz sine | at most 360 uA | 250.33 uA | tt | 250.33 to 250.33 uA | extracted core | met |
+| powerdown_current | all supply current of the macro in power-down, taken from a transient | at most 1 uA | 0.66896 uA | fast_hot | 0.66896 to 0.66896 uA | extracted core | met |
+| npn_vce | largest collector-emitter voltage of any npn13G2 at full scale and across power-down and wake-up, every corner | at most 1.6 V | 1.5323 V | slow_cold | 0.21983 to 1.5323 V | extracted core | met |
+| function_typical | whole circuit, sine at 200 mV rms and 500 kHz | within +/-3 % | -0.072 % | tt, 200 mV rms, 500 kHz | -0.072 to -0.072 % | extracted core | met |
+| function_corners | whole circuit, sine at 200 mV rms and 500 kHz, every corner | within +/-3 % | -0.1733 % | slow_cold, 200 mV rms, 500 kHz | -0.1733 to 0.0076 % | extracted core | met |
 | stability_vi | phase margin of the V-to-I conveyor loop at input currents of 0, +/-3 uA and +/-40 uA, every corner | at least 45 deg | 48.01 deg | fast_hot | 48.01 to 113.32 deg | extracted core | met |
-| stability_avg | phase margin of the averager's conveyor loop, normal and fast-settle, every corner | at least 45 deg | 55.118 deg | fast_hot | 55.118 to 68.248 deg | extracted core | met |
+| stability_avg | phase margin of the averager's conveyor loop, normal and fast-settle, every corner | at least 45 deg | 55.119 deg | fast_hot | 55.119 to 68.246 deg | extracted core | met |
 | stability_buf | phase margin of the output buffer with the 5 pF ADC load, every corner | at least 45 deg | 69.337 deg | fast_hot | 69.337 to 84.868 deg | extracted core | met |
 | startup | reference within 5 % of its final current after a supply ramp and after power-down is released, every corner | at most 10 us | 7.8513 us | slow_cold | 0.83681 to 7.8513 us | extracted core | met |
-| model_agreement | Verilog-A model against the transistors, 200 mV rms at 500 kHz, parameters from block runs at the same corner | within +/-1 % | 0.6646 % | fast_hot | 0.3269 to 0.6646 % | model against the transistors | met |
+| model_agreement | Verilog-A model against the transistors, 200 mV rms at 500 kHz, parameters from block runs at the same corner | within +/-1 % | 0.2275 % | fast_hot | -0.054 to 0.2275 % | model against the transistors | met |
 | logic_bench | failed checks of the self-checking sequencer bench around the macro's model | at most 0 | 0 | no corner | 0 to 0 | RTL in Icarus | met |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | no corner | 0 to 0 | RTL in Icarus | met |
 | flow_violations | routing and DRC violations of the routed sequencer | at most 0 | 0 | no corner | 0 to 0 | routed sequencer | met |
@@ -88,16 +88,16 @@ Every row of the specification with its limit, the worst figure of the whole run
 | slack_hold_slow | worst hold slack at the slow corner with a 5 % derate | at least 0 ns | 0.1771 ns | no corner | 0.1771 to 0.1771 ns | routed sequencer | met |
 | slack_setup_fast | worst setup slack at the fast corner with a 5 % derate | at least 0 ns | 13.207 ns | no corner | 13.207 to 13.207 ns | routed sequencer | met |
 | slack_hold_fast | worst hold slack at the fast corner with a 5 % derate | at least 0 ns | 0.0663 ns | no corner | 0.0663 to 0.0663 ns | routed sequencer | met |
-| model_10mv | error at 10 mV rms sine, 500 kHz, from the model | within +/-3 % | 5.4885 % | fast_hot | -0.5005 to 5.4885 % | model | **missed (stretch)** |
-| ripple_200k | peak output ripple as a share of reading at 200 kHz, transistors | at most 1 % | 0.0741 % | fast_hot, 200 mV rms, 200 kHz | 0.0342 to 0.0741 % | extracted core | met (stretch) |
+| model_10mv | error at 10 mV rms sine, 500 kHz, from the model | within +/-3 % | 5.2123 % | fast_hot | -0.5035 to 5.2123 % | model | **missed (stretch)** |
+| ripple_200k | peak output ripple as a share of reading at 200 kHz, transistors | at most 1 % | 0.1283 % | fast_hot, 200 mV rms, 200 kHz | 0.0458 to 0.1283 % | extracted core | met (stretch) |
 
 The squarer/divider core alone, from the whole run of signoff/sqdiv.toml, which also checks its DRC and LVS:
 
 | row | condition | limit | worst | where | range | source | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| core_law | worst error of (Isq+ + Isq-) against (Ip^2 + In^2)/Iden over the core's current grid, DC, every corner | within +/-2 % | 0.48573 % | fast_hot | 0.016171 to 0.48573 % | extracted core alone | met |
+| core_law | worst error of (Isq+ + Isq-) against (Ip^2 + In^2)/Iden over the core's current grid, DC, every corner | within +/-2 % | 0.54013 % | fast_hot | 0.048495 to 0.54013 % | extracted core alone | met |
 
-sine_err_mismatch gave no figure in 9 of its 20 sample runs, and the sign-off wrote the row as not measured. The samples that gave a figure are under Mismatch below.
+sine_err_mismatch gave no figure in 5 of its 20 sample runs, and the sign-off wrote the row as not measured. The samples that gave a figure are under Mismatch below.
 
 ### Model parameters
 
@@ -105,9 +105,9 @@ The model bench of the whole run of signoff/vintar.toml takes the model's parame
 
 | corner | gain (V/V) | voff (mV) | tau (us) | tau_fast (us) | f_core (MHz) | t_join (us) | tau_post (us) | vbuf_off (mV) | agreement (%) | error at 10 mV rms (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.9972 | 0 | 36.447 | 5.679 | 24.777 | 11.987 | 3.606 | -0.029 | 0.3269 | -0.3093 |
-| slow_cold | 1.9962 | 0 | 43.624 | 6.622 | 29.641 | 14.361 | 4.198 | -0.0578 | 0.3365 | -0.5005 |
-| fast_hot | 2.0046 | 6.6753 | 30.178 | 4.886 | 18.92 | 9.915 | 3.08 | -0.0229 | 0.6646 | 5.4885 |
+| tt | 1.998 | 0 | 36.477 | 5.676 | 34.482 | 11.984 | 3.356 | -0.0555 | -0.054 | -0.3944 |
+| slow_cold | 1.9972 | 0 | 43.576 | 6.597 | 40.235 | 14.364 | 3.921 | -0.0699 | 0.0064 | -0.5035 |
+| fast_hot | 2.0052 | 6.6438 | 30.206 | 4.881 | 26.179 | 9.915 | 2.864 | -0.0769 | 0.2275 | 5.2123 |
 
 ## Typical curves
 
@@ -127,12 +127,12 @@ Model: generated by `python3 -m vintar.records amplitude --params build/model/pa
 
 | input (mV rms) | tt (%) | slow_cold (%) | fast_hot (%) |
 | --- | --- | --- | --- |
-| 25 | -5.50 | not measured | not measured |
-| 50 | -2.47 | not measured | not measured |
-| 100 | -1.04 | not measured | not measured |
-| 200 | -0.49 | -0.56 | -0.46 |
-| 350 | -0.31 | not measured | not measured |
-| 500 | -0.27 | not measured | not measured |
+| 25 | -2.51 | not measured | not measured |
+| 50 | -0.89 | not measured | not measured |
+| 100 | -0.23 | not measured | not measured |
+| 200 | -0.07 | -0.17 | +0.01 |
+| 350 | -0.05 | not measured | not measured |
+| 500 | -0.07 | not measured | not measured |
 
 ### Error against frequency
 
@@ -142,9 +142,9 @@ Model: generated by `python3 -m vintar.records frequency --params build/model/pa
 
 | frequency | tt (%) | slow_cold (%) | fast_hot (%) |
 | --- | --- | --- | --- |
-| 200 kHz | -0.27 | -0.37 | +0.03 |
-| 500 kHz | -0.49 | -0.56 | -0.46 |
-| 2 MHz | -2.06 | -2.12 | -3.54 |
+| 200 kHz | -0.03 | -0.19 | +0.27 |
+| 500 kHz | -0.07 | -0.17 | +0.01 |
+| 2 MHz | -0.69 | -0.77 | -2.09 |
 
 ### Deviation against crest factor
 
@@ -154,15 +154,15 @@ Model: generated by `python3 -m vintar.records waveform --params build/model/par
 
 | crest factor | tt (%) | slow_cold (%) | fast_hot (%) |
 | --- | --- | --- | --- |
-| 1.003 | -0.61 | -0.82 | -0.79 |
-| 1.732 | +0.02 | +0.01 | +0.07 |
-| 3.028 | -2.90 | -2.68 | -4.29 |
+| 1.003 | -0.27 | -0.40 | -0.67 |
+| 1.732 | +0.03 | +0.01 | +0.07 |
+| 3.028 | -1.37 | -1.30 | -3.95 |
 
 ### Wake-up
 
 ![VOUT, PD, en and READY through a wake-up](datasheet_wakeup.png)
 
-Transistors: the wakeup bench at tt, whole run of signoff/vintar.toml (extracted core), with the sequencer acting in Icarus, 60 cycles of hold at 2 MHz and 300 mV rms at 500 kHz. The plot shows the first of its four requests, which starts with the supplies' ramp. The bench does not save FAST, which falls 30 us after PD. Over the four requests READY rose 46.76 to 46.76 us after en, and VOUT was inside 2 % of its final value from 17.66 to 22.7 us after en.
+Transistors: the wakeup bench at tt, whole run of signoff/vintar.toml (extracted core), with the sequencer acting in Icarus, 60 cycles of hold at 2 MHz and 300 mV rms at 500 kHz. The plot shows the first of its four requests, which starts with the supplies' ramp. The bench does not save FAST, which falls 30 us after PD. Over the four requests READY rose 46.75 to 46.76 us after en, and VOUT was inside 2 % of its final value from 18.11 to 22.2 us after en.
 
 ### Mismatch
 
@@ -172,18 +172,18 @@ Transistors: the samples of sine_err_mismatch (fixed seeds, tt) in the whole run
 
 | sample | 200 kHz | 2 MHz |
 | --- | --- | --- |
-| 1 | -1.63 % | -3.29 % |
-| 2 | not settled, moved by +0.1491 % between its last windows | -4.24 % |
-| 3 | +1.13 % | -0.63 % |
-| 4 | not settled, moved by +0.0823 % between its last windows | not settled, moved by -0.0912 % between its last windows |
-| 5 | -1.80 % | -3.55 % |
-| 6 | -0.21 % | not settled, moved by +0.0932 % between its last windows |
-| 7 | not settled, moved by +0.0742 % between its last windows | -3.09 % |
-| 8 | not settled, moved by +0.1166 % between its last windows | not settled, moved by -0.0855 % between its last windows |
-| 9 | not settled, moved by +0.0951 % between its last windows | not settled, moved by -0.0995 % between its last windows |
-| 10 | +0.45 % | -1.56 % |
+| 1 | +0.13 % | -0.38 % |
+| 2 | not settled, moved by +0.0549 % between its last windows | -4.82 % |
+| 3 | +2.38 % | +1.66 % |
+| 4 | +2.19 % | not settled, moved by -0.0883 % between its last windows |
+| 5 | -0.85 % | -1.54 % |
+| 6 | -0.80 % | -1.57 % |
+| 7 | -2.35 % | -2.96 % |
+| 8 | +2.95 % | not settled, moved by +0.0605 % between its last windows |
+| 9 | not settled, moved by +0.0584 % between its last windows | +0.35 % |
+| 10 | -0.49 % | not settled, moved by -0.0867 % between its last windows |
 
-The samples that gave a figure have -0.41 % mean and 1.28 % sigma over 5 samples at 200 kHz, and -2.73 % mean and 1.36 % sigma over 6 samples at 2 MHz.
+The samples that gave a figure have 0.397 % mean and 1.89 % sigma over 8 samples at 200 kHz, and -1.32 % mean and 2.14 % sigma over 7 samples at 2 MHz.
 
 The share of each block in the spread, from doc/mismatch.md (Contributions after the averager was sized for matching). Source: schematic.
 
@@ -212,9 +212,9 @@ Transistors: the supply bench, whole run of signoff/vintar.toml (extracted core)
 
 | corner | active (uA) | power-down (uA) |
 | --- | --- | --- |
-| tt | 245.9 | 0.569 |
+| tt | 250.3 | 0.695 |
 | slow_cold | not measured | not measured |
-| fast_hot | 298.2 | 0.548 |
+| fast_hot | 302 | 0.669 |
 
 ### Layout of the squarer/divider core
 
@@ -264,9 +264,9 @@ Source: extracted core, the apps bench (benches/apps.sp), run by `make apps` and
 
 These figures come from the hot corner, fast_hot (125 C, 3.6 V):
 
-- The macro draws 0.548 uA in power-down (supply bench, whole run of signoff/vintar.toml, extracted core).
-  The same bench reads 0.569 uA at tt, no less than at fast_hot, so the figure is not set by leakage alone.
-- The core's law error over its current grid stays within +0.08 to +0.49 % (core bench, whole run of signoff/sqdiv.toml, extracted core alone). The collector-substrate leakage of the npn13G2 arrays is cancelled by leaking replicas.
+- The macro draws 0.669 uA in power-down (supply bench, whole run of signoff/vintar.toml, extracted core).
+  The same bench reads 0.695 uA at tt, no less than at fast_hot, so the figure is not set by leakage alone.
+- The core's law error over its current grid stays within +0.24 to +0.54 % (core bench, whole run of signoff/sqdiv.toml, extracted core alone). The collector-substrate leakage of the npn13G2 arrays is cancelled by leaking replicas.
 - With no input, VOUT settles at 14.65 mV (apps bench, extracted core).
 
 The smallest inputs (25 mV rms) have not been run on the transistors at fast_hot.

@@ -231,6 +231,7 @@ Beside the earlier reading (design review L4), these were tried against the 180 
 | 8 | the KLU solver (`.options klu`) in the transient benches | same readings (500 kHz, tt: -0.5150 % against -0.5145 %; 2 MHz unchanged), a 64 us wake-up deck without the sequencer 74.5 s against 91.9 s; but the loop bench's operating point and, at slow_cold, the wave bench's second transient (the triangle's deck, in the whole run) stopped with a time step too small; the same deck on the default solver, run alone, read the triangle +0.01 % against its sine | yes, except in the loop and wave benches |
 | 9 | wake-up bench without d_cosim, PD and FAST from sources at the sequencer's times (one 64 us request, tt) | 8,762 accepted and 1,401 rejected steps against 12,617 and 3,225 with the sequencer acting, so the co-simulation costs about half as much again; the row asks for the sequencer acting | no |
 | 10 | wake-up bench with a logic time precision of 100 ns (a 2 MHz clock of 200 ns high and 300 ns low) and a largest step of 100 ns | 9 min 55 s at tt against about 8 min at 10 ns, t_settle 18.0 to 22.8 us against 17.7 to 22.7 us | no |
+| 11 | the redrawn core (1.32 pF of wiring against 2.16 pF), a 1 uA fast-settle follower tail, and one wait for the square and triangle at every corner (36 us instead of 74 us at slow_cold), with the crest-factor-3 shape at 64 us and a second soa transient for the crest-factor-3 peaks | the whole .ci/run on a fresh clone took 207.4 CPU-minutes (42 min) against 230.5: sine 73.5 against 83.1, wave 43.4 against 52.4, wakeup 26.9 against 30.4, soa 12.8 against 5.8 | yes, still over 180 |
 
 ## Join at full scale at slow_cold
 With the ripple filters in place, the wave bench at slow_cold read both the 500 mV rms square wave and its sine 0.64 to 0.74 % low about 30 us after the release of FAST, and recovered with tau/2 (runs taken to 110 us after the release); at tt the same readings moved by less than 0.07 %, and at 250 mV rms by less than 0.33 % at any corner. The dip comes when the join switch closes, so VHOLD stood below VAVG at 1.0 V, most likely the follower near the top of its input range at 2.7 V and -40 C (its pair's n-well sits on VDDA). Not mended: the wave bench reads the square, the triangle and their sine 74 us after the release, where the drift check passes.
