@@ -21,11 +21,19 @@ core_idle_ideal compares Isq with (Iin^2 + 2 Iq^2)/Iden over 2 to 6 us. Run eith
     signoff sim signoff/sqdiv.toml core_idle --corner tt --samples 0
     signoff sim signoff/sqdiv.toml core_idle_ideal --corner tt --samples 0
 
-The core is the extracted netlist of the sqdiv configuration, and every other block its schematic. When vintar_vi gains its IPR and INR outputs, they are added at the end of the Xvi line of each chain in benches/core_idle.sp.
+The core is the extracted netlist of the sqdiv configuration, and every other block its schematic.
 
 ## Results
 
-Extracted core, schematic elsewhere, with the Q4 base-current return biased by its standing current:
+The redrawn core (doc/layout.md), extracted, with every other block as its schematic, the Q4 base-current return biased by its standing current and the fast-settle follower's 1 uA tail. Made by `make core-idle` (`signoff sim signoff/sqdiv.toml core_idle core_idle_ideal --samples 0 -j 6`) at the three corners:
+
+| corner | core_idle: core, 2 MHz | core, crest factor 3 | whole, 2 MHz | whole, crest factor 3 | core_idle_ideal: 2 MHz | crest factor 3 |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | +0.78 % | +0.41 % | +3.59 % | +1.57 % | +0.71 % | -1.29 % |
+| slow_cold | +0.73 % | +0.17 % | +2.85 % | +1.13 % | +0.69 % | -1.03 % |
+| fast_hot | +0.88 % | +0.47 % | +7.56 % | +2.99 % | +0.69 % | -1.49 % |
+
+The same benches on the previous drawing, with the same return (run once before the redrawn core was merged):
 
 | corner | core_idle: core, 2 MHz | core, crest factor 3 | whole, 2 MHz | whole, crest factor 3 | core_idle_ideal: 2 MHz | crest factor 3 |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -33,9 +41,9 @@ Extracted core, schematic elsewhere, with the Q4 base-current return biased by i
 | slow_cold | -1.19 % | -1.75 % | +1.03 % | -0.64 % | -0.98 % | -2.80 % |
 | fast_hot | -0.98 % | -0.69 % | +5.72 % | +1.94 % | -2.40 % | -4.73 % |
 
-The averager sets Iden (the larger sink, averaged over the window) at 7.97 and 9.83 uA at tt, at 8.64 and 10.60 uA at fast_hot, and at 7.31 and 9.04 uA at slow_cold, where fast-settle has not quite finished 28 us after power-up; the figures use the instantaneous currents, so only the operating point differs a little from the ideal bench's 8 and 10 uA. With the previous return, which followed only the mean of the base current, core_idle_ideal read -2.15 % and -4.32 % at tt.
+On the previous drawing the averager set Iden (the larger sink, averaged over the window) at 7.97 and 9.83 uA at tt, at 8.64 and 10.60 uA at fast_hot, and at 7.31 and 9.04 uA at slow_cold, where fast-settle has not quite finished 28 us after power-up; the figures use the instantaneous currents, so only the operating point differs a little from the ideal bench's 8 and 10 uA. With the return that followed only the mean of the base current, core_idle_ideal read -2.15 % and -4.32 % at tt on the previous drawing.
 
-Driven by the conveyor, the core loses less than on ideal sources at crest factor 3 at every corner, and at 2 MHz at tt and fast_hot. The cause was not isolated: the conveyor's idle current is not a product law, and its least In over the sine's window is 20 nA at tt and 53 nA at fast_hot. At 2 MHz the whole figure lies 2.2 % (slow_cold), 2.9 % (tt) and 6.7 % (fast_hot) above the core's own, which is the conveyor's floor 2 Ip In and its crossover, the part that the floor loop of the architecture is meant to cancel.
+On the redrawn core the core reads above its own inputs at every corner, by 0.2 to 0.9 %, and on ideal sources it loses 1.0 to 1.5 % at crest factor 3. At 2 MHz the whole figure lies 2.1 % (slow_cold), 2.8 % (tt) and 6.7 % (fast_hot) above the core's own, which is the conveyor's floor 2 Ip In and its crossover, the part that the floor loop of the architecture is meant to cancel; the conveyor's least In over the sine's window was 20 nA at tt and 53 nA at fast_hot on the previous drawing. Note that the whole circuit reads the crest-factor-3 shape 3.95 % below its sine at fast_hot (wave bench, last .ci/run), while the conveyor and core read it 2.99 % high here, so at fast_hot that loss lies after the core, in the averager or the buffer, or in the wave bench's sine reading; it was not isolated.
 
 ## Q4 base-current return alone
 

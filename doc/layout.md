@@ -149,7 +149,7 @@ The B nets keep 17 fF to their A net and 15 fF to their IDEN net, from the links
 
 ## Core loss at idle
 
-The core_idle bench (benches/core_idle.sp) drives two copies of the extracted core with ideal product-law class-AB currents (Iq = 70 nA) and holds Iden at the input's rms, so it shows the core's own loss of mean square. idle_sine_2mhz_pct is a sine of 8 uA rms at 2 MHz (200 mV rms on R_in), idle_crest3_pct pulses of crest factor 3 and 10 uA rms at 500 kHz. The previous drawing was run from its selft=0 netlist, kept as build/old/vintar_sqdiv_selft0.spice:
+These runs were made with the ideal-source bench as it stood before the Q4 base-current return gained its standing current; that bench is now core_idle_ideal (benches/core_idle_ideal.sp), and the figures with the present return are in doc/core_idle.md. The bench drives two copies of the extracted core with ideal product-law class-AB currents (Iq = 70 nA) and holds Iden at the input's rms, so it shows the core's own loss of mean square. idle_sine_2mhz_pct is a sine of 8 uA rms at 2 MHz (200 mV rms on R_in), idle_crest3_pct pulses of crest factor 3 and 10 uA rms at 500 kHz. The previous drawing was run from its selft=0 netlist, kept as build/old/vintar_sqdiv_selft0.spice:
 
 ```
 signoff sim signoff/sqdiv.toml core_idle --corner tt --out build/signoff/core-idle-tt
