@@ -29,51 +29,43 @@ Rin1 vin1_src vin1 50
 Vcrest vin3_src vcm_src pulse({cr_low} {cr_high} 0 {edge} {edge} {0.1*per3-edge} {per3})
 Rin3 vin3_src vin3 50
 
-* sine chain; IPR and INR, once vintar_vi has them, join the end of the Xvi line
-Xref1 vdd 0 pdh pdhb ibvi1 ibavg1 ibbuf1 ibsa1 ibsb1 vintar_ref
-Xvi1 vdd 0 vin1 vcm ibvi1 pdh ip1 in1 vintar_vi
-Vip1 ip1 ipc1 0
-Vin1 in1 inc1 0
-Xsq1 0 ipc1 inc1 dpc1 dnc1 sqc1 vqh1 vql1 ap1 an1 lk1 v11 vintar_sqdiv
-Xaux1 vdd 0 sqc1 ipc1 inc1 ap1 an1 lk1 v11 dpc1 dnc1 vqh1 vql1 irb1 vintar_sqaux
-Vsq1 sq1 sqc1 0
-Vdp1 dpc1 dp1 0
-Vdn1 dnc1 dn1 0
-Xavg1 vdd 0 sq1 ibavg1 pdh pdhb fasth fasthb vfilt1 dp1 dn1 vqh1 vql1 irb1 vintar_avg
-XMbuf1 ibbuf1 ibbuf1 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsa1 ibsa1 ibsa1 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsb1 ibsb1 ibsb1 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* one chain of the macro's blocks; zero-volt sources read Ip, In, Isq and both Iden sinks
+.subckt idle_chain vdd vin vcm pdh pdhb fasth fasthb
+Xref vdd 0 pdh pdhb ibvi ibavg ibbuf ibsa ibsb vintar_ref
+Xvi vdd 0 vin vcm ibvi pdh ip in vintar_vi
+Vip ip ipc 0
+Vin in inc 0
+Xsq 0 ipc inc dpc dnc sqc vqh vql ap an lk v1 vintar_sqdiv
+Xaux vdd 0 sqc ipc inc ap an lk v1 dpc dnc vqh vql irb vintar_sqaux
+Vsq sq sqc 0
+Vdp dpc dp 0
+Vdn dnc dn 0
+Xavg vdd 0 sq ibavg pdh pdhb fasth fasthb vfilt dp dn vqh vql irb vintar_avg
+* unused reference outputs parked on diodes
+XMbuf ibbuf ibbuf 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsa ibsa ibsa 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsb ibsb ibsb 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends idle_chain
 
-* crest-factor-3 chain
-Xref3 vdd 0 pdh pdhb ibvi3 ibavg3 ibbuf3 ibsa3 ibsb3 vintar_ref
-Xvi3 vdd 0 vin3 vcm ibvi3 pdh ip3 in3 vintar_vi
-Vip3 ip3 ipc3 0
-Vin3 in3 inc3 0
-Xsq3 0 ipc3 inc3 dpc3 dnc3 sqc3 vqh3 vql3 ap3 an3 lk3 v13 vintar_sqdiv
-Xaux3 vdd 0 sqc3 ipc3 inc3 ap3 an3 lk3 v13 dpc3 dnc3 vqh3 vql3 irb3 vintar_sqaux
-Vsq3 sq3 sqc3 0
-Vdp3 dpc3 dp3 0
-Vdn3 dnc3 dn3 0
-Xavg3 vdd 0 sq3 ibavg3 pdh pdhb fasth fasthb vfilt3 dp3 dn3 vqh3 vql3 irb3 vintar_avg
-XMbuf3 ibbuf3 ibbuf3 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsa3 ibsa3 ibsa3 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsb3 ibsb3 ibsb3 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sine chain and crest-factor-3 chain
+X1 vdd vin1 vcm pdh pdhb fasth fasthb idle_chain
+X3 vdd vin3 vcm pdh pdhb fasth fasthb idle_chain
 
 .csparam tstop={tstop}
 .csparam tfrom={tstop-twin}
 .control
-save i(vip1) i(vin1) i(vsq1) i(vdp1) i(vdn1) i(vip3) i(vin3) i(vsq3) i(vdp3) i(vdn3)
+save i(v.x1.vip) i(v.x1.vin) i(v.x1.vsq) i(v.x1.vdp) i(v.x1.vdn) i(v.x3.vip) i(v.x3.vin) i(v.x3.vsq) i(v.x3.vdp) i(v.x3.vdn)
 tran 1n $&tstop $&tfrom 1n
 
 * core: mean of Isq against Ip^2/Iden + In^2/Iden of its own inputs
 * whole: against (Ip - In)^2/Iden, so that the conveyor's floor and losses count too. Its
 * Iden is the larger sink at each instant, since the idle loop's sink leaves saturation.
 foreach k 1 3
-  let ip = i(vip$k)
-  let in = i(vin$k)
-  let isq = i(vsq$k)
-  let idp = i(vdp$k)
-  let idn = i(vdn$k)
+  let ip = i(v.x{$k}.vip)
+  let in = i(v.x{$k}.vin)
+  let isq = i(v.x{$k}.vsq)
+  let idp = i(v.x{$k}.vdp)
+  let idn = i(v.x{$k}.vdn)
   let law = ip*ip/idp + in*in/idn
   let iden = (idp + idn + abs(idp - idn))/2
   let ideal = (ip - in)*(ip - in)/iden
