@@ -2,6 +2,7 @@ VINTAR loop stability bench
 .include ip/vintar_top.spice
 .include ip/vintar_sqdiv.spice
 .include ip/vintar_sqaux.spice
+.include ip/vintar_sqfloor.spice
 .options method=gear reltol=1e-4
 * The conveyor's idle current is far below 1 nA at slow_cold; a 10 Tohm shunt on every
 * node lets the operating point converge there.
@@ -16,12 +17,12 @@ Rvicm vi_cms vi_vcm 50
 Vviofs vi_ins vi_cms 0
 Rviin vi_ins vi_vin 50
 Ibvi vdda vi_ib 2u
-Xvi vdda 0 vi_vin vi_vcm vi_ib 0 vi_ip vi_in vi_x vi_xs vintar_vi_core
+Xvi vdda 0 vi_vin vi_vcm vi_ib 0 vi_ip vi_in vi_ipr vi_inr vi_x vi_xs vintar_vi_core
 Lvi vi_x vi_xs 1T
 Cvi vi_xs vi_inj 1T
 Vviinj vi_inj 0 dc 0 ac 1
 
-* The squarer/divider core itself, with its leakage return, loads both outputs. Its rails and divisor are fed as the
+* The squarer/divider core itself, with its leakage return, loads both outputs, and the floor loop the replica's. Its rails and divisor are fed as the
 * averager feeds them: 6 uA into VQH, VQL two VBE of the three, Iden of 8 uA (200 mV rms)
 * sunk from each loop and ISQ held near 0.9 V by the averager's cascode.
 Iviqh vdda vi_vqh 6u
@@ -32,6 +33,9 @@ Vvisq vi_sq 0 0.9
 Ividr vdda vi_irb {8u/21}
 Xvisq 0 vi_ip vi_in vi_idp vi_idn vi_sq vi_vqh vi_vql vi_ap vi_an vi_lk vi_v1 vintar_sqdiv
 Xviaux vdda 0 vi_sq vi_ip vi_in vi_ap vi_an vi_lk vi_v1 vi_idp vi_idn vi_vqh vi_vql vi_irb vintar_sqaux
+* the floor loop takes the replica outputs, with its half sink of the same Iden
+Ividf vi_idf 0 4u
+Xvifl vdda 0 vi_ipr vi_inr vi_idf vi_sq vi_vqh vi_vql vi_v1 vintar_sqfloor
 
 * ---- averager conveyor: loop broken at its feedback gate FBS ----
 Vavg avg_in 0 0.4
@@ -42,7 +46,8 @@ XMavgc avg_vcasp avg_vcasp vdda vdda sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.3
 Vavgp avg_idp 0 0.5
 Vavgn avg_idn 0 0.5
 Vavgr avg_irb 0 0.8
-Xavgc vdda 0 avg_in avg_fbs avg_fb avg_vbp avg_vcasp 0 vdda avg_idp avg_idn avg_irb vintar_avg_conv
+Vavgf avg_idf 0 0.5
+Xavgc vdda 0 avg_in avg_fbs avg_fb avg_vbp avg_vcasp 0 vdda avg_idp avg_idn avg_irb avg_idf vintar_avg_conv
 Lavg avg_fb avg_fbs 1T
 Cavg avg_fbs avg_inj 1T
 Vavginj avg_inj 0 dc 0 ac 1

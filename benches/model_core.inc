@@ -14,7 +14,10 @@ Rcm vcm_src vcm 50
 Vin vin_src vcm_src dc 0.1 ac 1
 Rin vin_src vin 50
 Ibvi vdda ib 2u
-Xvi vdda 0 vin vcm ib 0 ip in vintar_vi
+Xvi vdda 0 vin vcm ib 0 ip in ipr inr vintar_vi
+* the replica's idle outputs carry no signal
+Vipr ipr 0 1.5
+Vinr inr 0 1.5
 
 Iqh vdda vqh 6u
 Bql vql 0 v = v(vqh)*2/3

@@ -45,9 +45,47 @@ Rfast vddd fast 1k
 Xmacro vdda 0 vddd vin vcm vout pd fast vintar_top
 XCload vout 0 cap_cmim w=57.7u l=57.7u
 
+* The macro's blocks wired as in vintar_top, with ammeters on the main loops' and the
+* floor loop's share of ISQ, woken from power-down at zero input, 25 mV rms and 500 mV
+* rms (500 kHz). The floor loop must never take more out of ISQ than the main loops give.
+.subckt probe_top VDDA VSSA VDDD VIN VCM VOUT PD FAST IMAIN IFLOOR
+Xlspd VDDA VDDD VSSA PD PDH PDHB vintar_ls
+Xlsfast VDDA VDDD VSSA FAST FASTH FASTHB vintar_ls
+Xref VDDA VSSA PDH PDHB IBVI IBAVG IBBUF IBSPARE1 IBSPARE2 vintar_ref
+Xvi VDDA VSSA VIN VCM IBVI PDH IP IN IPR INR vintar_vi
+Xsq VSSA IP IN IDENP IDENN ISQM VQH VQL AP AN LK V1 vintar_sqdiv
+Vmain ISQ ISQM 0
+Xsqaux VDDA VSSA ISQ IP IN AP AN LK V1 IDENP IDENN VQH VQL vintar_sqaux
+Xfloor VDDA VSSA IPR INR IDENF ISQF VQH VQL V1 vintar_sqfloor
+Vfloor ISQF ISQ 0
+Xavg VDDA VSSA ISQ IBAVG PDH PDHB FASTH FASTHB VFILT IDENP IDENN IDENF VQH VQL vintar_avg
+Xbuf VDDA VSSA VFILT IBBUF PDH VOUT vintar_buf
+XMspare1 IBSPARE1 IBSPARE1 VSSA VSSA sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMspare2 IBSPARE2 IBSPARE2 VSSA VSSA sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* current sensing: each ammeter's current on a node of its own, as a voltage
+BImain IMAIN VSSA v = 1e9 * i(Vmain)
+BIfloor IFLOOR VSSA v = 1e9 * i(Vfloor)
+.ends probe_top
+
+* supplies and pins as in the sine bench's frame; PD falls at 2 us, FAST at 28 us
+Vwdda wvdda 0 pwl(0 0 1u {vdd})
+Vwddd wvddd 0 pwl(0 0 1u {vddd})
+Vwcm wvcm 0 pwl(0 0 1u {vdd/2})
+Vwpd wpd 0 pwl(0 0 1u {vddd} 2u {vddd} 2.01u 0)
+Vwfast wfast 0 pwl(0 0 1u {vddd} 28u {vddd} 28.01u 0)
+Vw0 wvin0 wvcm 0
+Vw1 wvin1 wvcm sin(0 0.035355 500k)
+Vw2 wvin2 wvcm sin(0 0.70711 500k)
+Xw0 wvdda 0 wvddd wvin0 wvcm wout0 wpd wfast wmain0 wfloor0 probe_top
+Xw1 wvdda 0 wvddd wvin1 wvcm wout1 wpd wfast wmain1 wfloor1 probe_top
+Xw2 wvdda 0 wvddd wvin2 wvcm wout2 wpd wfast wmain2 wfloor2 probe_top
+XCw0 wout0 0 cap_cmim w=57.7u l=57.7u
+XCw1 wout1 0 cap_cmim w=57.7u l=57.7u
+XCw2 wout2 0 cap_cmim w=57.7u l=57.7u
+
 .control
-save i(Vmr) i(Vmp) vout
-tran 5n 30u
+save i(Vmr) i(Vmp) vout wmain0 wfloor0 wmain1 wfloor1 wmain2 wfloor2 wout0 wout1 wout2
+tran 5n 40u
 wrdata clamp.txt v(vout)
 let iramp = i(Vmr)
 let ipd = i(Vmp)
@@ -61,5 +99,14 @@ let t_ramp_us = tramp*1e6
 let t_pd_us = (tpd-2u)*1e6
 echo "t_start_us = $&t_ramp_us"
 echo "t_start_us = $&t_pd_us"
+
+* least margin of the main loops' Isq over the floor loop's output, nA, whole run
+foreach n 0 1 2
+  let margin = v(wmain$n) - v(wfloor$n)
+  let worst = vecmin(margin)
+  echo "floor_margin_na = $&worst"
+  echo "wake input=$n vout_end=$&wout$n[length(wout$n)-1] main_end=$&wmain$n[length(wmain$n)-1] floor_end=$&wfloor$n[length(wfloor$n)-1]"
+end
+wrdata floor.txt v(wmain0) v(wfloor0) v(wmain1) v(wfloor1) v(wmain2) v(wfloor2)
 .endc
 .end

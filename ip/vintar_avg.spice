@@ -2,7 +2,7 @@
 
 * Conveyor forcing VAVG on R_fb, so that Iden = VAVG/R_fb. FBS is the feedback
 * input, wired to FB by vintar_avg.
-.subckt vintar_avg_conv VDDA VSSA VAVG FBS FB VBP VCASP PDH PDHB IDENP IDENN IRB
+.subckt vintar_avg_conv VDDA VSSA VAVG FBS FB VBP VCASP PDH PDHB IDENP IDENN IRB IDENF
 
 * 4 uA tail
 XMA0 NT VBP VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -43,6 +43,10 @@ XMP1 NDN VCASP NP0 VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68
 XMND NDN NDN VSSA VSSA sg13_hv_nmos w=64u l=16u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 XMNP IDENP NDN VSSA VSSA sg13_hv_nmos w=64u l=16u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 XMNN IDENN NDN VSSA VSSA sg13_hv_nmos w=64u l=16u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+* Half a sink, two fingers, gives the floor loop Iden/2. The fingers are 3 % wider than
+* the sinks', so that the floor loop's output stays below the main loops' floor at zero
+* input (it matched to 0.6 % at every corner, either side).
+XMNF IDENF NDN VSSA VSSA sg13_hv_nmos w=33u l=16u ng=2 as=11.22p ad=6.27p ps=67.36u pd=33.76u
 
 * Iden/21 for the standing current of the core's base-current returns, whose own ratios
 * cancel it; cascoded, since vintar_sqaux's diode holds IRB near 0.8 V
@@ -143,7 +147,7 @@ XR18 N18 N19 VSSA rppd w=0.5u l=47.6u b=0
 XR19 N19 B VSSA rppd w=0.5u l=47.6u b=0
 .ends vintar_avg_rh20
 
-.subckt vintar_avg VDDA VSSA ISQ IB PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL IRB
+.subckt vintar_avg VDDA VSSA ISQ IB PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL IRB IDENF
 
 * bias from the reference's 2 uA
 * 2 uA diode, long for matching
@@ -305,7 +309,7 @@ XRif4 VIF4 VIF5 VSSA vintar_avg_rh20
 XRif5 VIF5 VIF6 VSSA vintar_avg_rh20
 XRif6 VIF6 VAVGF VSSA vintar_avg_rh20
 XCif VAVGF VSSA cap_cmim w=14.1u l=14.1u
-Xconv VDDA VSSA VAVGF FB FB VBP VCASP PDH PDHB IDENP IDENN IRB vintar_avg_conv
+Xconv VDDA VSSA VAVGF FB FB VBP VCASP PDH PDHB IDENP IDENN IRB IDENF vintar_avg_conv
 
 * post-filter, 26 units and 12 pF, outside the loop (design review R5)
 * It hangs on the follower's output, so that its 12 pF loads neither VAVG nor VHOLD:

@@ -4,10 +4,11 @@
 Xlspd VDDA VDDD VSSA PD PDH PDHB vintar_ls
 Xlsfast VDDA VDDD VSSA FAST FASTH FASTHB vintar_ls
 Xref VDDA VSSA PDH PDHB IBVI IBAVG IBBUF IBSPARE1 IBSPARE2 vintar_ref
-Xvi VDDA VSSA VIN VCM IBVI PDH IP IN vintar_vi
+Xvi VDDA VSSA VIN VCM IBVI PDH IP IN IPR INR vintar_vi
 Xsq VSSA IP IN IDENP IDENN ISQ VQH VQL AP AN LK V1 vintar_sqdiv
 Xsqaux VDDA VSSA ISQ IP IN AP AN LK V1 IDENP IDENN VQH VQL IRB vintar_sqaux
-Xavg VDDA VSSA ISQ IBAVG PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL IRB vintar_avg
+Xfloor VDDA VSSA IPR INR IDENF ISQ VQH VQL V1 vintar_sqfloor
+Xavg VDDA VSSA ISQ IBAVG PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL IRB IDENF vintar_avg
 Xbuf VDDA VSSA VFILT IBBUF PDH VOUT vintar_buf
 
 * spare reference outputs parked on diodes

@@ -1,5 +1,5 @@
 * VINTAR V-to-I conveyor
-.subckt vintar_vi_core VDDA VSSA VIN VCM IB PDH IP IN X XS
+.subckt vintar_vi_core VDDA VSSA VIN VCM IB PDH IP IN IPR INR X XS
 
 * input resistor, 4 x 6.25k
 XR0 VIN RS1 VSSA rppd w=1u l=23.8u b=0
@@ -42,17 +42,27 @@ XMqc1 D1 CQ G1 VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMqc2 A CQ G2 VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode
 
 * dominant pole
-XCc A VSSA cap_cmim w=7u l=7u $ about 75 fF, the shifter gates add about twice that
+XCc A VSSA cap_cmim w=3u l=3u $ about 75 fF beside the follower gates
 
-* level shifters, gates on A
-XMts GN PB VDDA VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2 uA, GN moves with the shifter speed
-XMpsf VSSA A GN GN sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ matches the pull follower
-XMnsf VDDA A GP VSSA sg13_hv_nmos w=24u l=0.5u as=8.16p ad=8.16p ps=48.68u pd=48.68u $ 1.2 x the push follower, idle below 70 nA with IB = 3 uA
-XMbs GP IB VSSA VSSA sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA
+* shifter bias, 170 nA from the top and its matched copy sunk at the bottom
+XMtn GN PB VDDA VDDA sg13_hv_pmos w=4u l=12u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ a twelfth of the 2 uA diode, long against the drain voltage
+XMtc BS PB VDDA VDDA sg13_hv_pmos w=4u l=12u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same, into the sink diode
+XMbd BS BS VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sink diode
+XMbp GP BS VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches the diode
 
-* class-AB followers at X, product law through the shifters
-XMn1 DN GN X VSSA sg13_hv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ pushes 40 uA with A below VDDA - 0.6 V
-XMp1 DP GP X GN sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ pulls 40 uA, n-well on GN sets the idle below 70 nA
+* level shifters, diodes on either side of A at the followers' current density
+XMsn GN GN A VSSA sg13_hv_nmos w=80u l=1u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ unit of Mn1, source at X's level at zero signal
+XMsp GP GP A VDDA sg13_hv_pmos w=280u l=1u as=95.2p ad=95.2p ps=560.7u pd=560.7u $ unit of Mp1, n-well on VDDA as Mp1's
+XCsn A GN cap_cmim w=18u l=18u $ carries A to GN above the diode pole
+XCsp A GP cap_cmim w=18u l=18u $ carries A to GP above the diode pole
+
+* class-AB followers at X, GN - GP held by the shifters, so that Ip In = Iq^2
+* Each pair shares its body, the nMOS the substrate and the pMOS VDDA, so that the
+* shifters' source riding on A cancels between the pairs. With the n-wells on their own
+* sources the pMOS slope factor stays in the loop and the product drifts 9 % over a 25 mV
+* rms sine, against 3 % as drawn.
+XMn1 DN GN X VSSA sg13_hv_nmos w=80u l=1u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ inversion coefficient 0.006 at Iq, pushes 40 uA
+XMp1 DP GP X VDDA sg13_hv_pmos w=280u l=1u as=95.2p ad=95.2p ps=560.7u pd=560.7u $ inversion coefficient 0.006 at Iq, pulls 40 uA; n-well on VDDA
 
 * push copy to IN
 XMpd E1 DN VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 1u keeps DIBL low at 1 uA
@@ -70,6 +80,35 @@ XMpfc FP CP E3 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160
 XMpg E4 FP VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ mirror
 XMpgc IP CP E4 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ cascode
 
+* zero-signal replica of the output stage. Its shifters meet on X, and its followers'
+* sources float on XR, where the two idle currents balance exactly as the main stage's
+* do at zero input. Tying XR to X instead would push the followers' unequal DIBL, about
+* 20 nA, into X as an input offset.
+XMtnr GNR PB VDDA VDDA sg13_hv_pmos w=4u l=12u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Mtn
+XMtcr BSR PB VDDA VDDA sg13_hv_pmos w=4u l=12u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Mtc
+XMbdr BSR BSR VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as Mbd
+XMbpr GPR BSR VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as Mbp
+XMsnr GNR GNR X VSSA sg13_hv_nmos w=80u l=1u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ as Msn
+XMspr GPR GPR X VDDA sg13_hv_pmos w=280u l=1u as=95.2p ad=95.2p ps=560.7u pd=560.7u $ as Msp
+XMn1r DNR GNR XR VSSA sg13_hv_nmos w=80u l=1u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ as Mn1
+XMp1r DPR GPR XR VDDA sg13_hv_pmos w=280u l=1u as=95.2p ad=95.2p ps=560.7u pd=560.7u $ as Mp1
+
+* replica push copy to INR, as the push copy
+XMpdr E1R DNR VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as Mpd
+XMpdcr DNR CP E1R VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ as Mpdc
+XMpcr E2R DNR VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as Mpc
+XMpccr INR CP E2R VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ as Mpcc
+
+* replica pull copy, flipped to IPR, as the pull copy
+XMndr F1NR DPR VSSA VSSA sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as Mnd
+XMndcr DPR CN F1NR VSSA sg13_hv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ as Mndc
+XMncr F2NR DPR VSSA VSSA sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as Mnc
+XMnccr FPR CN F2NR VSSA sg13_hv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ as Mncc
+XMpfr E3R FPR VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as Mpf
+XMpfcr FPR CP E3R VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ as Mpfc
+XMpgr E4R FPR VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as Mpg
+XMpgcr IPR CP E4R VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ as Mpgc
+
 * power-down clamps
 XMs1 IB PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs2 PB PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -77,13 +116,19 @@ XMs3 CP PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMs4 CN PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs5 CO PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs6 A PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs7 GN PDH X VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ties GN to X, so the n-well of Mp1 never forward-biases to X
+XMs7 GN PDH X VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ties GN to X, which holds Mn1 off
 XMs8 GP PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs9 DN PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs10 DP PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs11 FP PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs12 D1 PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs13 CQ PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs14 GNR PDH X VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs15 GPR PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs16 DNR PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs17 DPR PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs18 FPR PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs19 XR PDH X VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 XCx X VSSA cparasitic c=20f
@@ -93,6 +138,13 @@ XCgp GP VSSA cparasitic c=10f
 XCdn DN VSSA cparasitic c=15f
 XCdp DP VSSA cparasitic c=15f
 XCfp FP VSSA cparasitic c=15f
+XCbs BS VSSA cparasitic c=5f
+XCgnr GNR VSSA cparasitic c=10f
+XCxr XR VSSA cparasitic c=10f
+XCgpr GPR VSSA cparasitic c=10f
+XCdnr DNR VSSA cparasitic c=15f
+XCdpr DPR VSSA cparasitic c=15f
+XCfpr FPR VSSA cparasitic c=15f
 XCt T VSSA cparasitic c=5f
 XCd1 D1 VSSA cparasitic c=5f
 XCf1 F1 VSSA cparasitic c=5f
@@ -100,6 +152,6 @@ XCf2 F2 VSSA cparasitic c=5f
 .ends
 
 * product block, loop closed at X
-.subckt vintar_vi VDDA VSSA VIN VCM IB PDH IP IN
-Xcore VDDA VSSA VIN VCM IB PDH IP IN X X vintar_vi_core
+.subckt vintar_vi VDDA VSSA VIN VCM IB PDH IP IN IPR INR
+Xcore VDDA VSSA VIN VCM IB PDH IP IN IPR INR X X vintar_vi_core
 .ends
