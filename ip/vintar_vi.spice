@@ -29,40 +29,42 @@ XMb7 CO PB VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u 
 XMb8 CO CO VSSA VSSA sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long diode, about 0.4 V across the OTA mirror
 
 * folded-cascode OTA, XS on the inverting input
-XMt T PB VDDA VDDA sg13_hv_pmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 8 uA tail
-XM1 F1 VCM T T sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ weak inversion, low offset
-XM2 F2 XS T T sg13_hv_pmos w=20.04u l=1u as=6.814p ad=6.814p ps=40.76u pd=40.76u $ 0.2 % wider than M1, cancels the systematic offset of the load
-XMk1 F1 D1 VSSA VSSA sg13_hv_nmos w=3u l=1.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 4 + 4 uA, small gate area for a fast mirror pole
-XMk2 F2 D1 VSSA VSSA sg13_hv_nmos w=3u l=1.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches Mk1
-XMnc1 D1 CO F1 VSSA sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode, short for a fast folding node
-XMnc2 A CO F2 VSSA sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
-XMq1 G1 PB VDDA VDDA sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 4 uA, off the signal path so long for gain
-XMq2 G2 PB VDDA VDDA sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 4 uA
-XMqc1 D1 CQ G1 VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode, long for gain
-XMqc2 A CQ G2 VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode
+XMt T PB VDDA VDDA sg13_hv_pmos w=128u l=2u as=43.52p ad=43.52p ps=256.7u pd=256.7u $ 32 uA tail, swings the follower gates across the crossover in tens of ns
+XM1 F1 VCM T T sg13_hv_pmos w=80u l=1u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ weak inversion, low offset
+XM2 F2 XS T T sg13_hv_pmos w=80.16u l=1u as=27.25p ad=27.25p ps=160.9u pd=160.9u $ 0.2 % wider than M1, cancels the systematic offset of the load
+XMk1 F1 D1 VSSA VSSA sg13_hv_nmos w=12u l=1.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 16 + 16 uA, small gate area for a fast mirror pole
+XMk2 F2 D1 VSSA VSSA sg13_hv_nmos w=12u l=1.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ matches Mk1
+XMnc1 D1 CO F1 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode, short for a fast folding node
+XMnc2 A CO F2 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode
+XMq1 G1 PB VDDA VDDA sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ 16 uA, off the signal path so long for gain
+XMq2 G2 PB VDDA VDDA sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ 4 uA
+XMqc1 D1 CQ G1 VDDA sg13_hv_pmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ cascode, long for gain
+XMqc2 A CQ G2 VDDA sg13_hv_pmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ cascode
 
 * dominant pole
-XCc A VSSA cap_cmim w=3u l=3u $ about 75 fF beside the follower gates
+XCc A VSSA cap_cmim w=14u l=14u $ about 0.3 pF, 56 deg at +40 uA, slow_cold
 
-* shifter bias, 170 nA from the top and its matched copy sunk at the bottom
-XMtn GN PB VDDA VDDA sg13_hv_pmos w=4u l=12u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ a twelfth of the 2 uA diode, long against the drain voltage
-XMtc BS PB VDDA VDDA sg13_hv_pmos w=4u l=12u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same, into the sink diode
+* shifter bias, 160 nA from the top and its matched copy sunk at the bottom
+XMtn GN PB VDDA VDDA sg13_hv_pmos w=4u l=13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ a thirteenth of the 2 uA diode, long against the drain voltage
+XMtc BS PB VDDA VDDA sg13_hv_pmos w=4u l=13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same, into the sink diode
 XMbd BS BS VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sink diode
 XMbp GP BS VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches the diode
 
 * level shifters, diodes on either side of A at the followers' current density
-XMsn GN GN A VSSA sg13_hv_nmos w=80u l=1u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ unit of Mn1, source at X's level at zero signal
-XMsp GP GP A VDDA sg13_hv_pmos w=280u l=1u as=95.2p ad=95.2p ps=560.7u pd=560.7u $ unit of Mp1, n-well on VDDA as Mp1's
-XCsn A GN cap_cmim w=18u l=18u $ carries A to GN above the diode pole
-XCsp A GP cap_cmim w=18u l=18u $ carries A to GP above the diode pole
+XMsn GN GN A VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ unit of Mn1, source at X's level at zero signal
+XMsp GP GP A X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ unit of Mp1, n-well on X as Mp1's
+* The shifters at 160 nA turn a follower on only as fast as their bias charges its gate,
+* which collapsed both idle currents at 200 mV rms and 2 MHz. These capacitors carry A's
+* swing to both gates, the diodes only restore the mean.
+XCsn A GN cap_cmim w=60u l=60u $ 5.4 pF, ten times the follower gates
+XCsp A GP cap_cmim w=60u l=60u $ 5.4 pF
 
 * class-AB followers at X, GN - GP held by the shifters, so that Ip In = Iq^2
-* Each pair shares its body, the nMOS the substrate and the pMOS VDDA, so that the
-* shifters' source riding on A cancels between the pairs. With the n-wells on their own
-* sources the pMOS slope factor stays in the loop and the product drifts 9 % over a 25 mV
-* rms sine, against 3 % as drawn.
-XMn1 DN GN X VSSA sg13_hv_nmos w=80u l=1u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ inversion coefficient 0.006 at Iq, pushes 40 uA
-XMp1 DP GP X VDDA sg13_hv_pmos w=280u l=1u as=95.2p ad=95.2p ps=560.7u pd=560.7u $ inversion coefficient 0.006 at Iq, pulls 40 uA; n-well on VDDA
+* Each pair shares its body, the nMOS the substrate and the pMOS X, so that the shifters'
+* sources riding on A cancel between the pairs. With each n-well on its own source the
+* product drifts 9 % over a 25 mV rms sine, against 2.5 % as drawn.
+XMn1 DN GN X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ inversion coefficient 0.006 at Iq, pushes 40 uA
+XMp1 DP GP X X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ inversion coefficient 0.006 at Iq, pulls 40 uA
 
 * push copy to IN
 XMpd E1 DN VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 1u keeps DIBL low at 1 uA
@@ -84,14 +86,14 @@ XMpgc IP CP E4 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160
 * sources float on XR, where the two idle currents balance exactly as the main stage's
 * do at zero input. Tying XR to X instead would push the followers' unequal DIBL, about
 * 20 nA, into X as an input offset.
-XMtnr GNR PB VDDA VDDA sg13_hv_pmos w=4u l=12u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Mtn
-XMtcr BSR PB VDDA VDDA sg13_hv_pmos w=4u l=12u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Mtc
+XMtnr GNR PB VDDA VDDA sg13_hv_pmos w=4u l=13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Mtn
+XMtcr BSR PB VDDA VDDA sg13_hv_pmos w=4u l=13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Mtc
 XMbdr BSR BSR VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as Mbd
 XMbpr GPR BSR VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as Mbp
-XMsnr GNR GNR X VSSA sg13_hv_nmos w=80u l=1u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ as Msn
-XMspr GPR GPR X VDDA sg13_hv_pmos w=280u l=1u as=95.2p ad=95.2p ps=560.7u pd=560.7u $ as Msp
-XMn1r DNR GNR XR VSSA sg13_hv_nmos w=80u l=1u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ as Mn1
-XMp1r DPR GPR XR VDDA sg13_hv_pmos w=280u l=1u as=95.2p ad=95.2p ps=560.7u pd=560.7u $ as Mp1
+XMsnr GNR GNR X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ as Msn
+XMspr GPR GPR X X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ as Msp
+XMn1r DNR GNR XR VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ as Mn1
+XMp1r DPR GPR XR XR sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ as Mp1
 
 * replica push copy to INR, as the push copy
 XMpdr E1R DNR VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as Mpd

@@ -351,3 +351,23 @@ With the 2 uA tail of "Join at full scale at slow_cold, continued" and the redra
 | 1 uA | wave, crest factor 3 read at 34 us, fast_hot | -0.081 %, not settled | none |
 
 The tail is 1 uA: it removes the join's dip at slow_cold as far as a 36 us wait for square and triangle at every corner, and keeps every sine point settled. The crest-factor-3 shape reads 64 us after the release, as with 2 uA. Status: mended for the square and triangle; the crest-factor-3 shape's longer wait is open against the CPU budget.
+## Shifter bias unequal at top and bottom
+The first translinear output fed its shifters from a 1u/2u pMOS copy at the top and an nMOS copy of a second pMOS copy at the bottom. The replica's two idle currents then differed by 17 % (tt, DC deck of vintar_vi into the schematic core, ideal 2 uA bias), because the top copy sat at 0.86 V of drain voltage and its twin at 2.7 V. The four shifter sources are now 4u/12u pMOS and 2u/8u nMOS, and top and bottom agree within 1.4 %.
+
+## Replica imbalance pushed into X
+With the replica's shifters and followers on one node tied to X, the replica's nMOS follower carried 1.26 times its shifter's current and the pMOS one 1.07 times (tt, same deck), since the followers' drains sit 0.2 to 0.3 V further from their sources than the diodes' do. The 21 nA difference entered X as an input offset of about 0.5 mV and unbalanced the main stage by as much. The replica's followers now float on a node of their own (XR), where the two idle currents balance as the main stage's do at zero input: main and replica agree within 0.8 % at every corner.
+
+## Idle current spread over the corners
+With followers and shifters at l = 0.5 um the idle current, taken with the real reference, ran from 85 nA (slow_cold) to 245 nA (fast_hot), a spread of 2.9 against the 3.0 that the 100 to 300 nA window leaves, because the followers' DIBL moved the follower-to-shifter ratio from 0.93 to 1.31 over the corners. At l = 1 um (twice the width, same inversion coefficient) the ratio stays within 0.89 to 1.09 of its typical value and the current runs from 114 to 275 nA with a 4u/12u top source. The loop's unity-gain frequency halved; the next section has the phase margin.
+
+## Product law of the class-AB output
+The conveyor's DC bench read the mean of Ip In over a 25 mV rms sine 9.1 % above Iq^2 at tt, against 5 %, with each pMOS n-well on its own source. In weak inversion the nMOS shifter and follower share the substrate, so In/Ib = exp((V(A) - V(X))/UT), while a pMOS pair on its own sources gives Ip/Ib = exp(-(V(A) - V(X))/(n UT)), and the product keeps the pMOS slope factor n. Each attempt below changes one thing against the first row (DC deck of vintar_vi into the schematic core, with the reference, tt):
+
+| attempt | bodies | product law at 25 mV rms | loop at +40 uA |
+| --- | --- | --- | --- |
+| first cut | nMOS on VSSA, each pMOS n-well on its own source | +9.08 % | 23 MHz, 69 deg |
+| mechanism test, not buildable | nMOS bulks on their own sources | +0.16 % | not run |
+| 1 | both pMOS n-wells on VDDA | -2.92 % | 4.6 MHz, 83 deg |
+| 2 | both pMOS n-wells on X | -2.45 % | 17 MHz, 73 deg |
+
+Attempt 2 is built: each pair now shares its body. The pMOS shifter's source rises above its n-well by up to 0.22 V at the full-scale push (fast_hot), well below the junction's turn-on. With the n-wells on VDDA the loop lost three quarters of its bandwidth.
