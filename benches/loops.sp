@@ -22,9 +22,10 @@ Lvi vi_x vi_xs 1T
 Cvi vi_xs vi_inj 1T
 Vviinj vi_inj 0 dc 0 ac 1
 
-* The squarer/divider core itself, with its leakage return, loads both outputs, and the floor loop the replica's. Its rails and divisor are fed as the
-* averager feeds them: 6 uA into VQH, VQL two VBE of the three, Iden of 8 uA (200 mV rms)
-* sunk from each loop and ISQ held near 0.9 V by the averager's cascode.
+* The squarer/divider core itself, with its leakage return, loads both outputs, and the
+* floor loop the replica's. Its rails and divisor are fed as the averager feeds them: 6 uA
+* into VQH, VQL two VBE of the three, Iden of 8 uA (200 mV rms) sunk from each loop and
+* ISQ held near 0.9 V by the averager's cascode.
 Iviqh vdda vi_vqh 6u
 Bvivql vi_vql 0 v = v(vi_vqh)*2/3
 Ividp vi_idp 0 8u

@@ -104,8 +104,10 @@ echo "t_start_us = $&t_pd_us"
 foreach n 0 1 2
   let margin = v(wmain$n) - v(wfloor$n)
   let worst = vecmin(margin)
+  let vend = v(wout$n)
+  let last = vend[length(vend) - 1]
   echo "floor_margin_na = $&worst"
-  echo "wake input=$n vout_end=$&wout$n[length(wout$n)-1] main_end=$&wmain$n[length(wmain$n)-1] floor_end=$&wfloor$n[length(wfloor$n)-1]"
+  echo "wake input=$n vout_end=$&last"
 end
 wrdata floor.txt v(wmain0) v(wfloor0) v(wmain1) v(wfloor1) v(wmain2) v(wfloor2)
 .endc

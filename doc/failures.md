@@ -358,7 +358,7 @@ The first translinear output fed its shifters from a 1u/2u pMOS copy at the top 
 With the replica's shifters and followers on one node tied to X, the replica's nMOS follower carried 1.26 times its shifter's current and the pMOS one 1.07 times (tt, same deck), since the followers' drains sit 0.2 to 0.3 V further from their sources than the diodes' do. The 21 nA difference entered X as an input offset of about 0.5 mV and unbalanced the main stage by as much. The replica's followers now float on a node of their own (XR), where the two idle currents balance as the main stage's do at zero input: main and replica agree within 0.8 % at every corner.
 
 ## Idle current spread over the corners
-With followers and shifters at l = 0.5 um the idle current, taken with the real reference, ran from 85 nA (slow_cold) to 245 nA (fast_hot), a spread of 2.9 against the 3.0 that the 100 to 300 nA window leaves, because the followers' DIBL moved the follower-to-shifter ratio from 0.93 to 1.31 over the corners. At l = 1 um (twice the width, same inversion coefficient) the ratio stays within 0.89 to 1.09 of its typical value and the current runs from 114 to 275 nA with a 4u/12u top source. The loop's unity-gain frequency halved; the next section has the phase margin.
+With followers and shifters at l = 0.5 um the idle current, taken with the real reference, ran from 85 nA (slow_cold) to 245 nA (fast_hot), a spread of 2.9 against the 3.0 that the 100 to 300 nA window leaves, because the followers' DIBL moved the follower-to-shifter ratio from 0.93 to 1.31 over the corners. At l = 1 um the spread fell to 2.3, but the gates grew fourfold and the 25 mV rms input lost 15 % of its current at 500 kHz (next sections). l = 0.7 um, at the same inversion coefficient, gives 105 to 273 nA (vi_dc bench).
 
 ## Product law of the class-AB output
 The conveyor's DC bench read the mean of Ip In over a 25 mV rms sine 9.1 % above Iq^2 at tt, against 5 %, with each pMOS n-well on its own source. In weak inversion the nMOS shifter and follower share the substrate, so In/Ib = exp((V(A) - V(X))/UT), while a pMOS pair on its own sources gives Ip/Ib = exp(-(V(A) - V(X))/(n UT)), and the product keeps the pMOS slope factor n. Each attempt below changes one thing against the first row (DC deck of vintar_vi into the schematic core, with the reference, tt):
@@ -371,3 +371,19 @@ The conveyor's DC bench read the mean of Ip In over a 25 mV rms sine 9.1 % above
 | 2 | both pMOS n-wells on X | -2.45 % | 17 MHz, 73 deg |
 
 Attempt 2 is built: each pair now shares its body. The pMOS shifter's source rises above its n-well by up to 0.22 V at the full-scale push (fast_hot), well below the junction's turn-on. With the n-wells on VDDA the loop lost three quarters of its bandwidth.
+
+## Crossover of the weak-inversion followers
+With followers of 80u/1u and 280u/1u the conveyor delivered only 0.855 uA rms of a 1.0 uA rms input at 25 mV rms and 500 kHz (conveyor, extracted core and floor loop, Iden held at 1 uA, tt), and X swung by +/-11 mV. At each crossing A must move by about 0.15 V across nearly a picofarad of follower gates, and the OTA's 120 uS let X follow VIN meanwhile. Each attempt is one change against the row above it (same transient, tt):
+
+| attempt | change | current delivered at 25 mV rms, 500 kHz | at 200 mV rms, 2 MHz |
+| --- | --- | --- | --- |
+| 0 | l = 1 um, 8 uA OTA, 0.5 pF from A to each gate | 0.855 uA | collapsed, 1.5 uA rms of 8 |
+| 1 | OTA at 32 uA | 0.926 uA | collapsed |
+| 2 | l = 0.7 um | 0.964 uA | not run |
+| 3 | no capacitors from A to the gates | 0.984 uA | collapsed, a few nA |
+| 4 | 5.4 pF from A to each gate | 0.962 uA | 7.64 uA rms (the old conveyor: 7.90) |
+
+The collapse is a charge pump. A diode shifter turns its follower off hard but on only with its 160 nA bias, so once A slewed, GN fell below GP and both followers stayed off. A capacitor much larger than the gates carries A to both gates, and attempt 4 is built. The DC reading at 25 mV rms is 1.011 uA, so about 5 % of the current is still lost at 500 kHz. Open: a driver that turns the followers on as hard as off.
+
+## Floor loop ahead of the main loops at wake-up
+The startup bench's floor_margin_na reads -1,250 nA (zero input), -1,348 nA (25 mV rms) and -855 nA (500 mV rms) at tt. The worst point comes 7 us after PD is released, while Iden is still near zero and both loops' outputs run to several microamperes, the floor's about 15 % above the main loops'. At 25 and 500 mV rms the main loops' own ISQ also goes below zero for a moment at the crossings, by up to 0.57 uA at 500 mV rms, from the charge of the loop nodes, so an instantaneous comparison fails after settling too. At zero input, settled, the main loops give 82.2 nA against the floor's 80.6 nA. Open: the floor loop's output needs a limit of about 1 uA (its largest useful value at 10 mV rms is 0.4 uA), and the figure should compare the means over a period once the loops run.
