@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
-BLOCKS = ["vintar_ls", "vintar_ref", "vintar_vi", "vintar_sqdiv", "vintar_sqaux", "vintar_avg", "vintar_buf", "vintar_top"]
+BLOCKS = ["vintar_ls", "vintar_ref", "vintar_vi", "vintar_sqdiv", "vintar_sqaux", "vintar_sqfloor", "vintar_avg", "vintar_buf", "vintar_top"]
 IP = ROOT / "ip"
 KIT_DEVICES = re.compile(r"\b(sg13_hv_nmos|sg13_hv_pmos|rppd|npn13G2|cap_cmim)\b")
 
