@@ -37,7 +37,7 @@ XMk2 F2 D1 VSSA VSSA sg13_hv_nmos w=12u l=1.5u as=4.08p ad=4.08p ps=24.68u pd=24
 XMnc1 D1 CO F1 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode, short for a fast folding node
 XMnc2 A CO F2 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode
 XMq1 G1 PB VDDA VDDA sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ 16 uA, off the signal path so long for gain
-XMq2 G2 PB VDDA VDDA sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ 4 uA
+XMq2 G2 PB VDDA VDDA sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ 16 uA
 XMqc1 D1 CQ G1 VDDA sg13_hv_pmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ cascode, long for gain
 XMqc2 A CQ G2 VDDA sg13_hv_pmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ cascode
 
@@ -56,15 +56,15 @@ XMsp GP GP A X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7
 * The shifters at 160 nA turn a follower on only as fast as their bias charges its gate,
 * which collapsed both idle currents at 200 mV rms and 2 MHz. These capacitors carry A's
 * swing to both gates, the diodes only restore the mean.
-XCsn A GN cap_cmim w=60u l=60u $ 5.4 pF, ten times the follower gates
+XCsn A GN cap_cmim w=60u l=60u $ 5.4 pF, about ten times the follower gates
 XCsp A GP cap_cmim w=60u l=60u $ 5.4 pF
 
 * class-AB followers at X, GN - GP held by the shifters, so that Ip In = Iq^2
 * Each pair shares its body, the nMOS the substrate and the pMOS X, so that the shifters'
 * sources riding on A cancel between the pairs. With each n-well on its own source the
 * product drifts 9 % over a 25 mV rms sine, against 2.5 % as drawn.
-XMn1 DN GN X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ inversion coefficient 0.006 at Iq, pushes 40 uA
-XMp1 DP GP X X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ inversion coefficient 0.006 at Iq, pulls 40 uA
+XMn1 DN GN X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ inversion coefficient about 0.005 at Iq, pushes 40 uA
+XMp1 DP GP X X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ inversion coefficient about 0.005 at Iq, pulls 40 uA
 
 * push copy to IN
 XMpd E1 DN VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 1u keeps DIBL low at 1 uA
