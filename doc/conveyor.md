@@ -49,12 +49,12 @@ Iq was chosen by the corner window, not by a sweep of sine readings. The followe
 
 | reading, tt | with the floor loop | without it |
 | --- | --- | --- |
-| 25 mV rms, 500 kHz (`signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.025 --out build/signoff/sine25b_tt`) | about -7.0 %, still rising 0.15 % every 2 us at its last window, so no figure | NOFLOOR25 |
-| 200 mV rms, 2 MHz (`... --at fin=2e6 --at arms=0.2 --out build/signoff/sine2m_tt`) | SINE2M | not run |
+| 25 mV rms, 500 kHz (`signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.025 --out build/signoff/sine25b_tt`) | about -7.0 %, still rising 0.15 % every 2 us at its last window, so no figure | about -4.2 %, still rising 0.06 % a microsecond, so no figure |
+| 200 mV rms, 2 MHz (`... --at fin=2e6 --at arms=0.2 --out build/signoff/sine2m_tt`) | about -17.5 %, swinging by 1.9 % between its windows, so no figure | not run |
 
 The reading without the floor loop runs the same command on a copy of the project whose vintar_top leaves out the Xfloor line.
 
-A transient of the conveyor into the core and the floor loop alone (a deck in build/, extracted core, Iden held at the input's rms, tt) shows where the 25 mV reading goes. The conveyor delivers 0.962 uA rms of the 1.011 uA rms that it delivers at DC, so the crossover at 500 kHz costs about 5 % of reading, while the core and floor loop read -0.43 % against the current actually delivered. At 200 mV rms and 2 MHz it delivers 7.64 uA rms against 7.90 uA for the previous conveyor, and the core and floor loop read +0.82 % against it.
+A transient of the conveyor into the core and the floor loop alone (a deck in build/, extracted core, Iden held at the input's rms, tt) shows where the 25 mV reading goes. The conveyor delivers 0.962 uA rms of the 1.011 uA rms that it delivers at DC, so the crossover at 500 kHz costs about 5 % of reading, while the core and floor loop read -0.43 % against the current actually delivered. At 200 mV rms and 2 MHz it delivers 7.64 uA rms against 7.90 uA for the previous conveyor, and the core and floor loop read +0.82 % against it. The whole macro at 2 MHz reads far lower than that and does not settle, so the conveyor still loses its idle currents there for part of the time (doc/failures.md, "2 MHz reading of the whole macro"). The difference between the two 25 mV readings, 2.8 %, is the floor that the loop removes (2 Iq^2/Iden is 5.6 % of the mean square at tt).
 
 ## Start-up
 

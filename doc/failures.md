@@ -387,3 +387,6 @@ The collapse is a charge pump. A diode shifter turns its follower off hard but o
 
 ## Floor loop ahead of the main loops at wake-up
 The startup bench's floor_margin_na reads -1,250 nA (zero input), -1,348 nA (25 mV rms) and -855 nA (500 mV rms) at tt. The worst point comes 7 us after PD is released, while Iden is still near zero and both loops' outputs run to several microamperes, the floor's about 15 % above the main loops'. At 25 and 500 mV rms the main loops' own ISQ also goes below zero for a moment at the crossings, by up to 0.57 uA at 500 mV rms, from the charge of the loop nodes, so an instantaneous comparison fails after settling too. At zero input, settled, the main loops give 82.2 nA against the floor's 80.6 nA. Open: the floor loop's output needs a limit of about 1 uA (its largest useful value at 10 mV rms is 0.4 uA), and the figure should compare the means over a period once the loops run.
+
+## 2 MHz reading of the whole macro
+With the conveyor of "Crossover of the weak-inversion followers", attempt 4, the sine bench at 200 mV rms and 2 MHz (tt, extracted core) read VOUT from 0.326 to 0.340 V, about -17.5 % of reading, and moved by -1.9 % between its last two windows, where the conveyor into the core alone delivered 97 % of the previous conveyor's current. The reading's swing of about 5 us suggests that the followers' idle currents still collapse and recover from time to time in the macro, which starts with the input present while the supplies ramp. Not mended: the conveyor's output needs a driver that turns each follower on as hard as off, or shifters biased well above Iq. The 25 mV rms reading at 500 kHz is -7.0 % with the floor loop and -4.2 % without it, neither settled (conformance, against the -5.50 % of the previous conveyor).
