@@ -3,6 +3,7 @@ VINTAR squarer/divider idle-branch recovery, driven by the conveyor
 .include ip/vintar_vi.spice
 .include ip/vintar_sqdiv.spice
 .include ip/vintar_sqaux.spice
+.include ip/vintar_sqfloor.spice
 .include ip/vintar_avg.spice
 .include benches/stimulus.inc
 .options method=gear reltol=1e-4 klu
@@ -32,15 +33,16 @@ Rin3 vin3_src vin3 50
 * one chain of the macro's blocks; zero-volt sources read Ip, In, Isq and both Iden sinks
 .subckt idle_chain vdd vin vcm pdh pdhb fasth fasthb
 Xref vdd 0 pdh pdhb ibvi ibavg ibbuf ibsa ibsb vintar_ref
-Xvi vdd 0 vin vcm ibvi pdh ip in vintar_vi
+Xvi vdd 0 vin vcm ibvi pdh ip in ipr inr vintar_vi
 Vip ip ipc 0
 Vin in inc 0
 Xsq 0 ipc inc dpc dnc sqc vqh vql ap an lk v1 vintar_sqdiv
 Xaux vdd 0 sqc ipc inc ap an lk v1 dpc dnc vqh vql irb vintar_sqaux
+Xfloor vdd 0 ipr inr idf sqc vqh vql v1 vintar_sqfloor
 Vsq sq sqc 0
 Vdp dpc dp 0
 Vdn dnc dn 0
-Xavg vdd 0 sq ibavg pdh pdhb fasth fasthb vfilt dp dn vqh vql irb vintar_avg
+Xavg vdd 0 sq ibavg pdh pdhb fasth fasthb vfilt dp dn vqh vql irb idf vintar_avg
 * unused reference outputs parked on diodes
 XMbuf ibbuf ibbuf 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsa ibsa ibsa 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

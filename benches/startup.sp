@@ -55,10 +55,10 @@ Xref VDDA VSSA PDH PDHB IBVI IBAVG IBBUF IBSPARE1 IBSPARE2 vintar_ref
 Xvi VDDA VSSA VIN VCM IBVI PDH IP IN IPR INR vintar_vi
 Xsq VSSA IP IN IDENP IDENN ISQM VQH VQL AP AN LK V1 vintar_sqdiv
 Vmain ISQ ISQM 0
-Xsqaux VDDA VSSA ISQ IP IN AP AN LK V1 IDENP IDENN VQH VQL vintar_sqaux
+Xsqaux VDDA VSSA ISQ IP IN AP AN LK V1 IDENP IDENN VQH VQL IRB vintar_sqaux
 Xfloor VDDA VSSA IPR INR IDENF ISQF VQH VQL V1 vintar_sqfloor
 Vfloor ISQF ISQ 0
-Xavg VDDA VSSA ISQ IBAVG PDH PDHB FASTH FASTHB VFILT IDENP IDENN IDENF VQH VQL vintar_avg
+Xavg VDDA VSSA ISQ IBAVG PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL IRB IDENF vintar_avg
 Xbuf VDDA VSSA VFILT IBBUF PDH VOUT vintar_buf
 XMspare1 IBSPARE1 IBSPARE1 VSSA VSSA sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMspare2 IBSPARE2 IBSPARE2 VSSA VSSA sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

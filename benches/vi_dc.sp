@@ -37,7 +37,8 @@ Idp idp 0 1u
 Idn idn 0 1u
 Vsq sq 0 0.9
 Xsq 0 ip in idp idn sq vqh vql ap an lk v1 vintar_sqdiv
-Xaux vdda 0 sq ip in ap an lk v1 idp idn vqh vql vintar_sqaux
+Iirb vdda irb {0.5u/21}
+Xaux vdda 0 sq ip in ap an lk v1 idp idn vqh vql irb vintar_sqaux
 
 * floor loop on the replica outputs, with the IDENF sink's share of Iden: two fingers of
 * 16.5 um against the four of 16 um of each Iden sink
@@ -63,6 +64,8 @@ foreach level 0.025 0.2
   alter Idn dc = $&iden
   let idf = iden * 33 / 64
   alter Idf dc = $&idf
+  let irb = iden / 21
+  alter Iirb dc = $&irb
   alter Vamp dc = 0
   op
   let residual = 50 * (-i(Vsq)) / iden
