@@ -33,38 +33,70 @@ XMt T PB VDDA VDDA sg13_hv_pmos w=128u l=2u as=43.52p ad=43.52p ps=256.7u pd=256
 XM1 F1 VCM T T sg13_hv_pmos w=80u l=1u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ weak inversion, low offset
 XM2 F2 XS T T sg13_hv_pmos w=80.16u l=1u as=27.25p ad=27.25p ps=160.9u pd=160.9u $ 0.2 % wider than M1, cancels the systematic offset of the load
 XMk1 F1 D1 VSSA VSSA sg13_hv_nmos w=12u l=1.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 16 + 16 uA, small gate area for a fast mirror pole
-XMk2 F2 D1 VSSA VSSA sg13_hv_nmos w=12u l=1.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ matches Mk1
+XMk2 F2 D1 VSSA VSSA sg13_hv_nmos w=7.45u l=1.5u as=2.53p ad=2.53p ps=15.58u pd=15.58u $ 16 + 4 uA, 0.6 % under five eighths of Mk1 against the offset of the load
 XMnc1 D1 CO F1 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode, short for a fast folding node
-XMnc2 A CO F2 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode
+XMnc2 GP CO F2 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode
 XMq1 G1 PB VDDA VDDA sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ 16 uA, off the signal path so long for gain
-XMq2 G2 PB VDDA VDDA sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ 16 uA
+XMq2 G2 PB VDDA VDDA sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 4 uA, the stack current
 XMqc1 D1 CQ G1 VDDA sg13_hv_pmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ cascode, long for gain
-XMqc2 A CQ G2 VDDA sg13_hv_pmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ cascode
+XMqc2 GN CQ G2 VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode
 
-* dominant pole
-XCc A VSSA cap_cmim w=14u l=14u $ about 0.3 pF, 56 deg at +40 uA, slow_cold
+* diode stack between the gates, at the stack current and the followers' current density
+XMsn0 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ unit of Mn1, 24 units carry the 4 uA stack at Mn1's density
+XMsn1 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn2 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn3 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn4 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn5 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn6 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn7 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn8 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn9 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn10 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn11 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn12 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn13 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn14 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn15 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn16 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn17 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn18 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn19 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn20 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn21 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn22 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsn23 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsp0 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ unit of Mp1, n-well on M as Mp1's
+XMsp1 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp2 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp3 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp4 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp5 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp6 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp7 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp8 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp9 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp10 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp11 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp12 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp13 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp14 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp15 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp16 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp17 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp18 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp19 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp20 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp21 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp22 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMsp23 GP GP M M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
 
-* shifter bias, 160 nA from the top and its matched copy sunk at the bottom
-XMtn GN PB VDDA VDDA sg13_hv_pmos w=4u l=13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ a thirteenth of the 2 uA diode, long against the drain voltage
-XMtc BS PB VDDA VDDA sg13_hv_pmos w=4u l=13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same, into the sink diode
-XMbd BS BS VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sink diode
-XMbp GP BS VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches the diode
-
-* level shifters, diodes on either side of A at the followers' current density
-XMsn GN GN A VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ unit of Mn1, source at X's level at zero signal
-XMsp GP GP A X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ unit of Mp1, n-well on X as Mp1's
-* The shifters at 160 nA turn a follower on only as fast as their bias charges its gate,
-* which collapsed both idle currents at 200 mV rms and 2 MHz. These capacitors carry A's
-* swing to both gates, the diodes only restore the mean.
-XCsn A GN cap_cmim w=60u l=60u $ 5.4 pF, about ten times the follower gates
-XCsp A GP cap_cmim w=60u l=60u $ 5.4 pF
-
-* class-AB followers at X, GN - GP held by the shifters, so that Ip In = Iq^2
-* Each pair shares its body, the nMOS the substrate and the pMOS X, so that the shifters'
-* sources riding on A cancel between the pairs. With each n-well on its own source the
-* product drifts 9 % over a 25 mV rms sine, against 2.5 % as drawn.
+* class-AB followers at X, GN - GP held by the stack, so that Ip In = Iq^2
+* Each pair shares its body, the nMOS the substrate and the pMOS M, so that M moving
+* against X cancels between the pairs. M follows the gates, so the pMOS gate-to-well
+* charge stays inside the stack instead of loading X.
 XMn1 DN GN X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ inversion coefficient about 0.005 at Iq, pushes 40 uA
-XMp1 DP GP X X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ inversion coefficient about 0.005 at Iq, pulls 40 uA
+XMp1 DP GP X M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ inversion coefficient about 0.005 at Iq, pulls 40 uA
 
 * push copy to IN
 XMpd E1 DN VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 1u keeps DIBL low at 1 uA
@@ -86,14 +118,26 @@ XMpgc IP CP E4 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160
 * sources float on XR, where the two idle currents balance exactly as the main stage's
 * do at zero input. Tying XR to X instead would push the followers' unequal DIBL, about
 * 20 nA, into X as an input offset.
-XMtnr GNR PB VDDA VDDA sg13_hv_pmos w=4u l=13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Mtn
-XMtcr BSR PB VDDA VDDA sg13_hv_pmos w=4u l=13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Mtc
-XMbdr BSR BSR VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as Mbd
-XMbpr GPR BSR VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as Mbp
-XMsnr GNR GNR X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ as Msn
-XMspr GPR GPR X X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ as Msp
+XMtnr GNS PB VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 uA, a quarter of Mq2
+XMtnrc GNR CQ GNS VDDA sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode, Mq2's drain voltage
+XMtcr BSS PB VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same, into the sink diode
+XMtcrc BSR CQ BSS VDDA sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode
+XMbdr BSR BSR VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sink diode, long against the drain voltage
+XMbpr GPR BSR VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches the diode
+XMsnr0 GNR GNR X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ as Msn, 6 units at 1 uA
+XMsnr1 GNR GNR X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsnr2 GNR GNR X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsnr3 GNR GNR X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsnr4 GNR GNR X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMsnr5 GNR GNR X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XMspr0 GPR GPR X X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ as Msp
+XMspr1 GPR GPR X X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMspr2 GPR GPR X X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMspr3 GPR GPR X X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMspr4 GPR GPR X X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
+XMspr5 GPR GPR X X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u
 XMn1r DNR GNR XR VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ as Mn1
-XMp1r DPR GPR XR XR sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ as Mp1
+XMp1r DPR GPR XR X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ as Mp1
 
 * replica push copy to INR, as the push copy
 XMpdr E1R DNR VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as Mpd
@@ -117,7 +161,6 @@ XMs2 PB PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMs3 CP PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs4 CN PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs5 CO PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs6 A PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs7 GN PDH X VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ties GN to X, which holds Mn1 off
 XMs8 GP PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs9 DN PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -134,13 +177,12 @@ XMs19 XR PDH X VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 XCx X VSSA cparasitic c=20f
-XCa A VSSA cparasitic c=10f
+XCm M VSSA cparasitic c=10f
 XCgn GN VSSA cparasitic c=10f
 XCgp GP VSSA cparasitic c=10f
 XCdn DN VSSA cparasitic c=15f
 XCdp DP VSSA cparasitic c=15f
 XCfp FP VSSA cparasitic c=15f
-XCbs BS VSSA cparasitic c=5f
 XCgnr GNR VSSA cparasitic c=10f
 XCxr XR VSSA cparasitic c=10f
 XCgpr GPR VSSA cparasitic c=10f
