@@ -35,13 +35,18 @@ XM2 F2 XS T T sg13_hv_pmos w=80.16u l=1u as=27.25p ad=27.25p ps=160.9u pd=160.9u
 XMk1 F1 D1 VSSA VSSA sg13_hv_nmos w=12u l=1.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 16 + 16 uA, small gate area for a fast mirror pole
 XMk2 F2 D1 VSSA VSSA sg13_hv_nmos w=7.45u l=1.5u as=2.53p ad=2.53p ps=15.58u pd=15.58u $ 16 + 4 uA, 0.6 % under five eighths of Mk1 against the offset of the load
 XMnc1 D1 CO F1 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode, short for a fast folding node
-XMnc2 GP CO F2 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode
+XMnc2 GP CO F2 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode, sinks up to 30 uA from GP
 XMq1 G1 PB VDDA VDDA sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ 16 uA, off the signal path so long for gain
 XMq2 G2 PB VDDA VDDA sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 4 uA, the stack current
 XMqc1 D1 CQ G1 VDDA sg13_hv_pmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ cascode, long for gain
-XMqc2 GN CQ G2 VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode
+XMqc2 GN CQ G2 VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode, feeds the stack
 
-* diode stack between the gates, at the stack current and the followers' current density
+* diode stack between the gates
+* The output branch is split across the stack. The nMOS cascode pulls GP down with up to
+* 30 uA and the stack draws GN after it. Upward both gates slew on the pMOS cascode's
+* 4 uA, and the stack current falls only to GP's share of it, so neither follower waits
+* on a bias of the order of Iq.
+* The units repeat Mn1 and Mp1 exactly, since a single 1344 um device runs 11 mV weaker.
 XMsn0 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ unit of Mn1, 24 units carry the 4 uA stack at Mn1's density
 XMsn1 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
 XMsn2 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
