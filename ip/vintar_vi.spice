@@ -33,13 +33,13 @@ XMt T PB VDDA VDDA sg13_hv_pmos w=128u l=2u as=43.52p ad=43.52p ps=256.7u pd=256
 XM1 F1 VCM T T sg13_hv_pmos w=80u l=1u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ weak inversion, low offset
 XM2 F2 XS T T sg13_hv_pmos w=80.16u l=1u as=27.25p ad=27.25p ps=160.9u pd=160.9u $ 0.2 % wider than M1, cancels the systematic offset of the load
 XMk1 F1 D1 VSSA VSSA sg13_hv_nmos w=12u l=1.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 16 + 16 uA, small gate area for a fast mirror pole
-XMk2 F2 D1 VSSA VSSA sg13_hv_nmos w=7.45u l=1.5u as=2.53p ad=2.53p ps=15.58u pd=15.58u $ 16 + 4 uA, 0.6 % under five eighths of Mk1 against the offset of the load
+XMk2 F2 D1 VSSA VSSA sg13_hv_nmos w=7.26u l=1.5u as=2.468p ad=2.468p ps=15.2u pd=15.2u $ 16 + 4 uA, trimmed for zero offset at X
 XMnc1 D1 CO F1 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode, short for a fast folding node
 XMnc2 GP CO F2 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode, sinks up to 30 uA from GP
 XMq1 G1 PB VDDA VDDA sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ 16 uA, off the signal path so long for gain
-XMq2 G2 PB VDDA VDDA sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 4 uA, the stack current
+XMq2 G2 PB VDDA VDDA sg13_hv_pmos w=14u l=2u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 4 uA, the stack current, sets Iq with the 24 units
 XMqc1 D1 CQ G1 VDDA sg13_hv_pmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ cascode, long for gain
-XMqc2 GN CQ G2 VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode, feeds the stack
+XMqc2 GN CQ G2 VDDA sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ cascode, feeds the stack
 
 * diode stack between the gates
 * The output branch is split across the stack. The nMOS cascode pulls GP down with up to
@@ -47,7 +47,7 @@ XMqc2 GN CQ G2 VDDA sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 4 uA, and the stack current falls only to GP's share of it, so neither follower waits
 * on a bias of the order of Iq.
 * The units repeat Mn1 and Mp1 exactly, since a single 1344 um device runs 11 mV weaker.
-XMsn0 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ unit of Mn1, 24 units carry the 4 uA stack at Mn1's density
+XMsn0 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ unit of Mn1, 24 units carry the stack at Mn1's density
 XMsn1 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
 XMsn2 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
 XMsn3 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
@@ -123,13 +123,13 @@ XMpgc IP CP E4 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160
 * sources float on XR, where the two idle currents balance exactly as the main stage's
 * do at zero input. Tying XR to X instead would push the followers' unequal DIBL, about
 * 20 nA, into X as an input offset.
-XMtnr GNS PB VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 uA, a quarter of Mq2
-XMtnrc GNR CQ GNS VDDA sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode, Mq2's drain voltage
-XMtcr BSS PB VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same, into the sink diode
-XMtcrc BSR CQ BSS VDDA sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode
+XMtnr GNS PB VDDA VDDA sg13_hv_pmos w=3.43u l=2u as=1.166p ad=1.166p ps=7.54u pd=7.54u $ 1 uA, 2 % under a quarter of Mq2 to match the stack's density
+XMtnrc GNR CQ GNS VDDA sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u $ cascode, Mq2's drain voltage
+XMtcr BSS PB VDDA VDDA sg13_hv_pmos w=3.43u l=2u as=1.166p ad=1.166p ps=7.54u pd=7.54u $ same, into the sink diode
+XMtcrc BSR CQ BSS VDDA sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u $ cascode
 XMbdr BSR BSR VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sink diode, long against the drain voltage
 XMbpr GPR BSR VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches the diode
-XMsnr0 GNR GNR X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ as Msn, 6 units at 1 uA
+XMsnr0 GNR GNR X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ as Msn, 6 units at the replica current
 XMsnr1 GNR GNR X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
 XMsnr2 GNR GNR X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
 XMsnr3 GNR GNR X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
