@@ -1,10 +1,12 @@
 # V-to-I conveyor and idle-floor loop
 
-vintar_vi holds X at VCM with a folded-cascode OTA and turns the input current into a push half (IN) and a pull half (IP) for the two squarer/divider loops. Its output is a translinear class-AB stage. Two diode-connected shifters sit on either side of the OTA output A, an nMOS one (GN above A) and a pMOS one (GP below A), each fed by 160 nA from a long pMOS source at the top and its matched nMOS copy at the bottom. The nMOS follower Mn1 (gate GN) pushes into X and the pMOS follower Mp1 (gate GP) pulls from it, so GN - GP is the sum of two shifter gate-source voltages and Ip In = Iq^2 in weak inversion. Shifters and followers are the same devices (56u/0.7u nMOS, 196u/0.7u pMOS), so at zero signal A sits at X and each shifter runs at its follower's current density: Iq follows the shifter bias, apart from the followers' DIBL. The push copy goes to IN through one pMOS mirror, the pull copy to IP through an nMOS mirror and a pMOS mirror, as before.
+vintar_vi holds X at VCM with a folded-cascode OTA and turns the input current into a push half (IN) and a pull half (IP) for the two squarer/divider loops. Its output is a translinear class-AB stage. The nMOS follower Mn1 (gate GN) pushes into X and the pMOS follower Mp1 (gate GP) pulls from it. The OTA's output branch is split between the two gates: the pMOS cascode of the output side feeds GN with a fixed 3.9 uA, the nMOS cascode sinks the signal from GP, and a diode stack between them carries the 3.9 uA at rest. The stack is 24 nMOS diodes from GN to its middle node M and 24 pMOS diodes from M to GP, each one the exact unit of its follower (56u/0.7u nMOS, 196u/0.7u pMOS), so GN - GP is the sum of two diode voltages at the followers' current density and Ip In = Iq^2 in weak inversion, with Iq = 3.9 uA / 24. The push copy goes to IN through one pMOS mirror, the pull copy to IP through an nMOS mirror and a pMOS mirror.
 
-Each pair shares its body: the two nMOS the substrate, the two pMOS n-wells X. As A moves away from X by VT ln(In/Iq), the nMOS shifter's body effect is then matched by the pMOS shifter's, and the product holds to a few percent. A 5.4 pF capacitor from A to each gate carries the OTA's swing to the followers at once, because a 160 nA shifter turns its follower on far too slowly for 2 MHz (doc/failures.md, "Crossover of the weak-inversion followers"); the diodes only restore the mean.
+The split removes the bias-limited turn-on of the earlier cut (doc/failures.md, "Crossover of the weak-inversion followers"). When the nMOS cascode pulls GP down, the stack conducts harder and draws GN after it. When it lets go, GN rises on the 3.9 uA and the stack current falls only to GP's share of it. Neither gate waits on a bias of the order of Iq, so the followers cannot be pumped off. No capacitor is needed on the gates, since the stack's own capacitance sets the loop's dominant pole.
 
-The floor 2 Iq^2/Iden that the main loops add at every input is taken out again. A zero-signal replica of the output stage, the same eight devices and bias sources, gives its idle currents through copies of the same kind as IPR and INR. The replica's shifters meet on X, and its followers float on a node of their own (XR), where the two idle currents balance as the main stage's do at zero input. vintar_sqfloor sums IPR and INR in a Q1-Q2 stack of two npn13G2 units each and divides by IDENF in a Q3-Q4 pair of one unit each, so its output is ((IPR + INR)/2)^2/IDENF. IDENF is a sink of the averager's Iden mirror with two fingers of 16.5 um against the four 16 um fingers of each Iden sink, which makes the output 0.97 x 2 Iq^2/Iden, and a 4u/4u pMOS mirror sources it into ISQ. The 3 % keeps the floor loop below the main loops' floor at zero input. An unequal IPR and INR lower it further, by (IPR - INR)^2/(4 IDENF).
+Each pair shares its body: the two nMOS the substrate, the two pMOS the n-well on M. Because M follows the gates, M - X moves by VT ln(In/Iq) with the signal, and with a shared body that movement cancels between the pairs. The pMOS gate-to-well charge stays inside the stack instead of loading X. Mp1's source rises above its well by VT ln(Ip/Iq), about 0.15 V at the full-scale pull, which is well below the junction's turn-on.
+
+The floor 2 Iq^2/Iden that the main loops add at every input is taken out again. A zero-signal replica of the output stage gives its idle currents through copies of the same kind as IPR and INR. Its stack is split in two halves of 6 units each, fed with a quarter of the main stack current from cascoded copies of the same kind as the main stack's source. The two halves meet on X, and the replica's followers float on a node of their own (XR), where the two idle currents balance as the main stage's do at zero input. The replica's sources are 2 % under a quarter of the main source, which brings the two densities within 0.1 % of each other at tt. vintar_sqfloor sums IPR and INR in a Q1-Q2 stack of two npn13G2 units each and divides by IDENF in a Q3-Q4 pair of one unit each, so its output is ((IPR + INR)/2)^2/IDENF. IDENF is a sink of the averager's Iden mirror with two fingers of 16.5 um against the four 16 um fingers of each Iden sink, which makes the output 0.97 x 2 Iq^2/Iden, and a 4u/4u pMOS mirror sources it into ISQ. The 3 % keeps the floor loop below the main loops' floor at zero input. An unequal IPR and INR lower it further, by (IPR - INR)^2/(4 IDENF).
 
 ## Ports
 
@@ -20,41 +22,67 @@ vintar_sqfloor's ports are VDDA, VSSA, IPR, INR, IDENF, ISQ, VQH, VQL and V1. It
 
 ## Figures
 
-The DC figures come from the vi_dc bench, which drives vintar_vi from the real reference into the core (vintar_sqdiv extracted, vintar_sqaux and vintar_sqfloor as schematics), with the core's rails built as the core bench builds them, Iden and IDENF held by sinks and ISQ on 0.9 V. Run it with `signoff sim signoff/vintar.toml vi_dc --corner CORNER --samples 0 --out build/signoff/vidc2_CORNER`.
+The DC figures come from the vi_dc bench, which drives vintar_vi from the real reference into the core (vintar_sqdiv extracted, vintar_sqaux and vintar_sqfloor as schematics), with the core's rails built as the core bench builds them, Iden and IDENF held by sinks and ISQ on 0.9 V. Run it with `signoff sim signoff/vintar.toml vi_dc --corner CORNER --samples 0 --out build/signoff/vidc_a24_CORNER`.
 
 | figure | tt | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
-| Iq, VIN at VCM (iq_na) | 167.1 nA | 105.0 nA | 273.3 nA | 100 to 300 nA |
-| mean of Ip In over a 25 mV rms sine against Iq^2 (prodlaw_err_pct) | -2.51 % | -4.13 % | -1.08 % | within 5 % |
-| floor left at zero input, Iden at the 25 mV rms value (floor_res_25mv_pct) | +0.105 % | -0.007 % | +0.499 % | within 0.2 %, tt |
-| the same at the 200 mV rms value (floor_res_200mv_pct) | +0.0020 % | +0.0002 % | +0.0052 % | within 0.05 % |
-| whole DC error over a 25 mV rms sine, for the record | +0.185 % | +0.038 % | +0.594 % | none |
-| the same at 200 mV rms | +0.148 % | +0.117 % | +0.203 % | none |
+| Iq, VIN at VCM (iq_na) | 174.9 nA | 113.1 nA | 279.3 nA | 100 to 300 nA |
+| mean of Ip In over a 25 mV rms sine against Iq^2 (prodlaw_err_pct) | -2.43 % | -4.14 % | -1.08 % | within 5 % |
+| floor left at zero input, Iden at the 25 mV rms value (floor_res_25mv_pct) | +0.070 % | +0.046 % | +0.344 % | within 0.2 %, tt |
+| the same at the 200 mV rms value (floor_res_200mv_pct) | +0.0014 % | +0.0011 % | +0.0029 % | within 0.05 % |
+| whole DC error over a 25 mV rms sine, for the record | +0.172 % | +0.093 % | +0.417 % | none |
+| the same at 200 mV rms | +0.167 % | +0.133 % | +0.223 % | none |
 
-Residuals are shares of reading, half the share of mean square. The inversion coefficient at Iq, estimated from the specific current of a gm/Id sweep of 10u/0.5u devices at each corner, is 0.0046 (nMOS) and 0.0052 (pMOS) at tt, 0.0055 and 0.0055 at slow_cold, and 0.0043 and 0.0049 at fast_hot.
+Residuals are shares of reading, half the share of mean square. The followers are unchanged from the earlier cut, so their inversion coefficient at Iq scales with Iq from the earlier gm/Id estimate (specific current of 10u/0.5u devices at each corner): about 0.0048 (nMOS) and 0.0054 (pMOS) at tt, 0.0059 and 0.0059 at slow_cold, and 0.0045 and 0.0051 at fast_hot.
 
-The loop, from the loops bench (`signoff sim signoff/vintar.toml loops --corner CORNER --samples 0 --out build/signoff/loops2_CORNER`, extracted core):
+The loop, from the loops bench (`signoff sim signoff/vintar.toml loops --corner CORNER --samples 0 --out build/signoff/loops_a24_CORNER`, extracted core):
 
-| corner | least phase margin (at +40 uA) | unity-gain frequency at 0, +/-3 uA, +/-40 uA |
+| corner | least phase margin | unity-gain frequency at 0, +3 and -3 uA, +40 and -40 uA |
 | --- | --- | --- |
-| tt | 57.4 deg | 39, 34 and 37, 53 and 44 MHz |
-| slow_cold | 56.2 deg | 43, 37 and 40, 56 and 47 MHz |
-| fast_hot | 59.5 deg | 33, 29 and 31, 45 and 37 MHz |
+| tt | 67.5 deg (at -3 uA) | 3.9, 14.7 and 10.3, 26.2 and 14.4 MHz |
+| slow_cold | 66.5 deg (at -3 uA) | 4.5, 15.9 and 11.2, 27.0 and 15.2 MHz |
+| fast_hot | 68.4 deg (at -40 uA) | 2.7, 11.8 and 8.3, 22.4 and 12.4 MHz |
 
-The 50 MHz aim is met only at +40 uA at tt and slow_cold.
+The stability row is met with room, but the 50 MHz aim is missed at every point. The 24-unit stack loads the gates with several picofarads, where the earlier cut had about 0.3 pF of compensation.
+
+## Sine readings
+
+The whole macro (sine bench, extracted core) with this conveyor reads as follows. Every reading settled, with less than 0.035 % between its last two windows.
+
+| reading | command | error |
+| --- | --- | --- |
+| 200 mV rms, 2 MHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/vi2b_s2m_tt` | -0.40 % |
+| 25 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.025 --out build/signoff/vi2b_s25_tt` | -1.01 % |
+| 200 mV rms, 2 MHz, fast_hot | `signoff sim signoff/vintar.toml sine --corner fast_hot --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/vi2b_s2m_fh` | -1.97 % |
+| 200 mV rms, 2 MHz, slow_cold | `signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/vi2b_s2m_sc` | -1.38 % |
+
+The product conveyor with 2 uA source-follower shifters reads -0.69 % and -2.51 % at the two tt points. Note that the fast_hot reading has only 0.03 % of margin against 2 %.
+
+## Where the transient loss goes
+
+A deck of the conveyor alone into the core (build/vi2/tran.sp, not committed) separates the conveyor's part from the core's. It drives vintar_vi from the real reference into the extracted core with its leakage return and the floor loop, builds the core's rails as vi_dc does, and holds Iden at the input's rms. After six periods it prints the rms of Ip - In over the last two against (VIN - VCM)/R, with R taken from a DC point at the input's rms. It also prints the least current of the larger half over those periods, which falls to a few nA when both followers are off. The core squares each half on its own, so the mean of 2 Ip In adds to the reading, and the deck prints that overlap beyond the static 2 Iq^2 as well. The sum of the delivered error and the overlap (net) is the conveyor's share of the macro's error, and at tt it came within 0.1 % of the macro's reading. Run it from build/vi2 with `VI=NETLIST ./run.sh CORNER FIN ARMS TAG`, where NETLIST defaults to ip/vintar_vi.spice and the variants are kept in build/vi2/var.
+
+Each attempt is one change against the row above it. The figures are delivered error and net, in percent of reading.
+
+| attempt | change | mechanism tested | 25 mV rms, 500 kHz, tt | 200 mV rms, 2 MHz, tt | 2 MHz, fast_hot | least larger half, 2 MHz, tt |
+| --- | --- | --- | --- | --- | --- | --- |
+| 0 | product conveyor, 2 uA source-follower shifters (var/main.spice, with the floor loop left out) | reference | not run | -2.04, -0.66 | -5.14, -1.83 | 264 nA |
+| 1 | translinear cut with 160 nA diode shifters and 5.4 pF from A to the gates (var/cut0.spice) | turn-on limited by the shifter bias | -4.28, -2.54 | -5.01, -3.32 | not run | 241 nA |
+| 2 | output branch split across a 24-unit stack at 4.4 uA, n-wells on M | turn-on by the OTA's own current | -2.05, not printed | -1.66, +0.09 | -5.02, -1.28 | 297 nA |
+| 3 | pMOS mirror on top of the OTA, so that GN is also driven by signal | upward slew of the gates on 4 uA | not run | -2.00, -0.17 | not run | 286 nA |
+| 4 | as 3, 12 units at 1.9 uA (var/sym12.spice) | gate capacitance | not run | -1.91, -0.09 | not run | 296 nA |
+| 5 | as 2, 12 units at 2.0 uA (var/a12.spice) | gate capacitance with the fixed top | not run | not run | -5.05, -1.46 | not run |
+| 6 | as 2, 24 units at 3.9 uA (built) | Iq inside the window at fast_hot | -2.47, -0.18 | -2.11, -0.39 | -4.87, -1.16 | 292 nA |
+
+The commands were `VI=../../var/main.spice TRAN=tran_main.sp ./run.sh tt 2meg 0.2 m_2m_tt` (row 0, and fast_hot), `VI=../../var/cut0.spice ./run.sh tt 500k 0.025 c0_25` and `... tt 2meg 0.2 c0_2m` (row 1), `./run.sh tt 2meg 0.2 f_2m`, `./run.sh fast_hot 2meg 0.2 f_2m_fh` and `./run.sh tt 500k 0.025 f_25` (row 6), and the same with the variant of each row. At 2 MHz slow_cold, row 6 delivers -3.14 % with a net of -1.75 % (`./run.sh slow_cold 2meg 0.2 f_2m_sc`).
+
+The split turned the 25 mV loss from -2.5 % to -0.2 % of net and took the 2 MHz net from -3.3 % to near zero. The least current of the larger half stays at 240 to 300 nA in every row, so the deck alone does not show the collapse that the macro showed with the earlier cut, which starts with the input present while the supplies ramp. Neither symmetric drive (row 3) nor half the gate capacitance (rows 4 and 5) moved the 2 MHz figures by more than 0.3 %, although X still swings by 60 to 110 mV peak to peak at 2 MHz.
+
+Ammeters on the followers' drains (a variant of row 6 with a deck that also prints the followers' own figures, `TRAN=tran_fol.sp VI=../../var/amm.spice ./run.sh CORNER 2meg 0.2 TAG`) show where the rest goes. At 2 MHz the followers themselves deliver -0.47 % with +0.38 % of overlap at tt, and -0.18 % with +0.36 % at fast_hot. The copy mirrors, which restart from Iq^2/Ipeak every half-cycle, add -1.65 % and +1.35 % at tt and -4.7 % and +3.35 % at fast_hot. The remaining conveyor loss is therefore in the copies (the product conveyor has the same ones), and a faster copy within the mismatch budget of the copies is the next lever for the fast_hot reading.
 
 ## Choice of Iq
 
-Iq was chosen by the corner window, not by a sweep of sine readings. The follower-to-shifter ratio and the reference together move Iq by 2.6 over the corners at l = 0.7 um, so the window of 100 to 300 nA leaves about 5 % at each end, and at l = 1 um the gates were too slow (doc/failures.md). The sweep of the 25 mV and 2 MHz readings against Iq was not run. The readings at tt with the chosen Iq, from the whole macro (extracted core), are these:
-
-| reading, tt | with the floor loop | without it |
-| --- | --- | --- |
-| 25 mV rms, 500 kHz (`signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.025 --out build/signoff/sine25b_tt`) | about -7.0 %, still rising 0.15 % every 2 us at its last window, so no figure | about -4.2 %, still rising 0.06 % a microsecond, so no figure |
-| 200 mV rms, 2 MHz (`... --at fin=2e6 --at arms=0.2 --out build/signoff/sine2m_tt`) | about -17.5 %, swinging by 1.9 % between its windows, so no figure | not run |
-
-The reading without the floor loop runs the same command on a copy of the project whose vintar_top leaves out the Xfloor line.
-
-A transient of the conveyor into the core and the floor loop alone (a deck in build/, extracted core, Iden held at the input's rms, tt) shows where the 25 mV reading goes. The conveyor delivers 0.962 uA rms of the 1.011 uA rms that it delivers at DC, so the crossover at 500 kHz costs about 5 % of reading, while the core and floor loop read -0.43 % against the current actually delivered. At 200 mV rms and 2 MHz it delivers 7.64 uA rms against 7.90 uA for the previous conveyor, and the core and floor loop read +0.82 % against it. The whole macro at 2 MHz reads far lower than that and does not settle, so the conveyor still loses its idle currents there for part of the time (doc/failures.md, "2 MHz reading of the whole macro"). The difference between the two 25 mV readings, 2.8 %, is the floor that the loop removes (2 Iq^2/Iden is 5.6 % of the mean square at tt).
+Iq is set by the stack current and the 24 units, and the corner window sets it. With the stack at 4.4 uA the macro read +0.07 % (2 MHz), -0.90 % (25 mV) at tt, -2.11 % at 2 MHz fast_hot and -0.35 % at slow_cold, but Iq was 199 nA at tt and 318 nA at fast_hot, outside the window. At 3.9 uA, Iq spans 113 to 279 nA, a ratio of 2.47 against the 3.0 that the window leaves. The sweep of the 25 mV and 2 MHz readings against Iq was not run.
 
 ## Start-up
 
