@@ -119,7 +119,7 @@ XMpfc FP CP E3 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160
 XMpg E4 FP VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ mirror
 XMpgc IP CP E4 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ cascode
 
-* zero-signal replica of the output stage. Its shifters meet on X, and its followers'
+* zero-signal replica of the output stage. Its stack halves meet on X, and its followers'
 * sources float on XR, where the two idle currents balance exactly as the main stage's
 * do at zero input. Tying XR to X instead would push the followers' unequal DIBL, about
 * 20 nA, into X as an input offset.

@@ -69,7 +69,7 @@ Each attempt is one change against the row above it. The figures are delivered e
 | 0 | product conveyor, 2 uA source-follower shifters (var/main.spice, with the floor loop left out) | reference | not run | -2.04, -0.66 | -5.14, -1.83 | 264 nA |
 | 1 | translinear cut with 160 nA diode shifters and 5.4 pF from A to the gates (var/cut0.spice) | turn-on limited by the shifter bias | -4.28, -2.54 | -5.01, -3.32 | not run | 241 nA |
 | 2 | output branch split across a 24-unit stack at 4.4 uA, n-wells on M | turn-on by the OTA's own current | -2.05, not printed | -1.66, +0.09 | -5.02, -1.28 | 297 nA |
-| 3 | pMOS mirror on top of the OTA, so that GN is also driven by signal | upward slew of the gates on 4 uA | not run | -2.00, -0.17 | not run | 286 nA |
+| 3 | pMOS mirror on top of the OTA, so that GN is also driven by signal (stack at 3.7 uA, Iq 167 nA) | upward slew of the gates on 4 uA | not run | -2.00, -0.17 | not run | 286 nA |
 | 4 | as 3, 12 units at 1.9 uA (var/sym12.spice) | gate capacitance | not run | -1.91, -0.09 | not run | 296 nA |
 | 5 | as 2, 12 units at 2.0 uA (var/a12.spice) | gate capacitance with the fixed top | not run | not run | -5.05, -1.46 | not run |
 | 6 | as 2, 24 units at 3.9 uA (built) | Iq inside the window at fast_hot | -2.47, -0.18 | -2.11, -0.39 | -4.87, -1.16 | 292 nA |

@@ -398,10 +398,10 @@ The first split output drew its stack as one 1344u/0.7u nMOS and one 4704u/0.7u 
 With the stack at 4.45 uA, Iq read 199 nA at tt, 129 nA at slow_cold and 318 nA at fast_hot (vi_dc at each corner), above the 300 nA limit. The stack's source is a copy of the reference's 2 uA diode, so the whole spread follows the reference and the followers' DIBL, as before. The source is now 14u/2u (3.9 uA), with the replica's sources scaled to match and Mk2 trimmed for zero offset at X: Iq reads 175, 113 and 279 nA. Status: mended. The 2 MHz reading at fast_hot went from -2.11 % to -1.97 % with it.
 
 ## Symmetric drive of the follower gates
-With the fixed pMOS source on GN, the gates rise on only the stack current. A pMOS cascode mirror on top of the OTA, with fixed nMOS sinks at the bottom, drives GN with Mk1 - I(M1) and GP with Mk2 - I(M2), so both gates move on signal current in both directions. On the conveyor deck in build/ (2 MHz, 200 mV rms, tt, doc/conveyor.md) the delivered error went from -1.66 % to -2.00 % with 24 units and -1.91 % with 12 units, no better. The stack current is then the difference between the bottom sinks and half the tail, and Iq spread from 88 nA (slow_cold) to 387 nA (fast_hot) with 12 units (vi_dc). The fixed source is kept. Status: not kept, the gates' upward slew is not what limits the 2 MHz reading.
+With the fixed pMOS source on GN, the gates rise on only the stack current. A pMOS cascode mirror on top of the OTA, with fixed nMOS sinks at the bottom, drives GN with Mk1 - I(M1) and GP with Mk2 - I(M2), so both gates move on signal current in both directions. On the conveyor deck in build/ (2 MHz, 200 mV rms, tt, doc/conveyor.md) the delivered error went from -1.66 % to -2.00 % with 24 units (the stack at 3.7 uA and Iq at 167 nA, against 4.45 uA and 199 nA before) and -1.91 % with 12 units, no better. The stack current is then the difference between the bottom sinks and half the tail, and Iq spread from 88 nA (slow_cold) to 387 nA (fast_hot) with 12 units (vi_dc). The fixed source is kept. Status: not kept, the gates' upward slew is not what limits the 2 MHz reading.
 
 ## Loop bandwidth of the split output
-The 24-unit stack loads the follower gates with several picofarads, and the conveyor's loop now crosses unity at 3 to 5 MHz at zero input and at 8 to 27 MHz at 3 and 40 uA (loops bench, every corner), against the 50 MHz aim and the 22 to 56 MHz of the earlier cut. The phase margin is 66 to 94 degrees. With 12 units the sine figures did not change by more than 0.3 %, so the bandwidth is not what sets them today. Status: open against the architecture's 50 MHz aim.
+The 24-unit stack loads the follower gates with several picofarads, and the conveyor's loop now crosses unity at 3 to 5 MHz at zero input and at 8 to 27 MHz at 3 and 40 uA (loops bench, every corner), against the 50 MHz aim and the 29 to 56 MHz of the earlier cut. The phase margin is 66 to 94 degrees. With 12 units the sine figures did not change by more than 0.3 %, so the bandwidth is not what sets them today. Status: open against the architecture's 50 MHz aim.
 
 ## 2 MHz reading of the whole macro, continued
 With the split output branch the sine bench reads -0.40 % at 200 mV rms, 2 MHz, and -1.01 % at 25 mV rms, 500 kHz (tt), -1.97 % at 2 MHz fast_hot and -1.38 % at 2 MHz slow_cold, all settled (doc/conveyor.md, Sine readings, for the commands). The conveyor deck puts the rest of the conveyor's loss in the copy mirrors, which restart from Iq^2/Ipeak each half-cycle: at fast_hot the followers deliver -0.18 % and the copies add -4.7 %, largely returned as overlap of Ip and In. Status: mended at every target, with 0.03 % of margin at fast_hot. A faster copy within the copies' mismatch budget is open.
