@@ -53,6 +53,8 @@ The whole macro (sine bench, extracted core) with this conveyor reads as follows
 | --- | --- | --- |
 | 200 mV rms, 2 MHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/vi2b_s2m_tt` | -0.40 % |
 | 25 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.025 --out build/signoff/vi2b_s25_tt` | -1.01 % |
+| 50 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.05 --out build/signoff/vi2b_s50_tt` | -0.56 % |
+| 500 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.5 --out build/signoff/vi2b_s500_tt` | -0.06 % |
 | 200 mV rms, 2 MHz, fast_hot | `signoff sim signoff/vintar.toml sine --corner fast_hot --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/vi2b_s2m_fh` | -1.97 % |
 | 200 mV rms, 2 MHz, slow_cold | `signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/vi2b_s2m_sc` | -1.38 % |
 
@@ -86,4 +88,4 @@ Iq is set by the stack current and the 24 units, and the corner window sets it. 
 
 ## Start-up
 
-The startup bench wakes three macros from power-down at zero input, 25 mV rms and 500 mV rms (500 kHz), with ammeters on the main loops' and the floor loop's shares of ISQ, and prints floor_margin_na, the least of the main loops' current minus the floor loop's over the whole run (`signoff sim signoff/vintar.toml startup --corner tt --samples 0 --out build/signoff/st3_tt`). At tt it reads -1,250, -1,348 and -855 nA, so the floor_below_main row misses. All three macros start, and VOUT stays below 0.1 V in power-down (t_start_us 5.95 and 1.03 us, as before). The slow_cold and fast_hot runs and the wake-up bench with the floor loop were not run. The failure and its next step are in doc/failures.md, "Floor loop ahead of the main loops at wake-up".
+The startup bench wakes three macros from power-down at zero input, 25 mV rms and 500 mV rms (500 kHz), with ammeters on the main loops' and the floor loop's shares of ISQ, and prints floor_margin_na, the least of the main loops' current minus the floor loop's over the whole run (`signoff sim signoff/vintar.toml startup --corner tt --samples 0 --out build/signoff/vi2b_st_tt`). With the split output it reads -1,057, -984 and -341 nA at tt (-1,250, -1,348 and -855 nA with the earlier cut), so the floor_below_main row still misses. All three macros start, and VOUT stays below 0.03 V in power-down (t_start_us 1.03 and 5.95 us, as before). The slow_cold and fast_hot runs and the wake-up bench were not run with this conveyor. The failure and its next step are in doc/failures.md, "Floor loop ahead of the main loops at wake-up".
