@@ -351,3 +351,23 @@ With the 2 uA tail of "Join at full scale at slow_cold, continued" and the redra
 | 1 uA | wave, crest factor 3 read at 34 us, fast_hot | -0.081 %, not settled | none |
 
 The tail is 1 uA: it removes the join's dip at slow_cold as far as a 36 us wait for square and triangle at every corner, and keeps every sine point settled. The crest-factor-3 shape reads 64 us after the release, as with 2 uA. Status: mended for the square and triangle; the crest-factor-3 shape's longer wait is open against the CPU budget.
+
+## Crest-factor-3 reading at fast_hot
+crest3_vs_sine read -3.98 % at fast_hot against 1.5 % (copy of `signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3` with ammeters between the blocks, extracted core), and -1.37 % at tt. The averager and buffer read the shape 0.33 % above its sine on an ideal squarer/divider (benches/crest_avg.sp), and the sine reading sits 0.23 % above that of a perfect front end, so neither is the cause. Two mechanisms share the loss, in percent of mean square of the shape against the sine (doc/crest.md):
+
+| mechanism | fast_hot | tt |
+| --- | --- | --- |
+| the conveyor turns the push follower on about 17 ns after each pulse's edge | -4.97 % | -2.60 % |
+| the triode Iden sink of the idle loop kicks NDN by 15 mV when node C rises at the pulse | -4.70 % | -0.86 % |
+| conveyor floor, core and averager together | +1.70 % | +0.71 % |
+
+Diagnostics on copies of the wave deck at fast_hot, none of them in the product:
+
+| attempt | change | result |
+| --- | --- | --- |
+| 1 | 1 nF from NDN to VSSA | the reading moved by -0.83 % between its last two windows, not settled, since the Iden mirror's pole fell far below the loop's crossover |
+| 2 | nMOS clamp (2u/0.5u from VDDA) on each node C, gate on an ideal 0.7 V | shape reading +0.43 % |
+| 3 | the same clamp, gate on 0.8 V | -2.96 % against its sine |
+| 4 | both sink gates driven from an ideal copy of NDN | -1.98 % against its sine |
+
+Cause: the conveyor's crossover at fast_hot, which is in vintar_vi, and the coupling of node C into the gate of the Iden sinks XMND, XMNP and XMNN, which the averager's other lines cannot reach. Attempt 4 shows that the row misses at fast_hot even with the sinks mended. Status: open. The conveyor needs its followers turned on faster through the crossover, and the sinks a held drain or a low-impedance gate.

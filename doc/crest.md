@@ -1,0 +1,75 @@
+# Crest-factor-3 reading
+
+The wave bench reads the crest-factor-3 pulse train (10 % duty at 500 kHz, 250 mV rms, 10 ns edges) and then a sine of equal rms, and the row crest3_vs_sine compares the two readings within 1.5 %. The row is met at tt (-1.37 %) and slow_cold (-1.30 %) but reads -3.98 % at fast_hot. This page traces that loss through the chain, one stage at a time, and gives the command or deck for every figure. Every figure comes from the schematic of each block with the extracted core (build/extracted/vintar_sqdiv_selft0.spice).
+
+## Method
+
+Each stage is compared with what a perfect stage would deliver from the same inputs. With a perfect front end the loop settles at VAVG^2 = a R_avg R_fb mean(Iin^2), so an error of x % in the mean square of any stage moves the reading by about x/2 %. The references are as follows.
+
+| stage | figure | reference |
+| --- | --- | --- |
+| conveyor | mean of (Ip - In)^2 | mean of Iin^2, with Iin = (VIN - VCM)/(R_in + 50 ohm) at the source |
+| conveyor floor | mean of 2 Ip In | part of Ip^2 + In^2 that is not signal |
+| core | mean of Isq | mean of Ip^2/Iden+ + In^2/Iden-, with the current of each sink at each instant |
+| Iden sinks | mean of Ip^2/Iden+ + In^2/Iden- | the same with Iden = VAVG/R_fb, the mean the conveyor of the averager sets |
+| averager | VAVG/mean(Isq), that is a R_avg | the sine's own figure |
+
+R_fb and a R_avg at the corner come from the averager deck below, which runs the same kit resistors and mirror. Each reading is also taken against the reading that a perfect front end would give with that averager, sqrt(a R_avg R_fb) Iin(rms).
+
+## Decks
+
+| deck | what is real | what is ideal | command |
+| --- | --- | --- | --- |
+| benches/crest_avg.sp | vintar_avg and vintar_buf with the 5 pF load | squarer/divider as a behavioural current Ip^2/Iden+ + In^2/Iden- into ISQ, each divided by the current of its own sink; node C, VQH and the return's diode at fixed levels; 2 uA bias currents | `benches/crest_run.sh benches/crest_avg.sp fast_hot` |
+| benches/crest_front.sp | vintar_ref, vintar_vi, the extracted core, vintar_sqaux | Iden sinks of 10 uA each, VQL at two thirds of VQH, ISQ on 0.9 V | `benches/crest_run.sh benches/crest_front.sp fast_hot` |
+| benches/crest_chain.py | the whole macro, as the wave bench runs it | nothing; zero-volt sources between vintar_vi, the core and vintar_avg read Ip, In, Isq and both Iden sinks, and `--buffer-sinks` or `--clamp V` add the diagnostics of rows 13 and 14 | `signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3 --out build/signoff/base_w3_fh`, then `python3 benches/crest_chain.py build/signoff/base_w3_fh/spec/wave/fast_hot_shape_3.0 build/crest/chain_fh` |
+
+You can rerun any row with the command on its deck's line. benches/crest_run.sh writes the corner's header above a deck, runs it in build/crest/ and prints its figures. benches/crest_chain.py copies a wave run that signoff has made, so its figures are those of the wave bench itself (-3.976 % at fast_hot and -1.373 % at tt).
+
+## Results
+
+Figures in percent of mean square unless marked rms. The last column is the shape's figure less the sine's, so a negative entry lowers crest3_vs_sine.
+
+| row | mechanism tested | corner | shape | sine | shape less sine |
+| --- | --- | --- | --- | --- | --- |
+| 1 | whole macro, each reading against a perfect front end with the same averager (rms) | fast_hot | -4.08 % | +0.23 % | -3.98 % rms |
+| 1 | | tt | -1.39 % | +0.12 % | -1.37 % rms |
+| 2 | settling: drift of the reading between its last two windows | fast_hot | -0.017 % | | |
+| 2 | | tt | -0.015 % | | |
+| 3 | averager and buffer on the ideal squarer/divider, shape against its sine (rms) | fast_hot | | | +0.33 % rms |
+| 3 | | tt | | | +0.17 % rms |
+| 4 | conveyor and core on ideal sinks: (Ip - In)^2 of the conveyor | fast_hot | -6.65 % | -1.67 % | -4.98 % |
+| 4 | | tt | -3.42 % | -0.81 % | -2.61 % |
+| 5 | same deck: conveyor floor 2 Ip In | fast_hot | +2.42 % | +1.39 % | +1.03 % |
+| 5 | | tt | +1.12 % | +0.71 % | +0.41 % |
+| 6 | same deck: core against its own inputs | fast_hot | +0.11 % | +0.66 % | -0.55 % |
+| 6 | | tt | +0.07 % | +0.45 % | -0.38 % |
+| 7 | same deck: Isq Iden against Iin^2, the front end alone (rms) | fast_hot | | | -2.27 % rms |
+| 7 | | tt | | | -1.30 % rms |
+| 8 | whole macro: conveyor (Ip - In)^2 | fast_hot | -6.94 % | -1.97 % | -4.97 % |
+| 8 | | tt | -3.45 % | -0.85 % | -2.60 % |
+| 9 | whole macro: conveyor floor | fast_hot | +2.38 % | +1.40 % | +0.98 % |
+| 9 | | tt | +1.10 % | +0.71 % | +0.39 % |
+| 10 | whole macro: core against its own inputs | fast_hot | +0.44 % | +0.39 % | +0.05 % |
+| 10 | | tt | +0.37 % | +0.30 % | +0.07 % |
+| 11 | whole macro: Iden sinks against VAVG/R_fb | fast_hot | -4.01 % | +0.69 % | -4.70 % |
+| 11 | | tt | -0.75 % | +0.11 % | -0.86 % |
+| 12 | whole macro: averager a R_avg (from row 3) | fast_hot | | | +0.67 % |
+| 12 | | tt | | | +0.25 % |
+| 13 | whole macro with the gates of the two Iden sinks driven by an ideal copy of NDN (rms) | fast_hot | +1.85 % | -0.23 % | -1.98 % rms |
+| 14 | whole macro with a clamp on each node C: an nMOS follower of 2u/0.5u from VDDA, gate on an ideal 0.8 V (rms) | fast_hot | +0.99 % | -0.08 % | -2.96 % rms |
+| 15 | whole macro with 1 nF from NDN to VSSA | fast_hot | not settled, -0.83 % between windows | | |
+
+Rows 8 to 12 add up to -7.97 % of mean square at fast_hot and -2.75 % at tt, which is -4.07 % and -1.38 % of reading against the -3.98 % and -1.37 % that the bench prints. Rows 13 to 15 are readings against row 1's. Rows 13 and 14 come from benches/crest_chain.py with `--buffer-sinks` and `--clamp 0.8`, and for row 15 the capacitor was added by hand to the copy's cells.spice. The ideal source and the 1 nF capacitor are diagnostics only.
+
+## Where the loss comes from
+
+Two mechanisms account for the loss at fast_hot, in about equal parts. Neither lies in the averager's signal path, which reads the shape 0.33 % high on an ideal squarer/divider (row 3), nor in the sine reading, which sits within 0.25 % of a perfect front end (row 1), nor in settling (row 2).
+
+The conveyor turns each pulse on late. In the saved waveform of benches/crest_front.sp at fast_hot (front_wave.txt), the delivered current Ip - In stays on the pull side at -2.2 uA for about 17 ns after the input has risen to 33 uA, while X swings by +197 mV. The first 30 ns of each pulse lose 6.7 % of the period's mean square, and the 15 ns tail after the fall returns 1.8 %. The push follower has to be turned on from its idle current through the crossover of the class-AB output, and the OTA needs that long to slew its gates at fast_hot. This is the loss of row 4, about -2.5 % of reading on its own, so the row cannot be met at fast_hot while it stays, whatever the averager does.
+
+The Iden sinks couple each pulse into their shared gate. Between pulses node C of the positive loop falls to 0.105 V, where its sink (XMNP, 64u/16u) is deep in triode. At the start of each pulse node C rises to 0.55 V within about 5 ns, and the gate-drain capacitance of the triode sink kicks NDN up by 15 mV, after which NDN relaxes over about 70 ns through the diode XMND. Both sinks then draw up to 10 % more than Iden over the top of the pulse (11.7 uA at 30 ns, 11.1 uA at 100 ns, against 10.6 uA), so the core divides by too much exactly when Ip is 33 uA. Row 11 gives -4.7 % of mean square for this at fast_hot and -0.9 % at tt, and row 13 removes most of it by driving the sink gates from an ideal copy of NDN. On the sine the same count gives +0.69 %, so the sine reading is not lowered by it. A clamp that holds node C higher between pulses (row 14) recovers only a third of it, and 1 nF on NDN slows the Iden mirror so far that the reading no longer settles (row 15).
+
+## Status
+
+The loss at fast_hot lies in the conveyor (vintar_vi) and in the Iden sinks XMND, XMNP and XMNN of vintar_avg, which are both outside the averager's signal path. With the sinks' coupling removed ideally, the row still reads -1.98 % at fast_hot (row 13), so it cannot be met by a change to the averager or the buffer. The averager and buffer, the post-filter, the fast-settle follower and the join are not the cause. No circuit change was made. The conveyor needs a faster turn-on of its push and pull followers through the crossover (about 17 ns now at fast_hot, against the 3.2 ns front-end time constant that the architecture's Budgets allow for 0.72 %). The sinks need their drains held, for example by an nMOS cascode on each sink, or a separate gate node for each sink, so that node C's swing does not reach NDN.
