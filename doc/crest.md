@@ -9,12 +9,12 @@ Each stage is compared with what a perfect stage would deliver from the same inp
 | stage | figure | reference |
 | --- | --- | --- |
 | conveyor | mean of (Ip - In)^2 | mean of Iin^2, with Iin = (VIN - VCM)/(R_in + 50 ohm) at the source |
-| conveyor floor | mean of 2 Ip In | part of Ip^2 + In^2 that is not signal |
+| conveyor floor | mean of 2 Ip In, the part of Ip^2 + In^2 that is not signal | mean of Iin^2 |
 | core | mean of Isq | mean of Ip^2/Iden+ + In^2/Iden-, with the current of each sink at each instant |
 | Iden sinks | mean of Ip^2/Iden+ + In^2/Iden- | the same with Iden = VAVG/R_fb, the mean the conveyor of the averager sets |
 | averager | VAVG/mean(Isq), that is a R_avg | the sine's own figure |
 
-R_fb and a R_avg at the corner come from the averager deck below, which runs the same kit resistors and mirror. Each reading is also taken against the reading that a perfect front end would give with that averager, sqrt(a R_avg R_fb) Iin(rms).
+R_fb and a R_avg at the corner come from the averager deck below, which runs the same kit resistors and mirror, and R_in is taken as R_fb/2 (four of its eight units) in the whole-macro rows; benches/crest_front.sp measures its own four units instead. Each reading is also taken against the reading that a perfect front end would give with that averager, sqrt(a R_avg R_fb) Iin(rms).
 
 ## Decks
 
@@ -34,8 +34,8 @@ Figures in percent of mean square unless marked rms. The last column is the shap
 | --- | --- | --- | --- | --- | --- |
 | 1 | whole macro, each reading against a perfect front end with the same averager (rms) | fast_hot | -4.08 % | +0.23 % | -3.98 % rms |
 | 1 | | tt | -1.39 % | +0.12 % | -1.37 % rms |
-| 2 | settling: drift of the reading between its last two windows | fast_hot | -0.017 % | | |
-| 2 | | tt | -0.015 % | | |
+| 2 | settling: drift of the reading between its last two windows (rms) | fast_hot | -0.017 % | +0.003 % | |
+| 2 | | tt | -0.015 % | +0.010 % | |
 | 3 | averager and buffer on the ideal squarer/divider, shape against its sine (rms) | fast_hot | | | +0.33 % rms |
 | 3 | | tt | | | +0.17 % rms |
 | 4 | conveyor and core on ideal sinks: (Ip - In)^2 of the conveyor | fast_hot | -6.65 % | -1.67 % | -4.98 % |
@@ -64,12 +64,12 @@ Rows 8 to 12 add up to -7.97 % of mean square at fast_hot and -2.75 % at tt, whi
 
 ## Where the loss comes from
 
-Two mechanisms account for the loss at fast_hot, in about equal parts. Neither lies in the averager's signal path, which reads the shape 0.33 % high on an ideal squarer/divider (row 3), nor in the sine reading, which sits within 0.25 % of a perfect front end (row 1), nor in settling (row 2).
+Two mechanisms account for the loss at fast_hot, in about equal parts. Neither lies in the averager's signal path, which reads the shape 0.33 % high on an ideal squarer/divider (row 3), nor in the sine reading, which sits within 0.25 % of a perfect front end (row 1), nor in settling (row 2): the shape still relaxes with tau/2 of about 20 us, so about 0.07 % of it is left at its window.
 
-The conveyor turns each pulse on late. In the saved waveform of benches/crest_front.sp at fast_hot (front_wave.txt), the delivered current Ip - In stays on the pull side at -2.2 uA for about 17 ns after the input has risen to 33 uA, while X swings by +197 mV. The first 30 ns of each pulse lose 6.7 % of the period's mean square, and the 15 ns tail after the fall returns 1.8 %. The push follower has to be turned on from its idle current through the crossover of the class-AB output, and the OTA needs that long to slew its gates at fast_hot. This is the loss of row 4, about -2.5 % of reading on its own, so the row cannot be met at fast_hot while it stays, whatever the averager does.
+The conveyor turns each pulse on late. In the waveform that benches/crest_front.sp saves (front_wave.txt), the delivered current Ip - In crosses half the pulse height 14.7 ns after the input does at fast_hot and 10.5 ns after it at tt, and X swings by up to 224 mV and 275 mV meanwhile. Over one period at fast_hot, the first 30 ns of the pulse lose 6.7 % of the mean square, the fall returns 1.8 % through its lagging tail, and the rest of the period loses 1.7 % (4.4 %, 1.6 % and 0.6 % at tt). The delay is that of the class-AB output turning its push follower on from the idle side, which the sine, crossing zero slowly, does not pay. This is the loss of row 4, about -2.5 % of reading on its own at fast_hot, so the row cannot be met there while it stays, whatever the averager does.
 
 The Iden sinks couple each pulse into their shared gate. Between pulses node C of the positive loop falls to 0.105 V, where its sink (XMNP, 64u/16u) is deep in triode. At the start of each pulse node C rises to 0.55 V within about 5 ns, and the gate-drain capacitance of the triode sink kicks NDN up by 15 mV, after which NDN relaxes over about 70 ns through the diode XMND. Both sinks then draw up to 10 % more than Iden over the top of the pulse (11.7 uA at 30 ns, 11.1 uA at 100 ns, against 10.6 uA), so the core divides by too much exactly when Ip is 33 uA. Row 11 gives -4.7 % of mean square for this at fast_hot and -0.9 % at tt, and row 13 removes most of it by driving the sink gates from an ideal copy of NDN. On the sine the same count gives +0.69 %, so the sine reading is not lowered by it. A clamp that holds node C higher between pulses (row 14) recovers only a third of it, and 1 nF on NDN slows the Iden mirror so far that the reading no longer settles (row 15).
 
 ## Status
 
-The loss at fast_hot lies in the conveyor (vintar_vi) and in the Iden sinks XMND, XMNP and XMNN of vintar_avg, which are both outside the averager's signal path. With the sinks' coupling removed ideally, the row still reads -1.98 % at fast_hot (row 13), so it cannot be met by a change to the averager or the buffer. The averager and buffer, the post-filter, the fast-settle follower and the join are not the cause. No circuit change was made. The conveyor needs a faster turn-on of its push and pull followers through the crossover (about 17 ns now at fast_hot, against the 3.2 ns front-end time constant that the architecture's Budgets allow for 0.72 %). The sinks need their drains held, for example by an nMOS cascode on each sink, or a separate gate node for each sink, so that node C's swing does not reach NDN.
+The loss at fast_hot lies in the conveyor (vintar_vi) and in the Iden sinks XMND, XMNP and XMNN of vintar_avg, which are both outside the averager's signal path. With the sinks' coupling removed ideally, the row still reads -1.98 % at fast_hot (row 13), so it cannot be met by a change to the averager or the buffer. The averager and buffer, the post-filter, the fast-settle follower and the join are not the cause. No circuit change was made. The conveyor needs a faster turn-on of its push and pull followers through the crossover (a delay of 14.7 ns now at fast_hot, against the 3.2 ns front-end time constant that the architecture's Budgets allow for 0.72 %). The sinks need a gate drive of low impedance, such as a follower on NDN (row 13 shows what an ideal one gives), or node C of the idle loop kept above the sink's saturation voltage, which the clamp of row 14 does only in part.

@@ -357,7 +357,7 @@ crest3_vs_sine read -3.98 % at fast_hot against 1.5 % (copy of `signoff sim sign
 
 | mechanism | fast_hot | tt |
 | --- | --- | --- |
-| the conveyor turns the push follower on about 17 ns after each pulse's edge | -4.97 % | -2.60 % |
+| the conveyor delivers each pulse 14.7 ns after its edge (10.5 ns at tt) | -4.97 % | -2.60 % |
 | the triode Iden sink of the idle loop kicks NDN by 15 mV when node C rises at the pulse | -4.70 % | -0.86 % |
 | conveyor floor, core and averager together | +1.70 % | +0.71 % |
 
@@ -370,4 +370,4 @@ Diagnostics on copies of the wave deck at fast_hot, none of them in the product:
 | 3 | the same clamp, gate on 0.8 V | -2.96 % against its sine |
 | 4 | both sink gates driven from an ideal copy of NDN | -1.98 % against its sine |
 
-Cause: the conveyor's crossover at fast_hot, which is in vintar_vi, and the coupling of node C into the gate of the Iden sinks XMND, XMNP and XMNN, which the averager's other lines cannot reach. Attempt 4 shows that the row misses at fast_hot even with the sinks mended. Status: open. The conveyor needs its followers turned on faster through the crossover, and the sinks a held drain or a low-impedance gate.
+Cause: the conveyor's crossover at fast_hot, which is in vintar_vi, and the coupling of node C into the gate of the Iden sinks XMND, XMNP and XMNN, which the averager's other lines cannot reach. Attempt 4 shows that the row misses at fast_hot even with the sinks mended. Status: open. The conveyor needs its followers turned on faster through the crossover, and the sinks a gate drive of low impedance.
