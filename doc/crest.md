@@ -64,7 +64,7 @@ Rows 8 to 12 add up to -7.97 % of mean square at fast_hot and -2.75 % at tt, whi
 
 ## Where the loss comes from
 
-Two mechanisms account for the loss at fast_hot, in about equal parts. Neither lies in the averager's signal path, which reads the shape 0.33 % high on an ideal squarer/divider (row 3), nor in the sine reading, which sits within 0.25 % of a perfect front end (row 1), nor in settling (row 2): the shape still relaxes with tau/2 of about 20 us, so about 0.07 % of it is left at its window.
+Two mechanisms account for the loss at fast_hot, in about equal parts. Neither lies in the averager's signal path, which reads the shape 0.33 % high on an ideal squarer/divider (row 3), nor in the sine reading, which sits within 0.25 % of a perfect front end (row 1), nor in settling (row 2). The shape still relaxes with tau/2 of about 20 us, so about 0.07 % of it is left at its window.
 
 The conveyor turns each pulse on late. In the waveform that benches/crest_front.sp saves (front_wave.txt), the delivered current Ip - In crosses half the pulse height 14.7 ns after the input does at fast_hot and 10.5 ns after it at tt, and X swings by up to 224 mV and 275 mV meanwhile. Over one period at fast_hot, the first 30 ns of the pulse lose 6.7 % of the mean square, the fall returns 1.8 % through its lagging tail, and the rest of the period loses 1.7 % (4.4 %, 1.6 % and 0.6 % at tt). The delay is that of the class-AB output turning its push follower on from the idle side, which the sine, crossing zero slowly, does not pay. This is the loss of row 4, about -2.5 % of reading on its own at fast_hot, so the row cannot be met there while it stays, whatever the averager does.
 
@@ -72,4 +72,4 @@ The Iden sinks couple each pulse into their shared gate. Between pulses node C o
 
 ## Status
 
-The loss at fast_hot lies in the conveyor (vintar_vi) and in the Iden sinks XMND, XMNP and XMNN of vintar_avg, which are both outside the averager's signal path. With the sinks' coupling removed ideally, the row still reads -1.98 % at fast_hot (row 13), so it cannot be met by a change to the averager or the buffer. The averager and buffer, the post-filter, the fast-settle follower and the join are not the cause. No circuit change was made. The conveyor needs a faster turn-on of its push and pull followers through the crossover (a delay of 14.7 ns now at fast_hot, against the 3.2 ns front-end time constant that the architecture's Budgets allow for 0.72 %). The sinks need a gate drive of low impedance, such as a follower on NDN (row 13 shows what an ideal one gives), or node C of the idle loop kept above the sink's saturation voltage, which the clamp of row 14 does only in part.
+The loss at fast_hot lies in the conveyor (vintar_vi) and in the Iden sinks XMND, XMNP and XMNN of vintar_avg, which are both outside the averager's signal path. With the sinks' coupling removed ideally, the row still reads -1.98 % at fast_hot (row 13), so it cannot be met by a change to the averager or the buffer. The averager and buffer, the post-filter, the fast-settle follower and the join are not the cause. No circuit change was made, and slow_cold, where the row is met, was not broken down. The conveyor needs a faster turn-on of its push and pull followers through the crossover (a delay of 14.7 ns now at fast_hot, where the architecture's Budgets allow a front-end time constant of 3.2 ns for a loss of 0.72 %). The sinks need a gate drive of low impedance, such as a follower on NDN (row 13 shows what an ideal one gives), or node C of the idle loop kept above the sink's saturation voltage, which the clamp of row 14 does only in part.
