@@ -1,6 +1,6 @@
 # Crest-factor-3 reading
 
-The wave bench reads the crest-factor-3 pulse train (10 % duty at 500 kHz, 250 mV rms, 10 ns edges) and then a sine of equal rms, and the row crest3_vs_sine compares the two readings within 1.5 %. The row is met at tt (-1.37 %) and slow_cold (-1.30 %) but reads -3.98 % at fast_hot. This page traces that loss through the chain, one stage at a time, and gives the command or deck for every figure. Every figure comes from the schematic of each block with the extracted core (build/extracted/vintar_sqdiv_selft0.spice).
+The wave bench reads the crest-factor-3 pulse train (10 % duty at 500 kHz, 250 mV rms, 10 ns edges) and then a sine of equal rms, and the row crest3_vs_sine compares the two readings within 1.5 %. The row is met at tt (-1.37 %) and slow_cold (-1.30 %) but reads -3.95 % at fast_hot. This page traces that loss through the chain, one stage at a time, and gives the command or deck for every figure. Every figure comes from the schematic of each block with the extracted core (build/extracted/vintar_sqdiv_selft0.spice).
 
 ## Method
 
@@ -24,7 +24,7 @@ R_fb and a R_avg at the corner come from the averager deck below, which runs the
 | benches/crest_front.sp | vintar_ref, vintar_vi, the extracted core, vintar_sqaux | Iden sinks of 10 uA each, VQL at two thirds of VQH, ISQ on 0.9 V | `benches/crest_run.sh benches/crest_front.sp fast_hot` |
 | benches/crest_chain.py | the whole macro, as the wave bench runs it | nothing; zero-volt sources between vintar_vi, the core and vintar_avg read Ip, In, Isq and both Iden sinks, and `--buffer-sinks` or `--clamp V` add the diagnostics of rows 13 and 14 | `signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3 --out build/signoff/base_w3_fh`, then `python3 benches/crest_chain.py build/signoff/base_w3_fh/spec/wave/fast_hot_shape_3.0 build/crest/chain_fh` |
 
-You can rerun any row with the command on its deck's line. benches/crest_run.sh writes the corner's header above a deck, runs it in build/crest/ and prints its figures. benches/crest_chain.py copies a wave run that signoff has made, so its readings are those of the wave bench within 0.005 %: -1.373 % at tt against the bench's own -1.370 %, and -3.976 % at fast_hot.
+You can rerun any row with the command on its deck's line. benches/crest_run.sh writes the corner's header above a deck, runs it in build/crest/ and prints its figures. benches/crest_chain.py copies a wave run that signoff has made, so its readings are those of the wave bench within 0.03 %: -1.373 % at tt against the bench's own -1.370 %, and -3.976 % at fast_hot against -3.953 % (`signoff sim signoff/vintar.toml wave --corner C --samples 0 --at shape=3`).
 
 ## Results
 
