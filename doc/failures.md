@@ -353,7 +353,7 @@ With the 2 uA tail of "Join at full scale at slow_cold, continued" and the redra
 The tail is 1 uA: it removes the join's dip at slow_cold as far as a 36 us wait for square and triangle at every corner, and keeps every sine point settled. The crest-factor-3 shape reads 64 us after the release, as with 2 uA. Status: mended for the square and triangle; the crest-factor-3 shape's longer wait is open against the CPU budget.
 
 ## Crest-factor-3 reading at fast_hot
-crest3_vs_sine read -3.98 % at fast_hot against 1.5 % (copy of `signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3` with ammeters between the blocks, extracted core), and -1.37 % at tt. The averager and buffer read the shape 0.33 % above its sine on an ideal squarer/divider (benches/crest_avg.sp), and the sine reading sits 0.23 % above that of a perfect front end, so neither is the cause. Two mechanisms share the loss, in percent of mean square of the shape against the sine (doc/crest.md):
+crest3_vs_sine read -3.95 % at fast_hot against 1.5 % (`signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3`, extracted core) and -1.37 % at tt, and -3.98 % in a copy of that run with ammeters between the blocks (benches/crest_chain.py). The averager and buffer read the shape 0.33 % above its sine on an ideal squarer/divider (benches/crest_avg.sp), and the sine reading sits 0.23 % above that of a perfect front end, so neither is the cause. Two mechanisms share the loss, in percent of mean square of the shape against the sine (doc/crest.md):
 
 | mechanism | fast_hot | tt |
 | --- | --- | --- |
