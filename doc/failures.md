@@ -405,3 +405,24 @@ The 24-unit stack loads the follower gates with several picofarads, and the conv
 
 ## 2 MHz reading of the whole macro, continued
 With the split output branch the sine bench reads -0.40 % at 200 mV rms, 2 MHz, and -1.01 % at 25 mV rms, 500 kHz (tt), -1.97 % at 2 MHz fast_hot and -1.38 % at 2 MHz slow_cold, all settled (doc/conveyor.md, Sine readings, for the commands). The conveyor deck puts the rest of the conveyor's loss in the copy mirrors, which restart from Iq^2/Ipeak each half-cycle: at fast_hot the followers deliver -0.18 % and the copies add -4.7 %, largely returned as overlap of Ip and In. Status: mended at every target, with 0.03 % of margin at fast_hot. A faster copy within the copies' mismatch budget is open.
+
+
+## Crest-factor-3 reading at fast_hot
+crest3_vs_sine read -3.95 % at fast_hot against 1.5 % (`signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3`, extracted core) and -1.37 % at tt, and -3.98 % in a copy of that run with ammeters between the blocks (benches/crest_chain.py). The averager and buffer read the shape 0.33 % above its sine on an ideal squarer/divider (benches/crest_avg.sp), and the sine reading sits 0.23 % above that of a perfect front end, so neither is the cause. Two mechanisms share the loss, in percent of mean square of the shape against the sine (doc/crest.md):
+
+| mechanism | fast_hot | tt |
+| --- | --- | --- |
+| the conveyor delivers each pulse 14.7 ns after its edge (10.5 ns at tt) | -4.97 % | -2.60 % |
+| the triode Iden sink of the idle loop kicks NDN by 15 mV when node C rises at the pulse | -4.70 % | -0.86 % |
+| conveyor floor, core and averager together | +1.70 % | +0.71 % |
+
+Diagnostics on copies of the wave deck at fast_hot, none of them in the product:
+
+| attempt | change | result |
+| --- | --- | --- |
+| 1 | 1 nF from NDN to VSSA | the reading moved by -0.83 % between its last two windows, not settled, since the Iden mirror's pole fell far below the loop's crossover |
+| 2 | nMOS clamp (2u/0.5u from VDDA) on each node C, gate on an ideal 0.7 V | shape reading +0.43 % |
+| 3 | the same clamp, gate on 0.8 V | -2.96 % against its sine |
+| 4 | both sink gates driven from an ideal copy of NDN | -1.98 % against its sine |
+
+Cause: the conveyor's crossover at fast_hot, which is in vintar_vi, and the coupling of node C into the gate of the Iden sinks XMND, XMNP and XMNN, which the averager's other lines cannot reach. Attempt 4 shows that the row misses at fast_hot even with the sinks mended. Status: open. The conveyor needs its followers turned on faster through the crossover, and the sinks a gate drive of low impedance.
