@@ -27,6 +27,7 @@ Vfhb fasthb 0 pwl(0 0 {trel} 0 {trel+10n} {vdd})
 * core stand-ins: the rail, node C of each loop and the return's diode at fixed levels
 Vqh vqh 0 {vqh}
 Virb irb 0 {vc}
+Vidf idf 0 {vc}
 Vdp dp 0 {vc}
 Vdn dn 0 {vc}
 
@@ -45,7 +46,7 @@ Vsn w w1 sin(0 {(1-son)*rmsw*sqrt(2)} {fin})
 Vsqm isq isqb 0
 Bsq isqb 0 i = v(en)*min((max(v(w),0)/rin)^2/max(-i(vdp),0.3u) + (max(-v(w),0)/rin)^2/max(-i(vdn),0.3u), 300u)
 
-Xavg vdd 0 isq ib pdh pdhb fasth fasthb vfilt dp dn vqh vql irb vintar_avg
+Xavg vdd 0 isq ib pdh pdhb fasth fasthb vfilt dp dn vqh vql irb idf vintar_avg
 Xbuf vdd 0 vfilt ibb pdh vout vintar_buf
 XCload vout 0 cap_cmim w=57.7u l=57.7u
 

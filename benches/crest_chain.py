@@ -6,8 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-AVG = "Xavg VDDA VSSA ISQ IBAVG PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL IRB vintar_avg"
-VI = "Xvi VDDA VSSA VIN VCM IBVI PDH IP IN vintar_vi"
+AVG = "Xavg VDDA VSSA ISQ IBAVG PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL IRB IDENF vintar_avg"
+VI = "Xvi VDDA VSSA VIN VCM IBVI PDH IP IN IPR INR vintar_vi"
 
 MEANS = """let ip = -i(v.xdut.vipm)
 let in = -i(v.xdut.vinm)

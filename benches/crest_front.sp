@@ -31,7 +31,10 @@ XR3 r3 0 0 rppd w=1u l=23.8u b=0
 * reference, conveyor, core and returns; Iden held at the rms of the input, ideal rails
 .subckt front_chain vdd vin vcm pdh pdhb
 Xref vdd 0 pdh pdhb ibvi ibavg ibbuf ibsa ibsb vintar_ref
-Xvi vdd 0 vin vcm ibvi pdh ipv inv vintar_vi
+Xvi vdd 0 vin vcm ibvi pdh ipv inv ipr inr vintar_vi
+* the replica's idle outputs carry no signal
+Vipr ipr 0 1.5
+Vinr inr 0 1.5
 Vip ipv ip 0
 Vin inv in 0
 Iqh vdd vqh 6u
