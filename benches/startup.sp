@@ -56,7 +56,7 @@ Xvi VDDA VSSA VIN VCM IBVI PDH IP IN IPR INR vintar_vi
 Xsq VSSA IP IN IDENP IDENN ISQM VQH VQL AP AN LK V1 vintar_sqdiv
 Vmain ISQ ISQM 0
 Xsqaux VDDA VSSA ISQ IP IN AP AN LK V1 IDENP IDENN VQH VQL IRB vintar_sqaux
-Xfloor VDDA VSSA IPR INR IDENF ISQF VQH VQL V1 vintar_sqfloor
+Xfloor VDDA VSSA IPR INR IDENF ISQF VQH VQL V1 AP AN vintar_sqfloor
 Vfloor ISQF ISQ 0
 Xavg VDDA VSSA ISQ IBAVG PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL IRB IDENF vintar_avg
 Xbuf VDDA VSSA VFILT IBBUF PDH VOUT vintar_buf
@@ -100,15 +100,40 @@ let t_pd_us = (tpd-2u)*1e6
 echo "t_start_us = $&t_ramp_us"
 echo "t_start_us = $&t_pd_us"
 
-* least margin of the main loops' Isq over the floor loop's output, nA, whole run
+* outputs and the floor record, before the currents are resampled
 foreach n 0 1 2
-  let margin = v(wmain$n) - v(wfloor$n)
-  let worst = vecmin(margin)
   let vend = v(wout$n)
   let last = vend[length(vend) - 1]
-  echo "floor_margin_na = $&worst"
   echo "wake input=$n vout_end=$&last"
+  let main$n = v(wmain$n)
+  let floor$n = v(wfloor$n)
+  let least = vecmin(main$n - floor$n)
+  echo "wake input=$n instant_margin_na=$&least"
 end
 wrdata floor.txt v(wmain0) v(wfloor0) v(wmain1) v(wfloor1) v(wmain2) v(wfloor2)
+
+* Margin of the main loops' Isq over the floor loop's output, nA, both as means over one
+* input period (2 us) sliding along the whole run. The averager sees only the mean, and the
+* main loops' own Isq falls to near zero at every crossing, so an instantaneous figure would
+* judge the crossings instead of the floor loop. A negative mean of the main loops (charge
+* given back by their collectors, while FAST falls or while the conveyor's idle currents
+* are missing) is taken as zero: the floor loop must then give nothing.
+linearize main0 floor0 main1 floor1 main2 floor2
+let period = 2u
+let shift = floor(period / 5n + 0.5)
+foreach n 0 1 2
+  let qmain = integ(main$n)
+  let qfloor = integ(floor$n)
+  let len = length(qmain)
+  let mmain = (qmain[shift, len - 1] - qmain[0, len - 1 - shift]) / period
+  let mfloor = (qfloor[shift, len - 1] - qfloor[0, len - 1 - shift]) / period
+  let margin = mmain * (mmain gt 0) - mfloor
+  let worst = vecmin(margin)
+  let settled = margin[length(margin) - 1]
+  let given = mmain[length(mmain) - 1]
+  let taken = mfloor[length(mfloor) - 1]
+  echo "floor_margin_na = $&worst"
+  echo "wake input=$n last_period main_na=$&given floor_na=$&taken margin_na=$&settled"
+end
 .endc
 .end

@@ -7,7 +7,13 @@
 * floor that the main loops add at every input. A pMOS mirror sources it into ISQ.
 * An unequal IPR and INR lower the output by (IPR - INR)^2/(4 IDENF) against the
 * main loops' (Ip^2 + In^2)/Iden at zero input, so the loop errs towards taking less.
-.subckt vintar_sqfloor VDDA VSSA IPR INR IDENF ISQ VQH VQL V1
+* The output runs only while the main stage carries its own idle current. Units on the
+* core's Q1 nodes copy (Ip + In)/16 and a 16:1 mirror sources it into DET, against a sink
+* of Iq from the replica side; Ip + In is never below 2 Iq under the product law. When the
+* main stage has lost its idle current (Ip + In below Iq), DET falls and a switch empties
+* the output mirror, since the replica keeps its idle current while the main stage's has
+* collapsed after a wake-up.
+.subckt vintar_sqfloor VDDA VSSA IPR INR IDENF ISQ VQH VQL V1 AP AN
 
 * Q1 and Q2, two units each, with Q2's collector diode as in the core
 XQ1a A A VSSA VSSA npn13G2 Nx=1 selft=0
@@ -28,9 +34,30 @@ XQ4 SQ IDENF VSSA VSSA npn13G2 Nx=1 selft=0
 * cascode on VQL keeps Q4's VCE below one volt
 XMk D VQL SQ VSSA sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* 1:1 mirror sources the floor into ISQ
+* Mirror into ISQ, its output 1.5 % narrower than the diode, so that the floor stays
+* below the main loops' at zero input at slow_cold (0.5 % above them at 1:1)
 XMd D D VDDA VDDA sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMo ISQ D VDDA VDDA sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMo ISQ D VDDA VDDA sg13_hv_pmos w=3.94u l=4u ng=1 as=1.34p ad=1.34p ps=8.56u pd=8.56u
+
+* main-stage sense, two units on each Q1 node of the core: (Ip + In)/16
+XQspa SP AP VSSA VSSA npn13G2 Nx=1 selft=0
+XQspb SP AP VSSA VSSA npn13G2 Nx=1 selft=0
+XQsna SP AN VSSA VSSA npn13G2 Nx=1 selft=0
+XQsnb SP AN VSSA VSSA npn13G2 Nx=1 selft=0
+* cascode keeps the sense collectors below one volt
+XMks PS VQL SP VSSA sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Short 16:1 mirror, whose small gates charge within about 3 us at the 20 nA of a zero input.
+* With 8 um lengths the gate took longer than 30 us to come back after a collapse.
+XMps PS PS VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpo DET PS VDDA VDDA sg13_hv_pmos w=16u l=1u ng=2 as=4.24p ad=3.04p ps=24.56u pd=16.76u
+
+* replica reference: one Q1 unit carries Iq, so that DET falls below Ip + In = Iq
+XQr RC A VSSA VSSA npn13G2 Nx=1 selft=0
+* cascode, as for the sense units
+XMkr DET VQL RC VSSA sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* small switch pulls D to VDDA while DET is low; long, for little leakage while DET is high
+XMsw D DET VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 XCpr IPR VSSA cparasitic c=10f
@@ -38,4 +65,6 @@ XCnr INR VSSA cparasitic c=10f
 XCb B VSSA cparasitic c=10f
 XCc IDENF VSSA cparasitic c=10f
 XCd D VSSA cparasitic c=10f
+XCs PS VSSA cparasitic c=10f
+XCdet DET VSSA cparasitic c=10f
 .ends vintar_sqfloor
