@@ -38,7 +38,7 @@ Vip ip ipc 0
 Vin in inc 0
 Xsq 0 ipc inc dpc dnc sqc vqh vql ap an lk v1 vintar_sqdiv
 Xaux vdd 0 sqc ipc inc ap an lk v1 dpc dnc vqh vql irb vintar_sqaux
-Xfloor vdd 0 ipr inr idf sqc vqh vql v1 ap an vintar_sqfloor
+Xfloor vdd 0 ipr inr idf sqc vqh vql v1 ap an pdh vintar_sqfloor
 Vsq sq sqc 0
 Vdp dpc dp 0
 Vdn dnc dn 0

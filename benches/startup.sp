@@ -56,7 +56,7 @@ Xvi VDDA VSSA VIN VCM IBVI PDH IP IN IPR INR vintar_vi
 Xsq VSSA IP IN IDENP IDENN ISQM VQH VQL AP AN LK V1 vintar_sqdiv
 Vmain ISQ ISQM 0
 Xsqaux VDDA VSSA ISQ IP IN AP AN LK V1 IDENP IDENN VQH VQL IRB vintar_sqaux
-Xfloor VDDA VSSA IPR INR IDENF ISQF VQH VQL V1 AP AN vintar_sqfloor
+Xfloor VDDA VSSA IPR INR IDENF ISQF VQH VQL V1 AP AN PDH vintar_sqfloor
 Vfloor ISQF ISQ 0
 Xavg VDDA VSSA ISQ IBAVG PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL IRB IDENF vintar_avg
 Xbuf VDDA VSSA VFILT IBBUF PDH VOUT vintar_buf

@@ -43,7 +43,7 @@ Xaux vdda 0 sq ip in ap an lk v1 idp idn vqh vql irb vintar_sqaux
 * floor loop on the replica outputs, with the IDENF sink's share of Iden: two fingers of
 * 16.5 um against the four of 16 um of each Iden sink
 Idf idf 0 {0.5u*33/32}
-Xfloor vdda 0 ipr inr idf sq vqh vql v1 ap an vintar_sqfloor
+Xfloor vdda 0 ipr inr idf sq vqh vql v1 ap an pdh vintar_sqfloor
 
 .control
 * idle current at zero input

@@ -13,7 +13,7 @@
 * main stage has lost its idle current (Ip + In below Iq), DET falls and a switch empties
 * the output mirror, since the replica keeps its idle current while the main stage's has
 * collapsed after a wake-up.
-.subckt vintar_sqfloor VDDA VSSA IPR INR IDENF ISQ VQH VQL V1 AP AN
+.subckt vintar_sqfloor VDDA VSSA IPR INR IDENF ISQ VQH VQL V1 AP AN PDH
 
 * Q1 and Q2, two units each, with Q2's collector diode as in the core
 XQ1a A A VSSA VSSA npn13G2 Nx=1 selft=0
@@ -58,6 +58,11 @@ XMkr DET VQL RC VSSA sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 
 * small switch pulls D to VDDA while DET is low; long, for little leakage while DET is high
 XMsw D DET VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Power-down holds DET low, so that the loop wakes closed. Left floating, DET rose with
+* VDDA and the output ran for about 50 ns when the replica came up, before its own sink
+* pulled DET down.
+XMpd DET PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 XCpr IPR VSSA cparasitic c=10f

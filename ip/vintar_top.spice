@@ -7,7 +7,7 @@ Xref VDDA VSSA PDH PDHB IBVI IBAVG IBBUF IBSPARE1 IBSPARE2 vintar_ref
 Xvi VDDA VSSA VIN VCM IBVI PDH IP IN IPR INR vintar_vi
 Xsq VSSA IP IN IDENP IDENN ISQ VQH VQL AP AN LK V1 vintar_sqdiv
 Xsqaux VDDA VSSA ISQ IP IN AP AN LK V1 IDENP IDENN VQH VQL IRB vintar_sqaux
-Xfloor VDDA VSSA IPR INR IDENF ISQ VQH VQL V1 AP AN vintar_sqfloor
+Xfloor VDDA VSSA IPR INR IDENF ISQ VQH VQL V1 AP AN PDH vintar_sqfloor
 Xavg VDDA VSSA ISQ IBAVG PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL IRB IDENF vintar_avg
 Xbuf VDDA VSSA VFILT IBBUF PDH VOUT vintar_buf
 
