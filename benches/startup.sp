@@ -112,28 +112,43 @@ foreach n 0 1 2
 end
 wrdata floor.txt v(wmain0) v(wfloor0) v(wmain1) v(wfloor1) v(wmain2) v(wfloor2)
 
-* Margin of the main loops' Isq over the floor loop's output, nA, both as means over one
-* input period (2 us) sliding along the whole run. The averager sees only the mean, and the
-* main loops' own Isq falls to near zero at every crossing, so an instantaneous figure would
-* judge the crossings instead of the floor loop. A negative mean of the main loops (charge
-* given back by their collectors, while FAST falls or while the conveyor's idle currents
-* are missing) is taken as zero: the floor loop must then give nothing.
+* Margin of the main loops' Isq over the floor loop's output, nA, both as means over each
+* input period (2 us) from time zero, so that the periods start with the release of PD.
+* The averager sees only the mean, and the main loops' own Isq falls to near zero at every
+* crossing, so an instantaneous figure would judge the crossings instead of the floor loop.
+* A negative mean of the main loops (charge given back by their collectors when ISQ moves,
+* or while the conveyor's idle currents are missing) is taken as zero: the floor loop must
+* then give nothing. The least over a window sliding by one step is printed for the record;
+* its edge can split the displacement pulse that both ammeters see when ISQ steps.
 linearize main0 floor0 main1 floor1 main2 floor2
 let period = 2u
 let shift = floor(period / 5n + 0.5)
+let windows = floor((length(time) - 1) / shift)
 foreach n 0 1 2
   let qmain = integ(main$n)
   let qfloor = integ(floor$n)
-  let len = length(qmain)
-  let mmain = (qmain[shift, len - 1] - qmain[0, len - 1 - shift]) / period
-  let mfloor = (qfloor[shift, len - 1] - qfloor[0, len - 1 - shift]) / period
-  let margin = mmain * (mmain gt 0) - mfloor
-  let worst = vecmin(margin)
-  let settled = margin[length(margin) - 1]
-  let given = mmain[length(mmain) - 1]
-  let taken = mfloor[length(mfloor) - 1]
+
+  * each input period
+  let worst = 1e12
+  let start = 0
+  repeat $&windows
+    let mmain = (qmain[start + shift] - qmain[start]) / period
+    let mfloor = (qfloor[start + shift] - qfloor[start]) / period
+    let margin = mmain * (mmain gt 0) - mfloor
+    if margin lt worst
+      let worst = margin
+    end
+    let start = start + shift
+  end
   echo "floor_margin_na = $&worst"
-  echo "wake input=$n last_period main_na=$&given floor_na=$&taken margin_na=$&settled"
+  echo "wake input=$n last_period main_na=$&mmain floor_na=$&mfloor margin_na=$&margin"
+
+  * sliding window, for the record
+  let len = length(qmain)
+  let smain = (qmain[shift, len - 1] - qmain[0, len - 1 - shift]) / period
+  let sfloor = (qfloor[shift, len - 1] - qfloor[0, len - 1 - shift]) / period
+  let sliding = vecmin(smain * (smain gt 0) - sfloor)
+  echo "wake input=$n sliding_margin_na=$&sliding"
 end
 .endc
 .end
