@@ -7,12 +7,11 @@
 * floor that the main loops add at every input. A pMOS mirror sources it into ISQ.
 * An unequal IPR and INR lower the output by (IPR - INR)^2/(4 IDENF) against the
 * main loops' (Ip^2 + In^2)/Iden at zero input, so the loop errs towards taking less.
-* The output runs only while the main stage carries its own idle current. Units on the
-* core's Q1 nodes copy (Ip + In)/16 and a 16:1 mirror sources it into DET, against a sink
-* of Iq from the replica side; Ip + In is never below 2 Iq under the product law. When the
-* main stage has lost its idle current (Ip + In below Iq), DET falls and a switch empties
-* the output mirror, since the replica keeps its idle current while the main stage's has
-* collapsed after a wake-up.
+* The output runs only while the main stage carries its own idle current, since the
+* replica keeps its idle current while the main stage's can collapse after a wake-up.
+* Units on the core's Q1 nodes copy (Ip + In)/16, and a 16:1 mirror sources Ip + In into
+* DET against a sink of Iq from the replica side. Ip + In is never below 2 Iq under the
+* product law. Below Iq, DET falls and a switch empties the output mirror.
 .subckt vintar_sqfloor VDDA VSSA IPR INR IDENF ISQ VQH VQL V1 AP AN PDH
 
 * Q1 and Q2, two units each, with Q2's collector diode as in the core
@@ -46,12 +45,12 @@ XQsna SP AN VSSA VSSA npn13G2 Nx=1 selft=0
 XQsnb SP AN VSSA VSSA npn13G2 Nx=1 selft=0
 * cascode keeps the sense collectors below one volt
 XMks PS VQL SP VSSA sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Short 16:1 mirror, whose small gates charge within about 3 us at the 20 nA of a zero input.
-* With 8 um lengths the gate took longer than 30 us to come back after a collapse.
+* Short 16:1 mirror, whose small gates charge within about 3 us at the 20 nA of a zero
+* input. A 32:1 mirror of 8 um length stayed shut for more than 3 us after a collapse.
 XMps PS PS VDDA VDDA sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpo DET PS VDDA VDDA sg13_hv_pmos w=16u l=1u ng=2 as=4.24p ad=3.04p ps=24.56u pd=16.76u
 
-* replica reference: one Q1 unit carries Iq, so that DET falls below Ip + In = Iq
+* replica reference: one unit beside Q1 sinks Iq, so that DET falls once Ip + In is below Iq
 XQr RC A VSSA VSSA npn13G2 Nx=1 selft=0
 * cascode, as for the sense units
 XMkr DET VQL RC VSSA sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -60,7 +59,7 @@ XMkr DET VQL RC VSSA sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMsw D DET VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Power-down holds DET low, so that the loop wakes closed. Left floating, DET rose with
-* VDDA and the output ran for about 50 ns when the replica came up, before its own sink
+* VDDA, and the output let 0.16 fC through when the replica came up, before its own sink
 * pulled DET down.
 XMpd DET PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
