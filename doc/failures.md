@@ -390,3 +390,18 @@ The startup bench's floor_margin_na reads -1,250 nA (zero input), -1,348 nA (25 
 
 ## 2 MHz reading of the whole macro
 With the conveyor of "Crossover of the weak-inversion followers", attempt 4, the sine bench at 200 mV rms and 2 MHz (tt, extracted core) read VOUT from 0.326 to 0.340 V, about -17.5 % of reading, and moved by -1.9 % between its last two windows, where the conveyor into the core alone delivered 97 % of the previous conveyor's current. The reading's swing of about 5 us suggests that the followers' idle currents still collapse and recover from time to time in the macro, which starts with the input present while the supplies ramp. Not mended: the conveyor's output needs a driver that turns each follower on as hard as off, or shifters biased well above Iq. The 25 mV rms reading at 500 kHz is -7.0 % with the floor loop and -4.2 % without it, neither settled (conformance, against the -5.50 % of the previous conveyor).
+
+## Main stage's idle current lost after a wake-up
+With the floor loop's output led into a 0 V node instead of ISQ (one macro as in the startup bench, zero input, tt, 40 us, deck in build/), the main stage's Ip and In stayed at 0.2 to 1 nA from 9.5 to 36 us after PD was released at 2 us, while the replica's IPR held 166 nA from 9.1 us on. At 25 mV rms they came back at about 18 us. Ip, In and Iden followed the same course with the floor loop's output in ISQ, so the floor loop does not cause it. The main loops then give about 1 nA, and the 20 to 77 nA that the startup bench showed for them were the floor loop's own current pushed back through ISQ. Cause: not found. It matches the charge pump of the weak-inversion followers in "Crossover of the weak-inversion followers", which the replica does not see because its followers never move. Status: open in vintar_vi. The floor loop now stays off while it lasts (next entry), but the reading at 25 mV rms waits for the main stage.
+
+## Floor loop ahead of the main loops at wake-up, continued
+The first cut of the fix added a standing current to the floor loop's divisor. An ideal 16 nA sink on IDENF (same deck) left the least mean margin over 2 us at -19.2 nA, because the floor loop runs ahead while Iden is still 1 to 2 uA and the main stage's idle current is missing, and 16 nA is 2 % of IDENF there. The floor loop now senses the main stage's Ip + In on the core's Q1 nodes against its own Iq and empties its output mirror while Ip + In is below Iq (doc/conveyor.md, "Floor loop"). The startup bench's margin is now a mean over one input period, since the main loops' instantaneous Isq falls to near zero at every crossing. floor_margin_na reads +0.015, +0.008 and +16.6 nA at tt, +0.015, +0.050 and +14.2 nA at slow_cold and +7.66, +21.6 and +21.6 nA at fast_hot (zero input, 25 mV rms, 500 mV rms; `signoff sim signoff/vintar.toml startup --corner C --samples 0 --out build/signoff/floor_st3_C`). Status: mended. The margins at tt and slow_cold are small because the floor loop is off while the main loops give nothing, and the main stage's own collapse (previous entry) stays open.
+
+## Gate of the floor loop slow to open
+With one sense unit on each Q1 node and a 32:1 mirror of 8 um length, the floor loop's gate had not opened 3 us after the main stage's idle current came back (zero input, tt, deck as above). The mirror's gates, about 1.2 pF, charged from the 10 nA of the sense units. Two units a node and a 16:1 mirror of 1 um length open it within about 1 us. Status: mended.
+
+## Floor above the main loops at slow_cold
+At slow_cold the floor loop's output was 0.5 % above the main loops' Isq at zero input for Iden from 0.3 to 1 uA (DC deck of the vi_dc circuit with the floor's output on its own ammeter, ideal Iden sinks), although IDENF is 3 % wide; floor_res_25mv_pct read -0.007 % there. The output mirror's output device is now 1.5 % narrower than its diode, and the floor is 0.9 % below the main loops at the same points. floor_res_25mv_pct at tt rose from +0.107 % to +0.148 %. Status: mended.
+
+## Floor output displaced when ISQ moves
+Even with the gate closed, the floor loop's ammeter reads a pulse of about 26 nA peak and 50 ns when the main stage's currents step at 9.05 us, at zero input and at 25 mV rms (startup bench, tt). Its net charge is 0.003 fC with the gate held closed, against 0.16 fC while DET still floated open, so it is the displacement current of the output device's drain as ISQ moves, and the main loops' collectors return more at the same moment. A mean over a window sliding by one time step, whose edge falls inside the pulse, read -0.038 nA at 25 mV rms (`signoff sim signoff/vintar.toml startup --corner tt --samples 0 --out build/signoff/floor_st2_tt`). The figure is now taken over whole input periods counted from time zero, and the sliding figure is printed for the record. Status: mended in the figure. The pulse itself remains, and a cascode that isolates the output device while the gate is closed would shrink it.
