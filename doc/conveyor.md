@@ -73,6 +73,8 @@ The floor loop runs only while the main stage carries its own idle current. Two 
 | ISQ | out | the floor, sourced into the averager's input |
 | VQH, VQL, V1 | in | the core's rails, for the helper, the cascodes and the base-node sink |
 
+AP, AN and PDH are new, so every bench that instances vintar_sqfloor passes them on.
+
 With the main stage present, the floor loop's own Q4 limits its output as Iden falls to zero, because Q3 then carries only Q4's base current. The main loops' Q4 base current is returned by vintar_sqaux, so they have no such limit and give more at every Iden. The table comes from a DC deck in build/ (the vi_dc bench's circuit at zero input, the floor loop's output on an ammeter of its own, Iden and IDENF from ideal sinks, schematic core), and gives the main loops' Isq and the floor loop's output in nA:
 
 | Iden | tt main / floor | slow_cold main / floor | fast_hot main / floor |
@@ -87,7 +89,7 @@ At zero input the macro settles where Iden equals the main loops' Isq less the f
 
 ### Margin at wake-up
 
-The startup bench wakes three macros from power-down at zero input, 25 mV rms and 500 mV rms (500 kHz) and prints floor_margin_na. The figure is the least, over the 20 input periods of the run (2 us each, counted from time zero, so that one starts with the release of PD), of the main loops' mean Isq less the floor loop's mean output. A negative mean of the main loops counts as zero, so the floor loop must then give nothing. The main loops' own Isq falls near zero at every crossing, and their collectors return charge when ISQ moves, so an instantaneous comparison judges the crossings rather than the floor loop. The bench also prints, for the record, the instantaneous least margin, the least over a window sliding by one time step, and the last period's means. Run it with `signoff sim signoff/vintar.toml startup --corner CORNER --samples 0 --out build/signoff/floor_st3_CORNER` (schematic, extracted core).
+The startup bench wakes three macros from power-down at zero input, 25 mV rms and 500 mV rms (500 kHz) and prints floor_margin_na. The figure is the least, over the 20 input periods of the run (2 us each, counted from time zero, so that one starts with the release of PD), of the main loops' mean Isq less the floor loop's mean output. A negative mean of the main loops counts as zero, so the floor loop must then give nothing. The main loops' own Isq falls near zero at every crossing, and their collectors return charge when ISQ moves, so an instantaneous comparison judges the crossings rather than the floor loop. The bench also prints, for the record, the instantaneous least margin, the least over a window sliding by one time step, and the last period's means. Run it with `signoff sim signoff/vintar.toml startup --corner CORNER --samples 0 --out build/signoff/floor_st3_CORNER` (schematic, extracted core). Its figures below replace those in Start-up above, which were taken before the gate.
 
 | figure | tt | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
