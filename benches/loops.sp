@@ -36,7 +36,7 @@ Xvisq 0 vi_ip vi_in vi_idp vi_idn vi_sq vi_vqh vi_vql vi_ap vi_an vi_lk vi_v1 vi
 Xviaux vdda 0 vi_sq vi_ip vi_in vi_ap vi_an vi_lk vi_v1 vi_idp vi_idn vi_vqh vi_vql vi_irb vintar_sqaux
 * the floor loop takes the replica outputs, with its half sink of the same Iden
 Ividf vi_idf 0 4u
-Xvifl vdda 0 vi_ipr vi_inr vi_idf vi_sq vi_vqh vi_vql vi_v1 vintar_sqfloor
+Xvifl vdda 0 vi_ipr vi_inr vi_idf vi_sq vi_vqh vi_vql vi_v1 vi_ap vi_an 0 vintar_sqfloor
 
 * ---- averager conveyor: loop broken at its feedback gate FBS ----
 Vavg avg_in 0 0.4
