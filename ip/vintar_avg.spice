@@ -38,9 +38,23 @@ XRf7 RF7 VSSA VSSA rppd w=1u l=23.8u b=0
 XMI0 NI0 NDI VDDA VDDA sg13_hv_pmos w=42u l=7u ng=2 as=14.28p ad=7.98p ps=85.36u pd=42.76u
 XMI1 NDI VCASP NI0 VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMP0 NP0 NDI VDDA VDDA sg13_hv_pmos w=42u l=7u ng=2 as=14.28p ad=7.98p ps=85.36u pd=42.76u
-XMP1 NDN VCASP NP0 VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1 NDD VCASP NP0 VDDA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * long sinks of 1024 um2 at the old W/L: node C swings 0.3 to 0.85 V with little change of current
-XMND NDN NDN VSSA VSSA sg13_hv_nmos w=64u l=16u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XMND NDX NDN VSSA VSSA sg13_hv_nmos w=64u l=16u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+
+* The sink gates are driven by a follower, because a sink in triode between pulses kicks
+* its channel charge into NDN when node C jumps. The diode XMND still sets NDN through
+* the follower, and XMNC drops its drain back to about NDN so that it copies the sinks.
+* 16u/1u, near weak inversion at 2.4 Iden for the most gm on NDN per microampere
+XMNB VDDA NDD NDN VSSA sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* follower load, W/L twice a sink's, about 2.4 Iden: the kick decays in about 30 ns
+XMNS NDN NDN VSSA VSSA sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* XMNB's current density at Iden, so that NDX sits 30 to 60 mV below NDN
+XMNC NDD NDD NDX VSSA sg13_hv_nmos w=6.6u l=1u ng=1 as=2.24p ad=2.24p ps=13.88u pd=13.88u
+* 3 pF holds the diode's loop well below the follower's pole on the sink gates; at
+* 0.9 pF NDN undershot by more than half the kick
+XCd NDD VSSA cap_cmim w=45u l=45u
+
 XMNP IDENP NDN VSSA VSSA sg13_hv_nmos w=64u l=16u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 XMNN IDENN NDN VSSA VSSA sg13_hv_nmos w=64u l=16u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 * Half a sink, two fingers, gives the floor loop Iden/2. The fingers are 3 % wider than
@@ -57,11 +71,14 @@ XMR1 IRB VCASP NR0 VDDA sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMX3 NDI PDHB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMX6 GF PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMX9 NDN PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMX11 NDD PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 XCwFB FB VSSA cparasitic c=20f
 XCwGF GF VSSA cparasitic c=20f
 XCwNDI NDI VSSA cparasitic c=30f
+XCwNDD NDD VSSA cparasitic c=20f
+XCwNDN NDN VSSA cparasitic c=30f
 .ends vintar_avg_conv
 
 * Follower that holds the 7/8 part of C_avg in fast-settle. Its input is a gate on VAVG.
