@@ -426,3 +426,20 @@ Diagnostics on copies of the wave deck at fast_hot, none of them in the product:
 | 4 | both sink gates driven from an ideal copy of NDN | -1.98 % against its sine |
 
 Cause: the conveyor's crossover at fast_hot, which is in vintar_vi, and the coupling of node C into the gate of the Iden sinks XMND, XMNP and XMNN, which the averager's other lines cannot reach. Attempt 4 shows that the row misses at fast_hot even with the sinks mended. Status: open. The conveyor needs its followers turned on faster through the crossover, and the sinks a gate drive of low impedance.
+
+## Iden sink gate kick at crest factor 3
+On the conveyor with the 3.9 uA stack, crest3_vs_sine read -4.43 % at fast_hot and -1.70 % at tt (`signoff sim signoff/vintar.toml wave --corner C --samples 0 --at shape=3`, extracted core). With both sink gates on an ideal copy of NDN the same run read -2.64 % at fast_hot (benches/crest_chain.py with `--buffer-sinks`), so the triode sink's kick into NDN still cost 1.8 % of reading. The diode XMND alone took the kicked charge back off NDN with a time constant of about 150 ns (deck below).
+
+The sink gates are now driven by an nMOS follower, as doc/crest.md describes under Iden sink gate drive. The attempts were made on a deck of the Iden sinks alone at fast_hot, schematic, with ideal sources for Iden (10.6 uA) and for node C of one sink, stepped from 0.105 to 0.55 V in 5 ns for 200 ns (build/sinkkick/d_fast_hot.sp, not committed). The figure is the mean sink current over the pulse against its level between pulses.
+
+| attempt | change | result |
+| --- | --- | --- |
+| 0 | diode XMND on NDN, as before | +5.24 % |
+| 1 | follower XMNB 16u/1u with a load of 8u/1u, XMND's drain on NDD, 3 pF on NDD | +0.74 %, but every sink read 0.38 % low between pulses, since XMND's drain sat at 1.48 V against 0.4 to 0.55 V on the sinks |
+| 2 | attempt 1 with the diode XMNC between NDD and XMND's drain | +0.74 %, and within 0.05 % of attempt 0 between pulses |
+| 3 | attempt 2 with 0.9 pF on NDD | +0.43 %, but NDN undershot by 6.5 mV 80 ns after an 11 mV kick, so the diode's loop was close to ringing |
+| 4 | attempt 2 with 5.4 pF on NDD | +1.16 % |
+| 5 | attempt 2 with a load of 4u/1u | +1.23 % |
+| 6 | attempt 2 with a load of 16u/1u (follower at 3.8 Iden) | +0.63 %, for 15 uA more at this Iden |
+
+Attempt 2 is in the product. The whole macro then reads -2.88 % at fast_hot and -1.57 % at tt on the wave bench. Status: the sinks' part is mended to within 0.24 % of the ideal drive. The row is still open at fast_hot and, by 0.07 %, at tt, because the conveyor turns each pulse on late (doc/crest.md, Where the loss comes from).
