@@ -73,3 +73,29 @@ The Iden sinks couple each pulse into their shared gate. Between pulses node C o
 ## Status
 
 The loss at fast_hot lies in the conveyor (vintar_vi) and in the Iden sinks XMND, XMNP and XMNN of vintar_avg, which are both outside the averager's signal path. With the sinks' coupling removed ideally, the row still reads -1.98 % at fast_hot (row 13), so it cannot be met by a change to the averager or the buffer. The averager and buffer, the post-filter, the fast-settle follower and the join are not the cause. No circuit change was made, and slow_cold, where the row is met, was not broken down. The conveyor needs a faster turn-on of its push and pull followers through the crossover (a delay of 14.7 ns now at fast_hot, where the architecture's Budgets allow a front-end time constant of 3.2 ns for a loss of 0.72 %). The sinks need a gate drive of low impedance, such as a follower on NDN (row 13 shows what an ideal one gives), or node C of the idle loop kept above the sink's saturation voltage, which the clamp of row 14 does only in part.
+
+## Iden sink gate drive
+
+The gates of the Iden sinks (NDN) are driven by an nMOS follower (XMNB, 16u/1u), loaded by XMNS (8u/1u) at about 2.4 Iden. The copy of Iden from XMP1 now enters NDD, and the diode XMND senses NDN through the follower. The diode XMNC, at the follower's current density, drops XMND's drain back to within 30 to 60 mV of NDN, so that XMND copies the sinks as it did when its drain was on its gate. The 3 pF on NDD (XCd) keeps the diode's loop slower than the follower on the sink gates. When node C of the idle loop jumps at a pulse, the follower and its load take the kicked charge off NDN in about 30 ns instead of the 150 ns of the diode alone. The sinks, XMND and XMNF keep their sizes, and the follower's offset lies inside the diode's loop, so the Iden copy's mismatch and the averager's share of the Budgets (the architecture, Budgets) are unchanged. The follower and its load draw about 2.4 Iden, which is 25 uA at 250 mV rms and about 50 uA at 500 mV rms.
+
+The deck of the Iden sinks alone (build/sinkkick/d_CORNER.sp, not committed, schematic) holds Iden at 10.6 uA from an ideal source, steps node C of XMNP from 0.105 to 0.55 V in 5 ns for 200 ns, and holds XMNN at 0.4 V. Run it with `ngspice -b d_fast_hot.sp` from build/sinkkick. The kick is the excess of XMNN's mean current over the pulse against its level between pulses.
+
+| corner | diode alone | follower |
+| --- | --- | --- |
+| fast_hot | +5.01 % | +0.52 % |
+| tt | +4.19 % | +0.30 % |
+| slow_cold | +3.79 % | +0.25 % |
+
+At fast_hot NDN stands 10.1 mV above its level 40 ns into the pulse on the diode alone, and 3.2 mV with the follower.
+
+The whole macro on this conveyor reads as follows, every figure from the schematic blocks with the extracted core. The chain row copies the base wave run with both sink gates on an ideal copy of NDN.
+
+| run | corner | crest3_vs_sine | command |
+| --- | --- | --- | --- |
+| diode alone | fast_hot | -4.43 % | `signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3 --out build/signoff/base_w3_fh` |
+| diode alone | tt | -1.70 % | `signoff sim signoff/vintar.toml wave --corner tt --samples 0 --at shape=3 --out build/signoff/base_w3_tt` |
+| ideal copy of NDN | fast_hot | -2.64 % | `python3 benches/crest_chain.py build/signoff/base_w3_fh/spec/wave/fast_hot_shape_3.0 build/crest/chain_base_buf_fh --buffer-sinks` |
+| follower | fast_hot | -2.88 % | `signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3 --out build/signoff/sink_w3_fh` |
+| follower | tt | -1.57 % | `signoff sim signoff/vintar.toml wave --corner tt --samples 0 --at shape=3 --out build/signoff/sink_w3_tt` |
+
+The follower recovers 1.55 % of the 1.79 % that the ideal drive does at fast_hot. The chain figure is the ratio of the two vout means that benches/crest_chain.py prints, scaled by the ratio of the two input rms values.
