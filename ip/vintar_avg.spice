@@ -49,7 +49,7 @@ XMND NDX NDN VSSA VSSA sg13_hv_nmos w=64u l=16u ng=4 as=16.96p ad=12.16p ps=98.1
 XMNB VDDA NDD NDN VSSA sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * follower load, W/L twice a sink's, about 2.4 Iden: the kick decays in about 30 ns
 XMNS NDN NDN VSSA VSSA sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* XMNB's size at Iden, so that NDX sits 10 to 50 mV above NDN; at XMNB's current
+* XMNB's size at Iden, so that NDX sits within 55 mV of NDN; at XMNB's current
 * density it sat 50 mV below, and the sinks drew 0.05 % more
 XMNC NDD NDD NDX VSSA sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * 3 pF holds the diode's loop well below the follower's pole on the sink gates; at

@@ -437,7 +437,7 @@ The sink gates are now driven by an nMOS follower, as doc/crest.md describes und
 | 0 | diode XMND on NDN, as before | +5.24 % |
 | 1 | follower XMNB 16u/1u with a load of 8u/1u, XMND's drain on NDD, 3 pF on NDD | +0.74 %, but every sink read 0.38 % low between pulses, since XMND's drain sat at 1.48 V against 0.4 to 0.55 V on the sinks |
 | 2 | attempt 1 with the diode XMNC between NDD and XMND's drain | +0.74 %, and within 0.05 % of attempt 0 between pulses |
-| 2a | XMNC at 16u/1u, the follower's size, in place of 6.6u/1u at its current density | the same kick, and between pulses within 0.02 % of attempt 0 instead of 0.05 %, since XMND's drain rose from 50 mV below NDN to 10 to 50 mV above it |
+| 2a | XMNC at 16u/1u, the follower's size, in place of 6.6u/1u at its current density | the same kick, and between pulses within 0.02 % of attempt 0 instead of 0.05 %, since XMND's drain rose from 50 mV below NDN to within 55 mV of it (25 mV below at 1 uA, 55 mV above at 30 uA) |
 | 3 | attempt 2 with 0.9 pF on NDD | +0.43 %, but NDN undershot by 6.5 mV 80 ns after an 11 mV kick, so the diode's loop was close to ringing |
 | 4 | attempt 2 with 5.4 pF on NDD | +1.16 % |
 | 5 | attempt 2 with a load of 4u/1u | +1.23 % |
