@@ -444,3 +444,21 @@ Even with the gate closed, the floor loop's ammeter reads a pulse of about 26 nA
 
 ## Wake-up at slow_cold with the translinear conveyor
 The wake-up bench at slow_cold reads t_wake_us = 64.0 us against 60 us, the whole hold of every request, because VOUT at 300 mV rms (0.590 to 0.597 V) dips by about 0.3 % some 48 us after each request and still moves at the end of the hold (`signoff sim signoff/vintar.toml wakeup --corner slow_cold --samples 0 --out build/signoff/floor_wk2_slow_cold`). The same run with the floor loop as it was before its gate gives the same figure and VOUT within 0.1 mV (`base_wk_slow_cold`), and tt and fast_hot read 46.76 us. Cause: not found. The drift is far larger than the floor at 300 mV rms (0.04 % of the mean square), so the conveyor's idle currents (see "Main stage's idle current lost after a wake-up") are the first suspect. Status: open.
+
+## Iden sink gate kick at crest factor 3
+On the conveyor with the 3.9 uA stack, crest3_vs_sine read -4.43 % at fast_hot and -1.70 % at tt (`signoff sim signoff/vintar.toml wave --corner C --samples 0 --at shape=3`, extracted core). With both sink gates on an ideal copy of NDN the same run read -2.64 % at fast_hot (benches/crest_chain.py with `--buffer-sinks`), so the triode sink's kick into NDN still cost 1.8 % of reading. The diode XMND alone took the kicked charge back off NDN with a time constant of about 150 ns (deck below).
+
+The sink gates are now driven by an nMOS follower, as doc/crest.md describes under Iden sink gate drive. The attempts were made on a deck of the Iden sinks alone at fast_hot, schematic, with ideal sources for Iden (10.6 uA) and for node C of one sink, stepped from 0.105 to 0.55 V in 5 ns for 200 ns (build/sinkkick/d_fast_hot.sp, not committed). The figure is the mean sink current over the pulse against its level between pulses.
+
+| attempt | change | result |
+| --- | --- | --- |
+| 0 | diode XMND on NDN, as before | +5.24 % |
+| 1 | follower XMNB 16u/1u with a load of 8u/1u, XMND's drain on NDD, 3 pF on NDD | +0.74 %, but every sink read 0.38 % low between pulses, since XMND's drain sat at 1.48 V against 0.4 to 0.55 V on the sinks |
+| 2 | attempt 1 with the diode XMNC between NDD and XMND's drain | +0.74 %, and within 0.05 % of attempt 0 between pulses |
+| 2a | XMNC at 16u/1u, the follower's size, in place of 6.6u/1u at its current density | the same kick, and between pulses within 0.02 % of attempt 0 instead of 0.05 %, since XMND's drain rose from 50 mV below NDN to within 55 mV of it (25 mV below at 1 uA, 55 mV above at 30 uA) |
+| 3 | attempt 2 with 0.9 pF on NDD | +0.43 %, but NDN undershot by 6.5 mV 80 ns after an 11 mV kick, so the diode's loop was close to ringing |
+| 4 | attempt 2 with 5.4 pF on NDD | +1.16 % |
+| 5 | attempt 2 with a load of 4u/1u | +1.23 % |
+| 6 | attempt 2 with a load of 16u/1u (follower at 3.8 Iden) | +0.63 %, for 15 uA more at this Iden |
+
+Attempt 2a is in the product. With attempt 2 the whole macro read -2.88 % at fast_hot and -1.57 % at tt on the wave bench. Status: the sinks' part is mended to within 0.24 % of the ideal drive. The row is still open at fast_hot and, by 0.07 %, at tt, because the conveyor turns each pulse on late (doc/crest.md, Where the loss comes from).
