@@ -88,7 +88,7 @@ Iq is set by the stack current and the 24 units, and the corner window sets it. 
 
 ## Start-up
 
-STARTUP_PLACEHOLDER
+The startup bench wakes three macros from power-down at zero input, 25 mV rms and 500 mV rms (500 kHz) with the floor loop and its gate in place, and prints floor_margin_na as described under "Margin at wake-up" below. With the split output at tt it reads +0.14 nA at zero input and +16.6 nA at 25 and 500 mV rms, and in the last input period of the zero-input macro the floor loop gives 238.9 nA against the main loops' 249.9 nA, so its gate is open there (`signoff sim signoff/vintar.toml startup --corner tt --samples 0 --out build/signoff/m_st_tt`, schematic blocks, extracted core). t_start_us reads 5.95 and 1.03 us and VOUT stays below 0.03 V in power-down. The figures in "Margin at wake-up" and "How the gate was found" below were taken on the earlier cut with 160 nA shifters, whose main stage lost its idle current for up to 37 us after a wake-up. The three corners with the split output are those of the whole run in the README.
 
 ## Floor loop
 
