@@ -132,7 +132,7 @@ The startup bench wakes three macros from power-down at zero input, 25 mV rms an
 
 Before the gate, the same means taken from that bench's floor.txt read -16.5, -18.0 and +16.0 nA at tt, and its instantaneous figure -1,484, -1,603 and -1,036 nA (`signoff sim signoff/vintar.toml startup --corner tt --samples 0 --out build/signoff/st_base_tt`). At zero input the gate opens at about 38 us at tt, when the main stage's idle current returns, and at slow_cold the main stage has not come back by 40 us (the main loops' last mean is -0.6 nA, the floor loop's -0.015 nA), so VOUT at 40 us is still the main loops' own floor. At fast_hot the floor loop runs at 40 us (418 nA against the main loops' 462 nA in the last period), and the leakage of the Q4 arrays keeps the main loops' mean above 7 nA throughout. The 25 mV rms macro has not settled at 40 us either, because its main stage comes back only at about 18 us (doc/failures.md, "Main stage's idle current lost after a wake-up").
 
-The wake-up bench at tt, with the gate in place, reads t_wake_us of 46.75 to 46.76 us against 60 us (`signoff sim signoff/vintar.toml wakeup --corner tt --samples 0 --out build/signoff/floor_wk2_tt`, schematic, extracted core). At 300 mV rms the floor is 0.04 % of the mean square, so the gate's delay does not show. At fast_hot it reads 46.76 us (`... --corner fast_hot ... --out build/signoff/floor_wk2_fast_hot`). At slow_cold it misses with 64.0 us, the whole hold, because VOUT (0.590 to 0.597 V) still moves by about 0.3 % late in every hold (`... --corner slow_cold ... --out build/signoff/floor_wk2_slow_cold`). The floor loop as it was before the gate gives the same figure and the same VOUT within 0.1 mV (`base_wk_slow_cold`), so the miss is not the gate's (doc/failures.md, "Wake-up at slow_cold with the translinear conveyor").
+The wake-up bench at tt, with the gate in place, reads t_wake_us of 46.75 to 46.76 us against 60 us (`signoff sim signoff/vintar.toml wakeup --corner tt --samples 0 --out build/signoff/floor_wk2_tt`, schematic, extracted core). At 300 mV rms the floor is 0.04 % of the mean square, so the gate's delay does not show. At fast_hot it reads 46.76 us (`... --corner fast_hot ... --out build/signoff/floor_wk2_fast_hot`). At slow_cold it misses with 64.0 us, the whole hold, because VOUT (0.590 to 0.597 V) still moves by about 0.3 % late in every hold (`... --corner slow_cold ... --out build/signoff/floor_wk2_slow_cold`). The floor loop as it was before the gate gives the same figure and the same VOUT within 0.1 mV (`base_wk_slow_cold`), so the miss is not the gate's (doc/failures.md, "Wake-up at slow_cold with the translinear conveyor"). With the split output the same bench reads 46.75 us at slow_cold (`signoff sim signoff/vintar.toml wakeup --corner slow_cold --samples 0 --out build/signoff/m_wk_sc`), inside the row, so that miss belonged to the earlier cut.
 
 The floor residuals hold with the gate and the shortened mirror (`signoff sim signoff/vintar.toml vi_dc --corner CORNER --samples 0 --out build/signoff/floor_vidc_CORNER`, schematic core):
 

@@ -443,7 +443,7 @@ At slow_cold the floor loop's output was 0.5 % above the main loops' Isq at zero
 Even with the gate closed, the floor loop's ammeter reads a pulse of about 26 nA peak and 50 ns when the main stage's currents step at 9.05 us, at zero input and at 25 mV rms (startup bench, tt). Its net charge is 0.003 fC with the gate held closed, against 0.16 fC while DET still floated open, so it is the displacement current of the output device's drain as ISQ moves, and the main loops' collectors return more at the same moment. A mean over a window sliding by one time step, whose edge falls inside the pulse, read -0.038 nA at 25 mV rms (`signoff sim signoff/vintar.toml startup --corner tt --samples 0 --out build/signoff/floor_st2_tt`). The figure is now taken over whole input periods counted from time zero, and the sliding figure is printed for the record. Status: mended in the figure. The pulse itself remains, and a cascode that isolates the output device while the gate is closed would shrink it.
 
 ## Wake-up at slow_cold with the translinear conveyor
-The wake-up bench at slow_cold reads t_wake_us = 64.0 us against 60 us, the whole hold of every request, because VOUT at 300 mV rms (0.590 to 0.597 V) dips by about 0.3 % some 48 us after each request and still moves at the end of the hold (`signoff sim signoff/vintar.toml wakeup --corner slow_cold --samples 0 --out build/signoff/floor_wk2_slow_cold`). The same run with the floor loop as it was before its gate gives the same figure and VOUT within 0.1 mV (`base_wk_slow_cold`), and tt and fast_hot read 46.76 us. Cause: not found. The drift is far larger than the floor at 300 mV rms (0.04 % of the mean square), so the conveyor's idle currents (see "Main stage's idle current lost after a wake-up") are the first suspect. Status: open.
+The wake-up bench at slow_cold reads t_wake_us = 64.0 us against 60 us, the whole hold of every request, because VOUT at 300 mV rms (0.590 to 0.597 V) dips by about 0.3 % some 48 us after each request and still moves at the end of the hold (`signoff sim signoff/vintar.toml wakeup --corner slow_cold --samples 0 --out build/signoff/floor_wk2_slow_cold`). The same run with the floor loop as it was before its gate gives the same figure and VOUT within 0.1 mV (`base_wk_slow_cold`), and tt and fast_hot read 46.76 us. Cause: not found. The drift is far larger than the floor at 300 mV rms (0.04 % of the mean square), so the conveyor's idle currents (see "Main stage's idle current lost after a wake-up") are the first suspect. Status: closed with the split output stage of the conveyor, which reads 46.75 us at slow_cold (`signoff sim signoff/vintar.toml wakeup --corner slow_cold --samples 0 --out build/signoff/m_wk_sc`); the cut with 160 nA shifters is no longer in the product.
 
 ## Iden sink gate kick at crest factor 3
 On the conveyor with the 3.9 uA stack, crest3_vs_sine read -4.43 % at fast_hot and -1.70 % at tt (`signoff sim signoff/vintar.toml wave --corner C --samples 0 --at shape=3`, extracted core). With both sink gates on an ideal copy of NDN the same run read -2.64 % at fast_hot (benches/crest_chain.py with `--buffer-sinks`), so the triode sink's kick into NDN still cost 1.8 % of reading. The diode XMND alone took the kicked charge back off NDN with a time constant of about 150 ns (deck below).
