@@ -428,7 +428,7 @@ Diagnostics on copies of the wave deck at fast_hot, none of them in the product:
 Cause: the conveyor's crossover at fast_hot, which is in vintar_vi, and the coupling of node C into the gate of the Iden sinks XMND, XMNP and XMNN, which the averager's other lines cannot reach. Attempt 4 shows that the row misses at fast_hot even with the sinks mended. Status: open. The conveyor needs its followers turned on faster through the crossover, and the sinks a gate drive of low impedance.
 
 ## Main stage's idle current lost after a wake-up
-With the floor loop's output led into a 0 V node instead of ISQ (one macro as in the startup bench, zero input, tt, 40 us, deck in build/), the main stage's Ip and In stayed at 0.2 to 1 nA from 9.5 to 36 us after PD was released at 2 us, while the replica's IPR held 166 nA from 9.1 us on. At 25 mV rms they came back at about 18 us. Ip, In and Iden followed the same course with the floor loop's output in ISQ, so the floor loop does not cause it. The main loops then give about 1 nA, and the 20 to 77 nA that the startup bench showed for them were the floor loop's own current pushed back through ISQ. Cause: not found. It matches the charge pump of the weak-inversion followers in "Crossover of the weak-inversion followers", which the replica does not see because its followers never move. Status: open in vintar_vi. The floor loop now stays off while it lasts (next entry), but the reading at 25 mV rms waits for the main stage.
+With the floor loop's output led into a 0 V node instead of ISQ (one macro as in the startup bench, zero input, tt, 40 us, deck in build/), the main stage's Ip and In stayed at 0.2 to 1 nA from 9.5 to 36 us after PD was released at 2 us, while the replica's IPR held 166 nA from 9.1 us on. At 25 mV rms they came back at about 18 us. Ip, In and Iden followed the same course with the floor loop's output in ISQ, so the floor loop does not cause it. The main loops then give about 1 nA, and the 20 to 77 nA that the startup bench showed for them were the floor loop's own current pushed back through ISQ. Cause: not found. It matches the charge pump of the weak-inversion followers in "Crossover of the weak-inversion followers", which the replica does not see because its followers never move. Status: open in vintar_vi. The floor loop now stays off while it lasts (next entry), but the reading at 25 mV rms waits for the main stage. With the split output stage the zero-input macro of the startup bench has its main loops at 249.9 nA in the last input period at tt (`signoff sim signoff/vintar.toml startup --corner tt --samples 0 --out build/signoff/m_st_tt`), so the main stage carries its idle current by then; the time at which it returns was not measured with that stage.
 
 ## Floor loop ahead of the main loops at wake-up, continued
 The first cut of the fix added a standing current to the floor loop's divisor. An ideal 16 nA sink on IDENF (same deck) left the least mean margin over 2 us at -19.2 nA, because the floor loop runs ahead while Iden is still 1 to 2 uA and the main stage's idle current is missing, and 16 nA is 2 % of IDENF there. The floor loop now senses the main stage's Ip + In on the core's Q1 nodes against its own Iq and empties its output mirror while Ip + In is below Iq (doc/conveyor.md, "Floor loop"). The startup bench's margin is now a mean over one input period, since the main loops' instantaneous Isq falls to near zero at every crossing. floor_margin_na reads +0.015, +0.008 and +16.6 nA at tt, +0.015, +0.050 and +14.2 nA at slow_cold and +7.66, +21.6 and +21.6 nA at fast_hot (zero input, 25 mV rms, 500 mV rms; `signoff sim signoff/vintar.toml startup --corner C --samples 0 --out build/signoff/floor_st3_C`). Status: mended. The margins at tt and slow_cold are small because the floor loop is off while the main loops give nothing, and the main stage's own collapse (previous entry) stays open.
