@@ -104,20 +104,20 @@ XMn1 DN GN X VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112
 XMp1 DP GP X M sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ inversion coefficient about 0.005 at Iq, pulls 40 uA
 
 * push copy to IN
-XMpd E1 DN VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 1u keeps DIBL low at 1 uA
-XMpdc DN CP E1 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ wide, low Vsg leaves the mirror room
-XMpc E2 DN VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ mirror
-XMpcc IN CP E2 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ cascode
+XMpd E1 DN VDDA VDDA sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ short and narrow, so the copy restarts fast from a few nA
+XMpdc DN CP E1 VDDA sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ wide, low Vsg leaves the mirror room
+XMpc E2 DN VDDA VDDA sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ mirror
+XMpcc IN CP E2 VDDA sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ cascode
 
 * pull copy, flipped to IP
-XMnd F1N DP VSSA VSSA sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2u keeps DIBL low at 1 uA
-XMndc DP CN F1N VSSA sg13_hv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ wide, low Vgs leaves the mirror room
-XMnc F2N DP VSSA VSSA sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror
-XMncc FP CN F2N VSSA sg13_hv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ cascode
-XMpf E3 FP VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ mirror
-XMpfc FP CP E3 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ cascode
-XMpg E4 FP VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ mirror
-XMpgc IP CP E4 VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ cascode
+XMnd F1N DP VSSA VSSA sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ short and narrow, so the copy restarts fast from a few nA
+XMndc DP CN F1N VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ wide, low Vgs leaves the mirror room
+XMnc F2N DP VSSA VSSA sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror
+XMncc FP CN F2N VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode
+XMpf E3 FP VDDA VDDA sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ mirror
+XMpfc FP CP E3 VDDA sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ cascode
+XMpg E4 FP VDDA VDDA sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ mirror
+XMpgc IP CP E4 VDDA sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ cascode
 
 * zero-signal replica of the output stage. Its stack halves meet on X, and its followers'
 * sources float on XR, where the two idle currents balance exactly as the main stage's
@@ -145,20 +145,20 @@ XMn1r DNR GNR XR VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd
 XMp1r DPR GPR XR X sg13_hv_pmos w=196u l=0.7u as=66.64p ad=66.64p ps=392.7u pd=392.7u $ as Mp1
 
 * replica push copy to INR, as the push copy
-XMpdr E1R DNR VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as Mpd
-XMpdcr DNR CP E1R VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ as Mpdc
-XMpcr E2R DNR VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as Mpc
-XMpccr INR CP E2R VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ as Mpcc
+XMpdr E1R DNR VDDA VDDA sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as Mpd
+XMpdcr DNR CP E1R VDDA sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ as Mpdc
+XMpcr E2R DNR VDDA VDDA sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as Mpc
+XMpccr INR CP E2R VDDA sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ as Mpcc
 
 * replica pull copy, flipped to IPR, as the pull copy
-XMndr F1NR DPR VSSA VSSA sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as Mnd
-XMndcr DPR CN F1NR VSSA sg13_hv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ as Mndc
-XMncr F2NR DPR VSSA VSSA sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as Mnc
-XMnccr FPR CN F2NR VSSA sg13_hv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ as Mncc
-XMpfr E3R FPR VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as Mpf
-XMpfcr FPR CP E3R VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ as Mpfc
-XMpgr E4R FPR VDDA VDDA sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ as Mpg
-XMpgcr IPR CP E4R VDDA sg13_hv_pmos w=80u l=0.5u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ as Mpgc
+XMndr F1NR DPR VSSA VSSA sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Mnd
+XMndcr DPR CN F1NR VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as Mndc
+XMncr F2NR DPR VSSA VSSA sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Mnc
+XMnccr FPR CN F2NR VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as Mncc
+XMpfr E3R FPR VDDA VDDA sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as Mpf
+XMpfcr FPR CP E3R VDDA sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ as Mpfc
+XMpgr E4R FPR VDDA VDDA sg13_hv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as Mpg
+XMpgcr IPR CP E4R VDDA sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ as Mpgc
 
 * power-down clamps
 XMs1 IB PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
