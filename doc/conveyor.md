@@ -1,6 +1,6 @@
 # V-to-I conveyor and idle-floor loop
 
-vintar_vi holds X at VCM with a folded-cascode OTA and turns the input current into a push half (IN) and a pull half (IP) for the two squarer/divider loops. Its output is a translinear class-AB stage. The nMOS follower Mn1 (gate GN) pushes into X and the pMOS follower Mp1 (gate GP) pulls from it. The OTA's output branch is split between the two gates: the pMOS cascode of the output side feeds GN with a fixed 3.9 uA, the nMOS cascode sinks the signal from GP, and a diode stack between them carries the 3.9 uA at rest. The stack is 24 nMOS diodes from GN to its middle node M and 24 pMOS diodes from M to GP, each one the exact unit of its follower (56u/0.7u nMOS, 196u/0.7u pMOS), so GN - GP is the sum of two diode voltages at the followers' current density and Ip In = Iq^2 in weak inversion, with Iq = 3.9 uA / 24. The push copy goes to IN through one pMOS mirror, the pull copy to IP through an nMOS mirror and a pMOS mirror.
+vintar_vi holds X at VCM with a folded-cascode OTA and turns the input current into a push half (IN) and a pull half (IP) for the two squarer/divider loops. Its output is a translinear class-AB stage. The nMOS follower Mn1 (gate GN) pushes into X and the pMOS follower Mp1 (gate GP) pulls from it. The OTA's output branch is split between the two gates: the pMOS cascode of the output side feeds GN with a fixed 3.9 uA, the nMOS cascode sinks the signal from GP, and a diode stack between them carries the 3.9 uA at rest. The stack is 24 nMOS diodes from GN to its middle node M and 24 pMOS diodes from M to GP, each one the exact unit of its follower (56u/0.7u nMOS, 196u/0.7u pMOS), so GN - GP is the sum of two diode voltages at the followers' current density and Ip In = Iq^2 in weak inversion, with Iq = 3.9 uA / 24. The push copy goes to IN through one pMOS mirror, the pull copy to IP through an nMOS mirror and a pMOS mirror. The copy mirrors are small (10u/0.5u pMOS and 4u/1u nMOS, with cascodes of 40u/0.5u and 16u/1u), because a copy must restart from the few nA that its idle half carries while the other half conducts. With mirrors of twice the width and length, the pull copy delivered a crest-factor-3 pulse 12.9 ns after Mp1 at fast_hot, and it now takes 5.7 ns (doc/crest.md, "The conveyor's turn-on"). The replica's copies are drawn alike.
 
 The split removes the bias-limited turn-on of the earlier cut (doc/failures.md, "Crossover of the weak-inversion followers"). When the nMOS cascode pulls GP down, the stack conducts harder and draws GN after it. When it lets go, GN rises on the 3.9 uA and the stack current falls only to GP's share of it. Neither gate waits on a bias of the order of Iq, so the followers cannot be pumped off. No capacitor is needed on the gates, since the stack's own capacitance sets the loop's dominant pole.
 
@@ -22,28 +22,28 @@ vintar_sqfloor's ports are VDDA, VSSA, IPR, INR, IDENF, ISQ, VQH, VQL and V1. It
 
 ## Figures
 
-The DC figures come from the vi_dc bench, which drives vintar_vi from the real reference into the core (vintar_sqdiv extracted, vintar_sqaux and vintar_sqfloor as schematics), with the core's rails built as the core bench builds them, Iden and IDENF held by sinks and ISQ on 0.9 V. Run it with `signoff sim signoff/vintar.toml vi_dc --corner CORNER --samples 0 --out build/signoff/vidc_a24_CORNER`.
+The DC figures come from the vi_dc bench, which drives vintar_vi from the real reference into the core (vintar_sqdiv extracted, vintar_sqaux and vintar_sqfloor as schematics), with the core's rails built as the core bench builds them, Iden and IDENF held by sinks and ISQ on 0.9 V. Run it with `signoff sim signoff/vintar.toml vi_dc --corner CORNER --samples 0 --out build/signoff/cmq_vidc_CORNER`.
 
 | figure | tt | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
-| Iq, VIN at VCM (iq_na) | 174.9 nA | 113.1 nA | 279.3 nA | 100 to 300 nA |
-| mean of Ip In over a 25 mV rms sine against Iq^2 (prodlaw_err_pct) | -2.43 % | -4.14 % | -1.08 % | within 5 % |
-| floor left at zero input, Iden at the 25 mV rms value (floor_res_25mv_pct) | +0.070 % | +0.046 % | +0.344 % | within 0.2 %, tt |
-| the same at the 200 mV rms value (floor_res_200mv_pct) | +0.0014 % | +0.0011 % | +0.0029 % | within 0.05 % |
-| whole DC error over a 25 mV rms sine, for the record | +0.172 % | +0.093 % | +0.417 % | none |
-| the same at 200 mV rms | +0.167 % | +0.133 % | +0.223 % | none |
+| Iq, VIN at VCM (iq_na) | 176.5 nA | 113.9 nA | 291.0 nA | 100 to 300 nA |
+| mean of Ip In over a 25 mV rms sine against Iq^2 (prodlaw_err_pct) | -1.48 % | -4.14 % | -1.36 % | within 5 % |
+| floor left at zero input, Iden at the 25 mV rms value (floor_res_25mv_pct) | +0.072 % | +0.047 % | +0.343 % | within 0.2 %, tt |
+| the same at the 200 mV rms value (floor_res_200mv_pct) | +0.0015 % | +0.0011 % | +0.0029 % | within 0.05 % |
+| whole DC error over a 25 mV rms sine, for the record | +0.203 % | +0.093 % | +0.408 % | none |
+| the same at 200 mV rms | +0.168 % | +0.133 % | +0.219 % | none |
 
-Residuals are shares of reading, half the share of mean square. The followers are unchanged from the earlier cut, so their inversion coefficient at Iq scales with Iq from the earlier gm/Id estimate (specific current of 10u/0.5u devices at each corner): about 0.0048 (nMOS) and 0.0054 (pMOS) at tt, 0.0059 and 0.0059 at slow_cold, and 0.0045 and 0.0051 at fast_hot.
+Residuals are shares of reading, half the share of mean square. The smaller copies raised Iq at fast_hot from 279 to 291 nA, which leaves 3 % of margin against the row. The followers are unchanged from the earlier cut, so their inversion coefficient at Iq scales with Iq from the earlier gm/Id estimate (specific current of 10u/0.5u devices at each corner): about 0.0048 (nMOS) and 0.0054 (pMOS) at tt, 0.0059 and 0.0059 at slow_cold, and 0.0045 and 0.0051 at fast_hot.
 
-The loop, from the loops bench (`signoff sim signoff/vintar.toml loops --corner CORNER --samples 0 --out build/signoff/loops_a24_CORNER`, extracted core):
+The loop, from the loops bench (`signoff sim signoff/vintar.toml loops --corner CORNER --samples 0 --out build/signoff/cmq_loops_CORNER`, extracted core):
 
 | corner | least phase margin | unity-gain frequency at 0, +3 and -3 uA, +40 and -40 uA |
 | --- | --- | --- |
-| tt | 67.5 deg (at -3 uA) | 3.9, 14.7 and 10.3, 26.2 and 14.4 MHz |
-| slow_cold | 66.5 deg (at -3 uA) | 4.5, 15.9 and 11.2, 27.0 and 15.2 MHz |
-| fast_hot | 68.4 deg (at -40 uA) | 2.7, 11.8 and 8.3, 22.4 and 12.4 MHz |
+| tt | 67.8 deg (at -3 uA) | 3.8, 14.7 and 10.3, 26.1 and 14.5 MHz |
+| slow_cold | 66.8 deg (at -3 uA) | 4.4, 15.8 and 11.2, 26.9 and 15.4 MHz |
+| fast_hot | 68.5 deg (at -40 uA) | 2.7, 11.7 and 8.3, 22.1 and 12.5 MHz |
 
-The stability row is met with room, but the 50 MHz aim is missed at every point. The 24-unit stack loads the gates with several picofarads, where the earlier cut had about 0.3 pF of compensation.
+The stability row is met with room, but the 50 MHz aim is missed at every point. The 24-unit stack loads the gates with several picofarads, where the earlier cut had about 0.3 pF of compensation. Fewer units raise the crossover but cost phase margin at full scale. At fast_hot, 12 units at half the stack current gave 4.3, 19.2 and 11.9, 35.9 and 18.1 MHz with 56 deg at the worst point, and 6 units at a quarter gave 6.2, 25.6 and 14.7, 44.5 and 22.5 MHz with only 37 deg at +40 uA (doc/failures.md, "Six-unit stack and the loop's phase margin").
 
 ## Sine readings
 

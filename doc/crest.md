@@ -73,3 +73,23 @@ The Iden sinks couple each pulse into their shared gate. Between pulses node C o
 ## Status
 
 The loss at fast_hot lies in the conveyor (vintar_vi) and in the Iden sinks XMND, XMNP and XMNN of vintar_avg, which are both outside the averager's signal path. With the sinks' coupling removed ideally, the row still reads -1.98 % at fast_hot (row 13), so it cannot be met by a change to the averager or the buffer. The averager and buffer, the post-filter, the fast-settle follower and the join are not the cause. No circuit change was made, and slow_cold, where the row is met, was not broken down. The conveyor needs a faster turn-on of its push and pull followers through the crossover (a delay of 14.7 ns now at fast_hot, where the architecture's Budgets allow a front-end time constant of 3.2 ns for a loss of 0.72 %). The sinks need a gate drive of low impedance, such as a follower on NDN (row 13 shows what an ideal one gives), or node C of the idle loop kept above the sink's saturation voltage, which the clamp of row 14 does only in part.
+
+## The conveyor's turn-on
+
+Most of the conveyor's delay at the pulse edge lies in the copy mirrors, not in the followers. Ammeters on the drains of Mn1 and Mp1 show the followers' own current crossing half the pulse height 6.7 ns after the input at fast_hot, while Ip - In crosses it 19.6 ns after the input. The remaining 12.9 ns is the pull copy (DP to FP to IP) restarting from the few nA that Mp1 carries between pulses, when the push follower holds the -3.7 uA of the pulse's base. The copy's diode nodes must charge from deep weak inversion to 33 uA, so their gate capacitance sets the delay.
+
+The rows below come from a one-chain, 6 us copy of benches/crest_front.sp with zero-volt sources on the followers' drains (build/cf/fast.tpl, not committed), run as `build/cf/run.sh VARIANT fast_hot` with each variant of the conveyor in build/cf/var. The deck prints the delay of Ip - In and of the followers' own difference at half the pulse height, measured from the input's own half-height crossing over one period after 4 us, and the delivered mean squares against the input's. Each row is one change against row 0, except row 6. Delays are in ns and mean squares in percent of the input's. The schematic of vintar_vi drives the extracted core with ideal Iden sinks.
+
+| row | change | mechanism tested | follower delay | Ip - In delay | fall delay | (Ip - In)^2 | 2 Ip In | X swing |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | conveyor as built before this change, ammeters only | reference | 6.7 | 19.6 | 7.7 | -7.88 | +2.49 | 262 mV |
+| 1 | 6 stack units each side at a quarter of the stack current (Mq2 3.5u, Mk2 6.2u) | stack capacitance | 5.7 | 17.6 | 9.4 | -6.71 | +2.53 | 281 mV |
+| 2 | OTA tail at 64 uA, Mk1 18u and Mk2 13.3u | OTA gm and the pull-down slew of GP | 5.7 | 17.9 | 7.7 | -7.05 | +2.53 | 224 mV |
+| 3 | copy mirrors and their cascodes at half width | copy mirrors' gate capacitance | 7.4 | 15.5 | 7.0 | -5.20 | +1.67 | 269 mV |
+| 4 | the same at a quarter width | the same | 9.9 | 13.9 | 7.8 | -3.43 | +1.19 | 282 mV |
+| 5 | copy mirrors at half width and half length, cascodes at half width, replica copies alike (built) | copy delay at the same overdrive | 7.6 | 13.3 | 5.3 | -4.22 | +1.59 | 264 mV |
+| 6 | rows 1 and 5 together | stack capacitance with the faster copies | 6.4 | 11.9 | 6.9 | -2.81 | +1.64 | 285 mV |
+
+Neither the stack's capacitance (row 1) nor the OTA's gm and slew current (row 2) moves the follower's delay by more than 1 ns, and the output delay follows the copies. Halving the copy mirrors' gate area takes 4 to 7 ns off, and row 5 is built because it keeps each mirror's W/L and so its headroom at 40 uA. Row 4 keeps L at 2 um with a quarter of the width, which needs about twice the overdrive at full scale, and its followers' own delay grew. In row 6, Ip - In overshoots to 36.7 uA against the 33.2 uA pulse, which shows the loss of phase margin that the loops bench confirms for the 6-unit stack (doc/failures.md, "Six-unit stack and the loop's phase margin").
+
+With row 5 built, the wave bench reads crest3_vs_sine at -3.18 % at fast_hot against -4.43 % before (`signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3 --out build/signoff/cmq_w3_fh`, extracted core).
