@@ -1,6 +1,6 @@
 # V-to-I conveyor and idle-floor loop
 
-vintar_vi holds X at VCM with a folded-cascode OTA and turns the input current into a push half (IN) and a pull half (IP) for the two squarer/divider loops. Its output is a translinear class-AB stage. The nMOS follower Mn1 (gate GN) pushes into X and the pMOS follower Mp1 (gate GP) pulls from it. The OTA's output branch is split between the two gates: the pMOS cascode of the output side feeds GN with a fixed 3.9 uA, the nMOS cascode sinks the signal from GP, and a diode stack between them carries the 3.9 uA at rest. The stack is 24 nMOS diodes from GN to its middle node M and 24 pMOS diodes from M to GP, each one the exact unit of its follower (56u/0.7u nMOS, 196u/0.7u pMOS), so GN - GP is the sum of two diode voltages at the followers' current density and Ip In = Iq^2 in weak inversion, with Iq = 3.9 uA / 24. The push copy goes to IN through one pMOS mirror, the pull copy to IP through an nMOS mirror and a pMOS mirror. The copy mirrors are small (10u/0.5u pMOS and 4u/1u nMOS, with cascodes of 40u/0.5u and 16u/1u), because a copy must restart from the few nA that its idle half carries while the other half conducts. With mirrors of twice the width and length, the pull copy delivered a crest-factor-3 pulse 12.9 ns after Mp1 at fast_hot, and it now takes 5.7 ns (doc/crest.md, "The conveyor's turn-on"). The replica's copies are drawn alike.
+vintar_vi holds X at VCM with a folded-cascode OTA and turns the input current into a push half (IN) and a pull half (IP) for the two squarer/divider loops. Its output is a translinear class-AB stage. The nMOS follower Mn1 (gate GN) pushes into X and the pMOS follower Mp1 (gate GP) pulls from it. The OTA's output branch is split between the two gates: the pMOS cascode of the output side feeds GN with a fixed 3.9 uA, the nMOS cascode sinks the signal from GP, and a diode stack between them carries the 3.9 uA at rest. The stack is 24 nMOS diodes from GN to its middle node M and 24 pMOS diodes from M to GP, each one the exact unit of its follower (56u/0.7u nMOS, 196u/0.7u pMOS), so GN - GP is the sum of two diode voltages at the followers' current density and Ip In = Iq^2 in weak inversion, with Iq = 3.9 uA / 24. The push copy goes to IN through one pMOS mirror, the pull copy to IP through an nMOS mirror and a pMOS mirror. The copy mirrors are small (10u/0.5u pMOS and 4u/1u nMOS, with cascodes of 40u/0.5u and 16u/1u), because a copy must restart from the few nA that its idle half carries while the other half conducts. With mirrors of twice the width and length, the pull copy delivered a crest-factor-3 pulse 12.9 ns after Mp1 at fast_hot, and it now takes 5.7 ns (doc/crest.md, "The conveyor's turn-on"). The replica's copies are drawn alike. Their gate area is a quarter of the earlier copies', so their mismatch is about twice as large, where the architecture (Budgets) already gives 1.23 % sigma of reading for the copies and R_in against 0.4 %. The sine bench's mismatch samples have not been run with them.
 
 The split removes the bias-limited turn-on of the earlier cut (doc/failures.md, "Crossover of the weak-inversion followers"). When the nMOS cascode pulls GP down, the stack conducts harder and draws GN after it. When it lets go, GN rises on the 3.9 uA and the stack current falls only to GP's share of it. Neither gate waits on a bias of the order of Iq, so the followers cannot be pumped off. No capacitor is needed on the gates, since the stack's own capacitance sets the loop's dominant pole.
 
@@ -47,18 +47,18 @@ The stability row is met with room, but the 50 MHz aim is missed at every point.
 
 ## Sine readings
 
-The whole macro (sine bench, extracted core) with this conveyor reads as follows. Every reading settled, with less than 0.035 % between its last two windows.
+The whole macro (sine bench, extracted core) with this conveyor reads as follows. Every reading settled, with less than 0.035 % between its last two windows. The 50 and 500 mV rms rows are from the copies of twice the size and were not rerun.
 
 | reading | command | error |
 | --- | --- | --- |
-| 200 mV rms, 2 MHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/vi2b_s2m_tt` | -0.40 % |
-| 25 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.025 --out build/signoff/vi2b_s25_tt` | -1.01 % |
+| 200 mV rms, 2 MHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/cmq_s2m_tt` | -0.02 % |
+| 25 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.025 --out build/signoff/cmq_s25_tt` | -0.50 % |
 | 50 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.05 --out build/signoff/vi2b_s50_tt` | -0.56 % |
 | 500 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.5 --out build/signoff/vi2b_s500_tt` | -0.06 % |
-| 200 mV rms, 2 MHz, fast_hot | `signoff sim signoff/vintar.toml sine --corner fast_hot --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/vi2b_s2m_fh` | -1.97 % |
-| 200 mV rms, 2 MHz, slow_cold | `signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/vi2b_s2m_sc` | -1.38 % |
+| 200 mV rms, 2 MHz, fast_hot | `signoff sim signoff/vintar.toml sine --corner fast_hot --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/cmq_s2m_fh` | -0.74 % |
+| 200 mV rms, 2 MHz, slow_cold | `signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/cmq_s2m_sc` | -1.12 % |
 
-The product conveyor with 2 uA source-follower shifters reads -0.69 % and -2.51 % at the two tt points. Note that the fast_hot reading has only 0.03 % of margin against 2 %.
+The product conveyor with 2 uA source-follower shifters reads -0.69 % and -2.51 % at the two tt points. With the copies of twice the size, the four rerun rows read -0.40 %, -1.01 %, -1.97 % and -1.38 %, so the faster copies gain 0.3 to 1.2 % of reading.
 
 ## Where the transient loss goes
 

@@ -78,7 +78,7 @@ The loss at fast_hot lies in the conveyor (vintar_vi) and in the Iden sinks XMND
 
 Most of the conveyor's delay at the pulse edge lies in the copy mirrors, not in the followers. Ammeters on the drains of Mn1 and Mp1 show the followers' own current crossing half the pulse height 6.7 ns after the input at fast_hot, while Ip - In crosses it 19.6 ns after the input. The remaining 12.9 ns is the pull copy (DP to FP to IP) restarting from the few nA that Mp1 carries between pulses, when the push follower holds the -3.7 uA of the pulse's base. The copy's diode nodes must charge from deep weak inversion to 33 uA, so their gate capacitance sets the delay.
 
-The rows below come from a one-chain, 6 us copy of benches/crest_front.sp with zero-volt sources on the followers' drains (build/cf/fast.tpl, not committed), run as `build/cf/run.sh VARIANT fast_hot` with each variant of the conveyor in build/cf/var. The deck prints the delay of Ip - In and of the followers' own difference at half the pulse height, measured from the input's own half-height crossing over one period after 4 us, and the delivered mean squares against the input's. Each row is one change against row 0, except row 6. Delays are in ns and mean squares in percent of the input's. The schematic of vintar_vi drives the extracted core with ideal Iden sinks.
+The rows below come from a one-chain, 6 us copy of benches/crest_front.sp with zero-volt sources on the followers' drains (build/cf/fast.tpl, not committed), run as `build/cf/run.sh VARIANT fast_hot` with each variant of the conveyor in build/cf/var. The deck prints the delay of Ip - In and of the followers' own difference at half the pulse height, measured from the input's own half-height crossing over one period after 4 us, and the delivered mean squares against the input's. Each row is one change against row 0, except rows 6 and 7. Delays are in ns and mean squares in percent of the input's. The schematic of vintar_vi drives the extracted core with ideal Iden sinks.
 
 | row | change | mechanism tested | follower delay | Ip - In delay | fall delay | (Ip - In)^2 | 2 Ip In | X swing |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -89,7 +89,8 @@ The rows below come from a one-chain, 6 us copy of benches/crest_front.sp with z
 | 4 | the same at a quarter width | the same | 9.9 | 13.9 | 7.8 | -3.43 | +1.19 | 282 mV |
 | 5 | copy mirrors at half width and half length, cascodes at half width, replica copies alike (built) | copy delay at the same overdrive | 7.6 | 13.3 | 5.3 | -4.22 | +1.59 | 264 mV |
 | 6 | rows 1 and 5 together | stack capacitance with the faster copies | 6.4 | 11.9 | 6.9 | -2.81 | +1.64 | 285 mV |
+| 7 | row 5 with 12 stack units each side at half the stack current (Mq2 7u, Mk2 6.56u) | the same, with half the capacitance | 6.9 | 12.5 | 5.9 | -3.26 | +1.62 | 268 mV |
 
-Neither the stack's capacitance (row 1) nor the OTA's gm and slew current (row 2) moves the follower's delay by more than 1 ns, and the output delay follows the copies. Halving the copy mirrors' gate area takes 4 to 7 ns off, and row 5 is built because it keeps each mirror's W/L and so its headroom at 40 uA. Row 4 keeps L at 2 um with a quarter of the width, which needs about twice the overdrive at full scale, and its followers' own delay grew. In row 6, Ip - In overshoots to 36.7 uA against the 33.2 uA pulse, which shows the loss of phase margin that the loops bench confirms for the 6-unit stack (doc/failures.md, "Six-unit stack and the loop's phase margin").
+Neither the stack's capacitance (row 1) nor the OTA's gm and slew current (row 2) moves the follower's delay by more than 1 ns, and the output delay follows the copies. Halving the copy mirrors' gate area takes 4 to 7 ns off, and row 5 is built because it keeps each mirror's W/L and so its headroom at 40 uA. Row 4 keeps L at 2 um with a quarter of the width, which needs about twice the overdrive at full scale, and its followers' own delay grew. In row 6, Ip - In overshoots to 36.7 uA against the 33.2 uA pulse, and 35.2 uA in row 7, which shows the loss of phase margin that the loops bench confirms for the smaller stacks (doc/failures.md, "Six-unit stack and the loop's phase margin").
 
-With row 5 built, the wave bench reads crest3_vs_sine at -3.18 % at fast_hot against -4.43 % before (`signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3 --out build/signoff/cmq_w3_fh`, extracted core).
+With row 5 built, the wave bench reads crest3_vs_sine at -3.18 % at fast_hot against -4.43 % before, and -1.16 % at tt against -1.37 % (`signoff sim signoff/vintar.toml wave --corner C --samples 0 --at shape=3 --out build/signoff/NAME`, schematic of vintar_vi with the extracted core). The row still misses at fast_hot. What is left there is the followers' own 6 to 8 ns and the Iden sinks' coupling described above. benches/crest_front.sp now also prints the turn-on delay of its pulse chain (`benches/crest_run.sh benches/crest_front.sp fast_hot`).

@@ -429,7 +429,7 @@ Cause: the conveyor's crossover at fast_hot, which is in vintar_vi, and the coup
 
 
 ## Slow restart of the conveyor's copy mirrors
-crest3_vs_sine read -4.43 % at fast_hot with the split-output conveyor (`signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3`, extracted core). On the conveyor deck of doc/crest.md, "The conveyor's turn-on", the followers' own current reached half the pulse height 6.7 ns after the input, but Ip - In only after 19.6 ns. Neither 6 stack units instead of 24 nor a 64 uA OTA tail moved the followers' delay by more than 1 ns. Cause: the pull copy (8u/2u nMOS and 20u/1u pMOS mirrors) restarts from the few nA that Mp1 carries between pulses, and its diode nodes must charge from deep weak inversion to 33 uA. Fix: every copy mirror at half width and half length and its cascode at half width, in the main and the replica copies. The copy now adds 5.7 ns, the deck's delivered mean square went from -7.88 % to -4.22 %, and the wave bench reads -3.18 % at fast_hot. Status: improved but still open. The followers' 6 to 7 ns and the Iden sinks' coupling (doc/crest.md, "Where the loss comes from") remain.
+crest3_vs_sine read -4.43 % at fast_hot with the split-output conveyor (`signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3`, extracted core). On the conveyor deck of doc/crest.md, "The conveyor's turn-on", the followers' own current reached half the pulse height 6.7 ns after the input, but Ip - In only after 19.6 ns. Neither 6 stack units instead of 24 nor a 64 uA OTA tail moved the followers' delay by more than 1 ns. Cause: the pull copy (8u/2u nMOS and 20u/1u pMOS mirrors) restarts from the few nA that Mp1 carries between pulses, and its diode nodes must charge from deep weak inversion to 33 uA. Fix: every copy mirror at half width and half length and its cascode at half width, in the main and the replica copies. The copy now adds 5.7 ns, the deck's delivered mean square went from -7.88 % to -4.22 %, and the wave bench reads -3.18 % at fast_hot and -1.16 % at tt. Status: improved but still open. The followers' 6 to 7 ns and the Iden sinks' coupling (doc/crest.md, "Where the loss comes from") remain.
 
 ## Six-unit stack and the loop's phase margin
 With 6 stack units each side at a quarter of the stack current (Mq2 3.5u/2u, Mqc2 1.75u/2u, Mk2 6.2u/1.5u) and the smaller copies, the loops bench at fast_hot (`signoff sim signoff/vintar.toml loops --corner fast_hot --samples 0`, extracted core) gave unity-gain frequencies of 6.2 MHz at zero input, 25.6 and 14.7 MHz at +3 and -3 uA, and 44.5 and 22.5 MHz at +40 and -40 uA, but only 36.9 and 40.6 deg of phase margin at +40 and -40 uA, below the 45 deg of stability_vi. On the conveyor deck, Ip - In overshot to 36.7 uA on the 33.2 uA pulse. With 12 units at half the stack current (Mq2 7u/2u, Mqc2 3.5u/2u, Mk2 6.56u/1.5u), the same bench gave 4.3, 19.2 and 11.9, 35.9 and 18.1 MHz, with 56.1 deg at the worst point. Cause: the stack's capacitance on GN, GP and M is the loop's only compensation, so the second pole comes within reach as it shrinks. Status: open. The 24-unit stack is kept. The 12-unit stack meets the stability row at fast_hot, but its Mk2 trim for zero offset, its Iq window and the sine readings have not been run, and the 50 MHz aim needs a compensation that does not rely on the stack, such as a small capacitor across the OTA's output cascode.
