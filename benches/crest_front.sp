@@ -7,6 +7,8 @@ VINTAR conveyor and core on ideal averager neighbours
 .include benches/stimulus.inc
 .param fin=500k per={1/fin} edge=10n iden=10u
 .csparam iden={iden}
+.csparam cr_high={cr_high}
+.csparam cr_low={cr_low}
 
 * supplies ramp up in 1 us; PD released at 1 us
 Vdd vdd 0 pwl(0 0 1u {vdd})
@@ -83,6 +85,16 @@ foreach k 1 3
   let whole = 100*(m_isq*iden/i2 - 1)
   echo "chain $k: rin $&m_rin conveyor $&conv floor $&floor core $&core whole $&whole pct of mean square"
 end
+
+* time Ip - In of the pulse chain against its input, both at half the pulse height
+let vhalf = (cr_high + cr_low)/2
+let ihalf = vhalf/(m_rin + 50)
+let vp = v(w3) - v(vcm_src)
+let dp = i(v.x3.vip) - i(v.x3.vin)
+meas tran t_in when vp=$&vhalf rise=1 from=12u
+meas tran t_out when dp=$&ihalf rise=1 from=12u
+let delay = (t_out - t_in)*1e9
+echo "chain 3: turn-on delay $&delay ns"
 wrdata front_wave.txt w3 vcm_src i(v.x3.vip) i(v.x3.vin) i(v.x3.vsq) x3.xvi.x
 .endc
 .end

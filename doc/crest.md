@@ -93,4 +93,4 @@ The rows below come from a one-chain, 6 us copy of benches/crest_front.sp with z
 
 Neither the stack's capacitance (row 1) nor the OTA's gm and slew current (row 2) moves the follower's delay by more than 1 ns, and the output delay follows the copies. Halving the copy mirrors' gate area takes 4 to 7 ns off, and row 5 is built because it keeps each mirror's W/L and so its headroom at 40 uA. Row 4 keeps L at 2 um with a quarter of the width, which needs about twice the overdrive at full scale, and its followers' own delay grew. In row 6, Ip - In overshoots to 36.7 uA against the 33.2 uA pulse, and 35.2 uA in row 7, which shows the loss of phase margin that the loops bench confirms for the smaller stacks (doc/failures.md, "Six-unit stack and the loop's phase margin").
 
-With row 5 built, the wave bench reads crest3_vs_sine at -3.18 % at fast_hot against -4.43 % before, and -1.16 % at tt against -1.37 % (`signoff sim signoff/vintar.toml wave --corner C --samples 0 --at shape=3 --out build/signoff/NAME`, schematic of vintar_vi with the extracted core). The row still misses at fast_hot. What is left there is the followers' own 6 to 8 ns and the Iden sinks' coupling described above. benches/crest_front.sp now also prints the turn-on delay of its pulse chain (`benches/crest_run.sh benches/crest_front.sp fast_hot`).
+With row 5 built, the wave bench reads crest3_vs_sine at -3.18 % at fast_hot against -4.43 % before, and -1.16 % at tt against -1.37 % (`signoff sim signoff/vintar.toml wave --corner C --samples 0 --at shape=3 --out build/signoff/NAME`, schematic of vintar_vi with the extracted core). The row still misses at fast_hot. What is left there is the followers' own 6 to 8 ns and the Iden sinks' coupling described above. benches/crest_front.sp now also prints the turn-on delay of its pulse chain. At fast_hot it gives 13.3 ns, with the conveyor's (Ip - In)^2 at -4.26 % for the shape and -0.61 % for the sine, where the earlier copies gave -7.93 % and -1.90 % on the same deck (`benches/crest_run.sh benches/crest_front.sp fast_hot`).
