@@ -47,18 +47,18 @@ The stability row is met with room, but the 50 MHz aim is missed at every point.
 
 ## Sine readings
 
-The whole macro (sine bench, extracted core) with this conveyor reads as follows. Every reading settled, with less than 0.035 % between its last two windows. The 50 and 500 mV rms rows are from the copies of twice the size and were not rerun.
+The whole macro (sine bench, extracted core) with this conveyor reads as follows. Every reading settled, with less than 0.035 % between its last two windows.
 
 | reading | command | error |
 | --- | --- | --- |
 | 200 mV rms, 2 MHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/cmq_s2m_tt` | -0.02 % |
 | 25 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.025 --out build/signoff/cmq_s25_tt` | -0.50 % |
-| 50 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.05 --out build/signoff/vi2b_s50_tt` | -0.56 % |
-| 500 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.5 --out build/signoff/vi2b_s500_tt` | -0.06 % |
+| 50 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.05 --out build/signoff/cmq_s50_tt` | -0.26 % |
+| 500 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.5 --out build/signoff/cmq_s500_tt` | +0.09 % |
 | 200 mV rms, 2 MHz, fast_hot | `signoff sim signoff/vintar.toml sine --corner fast_hot --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/cmq_s2m_fh` | -0.74 % |
 | 200 mV rms, 2 MHz, slow_cold | `signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/cmq_s2m_sc` | -1.12 % |
 
-The product conveyor with 2 uA source-follower shifters reads -0.69 % and -2.51 % at the two tt points. With the copies of twice the size, the four rerun rows read -0.40 %, -1.01 %, -1.97 % and -1.38 %, so the faster copies gain 0.3 to 1.2 % of reading.
+The product conveyor with 2 uA source-follower shifters reads -0.69 % and -2.51 % at the two tt points. With the copies of twice the size, the same rows read -0.40 %, -1.01 %, -0.56 %, -0.06 %, -1.97 % and -1.38 %, so the faster copies gain up to 1.2 % of reading. At 500 mV rms and 500 kHz at slow_cold the reading did not settle, moving by -0.075 % between its last two windows against the 0.05 % that the post script allows (`signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=500e3 --at arms=0.5 --out build/signoff/cmq_s500_sc`).
 
 ## Where the transient loss goes
 
