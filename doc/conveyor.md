@@ -58,7 +58,7 @@ The whole macro (sine bench, extracted core) with this conveyor reads as follows
 | 200 mV rms, 2 MHz, fast_hot | `signoff sim signoff/vintar.toml sine --corner fast_hot --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/cmq_s2m_fh` | -0.74 % |
 | 200 mV rms, 2 MHz, slow_cold | `signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/cmq_s2m_sc` | -1.12 % |
 
-The product conveyor with 2 uA source-follower shifters reads -0.69 % and -2.51 % at the two tt points. With the copies of twice the size, the same rows read -0.40 %, -1.01 %, -0.56 %, -0.06 %, -1.97 % and -1.38 %, so the faster copies gain up to 1.2 % of reading. At 500 mV rms and 500 kHz at slow_cold the reading did not settle, moving by -0.075 % between its last two windows against the 0.05 % that the post script allows (`signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=500e3 --at arms=0.5 --out build/signoff/cmq_s500_sc`).
+The product conveyor with 2 uA source-follower shifters reads -0.69 % and -2.51 % at the two tt points. With the copies of twice the size, the same rows read -0.40 %, -1.01 %, -0.56 %, -0.06 %, -1.97 % and -1.38 %, so the faster copies gain up to 1.2 % of reading. At 500 mV rms and 500 kHz at slow_cold the reading did not settle, moving by -0.075 % between its last two windows against the 0.05 % that the post script allows (`signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=500e3 --at arms=0.5 --out build/signoff/cmq_s500_sc`). The copies of twice the size gave -0.076 % on the same run, so the drift does not come from the copies (doc/failures.md, "Full-scale reading at slow_cold not settled").
 
 ## Where the transient loss goes
 

@@ -433,3 +433,6 @@ crest3_vs_sine read -4.43 % at fast_hot with the split-output conveyor (`signoff
 
 ## Six-unit stack and the loop's phase margin
 With 6 stack units each side at a quarter of the stack current (Mq2 3.5u/2u, Mqc2 1.75u/2u, Mk2 6.2u/1.5u) and the smaller copies, the loops bench at fast_hot (`signoff sim signoff/vintar.toml loops --corner fast_hot --samples 0`, extracted core) gave unity-gain frequencies of 6.2 MHz at zero input, 25.6 and 14.7 MHz at +3 and -3 uA, and 44.5 and 22.5 MHz at +40 and -40 uA, but only 36.9 and 40.6 deg of phase margin at +40 and -40 uA, below the 45 deg of stability_vi. On the conveyor deck, Ip - In overshot to 36.7 uA on the 33.2 uA pulse. With 12 units at half the stack current (Mq2 7u/2u, Mqc2 3.5u/2u, Mk2 6.56u/1.5u), the same bench gave 4.3, 19.2 and 11.9, 35.9 and 18.1 MHz, with 56.1 deg at the worst point. Cause: the stack's capacitance on GN, GP and M is the loop's only compensation, so the second pole comes within reach as it shrinks. Status: open. The 24-unit stack is kept. The 12-unit stack meets the stability row at fast_hot, but its Mk2 trim for zero offset, its Iq window and the sine readings have not been run, and the 50 MHz aim needs a compensation that does not rely on the stack, such as a small capacitor across the OTA's output cascode.
+
+## Full-scale reading at slow_cold not settled
+The sine bench at 500 mV rms, 500 kHz and slow_cold (`signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=500e3 --at arms=0.5`, extracted core) fails its post script, with the mean moving by -0.075 % of reading between the last two 6 us windows against the 0.05 % limit. The conveyor with the copies of twice the size gives -0.076 % on the same run, so the smaller copies are not the cause. Cause not traced. Status: open.
