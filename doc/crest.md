@@ -78,7 +78,7 @@ The loss at fast_hot lies in the conveyor (vintar_vi) and in the Iden sinks XMND
 
 Most of the conveyor's delay at the pulse edge lies in the copy mirrors, not in the followers. Ammeters on the drains of Mn1 and Mp1 show the followers' own current crossing half the pulse height 6.7 ns after the input at fast_hot, while Ip - In crosses it 19.6 ns after the input. The remaining 12.9 ns is the pull copy (DP to FP to IP) restarting from the few nA that Mp1 carries between pulses, when the push follower holds the -3.7 uA of the pulse's base. The copy's diode nodes must charge from deep weak inversion to 33 uA, so their gate capacitance sets the delay.
 
-The rows below come from a one-chain, 6 us copy of benches/crest_front.sp with zero-volt sources on the followers' drains (build/cf/fast.tpl, not committed), run as `build/cf/run.sh VARIANT fast_hot` with each variant of the conveyor in build/cf/var. The deck prints the delay of Ip - In and of the followers' own difference at half the pulse height, measured from the input's own half-height crossing over one period after 4 us, and the delivered mean squares against the input's. Each row is one change against row 0, except rows 6 and 7. Delays are in ns and mean squares in percent of the input's. The schematic of vintar_vi drives the extracted core with ideal Iden sinks.
+The rows below come from a one-chain, 6 us copy of benches/crest_front.sp with zero-volt sources on the followers' drains (build/cf/fast.tpl, not committed), run as `build/cf/run.sh VARIANT fast_hot` with each variant of the conveyor in build/cf/var. The deck prints the delay of Ip - In and of the followers' own difference at half the pulse height, measured from the input's own half-height crossing over one period after 4 us, and the delivered mean squares against the input's. The 14.7 ns quoted above was read from front_wave.txt by another measure, so compare the delays only within this table. Each row is one change against row 0, except rows 6 and 7. Delays are in ns and mean squares in percent of the input's. The schematic of vintar_vi drives the extracted core with ideal Iden sinks.
 
 | row | change | mechanism tested | follower delay | Ip - In delay | fall delay | (Ip - In)^2 | 2 Ip In | X swing |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
