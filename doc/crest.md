@@ -82,8 +82,8 @@ The deck of the Iden sinks alone (build/sinkkick/d_CORNER.sp, not committed, sch
 
 | corner | diode alone | follower |
 | --- | --- | --- |
-| fast_hot | +5.01 % | +0.52 % |
-| tt | +4.19 % | +0.30 % |
+| fast_hot | +5.01 % | +0.53 % |
+| tt | +4.19 % | +0.31 % |
 | slow_cold | +3.79 % | +0.25 % |
 
 At fast_hot NDN stands 10.1 mV above its level 40 ns into the pulse on the diode alone, and 3.2 mV with the follower.
