@@ -99,3 +99,13 @@ The whole macro on this conveyor reads as follows, every figure from the schemat
 | follower | tt | -1.57 % | `signoff sim signoff/vintar.toml wave --corner tt --samples 0 --at shape=3 --out build/signoff/sink_w3_tt` |
 
 The follower recovers 1.55 % of the 1.79 % that the ideal drive does at fast_hot. The chain figure is the ratio of the two vout means that benches/crest_chain.py prints, scaled by the ratio of the two input rms values.
+
+The other rows that the sinks bear on read as follows with the follower, against the figures of doc/conveyor.md (Sine readings) for the same conveyor with the diode alone. The two tt sine rows were also run with XMNC at 6.6u/1u, where they read -0.42 % and -1.04 %, which is how the drain of XMND was found to matter.
+
+| row | corner | diode alone | follower | command |
+| --- | --- | --- | --- | --- |
+| sine, 200 mV rms, 2 MHz | tt | -0.40 % | -0.39 % | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/sink2_s2m_tt` |
+| sine, 200 mV rms, 2 MHz | fast_hot | -1.97 % | -1.93 % (XMNC at 6.6u/1u) | `signoff sim signoff/vintar.toml sine --corner fast_hot --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/sink_s2m_fh` |
+| sine, 25 mV rms, 500 kHz | tt | -1.01 % | -1.02 % | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.025 --out build/signoff/sink2_s25_tt` |
+| wakeup | tt | 46.753 to 46.76 us (doc/sequencer.md) | 46.758 to 46.76 us (XMNC at 6.6u/1u) | `signoff sim signoff/vintar.toml wakeup --corner tt --samples 0 --out build/signoff/sink_wk_tt` |
+| stability_avg, least phase margin | tt, fast_hot, slow_cold | | 57.6, 55.1 and 59.5 degrees (XMNC at 6.6u/1u) | `signoff sim signoff/vintar.toml loops --corner tt,fast_hot,slow_cold --samples 0 -j 1 --out build/signoff/sink_loops` |
