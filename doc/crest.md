@@ -95,10 +95,11 @@ The whole macro on this conveyor reads as follows, every figure from the schemat
 | diode alone | fast_hot | -4.43 % | `signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3 --out build/signoff/base_w3_fh` |
 | diode alone | tt | -1.70 % | `signoff sim signoff/vintar.toml wave --corner tt --samples 0 --at shape=3 --out build/signoff/base_w3_tt` |
 | ideal copy of NDN | fast_hot | -2.64 % | `python3 benches/crest_chain.py build/signoff/base_w3_fh/spec/wave/fast_hot_shape_3.0 build/crest/chain_base_buf_fh --buffer-sinks` |
-| follower | fast_hot | -2.88 % | `signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3 --out build/signoff/sink_w3_fh` |
-| follower | tt | -1.57 % | `signoff sim signoff/vintar.toml wave --corner tt --samples 0 --at shape=3 --out build/signoff/sink_w3_tt` |
+| follower | fast_hot | -2.89 % | `signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3 --out build/signoff/sink2_w3_fh` |
+| follower, XMNC at 6.6u/1u | fast_hot | -2.88 % | `signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3 --out build/signoff/sink_w3_fh` |
+| follower, XMNC at 6.6u/1u | tt | -1.57 % | `signoff sim signoff/vintar.toml wave --corner tt --samples 0 --at shape=3 --out build/signoff/sink_w3_tt` |
 
-The follower recovers 1.55 % of the 1.79 % that the ideal drive does at fast_hot. The chain figure is the ratio of the two vout means that benches/crest_chain.py prints, scaled by the ratio of the two input rms values.
+The follower recovers 1.54 % of the 1.79 % that the ideal drive does at fast_hot. The row is still missed at fast_hot and, by 0.07 %, at tt, because the conveyor turns each pulse on late (Where the loss comes from). The chain figure is the ratio of the two vout means that benches/crest_chain.py prints, scaled by the ratio of the two input rms values.
 
 The other rows that the sinks bear on read as follows with the follower, against the figures of doc/conveyor.md (Sine readings) for the same conveyor with the diode alone. The two tt sine rows were also run with XMNC at 6.6u/1u, where they read -0.42 % and -1.04 %, which is how the drain of XMND was found to matter.
 
@@ -109,3 +110,5 @@ The other rows that the sinks bear on read as follows with the follower, against
 | sine, 25 mV rms, 500 kHz | tt | -1.01 % | -1.02 % | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.025 --out build/signoff/sink2_s25_tt` |
 | wakeup | tt | 46.753 to 46.76 us (doc/sequencer.md) | 46.758 to 46.76 us (XMNC at 6.6u/1u) | `signoff sim signoff/vintar.toml wakeup --corner tt --samples 0 --out build/signoff/sink_wk_tt` |
 | stability_avg, least phase margin | tt, fast_hot, slow_cold | | 57.6, 55.1 and 59.5 degrees (XMNC at 6.6u/1u) | `signoff sim signoff/vintar.toml loops --corner tt,fast_hot,slow_cold --samples 0 -j 1 --out build/signoff/sink_loops` |
+
+The 25 mV reading is 0.01 % lower than before, within its drift of 0.03 % between windows. The supply bench at tt draws 333.3 uA at 500 mV rms with the follower against 298.6 uA with the diode alone (`signoff sim signoff/vintar.toml supply --corner tt --samples 0 --out build/signoff/sink2_supply_tt`, and base_supply_tt for the diode alone), which leaves 27 uA to the 360 uA of active_current.

@@ -443,4 +443,4 @@ The sink gates are now driven by an nMOS follower, as doc/crest.md describes und
 | 5 | attempt 2 with a load of 4u/1u | +1.23 % |
 | 6 | attempt 2 with a load of 16u/1u (follower at 3.8 Iden) | +0.63 %, for 15 uA more at this Iden |
 
-Attempt 2a is in the product. With attempt 2 the whole macro read -2.88 % at fast_hot and -1.57 % at tt on the wave bench. Status: the sinks' part is mended to within 0.24 % of the ideal drive. The row is still open at fast_hot and, by 0.07 %, at tt, because the conveyor turns each pulse on late (doc/crest.md, Where the loss comes from).
+Attempt 2a is in the product, and the whole macro reads -2.89 % at fast_hot on the wave bench (-2.88 % at fast_hot and -1.57 % at tt with attempt 2). It draws 34.7 uA more at 500 mV rms (333.3 uA at tt on the supply bench). Status: the sinks' part is mended to within 0.24 % of the ideal drive. The row is still open at fast_hot and, by 0.07 %, at tt, because the conveyor turns each pulse on late (doc/crest.md, Where the loss comes from).
