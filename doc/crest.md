@@ -76,7 +76,7 @@ The loss at fast_hot lies in the conveyor (vintar_vi) and in the Iden sinks XMND
 
 ## Iden sink gate drive
 
-The gates of the Iden sinks (NDN) are driven by an nMOS follower (XMNB, 16u/1u), loaded by XMNS (8u/1u) at about 2.4 Iden. The copy of Iden from XMP1 now enters NDD, and the diode XMND senses NDN through the follower. The diode XMNC, of the follower's size, holds XMND's drain within 55 mV of NDN, so that XMND copies the sinks as it did when its drain was on its gate (within 0.02 % in the deck below). The 3 pF on NDD (XCd) keeps the diode's loop slower than the follower on the sink gates. When node C of the idle loop jumps at a pulse, the follower and its load take the kicked charge off NDN in about 30 ns instead of the 150 ns of the diode alone. The sinks, XMND and XMNF keep their sizes, and the follower's offset lies inside the diode's loop, so the Iden copy's mismatch and the averager's share of the Budgets (the architecture, Budgets) are unchanged. The follower and its load draw about 2.4 Iden, which is 25 uA at 250 mV rms and about 50 uA at 500 mV rms.
+The gates of the Iden sinks (NDN) are driven by an nMOS follower (XMNB, 16u/1u), loaded by XMNS (8u/1u) at about 2.4 Iden. The copy of Iden from XMP1 now enters NDD, and the diode XMND senses NDN through the follower. The diode XMNC, of the follower's size, holds XMND's drain within 55 mV of NDN, so that XMND copies the sinks as it did when its drain was on its gate (within 0.02 % in the deck below). The 3 pF on NDD (XCd) keeps the diode's loop slower than the follower on the sink gates. When node C of the idle loop jumps at a pulse, the follower and its load take the kicked charge off NDN in about 30 ns instead of the 150 ns of the diode alone. The sinks, XMND and XMNF keep their sizes, and the follower's offset lies inside the diode's loop, so the Iden copy's mismatch and the averager's share of the Budgets (the architecture, Budgets) are unchanged. The follower and its load draw about 2.4 Iden, which is 25 uA at 250 mV rms.
 
 The deck of the Iden sinks alone (build/sinkkick/d_CORNER.sp, not committed, schematic) holds Iden at 10.6 uA from an ideal source, steps node C of XMNP from 0.105 to 0.55 V in 5 ns for 200 ns, and holds XMNN at 0.4 V. Run it with `ngspice -b d_fast_hot.sp` from build/sinkkick. The kick is the excess of XMNN's mean current over the pulse against its level between pulses.
 
