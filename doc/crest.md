@@ -76,14 +76,14 @@ The loss at fast_hot lies in the conveyor (vintar_vi) and in the Iden sinks XMND
 
 ## Iden sink gate drive
 
-The gates of the Iden sinks (NDN) are driven by an nMOS follower (XMNB, 16u/1u), loaded by XMNS (8u/1u) at about 2.4 Iden. The copy of Iden from XMP1 now enters NDD, and the diode XMND senses NDN through the follower. The diode XMNC, of the follower's size, holds XMND's drain within 55 mV of NDN, so that XMND copies the sinks as it did when its drain was on its gate (within 0.02 % in the deck below). The 3 pF on NDD (XCd) keeps the diode's loop slower than the follower on the sink gates. When node C of the idle loop jumps at a pulse, the follower and its load take the kicked charge off NDN in about 30 ns instead of the 150 ns of the diode alone. The sinks, XMND and XMNF keep their sizes, and the follower's offset lies inside the diode's loop, so the Iden copy's mismatch and the averager's share of the Budgets (the architecture, Budgets) are unchanged. The follower and its load draw about 2.4 Iden, which is 25 uA at 250 mV rms and about 50 uA at 500 mV rms.
+The gates of the Iden sinks (NDN) are driven by an nMOS follower (XMNB, 16u/1u), loaded by XMNS (8u/1u) at about 2.4 Iden. The copy of Iden from XMP1 now enters NDD, and the diode XMND senses NDN through the follower. The diode XMNC, of the follower's size, holds XMND's drain within 55 mV of NDN, so that XMND copies the sinks as it did when its drain was on its gate (within 0.02 % in the deck below). The 3 pF on NDD (XCd) keeps the diode's loop slower than the follower on the sink gates. When node C of the idle loop jumps at a pulse, the follower and its load take the kicked charge off NDN in about 30 ns instead of the 150 ns of the diode alone. The sinks, XMND and XMNF keep their sizes, and the follower's offset lies inside the diode's loop, so the Iden copy's mismatch and the averager's share of the Budgets (the architecture, Budgets) are unchanged. The follower and its load draw about 2.4 Iden, which is 25 uA at 250 mV rms.
 
 The deck of the Iden sinks alone (build/sinkkick/d_CORNER.sp, not committed, schematic) holds Iden at 10.6 uA from an ideal source, steps node C of XMNP from 0.105 to 0.55 V in 5 ns for 200 ns, and holds XMNN at 0.4 V. Run it with `ngspice -b d_fast_hot.sp` from build/sinkkick. The kick is the excess of XMNN's mean current over the pulse against its level between pulses.
 
 | corner | diode alone | follower |
 | --- | --- | --- |
-| fast_hot | +5.01 % | +0.52 % |
-| tt | +4.19 % | +0.30 % |
+| fast_hot | +5.01 % | +0.53 % |
+| tt | +4.19 % | +0.31 % |
 | slow_cold | +3.79 % | +0.25 % |
 
 At fast_hot NDN stands 10.1 mV above its level 40 ns into the pulse on the diode alone, and 3.2 mV with the follower.
@@ -95,10 +95,23 @@ The whole macro on this conveyor reads as follows, every figure from the schemat
 | diode alone | fast_hot | -4.43 % | `signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3 --out build/signoff/base_w3_fh` |
 | diode alone | tt | -1.70 % | `signoff sim signoff/vintar.toml wave --corner tt --samples 0 --at shape=3 --out build/signoff/base_w3_tt` |
 | ideal copy of NDN | fast_hot | -2.64 % | `python3 benches/crest_chain.py build/signoff/base_w3_fh/spec/wave/fast_hot_shape_3.0 build/crest/chain_base_buf_fh --buffer-sinks` |
-| follower | fast_hot | -2.88 % | `signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3 --out build/signoff/sink_w3_fh` |
-| follower | tt | -1.57 % | `signoff sim signoff/vintar.toml wave --corner tt --samples 0 --at shape=3 --out build/signoff/sink_w3_tt` |
+| follower | fast_hot | -2.89 % | `signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3 --out build/signoff/sink2_w3_fh` |
+| follower, XMNC at 6.6u/1u | fast_hot | -2.88 % | `signoff sim signoff/vintar.toml wave --corner fast_hot --samples 0 --at shape=3 --out build/signoff/sink_w3_fh` |
+| follower, XMNC at 6.6u/1u | tt | -1.57 % | `signoff sim signoff/vintar.toml wave --corner tt --samples 0 --at shape=3 --out build/signoff/sink_w3_tt` |
 
-The follower recovers 1.55 % of the 1.79 % that the ideal drive does at fast_hot. The chain figure is the ratio of the two vout means that benches/crest_chain.py prints, scaled by the ratio of the two input rms values.
+The follower recovers 1.54 % of the 1.79 % that the ideal drive does at fast_hot. The row is still missed at fast_hot and, by 0.07 %, at tt, because the conveyor turns each pulse on late (Where the loss comes from). The chain figure is the ratio of the two vout means that benches/crest_chain.py prints, scaled by the ratio of the two input rms values.
+
+The other rows that the sinks bear on read as follows with the follower, against the figures of doc/conveyor.md (Sine readings) for the same conveyor with the diode alone. The two tt sine rows were also run with XMNC at 6.6u/1u, where they read -0.42 % and -1.04 %, which is how the drain of XMND was found to matter.
+
+| row | corner | diode alone | follower | command |
+| --- | --- | --- | --- | --- |
+| sine, 200 mV rms, 2 MHz | tt | -0.40 % | -0.39 % | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/sink2_s2m_tt` |
+| sine, 200 mV rms, 2 MHz | fast_hot | -1.97 % | -1.93 % (XMNC at 6.6u/1u) | `signoff sim signoff/vintar.toml sine --corner fast_hot --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/sink_s2m_fh` |
+| sine, 25 mV rms, 500 kHz | tt | -1.01 % | -1.02 % | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.025 --out build/signoff/sink2_s25_tt` |
+| wakeup | tt | 46.753 to 46.76 us (doc/sequencer.md) | 46.758 to 46.76 us (XMNC at 6.6u/1u) | `signoff sim signoff/vintar.toml wakeup --corner tt --samples 0 --out build/signoff/sink_wk_tt` |
+| stability_avg, least phase margin | tt, fast_hot, slow_cold | | 57.6, 55.1 and 59.5 degrees (XMNC at 6.6u/1u) | `signoff sim signoff/vintar.toml loops --corner tt,fast_hot,slow_cold --samples 0 -j 1 --out build/signoff/sink_loops` |
+
+The 25 mV reading is 0.01 % lower than before, within its drift of 0.03 % between windows. The supply bench at tt draws 333.3 uA at 500 mV rms with the follower against 298.6 uA with the diode alone (`signoff sim signoff/vintar.toml supply --corner tt --samples 0 --out build/signoff/sink2_supply_tt`, and base_supply_tt for the diode alone), which leaves 27 uA to the 360 uA of active_current.
 
 ## The conveyor's turn-on
 
