@@ -472,3 +472,6 @@ With 6 stack units each side at a quarter of the stack current (Mq2 3.5u/2u, Mqc
 
 ## Full-scale reading at slow_cold not settled
 The sine bench at 500 mV rms, 500 kHz and slow_cold (`signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=500e3 --at arms=0.5`, extracted core) fails its post script, with the mean moving by -0.075 % of reading between the last two 6 us windows against the 0.05 % limit. The conveyor with the copies of twice the size gives -0.076 % on the same run, so the smaller copies are not the cause. Cause not traced. Status: open.
+
+## Power-down current through the replica's n-wells
+The supply bench read 32.1 uA in power-down at tt against 1 uA (`signoff sim signoff/vintar.toml supply --corner tt --samples 0 --out build/signoff/m2_sup_tt`), after the translinear output with its zero-signal replica was merged. A copy of that run with a zero-volt source in each block's VDDA put 31.4 uA in vintar_vi, and with VIN stepped to +0.7 and -0.7 V the current moved by 1 / 32 kohm, so it flowed through R_in. Cause: power-down pulled the replica's pMOS diode gates and drains (GPR) to VDDA, and those devices have their n-wells on X, so each drain junction was forward-biased into X. Fix: the clamp ties GPR to X instead, which leaves the diodes and the replica's pull follower at zero gate-source voltage. The same bench then reads 0.73 uA at tt (`--out build/signoff/m4_sup_tt`). The main stack's pMOS devices have their wells on M, which has no DC path, so their clamp on GP stays at VDDA.
