@@ -150,8 +150,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - T1
      - Each loop idles for half a period and its nodes discharge, so the signal recharges them at every half-cycle; the output lost about 2.5 mV at 25, 50 and 100 mV rms (-5.50, -2.47 and -1.04 %), -2.06 % at 2 MHz (tt) and -3.54 % (fast_hot). The conveyor's idle current was 5.4 nA at tt, set by the body effect of the pull follower's n-well.
      - High (conformance, sine_err at 2 MHz, crest3_vs_sine)
-     - The core's nets first (T4), which took most of the 2 MHz loss. A translinear class-AB output with Iq of 105 to 273 nA and a floor loop on a third Iden sink was built and run (doc/failures.md, "Translinear class-AB conveyor with a floor loop"), but its 160 nA shifters turn the followers on only as fast as their bias charges the gates, and the macro read -17.5 % at 2 MHz with it, so it is not in the product. The conveyor keeps its 5 nA idle current.
-     - sine bench in the last .ci/run: conformance -2.51 % at 25 mV rms and -0.89 % at 50 mV (tt), still pending; sine_err at 2 MHz -0.69 % (tt), -0.77 % (slow_cold) and -2.09 % (fast_hot), met; crest3_vs_sine -3.95 % at fast_hot, pending. core_idle and core_idle_ideal at every corner (doc/core_idle.md).
+     - The core's nets first (T4). The conveyor's output is now a translinear class-AB stage: the OTA's output branch is split across a stack of 24 follower units each side (GN to M to GP), so the OTA's own current turns each follower on as hard as off, and Iq is the stack current over 24 (176, 114 and 291 nA at tt, slow_cold and fast_hot). A first cut with 160 nA diode shifters read -17.5 % at 2 MHz and is not kept (doc/failures.md). The floor 2 Iq^2/Iden is taken out by vintar_sqfloor (W5). The copy mirrors are half as wide and long as before, which took 4 to 7 ns off the turn-on at a pulse edge and about doubles their mismatch sigma (T11). Iq was set by the corner window; only two stack currents (4.4 and 3.9 uA) were compared against the 2 MHz and 25 mV readings (doc/conveyor.md).
+     - vi_dc bench at every corner (project rows vi_idle and vi_product_law); sine bench: conformance and sine_err in the README's results; crest3_vs_sine (wave bench), doc/crest.md.
    * - T2
      - benches/core_idle.sp drove the core from ideal class-AB currents with Iq = 70 nA and an ideal VQL, so the conveyor's part of the loss never entered that record.
      - Medium (record)
@@ -225,5 +225,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - W5
      - The floor cancellation needs the followers deep in weak inversion; at an inversion coefficient of 0.01 the replica over-cancels by 0.25 % of reading.
      - Medium (conformance)
-     - The translinear output was sized at an inversion coefficient of 0.004 to 0.0055 (estimated from a gm/Id sweep of 10u/0.5u devices) and its product law held within -4.13 to -1.08 % of Iq^2 over a 25 mV rms sine; it is not in the product (T1).
-     - Open with T1.
+     - The followers are 56u/0.7u and 196u/0.7u, at an inversion coefficient of about 0.005 at Iq (estimated from a gm/Id sweep of 10u/0.5u devices). A zero-signal replica of the output stage feeds vintar_sqfloor, which divides by its own sink of the Iden mirror and sources 2 Iq^2/Iden into ISQ. The floor loop runs only while the main stage carries its idle current (a sense of Ip + In against the replica's Iq), and power-down holds it off, so it never gives more than the main loops from power-down through wake-up.
+     - vi_dc bench at every corner (floor_residual_25mv at tt, floor_residual_200mv at every corner); startup bench at every corner (floor_below_main, the least per-period mean of the main loops' Isq less the floor loop's output).
