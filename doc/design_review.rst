@@ -200,7 +200,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - T11
      - At N = 32 the npn13G2 line alone is 1.25 % sigma and the conveyor's copy mirrors 1.23 %, so ten samples cannot all stay inside 3 %.
      - High (sine_err_mismatch)
-     - Open: N and the conveyor's copies are to be chosen from the priced CPU table and the mismatch budget (the architecture, Budgets).
+     - Open: N and the conveyor's copies are to be chosen from the priced CPU table and the mismatch budget (the architecture, Budgets). The copy mirrors were since made half as wide and long for a faster restart at a pulse edge (T1), which about doubles their share of the spread.
      - Open. sine_err_mismatch stays pending.
    * - W1
      - The idle current alone does not remove the crossover loss at 2 MHz: the core alone lost -2.14 % with 5 nA and -2.04 % with 200 nA.
