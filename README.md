@@ -51,7 +51,7 @@ The figures below come from one whole run of both configurations (the last .ci/r
 
 The four planted faults are caught: the gain fault (one R_fb unit shorted) by function_corners (-6.59 %), the model fault (half of C_avg left on VAVG in fast-settle) by wakeup (64.0 us at tt), the logic fault (the hold counted one cycle short) by logic_bench (1,137 failed checks), and the layout fault (one Q3 unit of the p loop with its emitter on VSSA) by LVS in the sqdiv configuration. The Verilog-A model's parameters at each corner are in the datasheet.
 
-The conveyor still takes its idle current from the body effect of its pull follower (about 5 nA at tt), not from the translinear class-AB stage with a defined Iq of 100 to 300 nA and the idle-floor loop of the architecture. A cut of that stage met its DC aims but lost its idle currents at 2 MHz and is not in the product (doc/failures.md, "Translinear class-AB conveyor with a floor loop"); both parts are listed in signoff/pending.
+The table above is from the whole run before the translinear class-AB conveyor, the floor loop and the sink follower. The last .ci/run, with them, ended 161 passed, 1 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF FAIL, in 62 minutes and 320.0 CPU-minutes. In that run conformance reads -0.49 % to +0.10 % (met), function_typical +0.04 %, function_corners -0.10 to +0.21 %, wakeup 46.76 us, active current 334.6 uA, power-down 0.71 uA, stability_vi, _avg and _buf at least 66.7, 55.1 and 69.3 degrees, model_agreement -0.06 to +0.39 %, Iq 113.9 to 291.0 nA, product law -4.14 to -1.36 %, floor residual +0.118 % (25 mV, tt) and 0.005 % or less (200 mV), floor_below_main +0.08 nA or more. It failed on sine_err at 200 kHz and slow_cold (not settled), square_vs_sine (-1.73 %, slow_cold), triangle_vs_sine (operating point at slow_cold), crest3_vs_sine (-1.77 %, fast_hot), npn_vce_low (0.194 V) and the mismatch samples (7 not settled); all are listed in signoff/pending with their figures, and that list has not been through a whole run since.
 
 ### Simulation time
 
