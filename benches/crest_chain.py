@@ -6,8 +6,19 @@ import subprocess
 import sys
 from pathlib import Path
 
-AVG = "Xavg VDDA VSSA ISQ IBAVG PDH PDHB FASTH FASTHB VFILT IDENP IDENN VQH VQL IRB IDENF vintar_avg"
-VI = "Xvi VDDA VSSA VIN VCM IBVI PDH IP IN IPR INR vintar_vi"
+
+
+def top_line(name):
+    """The instance line of one block in ip/vintar_top.spice, as signoff copies it into run.sp."""
+    top = Path(__file__).resolve().parent.parent / "ip" / "vintar_top.spice"
+    lines = [line.strip() for line in top.read_text().splitlines() if line.startswith(name + " ")]
+    if len(lines) != 1:
+        raise ValueError(f"{top} has {len(lines)} lines for {name}")
+    return lines[0]
+
+
+AVG = top_line("Xavg")
+VI = top_line("Xvi")
 
 MEANS = """let ip = -i(v.xdut.vipm)
 let in = -i(v.xdut.vinm)
