@@ -6,16 +6,16 @@ VINTAR waveform bench
 * maximum step of 1/200 of the period, as in the sine bench at 500 kHz: at 1/100 the square
 * wave's figure moved by 0.03 % against 1/200 (tt)
 .param fin=500k per={1/fin} edge=10n steps=200
-.param rmsw={shape == 1 ? rms_1 : shape == 2 ? rms_2 : rms_3}
+.param rmsw={shape == 1 ? rms_1 : shape == 2 ? rms_2 : shape == 3 ? rms_3 : rms_4}
 
 * One instance reads the shape (son = 1), then the sine of equal rms (son = 0). FAST is
 * released at 28 us for both (benches/frame.inc), and at every corner the readings end
-* 36 us after it, the crest-factor-3 shape's 64 us. At 500 mV rms and slow_cold the join
+* 36 us after it, the crest-factor-3 shapes' 64 us. At 500 mV rms and slow_cold the join
 * of C_avg still dips the sine's reading by about 0.2 %, lowest 26 us after the release.
-* The crest-factor-3 shape leaves fast-settle about 0.2 % high and relaxes with tau/2; at
+* The crest-factor-3 shapes leave fast-settle about 0.2 % high and relax with tau/2; at
 * 34 us it still moved by 0.08 % between its windows (fast_hot).
 .param son=1
-.param tsine={shape == 3 ? 20e-6 : 24e-6} tshape={shape == 3 ? 52e-6 : 24e-6}
+.param tsine={shape >= 3 ? 20e-6 : 24e-6} tshape={shape >= 3 ? 52e-6 : 24e-6}
 .param twin={ceil(5e-6*fin - 1e-9)/fin}
 .csparam fin={fin}
 .csparam tsine={tsine}
@@ -29,8 +29,10 @@ VINTAR waveform bench
 Vsh sh_src cmi pulse({-son*sq_amp} {son*sq_amp} 0 {edge} {edge} {per/2-edge} {per})
 .elseif (shape == 2)
 Vsh sh_src cmi pulse({-son*tri_amp} {son*tri_amp} 0 {per/2} {per/2} 1p {per})
-.else
+.elseif (shape == 3)
 Vsh sh_src cmi pulse({son*cr_low} {son*cr_high} 0 {edge} {edge} {0.1*per-edge} {per})
+.else
+Vsh sh_src cmi pulse({son*crb_base} {son*crb_pulse} 0 {edge} {edge} {0.1*per-edge} {per})
 .endif
 Vsn vin_src sh_src sin(0 {(1-son)*rmsw*sqrt(2)} {fin})
 

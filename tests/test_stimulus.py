@@ -9,7 +9,7 @@ from vintar import stimulus
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-@pytest.mark.parametrize("shape", [1, 2, 3])
+@pytest.mark.parametrize("shape", [1, 2, 3, 4])
 def test_levels_give_the_bench_rms_exactly(shape):
     vrms = stimulus.WAVE_BENCH[shape]
     wave = stimulus.shape_wave(shape, vrms, stimulus.WAVE_FIN)
@@ -36,9 +36,20 @@ def test_triangle_and_crest_factor():
     assert high.mean() == pytest.approx(0.1, abs=1e-4)
 
 
+def test_crest_train_below_is_the_train_negated():
+    above = stimulus.crest3(0.25, 500e3)
+    below = stimulus.shape_wave(4, 0.25, 500e3)
+    t = np.linspace(0, 2e-6, 20001)
+    assert below(t) == pytest.approx(-above(t), abs=1e-15)
+    assert below.values.min() == pytest.approx(-0.757042408, rel=1e-8)
+    assert below.values[0] > 0
+
+
 def test_unknown_shape_fails():
     with pytest.raises(ValueError):
-        stimulus.shape_wave(4, 0.5, 500e3)
+        stimulus.shape_wave(5, 0.5, 500e3)
+    with pytest.raises(ValueError):
+        stimulus.shape_wave(0, 0.5, 500e3)
 
 
 def test_committed_include_is_current():

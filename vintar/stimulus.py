@@ -8,7 +8,7 @@ from scipy import integrate
 
 EDGE = 10e-9
 CREST3_DUTY = 0.1
-SHAPES = {1: "square", 2: "triangle", 3: "crest3"}
+SHAPES = {1: "square", 2: "triangle", 3: "crest3", 4: "crest3_below"}
 
 
 class Wave:
@@ -96,6 +96,13 @@ def crest3(vrms, fin, duty=CREST3_DUTY, edge=EDGE):
     return Wave("crest3", period, corners(vrms / unit.rms()))
 
 
+def crest3_below(vrms, fin, duty=CREST3_DUTY, edge=EDGE):
+    """The crest-factor-3 train inverted, its pulses below the common mode."""
+    wave = crest3(vrms, fin, duty, edge)
+    corners = list(zip(wave.times, -wave.values))
+    return Wave("crest3_below", wave.period, corners)
+
+
 def shape_wave(shape, vrms, fin):
     name = SHAPES.get(int(shape))
     if name is None:
@@ -104,10 +111,12 @@ def shape_wave(shape, vrms, fin):
         return square(vrms, fin)
     if name == "triangle":
         return triangle(vrms, fin)
+    if name == "crest3_below":
+        return crest3_below(vrms, fin)
     return crest3(vrms, fin)
 
 
-WAVE_BENCH = {1: 0.5, 2: 0.5, 3: 0.25}
+WAVE_BENCH = {1: 0.5, 2: 0.5, 3: 0.25, 4: 0.25}
 WAKE_FIN = 500e3
 WAKE_ARMS = 0.3
 WAVE_FIN = 500e3
@@ -127,8 +136,10 @@ def include_text():
             lines.append(f".param sq_amp={values[1]:.9g}")
         elif shape == 2:
             lines.append(f".param tri_amp={values[1]:.9g}")
-        else:
+        elif shape == 3:
             lines.append(f".param cr_high={values[1]:.9g} cr_low={values[0]:.9g}")
+        else:
+            lines.append(f".param crb_pulse={values[1]:.9g} crb_base={values[0]:.9g}")
         lines.append(f".param rms_{shape}={wave.rms():.9g}")
     return "\n".join(lines) + "\n"
 
