@@ -9,17 +9,22 @@ VINTAR conveyor and core on ideal averager neighbours
 .csparam iden={iden}
 .csparam cr_high={cr_high}
 .csparam cr_low={cr_low}
+.csparam crb_pulse={crb_pulse}
+.csparam crb_base={crb_base}
 
 * supplies ramp up in 1 us; PD released at 1 us
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vpdh pdh 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 Vpdhb pdhb 0 pwl(0 0 1u 0 1.01u {vdd})
 
-* inputs on VDDA/2 through 50 ohm: crest-factor-3 pulses and a sine of equal rms
+* inputs on VDDA/2 through 50 ohm: crest-factor-3 pulses above VCM, the same train
+* below VCM, and a sine of equal rms
 Vcm vcm_src 0 pwl(0 0 1u {vdd/2})
 Rcm vcm_src vcm 50
 Vcr w3 vcm_src pulse({cr_low} {cr_high} 0 {edge} {edge} {0.1*per-edge} {per})
 Rin3 w3 vin3 50
+Vcb w4 vcm_src pulse({crb_base} {crb_pulse} 0 {edge} {edge} {0.1*per-edge} {per})
+Rin4 w4 vin4 50
 Vsn w1 vcm_src sin(0 {rms_3*sqrt(2)} {fin})
 Rin1 w1 vin1 50
 
@@ -55,16 +60,17 @@ XMd ibsb ibsb 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68
 
 X1 vdd vin1 vcm pdh pdhb front_chain
 X3 vdd vin3 vcm pdh pdhb front_chain
+X4 vdd vin4 vcm pdh pdhb front_chain
 
 .control
-save i(vr) w1 w3 vcm_src i(v.x1.vip) i(v.x1.vin) i(v.x1.vsq) i(v.x3.vip) i(v.x3.vin) i(v.x3.vsq) x3.xvi.x
+save i(vr) w1 w3 w4 vcm_src i(v.x1.vip) i(v.x1.vin) i(v.x1.vsq) i(v.x3.vip) i(v.x3.vin) i(v.x3.vsq) i(v.x4.vip) i(v.x4.vin) i(v.x4.vsq) x3.xvi.x x4.xvi.x
 tran 1n 16u 10u 1n
 let rin = -1/i(vr)
 meas tran m_rin avg rin from=12u to=16u
 
 * each chain in percent of the input's mean square: the conveyor's (Ip - In)^2, its floor
 * 2 Ip In, the core against its own inputs, and Isq Iden against the input
-foreach k 1 3
+foreach k 1 3 4
   let ip = i(v.x{$k}.vip)
   let in = i(v.x{$k}.vin)
   let isq = -i(v.x{$k}.vsq)
@@ -86,7 +92,7 @@ foreach k 1 3
   echo "chain $k: rin $&m_rin conveyor $&conv floor $&floor core $&core whole $&whole pct of mean square"
 end
 
-* time Ip - In of the pulse chain against its input, both at half the pulse height
+* time Ip - In of each pulse chain against its input, both at half the pulse height
 let vhalf = (cr_high + cr_low)/2
 let ihalf = vhalf/(m_rin + 50)
 let vp = v(w3) - v(vcm_src)
@@ -95,6 +101,28 @@ meas tran t_in when vp=$&vhalf rise=1 from=12u
 meas tran t_out when dp=$&ihalf rise=1 from=12u
 let delay = (t_out - t_in)*1e9
 echo "chain 3: turn-on delay $&delay ns"
-wrdata front_wave.txt w3 vcm_src i(v.x3.vip) i(v.x3.vin) i(v.x3.vsq) x3.xvi.x
+let vp4 = v(w4) - v(vcm_src)
+let dp4 = i(v.x4.vip) - i(v.x4.vin)
+let vhalf4 = -vhalf
+let ihalf4 = -ihalf
+meas tran t_in4 when vp4=$&vhalf4 fall=1 from=12u
+meas tran t_out4 when dp4=$&ihalf4 fall=1 from=12u
+let delay4 = (t_out4 - t_in4)*1e9
+echo "chain 4: turn-on delay $&delay4 ns"
+
+* how far X leaves VCM on each pulse train
+let x3 = v(x3.xvi.x) - v(vcm_src)
+let x4 = v(x4.xvi.x) - v(vcm_src)
+meas tran x3lo min x3 from=12u to=16u
+meas tran x3hi max x3 from=12u to=16u
+meas tran x4lo min x4 from=12u to=16u
+meas tran x4hi max x4 from=12u to=16u
+let x3mv = 1000*x3lo
+let x3pmv = 1000*x3hi
+let x4mv = 1000*x4lo
+let x4pmv = 1000*x4hi
+echo "chain 3: X from $&x3mv to $&x3pmv mV about VCM"
+echo "chain 4: X from $&x4mv to $&x4pmv mV about VCM"
+wrdata front_wave.txt w3 w4 vcm_src i(v.x3.vip) i(v.x3.vin) i(v.x4.vip) i(v.x4.vin) x3.xvi.x x4.xvi.x
 .endc
 .end

@@ -9,11 +9,13 @@ shift 2
 root=$(pwd)
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 
-# corner: MOS, passives, VDDA, VDDD, temperature, core rail for the averager alone
+# corner: MOS, passives, VDDA, VDDD, temperature, core rail for the averager alone; slow_hot
+# is slow_cold's transistors, passives and supply at 125 C
 case $corner in
   tt) set -- tt typ 3.3 1.2 27 2.3 "$@" ;;
   slow_cold) set -- ss wcs 2.7 1.08 -40 2.5 "$@" ;;
   fast_hot) set -- ff bcs 3.6 1.32 125 1.9 "$@" ;;
+  slow_hot) set -- ss wcs 2.7 1.08 125 2.5 "$@" ;;
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
 mos=$1 passive=$2 vdd=$3 vddd=$4 temp=$5 vqh=$6

@@ -3,8 +3,12 @@
 * cmi and sets tset, the wait from the release of FAST to its reading windows.
 .include ip/vintar_top.spice
 
-* FAST is released at 28 us in every bench, whatever the input's shape or phase
-.param trel=28u
+* FAST is released at 32 us in every bench, whatever the input's shape or phase: 30 us
+* after PD, the sequencer's 60-cycle hold at the 2 MHz bench clock. With a conveyor that
+* delivers both halves from its first microsecond, VAVG overshoots to about 1.3 V at
+* slow_cold while Iden is still small, and a release 26 us after PD froze VHOLD 0.5 %
+* low, so that the slow_cold readings still moved at their windows.
+.param trel=32u
 .csparam trel={trel}
 
 * supplies ramp up in 1 us, which also starts the reference

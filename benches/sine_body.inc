@@ -2,7 +2,7 @@
 .include benches/frame.inc
 .csparam fin={fin}
 
-* FAST is released at 28 us (benches/frame.inc). The post script reads the last of two
+* FAST is released at 32 us (benches/frame.inc). The post script reads the last of two
 * windows of whole periods, each at least 5 us long, that start tset after the release.
 * The join of C_avg moves the reading for up to about 20 us after the release at 500 and
 * 200 kHz, and at 25 and 50 mV rms the reading first rises by up to 0.34 % and settles

@@ -67,7 +67,7 @@ BImain IMAIN VSSA v = 1e9 * i(Vmain)
 BIfloor IFLOOR VSSA v = 1e9 * i(Vfloor)
 .ends probe_top
 
-* supplies and pins as in the sine bench's frame; PD falls at 2 us, FAST at 28 us
+* supplies and pins as in the sine bench's frame, but FAST falls at 28 us; PD falls at 2 us
 Vwdda wvdda 0 pwl(0 0 1u {vdd})
 Vwddd wvddd 0 pwl(0 0 1u {vddd})
 Vwcm wvcm 0 pwl(0 0 1u {vdd/2})

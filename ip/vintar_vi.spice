@@ -29,23 +29,34 @@ XMb7 CO PB VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u 
 XMb8 CO CO VSSA VSSA sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long diode, about 0.4 V across the OTA mirror
 
 * folded-cascode OTA, XS on the inverting input
+* The bottom sinks are fixed and the top is a mirror, so that the output branch carries
+* Mk1 - I(M1) into GN and Mk2 - I(M2) out of GP, and both gates move on signal current
+* in both directions.
 XMt T PB VDDA VDDA sg13_hv_pmos w=128u l=2u as=43.52p ad=43.52p ps=256.7u pd=256.7u $ 32 uA tail, swings the follower gates across the crossover in tens of ns
 XM1 F1 VCM T T sg13_hv_pmos w=80u l=1u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ weak inversion, low offset
-XM2 F2 XS T T sg13_hv_pmos w=80.16u l=1u as=27.25p ad=27.25p ps=160.9u pd=160.9u $ 0.2 % wider than M1, cancels the systematic offset of the load
-XMk1 F1 D1 VSSA VSSA sg13_hv_nmos w=12u l=1.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 16 + 16 uA, small gate area for a fast mirror pole
-XMk2 F2 D1 VSSA VSSA sg13_hv_nmos w=7.26u l=1.5u as=2.468p ad=2.468p ps=15.2u pd=15.2u $ 16 + 4 uA, trimmed for zero offset at X
-XMnc1 D1 CO F1 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode, short for a fast folding node
-XMnc2 GP CO F2 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode, sinks up to 30 uA from GP
-XMq1 G1 PB VDDA VDDA sg13_hv_pmos w=64u l=2u as=21.76p ad=21.76p ps=128.7u pd=128.7u $ 16 uA, off the signal path so long for gain
-XMq2 G2 PB VDDA VDDA sg13_hv_pmos w=14u l=2u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 4 uA, the stack current, sets Iq with the 24 units
-XMqc1 D1 CQ G1 VDDA sg13_hv_pmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ cascode, long for gain
-XMqc2 GN CQ G2 VDDA sg13_hv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u $ cascode, feeds the stack
+XM2 F2 XS T T sg13_hv_pmos w=80u l=1u as=27.2p ad=27.2p ps=160.7u pd=160.7u $ as M1
+XMk1 F1 KC VSSA VSSA sg13_hv_nmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 8 fingers of the sink diode, half the tail plus the stack current
+XMk2 F2 KC VSSA VSSA sg13_hv_nmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ 8 fingers of the sink diode
+XMnc1 D1 CO F1 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode, into the top mirror
+XMnc2 GP CO F2 VSSA sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ cascode, sinks up to 20 uA from GP
+XMq1 G1 D1 VDDA VDDA sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ top mirror diode, short for a fast mirror pole
+XMq2 G2 D1 VDDA VDDA sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ sources up to 20 uA into GN
+XMqc1 D1 CQ G1 VDDA sg13_hv_pmos w=14u l=2u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ cascode
+XMqc2 GN CQ G2 VDDA sg13_hv_pmos w=14u l=2u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ cascode, feeds the stack
+
+* sink bias
+* The stack current is what the sinks leave of half the tail, so the sinks copy a slice of
+* Mt plus an eighth of the stack current. A diode of its own at 2 uA would have moved the
+* stack current by 2.5 % of the sinks' current between corners, and Iq with it.
+XMkt KS PB VDDA VDDA sg13_hv_pmos w=9.7u l=2u as=3.298p ad=3.298p ps=20.08u pd=20.08u $ 2 uA + 0.49 uA, a slice of Mt
+XMktc KC VCM KS VDDA sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ gate on VCM holds KS near T, as Mt's drain
+XMkdc KC CO KD VSSA sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ the diode's drain at the level of F1 and F2
+XMkd KD KC VSSA VSSA sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sink diode, one finger of Mk
 
 * diode stack between the gates
-* The output branch is split across the stack. The nMOS cascode pulls GP down with up to
-* 30 uA and the stack draws GN after it. Upward both gates slew on the pMOS cascode's
-* 4 uA, and the stack current falls only to GP's share of it, so neither follower waits
-* on a bias of the order of Iq.
+* The stack carries the output branch's 3.9 uA at rest. The OTA pulls GP down or pushes GN
+* up with up to 20 uA and the stack draws the other gate after it, so neither follower
+* waits on a bias of the order of Iq.
 * The units repeat Mn1 and Mp1 exactly, since a single 1344 um device runs 11 mV weaker.
 XMsn0 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u $ unit of Mn1, 24 units carry the stack at Mn1's density
 XMsn1 GN GN M VSSA sg13_hv_nmos w=56u l=0.7u as=19.04p ad=19.04p ps=112.7u pd=112.7u
@@ -123,8 +134,8 @@ XMpgc IP CP E4 VDDA sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.
 * sources float on XR, where the two idle currents balance exactly as the main stage's
 * do at zero input. Tying XR to X instead would push the followers' unequal DIBL, about
 * 20 nA, into X as an input offset.
-XMtnr GNS PB VDDA VDDA sg13_hv_pmos w=3.43u l=2u as=1.166p ad=1.166p ps=7.54u pd=7.54u $ 1 uA, 2 % under a quarter of Mq2 to match the stack's density
-XMtnrc GNR CQ GNS VDDA sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u $ cascode, Mq2's drain voltage
+XMtnr GNS PB VDDA VDDA sg13_hv_pmos w=3.43u l=2u as=1.166p ad=1.166p ps=7.54u pd=7.54u $ 1 uA, 2 % under a quarter of the stack current (14u of the tail's 128u), to match the stack's density
+XMtnrc GNR CQ GNS VDDA sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u $ cascode, as Mqc2
 XMtcr BSS PB VDDA VDDA sg13_hv_pmos w=3.43u l=2u as=1.166p ad=1.166p ps=7.54u pd=7.54u $ same, into the sink diode
 XMtcrc BSR CQ BSS VDDA sg13_hv_pmos w=1.75u l=2u as=0.595p ad=0.595p ps=4.18u pd=4.18u $ cascode
 XMbdr BSR BSR VSSA VSSA sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sink diode, long against the drain voltage
@@ -171,7 +182,8 @@ XMs8 GP PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMs9 DN PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs10 DP PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs11 FP PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs12 D1 PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs12 D1 PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs20 KC PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs13 CQ PDB VDDA VDDA sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs14 GNR PDH X VSSA sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * GPR goes to X, not to VDDA: the replica's pMOS diodes have their n-wells on X, and
@@ -198,6 +210,7 @@ XCdpr DPR VSSA cparasitic c=15f
 XCfpr FPR VSSA cparasitic c=15f
 XCt T VSSA cparasitic c=5f
 XCd1 D1 VSSA cparasitic c=5f
+XCkc KC VSSA cparasitic c=5f
 XCf1 F1 VSSA cparasitic c=5f
 XCf2 F2 VSSA cparasitic c=5f
 .ends

@@ -86,7 +86,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 | `make` | installs the Python packages where missing, builds the sequencer for the wake-up bench, compiles the Verilog-A model with OpenVAF, draws and extracts the squarer/divider core, then simulates the whole circuit at typical (one 200 mV rms sine at 500 kHz, no mismatch) and prints the reading, the true RMS and the error |
 | `make test` | runs the Python tests and the whole sign-off, `signoff run` on each configuration in signoff/ |
 
-`make layout` draws the squarer/divider core into build/layout/vintar_sqdiv.gds (doc/layout.md), and `make extracted` writes its extracted netlist with selft=0 on every npn13G2, build/extracted/vintar_sqdiv_selft0.spice. `make` and `make test` run both first, since both configurations simulate that netlist. `make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log; the log there is from the first cut (16 units a loop device) and has not been run again. `make crossings` runs each block's shortest bench (startup, loops, soa, core) at the crossings of the specification's ranges and records them in doc/crossings.log. `make convergence` runs the step convergence of the sine bench. `make core-idle` runs the idle-branch records of the core at 2 MHz and with crest-factor-3 pulses, once driven by the conveyor, the reference and the averager (core_idle) and once from ideal class-AB sources (core_idle_ideal), doc/core_idle.md. `python3 -m vintar.layoutcap NAME NETLIST [NAME NETLIST]` prints the wiring capacitance and the coupling between the loops' nets of one or two extracted netlists, the table of doc/layout.md. `make logic` runs the sequencer's self-checking bench and reset test in Icarus, as the logic bench of the sign-off does. `make flow` takes the sequencer through the stock OpenROAD flow into build/flow and prints its violations and slack (doc/flow.md). `make model` compiles model/vintar.va into build/model/vintar.osdi. `make model-params` runs the model bench at tt and writes its parameters to build/model/params_tt.json, and `make model-records` runs the model's long records with them (amplitude, waveform, frequency and wake-up against the hold count) into doc/model-*.csv and .log. `make apps` runs the whole circuit through an overdrive and with no input at tt, and with no input at fast_hot, and records the figures in doc/apps.log (benches/apps.sp, no row uses it). The crest-factor-3 record runs its decks with `benches/crest_run.sh benches/crest_avg.sp CORNER` (averager and buffer on an ideal squarer/divider) and `benches/crest_run.sh benches/crest_front.sp CORNER` (conveyor and core on ideal Iden sinks), and `python3 benches/crest_chain.py RUN_FOLDER OUT_FOLDER` copies a wave run of signoff with ammeters between the blocks (doc/crest.md). `make datasheet` writes doc/datasheet.md and its plots from the last whole runs of both configurations, the model's records and doc/apps.log, and `make stimulus` regenerates benches/stimulus.inc after a change to vintar/stimulus.py.
+`make layout` draws the squarer/divider core into build/layout/vintar_sqdiv.gds (doc/layout.md), and `make extracted` writes its extracted netlist with selft=0 on every npn13G2, build/extracted/vintar_sqdiv_selft0.spice. `make` and `make test` run both first, since both configurations simulate that netlist. `make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log; the log there is from the first cut (16 units a loop device) and has not been run again. `make crossings` runs each block's shortest bench (startup, loops, soa, core) at the crossings of the specification's ranges and records them in doc/crossings.log. `make convergence` runs the step convergence of the sine bench. `make core-idle` runs the idle-branch records of the core at 2 MHz and with crest-factor-3 pulses, once driven by the conveyor, the reference and the averager (core_idle) and once from ideal class-AB sources (core_idle_ideal), doc/core_idle.md. `python3 -m vintar.layoutcap NAME NETLIST [NAME NETLIST]` prints the wiring capacitance and the coupling between the loops' nets of one or two extracted netlists, the table of doc/layout.md. `make logic` runs the sequencer's self-checking bench and reset test in Icarus, as the logic bench of the sign-off does. `make flow` takes the sequencer through the stock OpenROAD flow into build/flow and prints its violations and slack (doc/flow.md). `make model` compiles model/vintar.va into build/model/vintar.osdi. `make model-params` runs the model bench at tt and writes its parameters to build/model/params_tt.json, and `make model-records` runs the model's long records with them (amplitude, waveform, frequency and wake-up against the hold count) into doc/model-*.csv and .log. `make apps` runs the whole circuit through an overdrive and with no input at tt, and with no input at fast_hot, and records the figures in doc/apps.log (benches/apps.sp, no row uses it). The crest-factor-3 record runs its decks with `benches/crest_run.sh benches/crest_avg.sp CORNER` (averager and buffer on an ideal squarer/divider) `benches/crest_run.sh benches/crest_front.sp CORNER` (conveyor and core on ideal Iden sinks, the train above and below VCM and its sine) and `benches/crest_run.sh benches/front_sine.sp CORNER fin=F arms=A` (the same with one sine; CORNER may also be slow_hot, slow_cold's transistors, passives and supply at 125 C), and `python3 benches/crest_chain.py RUN_FOLDER OUT_FOLDER` copies a wave run of signoff with ammeters between the blocks (doc/crest.md). `make datasheet` writes doc/datasheet.md and its plots from the last whole runs of both configurations, the model's records and doc/apps.log, and `make stimulus` regenerates benches/stimulus.inc after a change to vintar/stimulus.py.
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13 (with ngspice's d_cosim library ivlng), OpenVAF, Magic 8.3 and KLayout 0.29 or later with its Python module (taken from PYTHON_EXE, or set KLAYOUT_PYTHON), OpenROAD-flow-scripts under FLOW_HOME with Yosys and OpenROAD on the PATH, GNU make, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages). `signoff` is the project's sign-off and is required: the last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 

@@ -1,12 +1,12 @@
 # V-to-I conveyor and idle-floor loop
 
-vintar_vi holds X at VCM with a folded-cascode OTA and turns the input current into a push half (IN) and a pull half (IP) for the two squarer/divider loops. Its output is a translinear class-AB stage. The nMOS follower Mn1 (gate GN) pushes into X and the pMOS follower Mp1 (gate GP) pulls from it. The OTA's output branch is split between the two gates: the pMOS cascode of the output side feeds GN with a fixed 3.9 uA, the nMOS cascode sinks the signal from GP, and a diode stack between them carries the 3.9 uA at rest. The stack is 24 nMOS diodes from GN to its middle node M and 24 pMOS diodes from M to GP, each one the exact unit of its follower (56u/0.7u nMOS, 196u/0.7u pMOS), so GN - GP is the sum of two diode voltages at the followers' current density and Ip In = Iq^2 in weak inversion, with Iq = 3.9 uA / 24. The push copy goes to IN through one pMOS mirror, the pull copy to IP through an nMOS mirror and a pMOS mirror. The copy mirrors are small (10u/0.5u pMOS and 4u/1u nMOS, with cascodes of 40u/0.5u and 16u/1u), because a copy must restart from the few nA that its idle half carries while the other half conducts. With mirrors of twice the width and length, the pull copy delivered a crest-factor-3 pulse 12.9 ns after Mp1 at fast_hot, and it now takes 5.7 ns (doc/crest.md, "The conveyor's turn-on"). The replica's copies are drawn alike. Their gate area is a quarter of the earlier copies', so their mismatch is about twice as large, where the architecture (Budgets) already gives 1.23 % sigma of reading for the copies and R_in against 0.4 %. The sine bench's mismatch samples have not been run with them.
+vintar_vi holds X at VCM with a folded-cascode OTA and turns the input current into a push half (IN) and a pull half (IP) for the two squarer/divider loops. Its output is a translinear class-AB stage. The nMOS follower Mn1 (gate GN) pushes into X and the pMOS follower Mp1 (gate GP) pulls from it. A diode stack between the gates carries the OTA's output branch: 24 nMOS diodes from GN to its middle node M and 24 pMOS diodes from M to GP, each one the exact unit of its follower (56u/0.7u nMOS, 196u/0.7u pMOS), so GN - GP is the sum of two diode voltages at the followers' current density and Ip In = Iq^2 in weak inversion, with Iq = 3.9 uA / 24. The OTA drives both ends of the stack. Its bottom sinks Mk1 and Mk2 are fixed and its top is a pMOS cascode mirror, so that the branch carries Mk1 - I(M1) into GN and Mk2 - I(M2) out of GP, up to 20 uA either way. The stack current is what the sinks leave of half the 32 uA tail, so the sinks copy a slice of the tail plus an eighth of the stack current from the same pMOS bias, through a diode of which each sink is eight fingers. The push copy goes to IN through one pMOS mirror, the pull copy to IP through an nMOS mirror and a pMOS mirror. The copy mirrors are small (10u/0.5u pMOS and 4u/1u nMOS, with cascodes of 40u/0.5u and 16u/1u), because a copy must restart from the few nA that its idle half carries while the other half conducts. The replica's copies are drawn alike. Their gate area is a quarter of the earlier copies', so their mismatch is about twice as large, where the architecture (Budgets) gives 1.23 % sigma of reading for the copies and R_in against 0.4 %.
 
-The split removes the bias-limited turn-on of the earlier cut (doc/failures.md, "Crossover of the weak-inversion followers"). When the nMOS cascode pulls GP down, the stack conducts harder and draws GN after it. When it lets go, GN rises on the 3.9 uA and the stack current falls only to GP's share of it. Neither gate waits on a bias of the order of Iq, so the followers cannot be pumped off. No capacitor is needed on the gates, since the stack's own capacitance sets the loop's dominant pole.
+Each follower turns on from its idle side on the OTA's signal current. When X falls, the top mirror raises GN with up to 20 uA while the bottom lets GP go, and when X rises the bottom pulls GP down while the top lets GN go, so neither gate waits on a bias of the order of Iq. No capacitor is needed on the gates, since the stack's own capacitance sets the loop's dominant pole.
 
 Each pair shares its body: the two nMOS the substrate, the two pMOS the n-well on M. Because M follows the gates, M - X moves by VT ln(In/Iq) with the signal, and with a shared body that movement cancels between the pairs. The pMOS gate-to-well charge stays inside the stack instead of loading X. Mp1's source rises above its well by VT ln(Ip/Iq), about 0.15 V at the full-scale pull, which is well below the junction's turn-on.
 
-The floor 2 Iq^2/Iden that the main loops add at every input is taken out again. A zero-signal replica of the output stage gives its idle currents through copies of the same kind as IPR and INR. Its stack is split in two halves of 6 units each, fed with a quarter of the main stack current from cascoded copies of the same kind as the main stack's source. The two halves meet on X, and the replica's followers float on a node of their own (XR), where the two idle currents balance as the main stage's do at zero input. The replica's sources are 2 % under a quarter of the main source, which brings the two densities within 0.1 % of each other at tt. vintar_sqfloor sums IPR and INR in a Q1-Q2 stack of two npn13G2 units each and divides by IDENF in a Q3-Q4 pair of one unit each, so its output is ((IPR + INR)/2)^2/IDENF. IDENF is a sink of the averager's Iden mirror with two fingers of 16.5 um against the four 16 um fingers of each Iden sink, which makes the output 0.97 x 2 Iq^2/Iden, and a 4u/4u pMOS mirror sources it into ISQ. The 3 % keeps the floor loop below the main loops' floor at zero input. An unequal IPR and INR lower it further, by (IPR - INR)^2/(4 IDENF).
+The floor 2 Iq^2/Iden that the main loops add at every input is taken out again. A zero-signal replica of the output stage gives its idle currents through copies of the same kind as IPR and INR. Its stack is split in two halves of 6 units each, fed with a quarter of the main stack current from cascoded pMOS copies of the tail's bias. The two halves meet on X, and the replica's followers float on a node of their own (XR), where the two idle currents balance as the main stage's do at zero input. The replica's sources are 2 % under a quarter of the stack current's share of the tail (14u of its 128u). vintar_sqfloor sums IPR and INR in a Q1-Q2 stack of two npn13G2 units each and divides by IDENF in a Q3-Q4 pair of one unit each, so its output is ((IPR + INR)/2)^2/IDENF. IDENF is a sink of the averager's Iden mirror with two fingers of 16.5 um against the four 16 um fingers of each Iden sink, which makes the output 0.97 x 2 Iq^2/Iden, and a 4u/4u pMOS mirror sources it into ISQ. The 3 % keeps the floor loop below the main loops' floor at zero input. An unequal IPR and INR lower it further, by (IPR - INR)^2/(4 IDENF).
 
 ## Ports
 
@@ -22,73 +22,47 @@ vintar_sqfloor's ports are VDDA, VSSA, IPR, INR, IDENF, ISQ, VQH, VQL and V1. It
 
 ## Figures
 
-The DC figures come from the vi_dc bench, which drives vintar_vi from the real reference into the core (vintar_sqdiv extracted, vintar_sqaux and vintar_sqfloor as schematics), with the core's rails built as the core bench builds them, Iden and IDENF held by sinks and ISQ on 0.9 V. Run it with `signoff sim signoff/vintar.toml vi_dc --corner CORNER --samples 0 --out build/signoff/cmq_vidc_CORNER`.
+The DC figures come from the vi_dc bench, which drives vintar_vi from the real reference into the core (vintar_sqdiv extracted, vintar_sqaux and vintar_sqfloor as schematics), with the core's rails built as the core bench builds them, Iden and IDENF held by sinks and ISQ on 0.9 V. Run it with `signoff sim signoff/vintar.toml vi_dc --corner tt,slow_cold,fast_hot --samples 0 --out build/signoff/vidc`.
 
 | figure | tt | slow_cold | fast_hot | row |
 | --- | --- | --- | --- | --- |
-| Iq, VIN at VCM (iq_na) | 176.5 nA | 113.9 nA | 291.0 nA | 100 to 300 nA |
-| mean of Ip In over a 25 mV rms sine against Iq^2 (prodlaw_err_pct) | -1.48 % | -4.14 % | -1.36 % | within 5 % |
-| floor left at zero input, Iden at the 25 mV rms value (floor_res_25mv_pct) | +0.072 % | +0.047 % | +0.343 % | within 0.2 %, tt |
-| the same at the 200 mV rms value (floor_res_200mv_pct) | +0.0015 % | +0.0011 % | +0.0029 % | within 0.05 % |
-| whole DC error over a 25 mV rms sine, for the record | +0.203 % | +0.093 % | +0.408 % | none |
-| the same at 200 mV rms | +0.168 % | +0.133 % | +0.219 % | none |
+| Iq, VIN at VCM (iq_na) | 175.4 nA | 112.2 nA | 290.5 nA | 100 to 300 nA |
+| mean of Ip In over a 25 mV rms sine against Iq^2 (prodlaw_err_pct) | -1.48 % | -4.05 % | -1.39 % | within 5 % |
+| floor left at zero input, Iden at the 25 mV rms value (floor_res_25mv_pct) | +0.078 % | +0.007 % | +0.371 % | within 0.2 %, tt |
+| the same at the 200 mV rms value (floor_res_200mv_pct) | +0.0016 % | +0.0005 % | +0.0035 % | within 0.05 % |
 
-Residuals are shares of reading, half the share of mean square. The smaller copies raised Iq at fast_hot from 279 to 291 nA, which leaves 3 % of margin against the row. The followers are unchanged from the earlier cut, so their inversion coefficient at Iq scales with Iq from the earlier gm/Id estimate (specific current of 10u/0.5u devices at each corner): about 0.0048 (nMOS) and 0.0054 (pMOS) at tt, 0.0059 and 0.0059 at slow_cold, and 0.0045 and 0.0051 at fast_hot.
+Residuals are shares of reading, half the share of mean square. Iq at fast_hot leaves 3 % of margin against the row. The sinks' ratio to their diode stays within 0.1 % of 8 at every corner, so Iq follows the tail as the fixed source did. The followers' inversion coefficient at Iq, scaled from a gm/Id estimate (specific current of 10u/0.5u devices at each corner), is about 0.0048 (nMOS) and 0.0054 (pMOS) at tt, 0.0059 and 0.0059 at slow_cold, and 0.0045 and 0.0051 at fast_hot.
 
-The loop, from the loops bench (`signoff sim signoff/vintar.toml loops --corner CORNER --samples 0 --out build/signoff/cmq_loops_CORNER`, extracted core):
+The loop, from the loops bench (`signoff sim signoff/vintar.toml loops --corner tt,slow_cold,fast_hot --samples 0 --out build/signoff/loops`, extracted core):
 
 | corner | least phase margin | unity-gain frequency at 0, +3 and -3 uA, +40 and -40 uA |
 | --- | --- | --- |
-| tt | 67.8 deg (at -3 uA) | 3.8, 14.7 and 10.3, 26.1 and 14.5 MHz |
-| slow_cold | 66.8 deg (at -3 uA) | 4.4, 15.8 and 11.2, 26.9 and 15.4 MHz |
-| fast_hot | 68.5 deg (at -40 uA) | 2.7, 11.7 and 8.3, 22.1 and 12.5 MHz |
+| tt | 63.9 deg (at -3 uA) | 4.6, 14.1 and 13.0, 21.9 and 18.7 MHz |
+| slow_cold | 69.9 deg (at -3 uA) | 5.0, 15.4 and 13.8, 23.7 and 19.6 MHz |
+| fast_hot | 54.4 deg (at -40 uA) | 3.3, 10.4 and 10.1, 15.9 and 14.7 MHz |
 
-The stability row is met with room, but the 50 MHz aim is missed at every point. The 24-unit stack loads the gates with several picofarads, where the earlier cut had about 0.3 pF of compensation. Fewer units raise the crossover but cost phase margin at full scale. At fast_hot, 12 units at half the stack current gave 4.3, 19.2 and 11.9, 35.9 and 18.1 MHz with 56 deg at the worst point, and 6 units at a quarter gave 6.2, 25.6 and 14.7, 44.5 and 22.5 MHz with only 37 deg at +40 uA (doc/failures.md, "Six-unit stack and the loop's phase margin").
+The stability row is met, but the 50 MHz aim is missed at every point. The 24-unit stack loads the gates with several picofarads, and fewer units raise the crossover but cost phase margin at full scale (doc/failures.md, "Six-unit stack and the loop's phase margin").
 
-## Sine readings
+## Transient figures
 
-The whole macro (sine bench, extracted core) with this conveyor reads as follows. Every reading settled, with less than 0.035 % between its last two windows.
-
-| reading | command | error |
-| --- | --- | --- |
-| 200 mV rms, 2 MHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/cmq_s2m_tt` | -0.02 % |
-| 25 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.025 --out build/signoff/cmq_s25_tt` | -0.50 % |
-| 50 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.05 --out build/signoff/cmq_s50_tt` | -0.26 % |
-| 500 mV rms, 500 kHz, tt | `signoff sim signoff/vintar.toml sine --corner tt --samples 0 --at fin=500e3 --at arms=0.5 --out build/signoff/cmq_s500_tt` | +0.09 % |
-| 200 mV rms, 2 MHz, fast_hot | `signoff sim signoff/vintar.toml sine --corner fast_hot --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/cmq_s2m_fh` | -0.74 % |
-| 200 mV rms, 2 MHz, slow_cold | `signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=2e6 --at arms=0.2 --out build/signoff/cmq_s2m_sc` | -1.12 % |
-
-The product conveyor with 2 uA source-follower shifters reads -0.69 % and -2.51 % at the two tt points. With the copies of twice the size, the same rows read -0.40 %, -1.01 %, -0.56 %, -0.06 %, -1.97 % and -1.38 %, so the faster copies gain up to 1.2 % of reading. At 500 mV rms and 500 kHz at slow_cold the reading did not settle, moving by -0.075 % between its last two windows against the 0.05 % that the post script allows (`signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=500e3 --at arms=0.5 --out build/signoff/cmq_s500_sc`). The copies of twice the size gave -0.076 % on the same run, so the drift does not come from the copies (doc/failures.md, "Full-scale reading at slow_cold not settled").
-
-## Where the transient loss goes
-
-A deck of the conveyor alone into the core (build/vi2/tran.sp, not committed) separates the conveyor's part from the core's. It drives vintar_vi from the real reference into the extracted core with its leakage return and the floor loop, builds the core's rails as vi_dc does, and holds Iden at the input's rms. After six periods it prints the rms of Ip - In over the last two against (VIN - VCM)/R, with R taken from a DC point at the input's rms. It also prints the least current of the larger half over those periods, which falls to a few nA when both followers are off. The core squares each half on its own, so the mean of 2 Ip In adds to the reading, and the deck prints that overlap beyond the static 2 Iq^2 as well. The sum of the delivered error and the overlap (net) is the conveyor's share of the macro's error, and at tt it came within 0.1 % of the macro's reading. Run it from build/vi2 with `VI=NETLIST ./run.sh CORNER FIN ARMS TAG`, where NETLIST defaults to ip/vintar_vi.spice and the variants are kept in build/vi2/var.
-
-Each attempt is one change against the row above it. The figures are delivered error and net, in percent of reading.
-
-| attempt | change | mechanism tested | 25 mV rms, 500 kHz, tt | 200 mV rms, 2 MHz, tt | 2 MHz, fast_hot | least larger half, 2 MHz, tt |
-| --- | --- | --- | --- | --- | --- | --- |
-| 0 | product conveyor, 2 uA source-follower shifters (var/main.spice, with the floor loop left out) | reference | not run | -2.04, -0.66 | -5.14, -1.83 | 264 nA |
-| 1 | translinear cut with 160 nA diode shifters and 5.4 pF from A to the gates (var/cut0.spice) | turn-on limited by the shifter bias | -4.28, -2.54 | -5.01, -3.32 | not run | 241 nA |
-| 2 | output branch split across a 24-unit stack at 4.4 uA, n-wells on M | turn-on by the OTA's own current | -2.05, not printed | -1.66, +0.09 | -5.02, -1.28 | 297 nA |
-| 3 | pMOS mirror on top of the OTA, so that GN is also driven by signal (stack at 3.7 uA, Iq 167 nA) | upward slew of the gates on 4 uA | not run | -2.00, -0.17 | not run | 286 nA |
-| 4 | as 3, 12 units at 1.9 uA (var/sym12.spice) | gate capacitance | not run | -1.91, -0.09 | not run | 296 nA |
-| 5 | as 2, 12 units at 2.0 uA (var/a12.spice) | gate capacitance with the fixed top | not run | not run | -5.05, -1.46 | not run |
-| 6 | as 2, 24 units at 3.9 uA (built) | Iq inside the window at fast_hot | -2.47, -0.18 | -2.11, -0.39 | -4.87, -1.16 | 292 nA |
-
-The commands were `VI=../../var/main.spice TRAN=tran_main.sp ./run.sh tt 2meg 0.2 m_2m_tt` (row 0, and fast_hot), `VI=../../var/cut0.spice ./run.sh tt 500k 0.025 c0_25` and `... tt 2meg 0.2 c0_2m` (row 1), `./run.sh tt 2meg 0.2 f_2m`, `./run.sh fast_hot 2meg 0.2 f_2m_fh` and `./run.sh tt 500k 0.025 f_25` (row 6), and the same with the variant of each row. At 2 MHz slow_cold, row 6 delivers -3.14 % with a net of -1.75 % (`./run.sh slow_cold 2meg 0.2 f_2m_sc`).
-
-The split turned the 25 mV loss from -2.5 % to -0.2 % of net and took the 2 MHz net from -3.3 % to near zero. The least current of the larger half stays at 240 to 300 nA in every row, so the deck alone does not show the collapse that the macro showed with the earlier cut, which starts with the input present while the supplies ramp. Neither symmetric drive (row 3) nor half the gate capacitance (rows 4 and 5) moved the 2 MHz figures by more than 0.3 %, although X still swings by 60 to 110 mV peak to peak at 2 MHz.
-
-Ammeters on the followers' drains (a variant of row 6 with a deck that also prints the followers' own figures, `TRAN=tran_fol.sp VI=../../var/amm.spice ./run.sh CORNER 2meg 0.2 TAG`) show where the rest goes. At 2 MHz the followers themselves deliver -0.47 % with +0.38 % of overlap at tt, and -0.18 % with +0.36 % at fast_hot. The copy mirrors, which restart from Iq^2/Ipeak every half-cycle, add -1.65 % and +1.35 % at tt and -4.7 % and +3.35 % at fast_hot. The remaining conveyor loss is therefore in the copies (the product conveyor has the same ones), and a faster copy within the mismatch budget of the copies is the next lever for the fast_hot reading.
+The conveyor's delivery on sines and crest-factor-3 trains of either polarity, on ideal Iden sinks, is tabled in doc/crest.md ("Both polarities on the conveyor deck"). The whole macro's readings are those of the last whole run (README, Results). On the sine bench at 200 mV rms and 2 MHz, slow transistors and passives at 2.7 V and 125 C read -1.13 % (`signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=2e6 --at arms=0.2 --at temp=125`), and the sine bench's readings at the three corners settle except 200 kHz at slow_cold, whose mean still moves by +0.064 % between its windows.
 
 ## Choice of Iq
 
-Iq is set by the stack current and the 24 units, and the corner window sets it. With the stack at 4.4 uA the macro read +0.07 % (2 MHz), -0.90 % (25 mV) at tt, -2.11 % at 2 MHz fast_hot and -0.35 % at slow_cold, but Iq was 199 nA at tt and 318 nA at fast_hot, outside the window. At 3.9 uA, Iq spans 113 to 279 nA, a ratio of 2.47 against the 3.0 that the window leaves. The sweep of the 25 mV and 2 MHz readings against Iq was not run.
+Iq is set by the stack current, a 14/128 share of the OTA's tail, and the 24 units, and the corner window sets it: it spans 112 to 291 nA, a ratio of 2.59 against the 3.0 that the window leaves. The sweep of the 25 mV and 2 MHz readings against Iq was not run.
 
 ## Start-up
 
-The startup bench wakes three macros from power-down at zero input, 25 mV rms and 500 mV rms (500 kHz) with the floor loop and its gate in place, and prints floor_margin_na as described under "Margin at wake-up" below. With the split output at tt it reads +0.14 nA at zero input and +16.6 nA at 25 and 500 mV rms, and in the last input period of the zero-input macro the floor loop gives 238.9 nA against the main loops' 249.9 nA, so its gate is open there (`signoff sim signoff/vintar.toml startup --corner tt --samples 0 --out build/signoff/m_st_tt`, schematic blocks, extracted core). t_start_us reads 5.95 and 1.03 us and VOUT stays below 0.03 V in power-down. The figures in "Margin at wake-up" and "How the gate was found" below were taken on the earlier cut with 160 nA shifters, whose main stage lost its idle current for up to 37 us after a wake-up. The three corners with the split output are those of the whole run in the README.
+The startup bench wakes three macros from power-down at zero input, 25 mV rms and 500 mV rms (500 kHz) with the floor loop and its gate in place, and prints floor_margin_na as described under "Margin at wake-up" below (`signoff sim signoff/vintar.toml startup --corner tt,slow_cold,fast_hot --samples 0 --out build/signoff/rest`, schematic blocks, extracted core):
+
+| figure | tt | slow_cold | fast_hot | row |
+| --- | --- | --- | --- | --- |
+| floor_margin_na, zero input | +2.26 nA | +0.023 nA | +8.48 nA | at least 0 |
+| floor_margin_na, 25 and 500 mV rms | +16.9 nA | +14.3 nA | +21.3 nA | at least 0 |
+| main loops and floor loop in the last period, zero input | 242.6 and 234.7 nA | 104.0 and 101.7 nA | 459.6 and 433.1 nA | none |
+| t_start_us, supply ramp and power-down | 5.95, 1.03 us | 7.85, 1.58 us | 4.65, 0.83 us | at most 10 us |
+
+The figures in "Margin at wake-up" and "How the gate was found" below were taken on earlier conveyors and are kept as the record of how the floor loop's gate was found.
 
 ## Floor loop
 

@@ -1,6 +1,33 @@
 # Crest-factor-3 reading
 
-The wave bench reads the crest-factor-3 pulse train (10 % duty at 500 kHz, 250 mV rms, 10 ns edges) and then a sine of equal rms, and the row crest3_vs_sine compares the two readings within 1.5 %. The row is met at tt (-1.37 %) and slow_cold (-1.30 %) but reads -3.95 % at fast_hot. This page traces that loss through the chain, one stage at a time, and gives the command or deck for every figure. Every figure comes from the schematic of each block with the extracted core (build/extracted/vintar_sqdiv_selft0.spice).
+The wave bench reads the crest-factor-3 pulse train (10 % duty at 500 kHz, 250 mV rms, 10 ns edges) and then a sine of equal rms, and the row crest3_vs_sine compares the two readings within 1.5 %. The bench also reads the same train inverted, its pulses below VCM (shape 4, row crest3_below_vs_sine), since the specification names no polarity. With the conveyor's top mirror both polarities read as follows (wave bench, extracted core, `signoff sim signoff/vintar.toml wave --corner C --samples 0 --at shape=3,4`, FAST released 30 us after PD):
+
+| corner | pulses above VCM | pulses below VCM |
+| --- | --- | --- |
+| tt | -0.91 % | -1.06 % |
+| slow_cold | -0.81 % | -0.83 % |
+| fast_hot | -1.61 % (missed) | -0.96 % |
+
+The rest of this page traces the loss through the chain, one stage at a time, and gives the command or deck for every figure. Every figure comes from the schematic of each block with the extracted core (build/extracted/vintar_sqdiv_selft0.spice). The tables under Results, Iden sink gate drive and The conveyor's turn-on were taken on earlier conveyors, with the pulses above VCM only, and are kept as the record of that trace.
+
+## Both polarities on the conveyor deck
+
+benches/crest_front.sp drives the conveyor and the core on ideal Iden sinks with the sine (chain 1), the train above VCM (chain 3) and the train below it (chain 4), and benches/front_sine.sp does the same with one sine at a chosen frequency and amplitude. Figures are percent of the input's mean square, as under Method. The fixed top is the conveyor whose output branch had a fixed 3.9 uA source on GN (the commit before the top mirror), and the top mirror is the conveyor as built. Run them with `benches/crest_run.sh benches/crest_front.sp CORNER` and `benches/crest_run.sh benches/front_sine.sp slow_hot fin=2meg arms=0.2`, where slow_hot is slow_cold's transistors, passives and 2.7 V at 125 C.
+
+| corner | chain | conveyor (Ip - In)^2, fixed top | top mirror | Isq Iden against Iin^2, fixed top | top mirror | X about VCM, fixed top | top mirror |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | sine | -0.40 % | -0.37 % | +0.61 % | +0.65 % | | |
+| tt | above VCM | -2.60 % | -2.26 % | -1.60 % | -1.32 % | -78 to +165 mV | -74 to +186 mV |
+| tt | below VCM | -13.76 % | -2.52 % | -12.48 % | -1.21 % | -220 to +75 mV | -181 to +78 mV |
+| slow_cold | sine | -0.36 % | -0.38 % | +0.36 % | +0.34 % | | |
+| slow_cold | above VCM | -3.08 % | -2.75 % | -2.28 % | -1.97 % | -76 to +154 mV | -68 to +171 mV |
+| slow_cold | below VCM | -16.37 % | -3.19 % | -14.96 % | -1.69 % | -199 to +69 mV | -166 to +71 mV |
+| fast_hot | sine | -0.61 % | -0.55 % | +1.02 % | +1.09 % | | |
+| fast_hot | above VCM | -4.26 % | -4.13 % | -2.79 % | -2.72 % | -81 to +183 mV | -86 to +206 mV |
+| fast_hot | below VCM | -12.87 % | -3.77 % | -10.54 % | -1.31 % | -244 to +85 mV | -208 to +90 mV |
+| slow_hot, 2 MHz, 200 mV rms | sine | -11.91 % | -6.44 % | -6.12 % | -0.25 % | -96 to +53 mV | -60 to +56 mV |
+
+With the fixed top, a pulse below VCM had to raise both gates on 3.9 uA, and the conveyor delivered only part of each pulse over its first 100 ns. The top mirror raises them with up to 20 uA, and the train below VCM now loses about as much as the train above it. The train above VCM barely moved, since its loss lies in the pull copy's restart (The conveyor's turn-on, below), which is why crest3_vs_sine still misses at fast_hot. At slow transistors and 125 C the 2 MHz sine's front end went from -6.12 % to -0.25 % of mean square, and the sine bench there reads -1.13 % against -4.02 % with the fixed top (`signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=2e6 --at arms=0.2 --at temp=125`).
 
 ## Method
 
@@ -72,7 +99,7 @@ The Iden sinks couple each pulse into their shared gate. Between pulses node C o
 
 ## Status
 
-The loss at fast_hot lies in the conveyor (vintar_vi) and in the Iden sinks XMND, XMNP and XMNN of vintar_avg, which are both outside the averager's signal path. With the sinks' coupling removed ideally, the row still reads -1.98 % at fast_hot (row 13), so it cannot be met by a change to the averager or the buffer. The averager and buffer, the post-filter, the fast-settle follower and the join are not the cause. No circuit change was made, and slow_cold, where the row is met, was not broken down. The conveyor needs a faster turn-on of its push and pull followers through the crossover (a delay of 14.7 ns now at fast_hot, where the architecture's Budgets allow a front-end time constant of 3.2 ns for a loss of 0.72 %). The sinks need a gate drive of low impedance, such as a follower on NDN (row 13 shows what an ideal one gives), or node C of the idle loop kept above the sink's saturation voltage, which the clamp of row 14 does only in part. The sinks now have such a follower, described in the next section.
+At the time of this trace, the loss at fast_hot lay in the conveyor (vintar_vi) and in the Iden sinks XMND, XMNP and XMNN of vintar_avg, which are both outside the averager's signal path. With the sinks' coupling removed ideally, the row still reads -1.98 % at fast_hot (row 13), so it cannot be met by a change to the averager or the buffer. The averager and buffer, the post-filter, the fast-settle follower and the join are not the cause. No circuit change was made, and slow_cold, where the row is met, was not broken down. The conveyor needs a faster turn-on of its push and pull followers through the crossover (a delay of 14.7 ns now at fast_hot, where the architecture's Budgets allow a front-end time constant of 3.2 ns for a loss of 0.72 %). The sinks need a gate drive of low impedance, such as a follower on NDN (row 13 shows what an ideal one gives), or node C of the idle loop kept above the sink's saturation voltage, which the clamp of row 14 does only in part. The sinks now have such a follower, described in the next section.
 
 ## Iden sink gate drive
 

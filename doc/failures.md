@@ -475,3 +475,28 @@ The sine bench at 500 mV rms, 500 kHz and slow_cold (`signoff sim signoff/vintar
 
 ## Power-down current through the replica's n-wells
 The supply bench read 32.1 uA in power-down at tt against 1 uA (`signoff sim signoff/vintar.toml supply --corner tt --samples 0 --out build/signoff/m2_sup_tt`), after the translinear output with its zero-signal replica was merged. A copy of that run with a zero-volt source in each block's VDDA put 31.4 uA in vintar_vi, and with VIN stepped to +0.7 and -0.7 V the current moved by 1 / 32 kohm, so it flowed through R_in. Cause: power-down pulled the replica's pMOS diode gates and drains (GPR) to VDDA, and those devices have their n-wells on X, so each drain junction was forward-biased into X. Fix: the clamp ties GPR to X instead, which leaves the diodes and the replica's pull follower at zero gate-source voltage. The same bench then reads 0.73 uA at tt (`--out build/signoff/m4_sup_tt`). The main stack's pMOS devices have their wells on M, which has no DC path, so their clamp on GP stays at VDDA.
+
+## Push follower slow to turn on from its idle side
+The crest-factor-3 train inverted, its pulses below VCM, read -6.54 % against its sine at tt (wave bench, shape 4, `signoff sim signoff/vintar.toml wave --corner tt --samples 0 --at shape=4`, extracted core), and the 2 MHz sine at 200 mV rms read -4.02 % on slow transistors and passives at 2.7 V and 125 C (`signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=2e6 --at arms=0.2 --at temp=125`). On the conveyor deck (benches/crest_front.sp, ideal Iden sinks), the conveyor's (Ip - In)^2 lost 13.8 % of the input's mean square on the inverted train at tt, against 2.6 % on the train above VCM. Cause: the output branch's top was a fixed 3.9 uA source, so both gates rose on 3.9 uA into the stack's picofarads, while the nMOS cascode pulled them down with up to 30 uA. A pulse below VCM must raise both gates by some 0.3 V, which took about 100 ns. Each attempt below names the mechanism that it tests, on the DC bench (`signoff sim signoff/vintar.toml vi_dc --corner C --samples 0`) and the conveyor decks (benches/crest_front.sp, benches/front_sine.sp):
+
+| attempt | change | mechanism tested | result |
+| --- | --- | --- | --- |
+| 1 | fixed bottom sinks from IB (19.9u/2u) and a pMOS cascode mirror on top, so that GN is driven by Mk1 - I(M1) and GP by Mk2 - I(M2) | upward slew of the gates on signal current | inverted train -2.52 % of mean square at tt (from -13.76 %), 2 MHz at slow and 125 C -6.43 % (from -11.91 %), but Iq 65 nA (slow_cold) to 261 nA (fast_hot), since the stack current is now the sinks less half the tail, two currents of different kinds |
+| 2 | the sinks copy a pMOS slice of the tail plus an eighth of the stack current, through a 2u/2u diode | stack current tracking the tail | Iq 111 to 365 nA: the sinks' ratio to their diode moved by 2.5 % between corners, from the 2 um width against the 16 um sinks |
+| 3 | the sinks drawn as 8 fingers of the diode's width (built, with the slice at 9.7u/2u) | width dependence of the sink mirror | the ratio within 0.1 % at every corner, Iq 175, 112 and 291 nA, floor residual +0.078 % at 25 mV rms (tt) |
+
+Status: mended by attempt 3. The wave bench reads the inverted train at -1.06 % (tt), -0.83 % (slow_cold) and -0.96 % (fast_hot), and the slow and hot 2 MHz sine at -1.13 % (doc/conveyor.md, Transient figures).
+
+## Fast-settle level frozen low at slow_cold after a prompt wake-up
+With the conveyor of the previous entry, the slow_cold sine readings at 500 kHz and 2 MHz and the sine of the crest-factor-3 rows no longer settled at their windows (+0.071 %, -0.067 % and +0.071 % between the last two, against 0.05 %), where the earlier conveyor had passed. Copies of the wave bench's sine run with VAVG, VHOLD and VOUT saved (slow_cold, schematic, extracted core) show the cause. The new conveyor delivers both halves from its first microsecond after the bias comes up, while Iden is still near zero, so VAVG overshoots to 1.27 V against 0.68 V before, and in fast-settle it comes back through an undershoot of 0.6 % that ends about 4 us later. When FAST fell 26 us after PD, VHOLD was frozen 2.6 mV below VAVG's final level, and the join carried a dip of 0.33 % into the reading, which then relaxed with tau/2 through the windows. Delaying the input's phase by a quarter, half and three quarters of a period gave the same drift (+0.059 to +0.061 %), so the overshoot does not depend on the phase at which the conveyor locks.
+
+| attempt | change | mechanism tested | result |
+| --- | --- | --- | --- |
+| 1 | sink gates through 1 Mohm and 2 pF, so that the stack current ramps after PD | soft start of the conveyor | the conveyor stayed off until 12 us, since the sinks exceed half the tail only near their final value, and VHOLD was still 34 % high at the release |
+| 2 | hold follower's output source at 8 uA instead of 4 uA | VHOLD's upward slew after the overshoot | drift +0.062 %, unchanged: VHOLD follows the undershoot, not the slew |
+| 3 | FAST released 30 us after PD in the sine and waveform benches, as the sequencer does with its 60-cycle hold at 2 MHz (built) | time in fast-settle | drift +0.029 % at 500 kHz, and the signoff runs settle at 500 kHz (+0.032 %) and 2 MHz (-0.027 %) |
+
+Status: mended in the benches by attempt 3, which costs about 4 us of every sine and waveform run. The 200 kHz reading at slow_cold still moves by +0.064 % between its windows, as it did with the earlier conveyor, and stays pending.
+
+## Operating point at time zero of the waveform bench
+With the new conveyor, the waveform bench's first operating point failed at slow_cold ('timestep too small') for the square and the triangle, whose sources start at their low level, half a volt and more below ground while VDDA is still zero. With the input started on VCM by a series source that ramps with the supplies, the square and triangle ran, and then the crest-factor-3 train failed the same way. A conductance of 1e-13 S from every node to ground (rshunt, as the DC bench already has) ran that case but then failed the square and the triangle at slow_cold again. Starting each transient from all nodes at zero (uic), which is the exact solution once every source is zero at time zero, stopped the triangle at tt 2.9 us in, at a step of 1e-20 s in a core npn13G2. With the series source, rshunt and uic together, the first 6 us of every shape and of the sine at every corner ran (copies of the decks in build/). Status: mended with all three. The square and triangle at slow_cold, pending before with -1.73 % and a failed operating point, now give figures.
