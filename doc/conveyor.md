@@ -41,6 +41,8 @@ The loop, from the loops bench (`signoff sim signoff/vintar.toml loops --corner 
 | slow_cold | 69.9 deg (at -3 uA) | 5.0, 15.4 and 13.8, 23.7 and 19.6 MHz |
 | fast_hot | 54.4 deg (at -40 uA) | 3.3, 10.4 and 10.1, 15.9 and 14.7 MHz |
 
+At the crossings of the specification's ranges (`signoff sim benches/crossings.toml loops --samples 0`, schematic blocks, extracted core), the least phase margin of the conveyor's loop is 60.9 deg (slow, cold, 3.6 V), 60.8 deg (fast, hot, 2.7 V), 63.5 deg (slow, hot, 2.7 V), 72.6 deg (slow transistors, fast passives) and 55.0 deg (fast transistors, slow passives), with unity-gain frequencies up to 25.8 MHz.
+
 The stability row is met, but the 50 MHz aim is missed at every point. The 24-unit stack loads the gates with several picofarads, and fewer units raise the crossover but cost phase margin at full scale (doc/failures.md, "Six-unit stack and the loop's phase margin").
 
 ## Transient figures
