@@ -21,19 +21,21 @@ Vpulse pulse_src cmi pulse({pulseon*cr_low} {pulseon*cr_high} 0 {edge} {edge} {0
 Vin vin_src pulse_src sin(0 {sineamp} {fin})
 Rin vin_src vin 50
 
-* wake at 2 us, FAST until 20 us, power-down again at 36 us
-Vpd pd_src 0 pwl(0 0 1u {vddd} 2u {vddd} 2.01u 0 36u 0 36.01u {vddd})
+* The first run holds power-down for 21 us after the supply ramp, wakes, keeps FAST for 18 us
+* and powers down again from the active state; the runs for the smallest VCE wake at 2 us.
+.param twake=22u thold=18u tsleep=56u
+Vpd pd_src 0 pwl(0 0 1u {vddd} {twake} {vddd} {twake+10n} 0 {tsleep} 0 {tsleep+10n} {vddd})
 Rpd pd_src pd 1k
-Vfast fast_src 0 pwl(0 0 1u {vddd} 20u {vddd} 20.01u 0)
+Vfast fast_src 0 pwl(0 0 1u {vddd} {twake+thold} {vddd} {twake+thold+10n} 0)
 Rfast fast_src fast 1k
 
 Xdut vdda 0 vddd vin vcm vout pd fast vintar_top
 XCload vout 0 cap_cmim w=57.7u l=57.7u
 
-* one line for each collector and emitter pair of the core's npn13G2 devices
+* one line for each collector and emitter pair of the macro's npn13G2 devices
 .control
-save xdut.idenn xdut.idenp xdut.in xdut.ip xdut.isq xdut.vqh xdut.vql xdut.an xdut.ap xdut.xsq.bn xdut.xsq.bp xdut.v1 xdut.xsq.v2 xdut.lk xdut.xsq.cp xdut.xsq.cn xdut.xsqaux.xbp.r xdut.xsqaux.xbn.r xdut.xsqaux.xbp.mb xdut.xsqaux.xbn.mb
-tran 5n 40u 0 5n
+save xdut.idenn xdut.idenp xdut.in xdut.ip xdut.isq xdut.vqh xdut.vql xdut.an xdut.ap xdut.xsq.bn xdut.xsq.bp xdut.v1 xdut.xsq.v2 xdut.lk xdut.xsq.cp xdut.xsq.cn xdut.xsqaux.xbp.r xdut.xsqaux.xbn.r xdut.xsqaux.xbp.mb xdut.xsqaux.xbn.mb xdut.ipr xdut.inr xdut.idenf xdut.xfloor.a xdut.xfloor.cf xdut.xfloor.b xdut.xfloor.sq xdut.xfloor.sp xdut.xfloor.rc
+tran 5n 66u 0 5n
 let vce_q1p = v(xdut.ap)
 meas tran q1p max vce_q1p
 let vce_q1n = v(xdut.an)
@@ -82,6 +84,27 @@ let vce_qmbp = v(xdut.vql) - v(xdut.xsqaux.xbp.r)
 meas tran qmbp max vce_qmbp
 let vce_qmbn = v(xdut.vql) - v(xdut.xsqaux.xbn.r)
 meas tran qmbn max vce_qmbn
+* the floor loop of vintar_sqfloor
+let vce_fq1 = v(xdut.xfloor.a)
+meas tran fq1 max vce_fq1
+let vce_fq2 = v(xdut.xfloor.cf) - v(xdut.xfloor.a)
+meas tran fq2 max vce_fq2
+let vce_fqda = v(xdut.ipr) - v(xdut.xfloor.cf)
+meas tran fqda max vce_fqda
+let vce_fqdb = v(xdut.inr) - v(xdut.xfloor.cf)
+meas tran fqdb max vce_fqdb
+let vce_fqf = v(xdut.vqh) - v(xdut.xfloor.b)
+meas tran fqf max vce_fqf
+let vce_fqb = v(xdut.xfloor.b)
+meas tran fqb max vce_fqb
+let vce_fq3 = v(xdut.vql) - v(xdut.idenf)
+meas tran fq3 max vce_fq3
+let vce_fq4 = v(xdut.xfloor.sq)
+meas tran fq4 max vce_fq4
+let vce_fqs = v(xdut.xfloor.sp)
+meas tran fqs max vce_fqs
+let vce_fqr = v(xdut.xfloor.rc)
+meas tran fqr max vce_fqr
 echo "vce_max_v = $&q1p"
 echo "vce_max_v = $&q1n"
 echo "vce_max_v = $&q2p"
@@ -105,12 +128,25 @@ echo "vce_max_v = $&qrbp"
 echo "vce_max_v = $&qrbn"
 echo "vce_max_v = $&qmbp"
 echo "vce_max_v = $&qmbn"
+echo "vce_max_v = $&fq1"
+echo "vce_max_v = $&fq2"
+echo "vce_max_v = $&fqda"
+echo "vce_max_v = $&fqdb"
+echo "vce_max_v = $&fqf"
+echo "vce_max_v = $&fqb"
+echo "vce_max_v = $&fq3"
+echo "vce_max_v = $&fq4"
+echo "vce_max_v = $&fqs"
+echo "vce_max_v = $&fqr"
 
 * smallest VCE of any Q2 and Q3 unit, full-scale sine (500 mV rms) and crest-factor-3
 * pulses (250 mV rms), read after the release of FAST and stopped before power-down
 foreach drive 1 3
   if $drive = 1
     alterparam sineamp=0.707106781
+    alterparam twake=2u
+    alterparam thold=18u
+    alterparam tsleep=1
   else
     alterparam sineamp=0
     alterparam pulseon=1
