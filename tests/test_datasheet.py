@@ -166,3 +166,14 @@ def test_hold_follows_the_sequencer_timing():
 def test_the_bench_hold_is_read_from_the_wrapper():
     hold, clock = datasheet.bench_hold(str(ROOT / "benches" / "vintar_seq_wake.sv"))
     assert (hold, clock) == (60, pytest.approx(2e6))
+
+
+def test_polarity_table_puts_each_row_in_its_column():
+    values = [("crest3_vs_sine", "tt shape=3.0", -0.91, "%"),
+              ("crest3_below_vs_sine", "tt shape=4.0", -1.06, "%"),
+              ("crest3_below_vs_sine", "fast_hot shape=4.0", -0.96, "%"),
+              ("crest3_vs_sine", "fast_hot shape=3.0", -1.61, "%")]
+    text = datasheet.polarity_text(values, ["tt", "slow_cold", "fast_hot"])
+    assert "| tt | -0.91 | -1.06 |" in text
+    assert "| fast_hot | -1.61 | -0.96 |" in text
+    assert "| slow_cold | not measured | not measured |" in text

@@ -51,7 +51,7 @@ SOURCES = {
     "logic": "RTL in Icarus", "flow": "routed sequencer",
 }
 NO_CORNER = ("logic", "flow")
-SHAPE_NAMES = {"1": "square", "2": "triangle", "3": "crest factor 3"}
+SHAPE_NAMES = {"1": "square", "2": "triangle", "3": "crest factor 3", "4": "crest factor 3 below VCM"}
 
 # Operating ranges of the specification that no corner carries
 FREQUENCY_RANGE = (200e3, 2e6)
@@ -810,6 +810,7 @@ def build(args):
         f"each against a sine of equal rms in the same deck, {WHOLE_RUN} (extracted core). The crest factors "
         "are those of the applied waveforms, 10 ns edges included.\n")
     add(_point_table("crest factor", corner_sets, lambda x: f"{x:.3f}"))
+    add(polarity_text(values, names))
 
     plot_wake(*wake, os.path.join(out, "datasheet_wakeup.png"))
     tt = wakes["tt"]
@@ -957,6 +958,20 @@ def _record_text(source, failed):
     if failed:
         text += f"; {len(failed)} points failed and are left out ({', '.join(failed)})"
     return text
+
+
+def polarity_text(values, names):
+    """crest3_vs_sine and crest3_below_vs_sine side by side, a row per corner."""
+    lines = ["The crest-factor-3 train is also read inverted, its pulses below VCM (crest3_below_vs_sine, a "
+             "project row at the same limit), since a true-RMS reading does not depend on polarity:\n",
+             "| corner | pulses above VCM (%) | pulses below VCM (%) |", "| --- | --- | --- |"]
+    for corner in names:
+        cells = []
+        for row in ("crest3_vs_sine", "crest3_below_vs_sine"):
+            found = [v for _, _, v in points(values, row, corner)]
+            cells.append(f"{found[0]:+.2f}" if found else "not measured")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
 
 
 def _point_table(label, corner_sets, show):
