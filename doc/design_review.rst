@@ -232,3 +232,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - High (binding rows)
      - The OTA's top is a mirror, so both gates move on up to 20 uA.
      - wave bench, shape 4, every corner; sine_err_slow_hot.
+   * - X2
+     - vintar_sqfloor's Q2 pair and helper reached 2.36 V in power-down and wake-up: CF and INR floated, and B sat at VSSA under VQH.
+     - High (npn_vce)
+     - Power-down clamps on IPR, INR and CF; a long diode from VQH holds B up.
+     - soa bench, every npn13G2, every corner.

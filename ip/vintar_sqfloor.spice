@@ -25,6 +25,10 @@ XQdb INR INR CF VSSA npn13G2 Nx=1 selft=0
 * helper drives the Q2 and Q3 bases from IPR, and a V1 unit keeps it on
 XQf VQH IPR B VSSA npn13G2 Nx=1 selft=0
 XQb B V1 VSSA VSSA npn13G2 Nx=1 selft=0
+* Long diode from VQH holds B up while IPR is still absent after a wake-up, where B sat
+* at VSSA under VQH. In operation it sees the helper's VCE, near its threshold, and adds
+* a few nA to the helper's emitter.
+XMbq VQH VQH B VSSA sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Q3 carries IDENF from its own sink of the Iden mirror, Q4 gives the floor
 XQ3 VQL B IDENF VSSA npn13G2 Nx=1 selft=0
@@ -62,6 +66,13 @@ XMsw D DET VDDA VDDA sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * VDDA, and the output let 0.16 fC through when the replica came up, before its own sink
 * pulled DET down.
 XMpd DET PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Power-down holds the replica's inputs and Q2's collector at VSSA. Left floating, CF and
+* INR drifted up on leakage while A sat near VSSA. B is left to the diode from VQH, since
+* held at VSSA it put the whole of VQH across the helper while VQH decayed.
+XMpr IPR PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpn INR PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpc CF PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 XCpr IPR VSSA cparasitic c=10f

@@ -500,3 +500,14 @@ Status: mended in the benches by attempt 3, which costs about 4 us of every sine
 
 ## Operating point at time zero of the waveform bench
 With the new conveyor, the waveform bench's first operating point failed at slow_cold ('timestep too small') for the square and the triangle, whose sources start at their low level, half a volt and more below ground while VDDA is still zero. With the input started on VCM by a series source that ramps with the supplies, the square and triangle ran, and then the crest-factor-3 train failed the same way. A conductance of 1e-13 S from every node to ground (rshunt, as the DC bench already has) ran that case but then failed the square and the triangle at slow_cold again. Starting each transient from all nodes at zero (uic), which is the exact solution once every source is zero at time zero, stopped the triangle at tt 2.9 us in, at a step of 1e-20 s in a core npn13G2. With the series source, rshunt and uic together, the first 6 us of every shape and of the sine at every corner ran (copies of the decks in build/). Status: mended with all three. The square and triangle at slow_cold, pending before with -1.73 % and a failed operating point, now give figures.
+
+## Floor loop npn13G2 above 1.6 V in power-down and wake-up
+The soa bench measured only the core's and vintar_sqaux's npn13G2, and held power-down for 1 us. With every device of the macro measured through 21 us of power-down after the supply ramp, a wake-up and a power-down from the active state (`signoff sim signoff/vintar.toml soa --corner C --samples 0`, extracted core), vintar_sqfloor's Q2 pair (CF to A) read 2.36 V at tt, 1.95 V at slow_cold and 2.05 V at fast_hot, and its helper XQf (VQH to B) 1.99, 2.28 and 1.01 V, against 1.6 V. A copy of the slow_cold and tt runs with the floor's nodes saved showed the causes. In power-down CF and INR float and rise on leakage (CF 1.33 V, INR 1.71 V at tt) while A sits near VSSA. After a wake-up VQH is up about 1 us before the replica's IPR, and B sits at VSSA meanwhile, because the V1 unit XQb sinks it while the helper has no base current.
+
+| attempt | change | mechanism tested | result |
+| --- | --- | --- | --- |
+| 1 | nMOS cascode between CF and Q2's collectors, gate on VQH (4u/1u to 8u/3u) | hv cascode on Q2's collector | the vi_dc bench's operating point failed at tt for every size with the right junction areas, so no figure |
+| 2 | power-down clamps to VSSA on IPR, INR, CF and B, and a long nMOS diode (1u/10u) from VQH to B | defined levels in power-down, B held up while IPR is absent | Q2 1.59, 1.51 and 0.67 V, but XQf 2.23 V and the floor's Q3 1.75 V at slow_cold, both at the power-down from the active state, where the clamp held B at VSSA while VQH decayed |
+| 3 | as 2 without the clamp on B (built) | B following VQH down through the diode | largest VCE of any npn13G2 1.593 V (tt, the floor's Q2 at the wake-up), 1.538 V (slow_cold, the core's helper) and 1.051 V (fast_hot) |
+
+An hv cascode on the helper's collector was not drawn: the helper has only one VBE between VQH and B, and an nMOS cascode from VQH drops its threshold, 0.6 to 0.9 V, which leaves the helper saturated at slow_cold (estimated from the vi_dc bench's node voltages). Status: met by attempt 3, with 7 mV of margin at tt. The floor residuals, Iq and the product law are unchanged within 0.004 % (vi_dc at every corner).
