@@ -76,7 +76,7 @@ stimulus:
 
 # Whole circuit at typical: one run of the sine bench, 200 mV rms at 500 kHz, no mismatch
 reading: setup build
-	$(SIGNOFF) sim signoff/vintar.toml sine --corner tt --at fin=500e3 --at arms=0.2 --samples 0 \
+	$(SIGNOFF) sim signoff/vintar.toml sine --corner tt --at fin=500e3 --at arms=0.2 --at temp=27 --samples 0 \
 		--out $(BUILD)/signoff/reading | tee $(BUILD)/reading.log
 	$(PYTHON) -m vintar.report $(BUILD)/reading.log
 
@@ -99,7 +99,7 @@ flow:
 
 # Maximum step of the sine bench: each reading at its step and at half of it, tt
 convergence: setup build
-	$(SIGNOFF) sim signoff/vintar.toml sine sine_fine --corner tt --at fin=200e3,500e3,2e6 --at arms=0.2 \
+	$(SIGNOFF) sim signoff/vintar.toml sine sine_fine --corner tt --at fin=200e3,500e3,2e6 --at arms=0.2 --at temp=27 \
 		--samples 0 --out $(BUILD)/signoff/convergence | tee $(BUILD)/convergence.log
 	$(PYTHON) -m vintar.report --convergence $(BUILD)/convergence.log | tee doc/convergence.log
 

@@ -177,3 +177,17 @@ def test_polarity_table_puts_each_row_in_its_column():
     assert "| tt | -0.91 | -1.06 |" in text
     assert "| fast_hot | -1.61 | -0.96 |" in text
     assert "| slow_cold | not measured | not measured |" in text
+
+
+def test_mismatch_row_takes_the_settled_samples():
+    row = {"name": "sine_err_mismatch", "min": -3.0, "max": 3.0, "samples": 10}
+    samples = {200e3: [(1, -1.2, ""), (2, None, "not settled"), (3, +4.1, "")],
+               2e6: [(1, -4.8, ""), (2, +0.5, "")]}
+    worst, where, spread, status = datasheet.sample_figures(row, samples)
+    assert worst == "-4.80 %"
+    assert where.endswith("sample 1") and "2 MHz" in where
+    assert spread == "-4.80 to +4.10 %"
+    assert status == "missed, 1 of 5 samples did not settle"
+    inside = {200e3: [(1, -1.2, ""), (2, +0.4, "")]}
+    assert datasheet.sample_figures(row, inside)[3] == "met"
+    assert datasheet.sample_figures(row, {200e3: [(1, None, "not settled")]}) is None

@@ -428,7 +428,25 @@ def row_source(row):
     return SOURCES[bench]
 
 
-def row_lines(rows, table, run):
+def sample_figures(row, samples):
+    """Worst, where, range and status of a mismatch row from the samples that gave a figure."""
+    settled = [(abs(e), e, fin, k) for fin, runs in samples.items() for k, e, _ in runs if e is not None]
+    silent = sum(1 for runs in samples.values() for _, e, _ in runs if e is None)
+    total = sum(len(runs) for runs in samples.values())
+    if not settled:
+        return None
+    _, worst, fin, sample = max(settled)
+    low, high = min(e for _, e, _, _ in settled), max(e for _, e, _, _ in settled)
+    inside = all((row.get("min") is None or e >= row["min"]) and (row.get("max") is None or e <= row["max"])
+                 for _, e, _, _ in settled)
+    status = "met" if inside and not silent else "missed"
+    if silent:
+        status += f", {silent} of {total} samples did not settle"
+    return (f"{worst:+.2f} %", f"tt, {frequency_text(fin)}, sample {sample}", f"{low:+.2f} to {high:+.2f} %",
+            status)
+
+
+def row_lines(rows, table, run, samples=None):
     lines = ["| row | condition | limit | worst | where | range | source | status |",
              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for row in rows:
@@ -438,14 +456,17 @@ def row_lines(rows, table, run):
         cells = table[about]
         bench = row["figure"].partition(".")[0]
         unit = f" {cells['Unit']}" if cells["Unit"] else ""
+        where, status = where_text(bench, cells["Where"]), status_text(cells["Status"])
         if cells["Worst"]:
             worst = f"{cells['Worst']}{unit}"
             spread = f"{cells['Least']} to {cells['Greatest']}{unit}"
+        elif row.get("samples") and samples and sample_figures(row, samples):
+            worst, where, spread, status = sample_figures(row, samples)
+            status = status_text(status)
         else:
             worst, spread = "not measured", "none"
         lines.append(f"| {row['name']} | {about} | {limit_text(row)} | {worst} | "
-                     f"{where_text(bench, cells['Where'])} | {spread} | {row_source(row)} | "
-                     f"{status_text(cells['Status'])} |")
+                     f"{where} | {spread} | {row_source(row)} | {status} |")
     return lines
 
 
@@ -719,7 +740,7 @@ def build(args):
     add(f"Every row of the specification with its limit, the worst figure of the {WHOLE_RUN} and where it "
         "was found, the range over all its runs, and the sign-off's status. A row that the run did not measure "
         "is written as not measured.\n")
-    add("\n".join(row_lines(rows, table, WHOLE_RUN)))
+    add("\n".join(row_lines(rows, table, WHOLE_RUN, samples)))
     add("")
     add(f"The squarer/divider core alone, from the {CORE_RUN}, which also checks its DRC and LVS:\n")
     add("\n".join(row_lines(core_rows, core_table, CORE_RUN)))
@@ -728,8 +749,9 @@ def build(args):
     if mismatch_row and not table[mismatch_row["about"]]["Worst"]:
         silent = sum(1 for runs in samples.values() for _, e, _ in runs if e is None)
         total = sum(len(runs) for runs in samples.values())
-        add(f"sine_err_mismatch gave no figure in {silent} of its {total} sample runs, and the sign-off wrote the "
-            "row as not measured. The samples that gave a figure are under Mismatch below.\n")
+        add(f"sine_err_mismatch gave no figure in {silent} of its {total} sample runs, so the sign-off wrote the "
+            "row as not measured. The table gives the worst and the range of the samples that settled, and "
+            "writes the row as missed. Every sample is under Mismatch below.\n")
 
     add("### Model parameters\n")
     add(f"The model bench of the {WHOLE_RUN} takes the model's parameters from block runs at each corner "

@@ -510,4 +510,4 @@ The soa bench measured only the core's and vintar_sqaux's npn13G2, and held powe
 | 2 | power-down clamps to VSSA on IPR, INR, CF and B, and a long nMOS diode (1u/10u) from VQH to B | defined levels in power-down, B held up while IPR is absent | Q2 1.59, 1.51 and 0.67 V, but XQf 2.23 V and the floor's Q3 1.75 V at slow_cold, both at the power-down from the active state, where the clamp held B at VSSA while VQH decayed |
 | 3 | as 2 without the clamp on B (built) | B following VQH down through the diode | largest VCE of any npn13G2 1.593 V (tt, the floor's Q2 at the wake-up), 1.538 V (slow_cold, the core's helper) and 1.051 V (fast_hot) |
 
-An hv cascode on the helper's collector was not drawn: the helper has only one VBE between VQH and B, and an nMOS cascode from VQH drops its threshold, 0.6 to 0.9 V, which leaves the helper saturated at slow_cold (estimated from the vi_dc bench's node voltages). Status: met by attempt 3, with 7 mV of margin at tt. The floor residuals, Iq and the product law are unchanged within 0.004 % (vi_dc at every corner).
+An hv cascode on the helper's collector was not drawn: the helper has only one VBE between VQH and B, and an nMOS cascode from VQH drops its threshold, 0.6 to 0.9 V, which leaves the helper saturated at slow_cold (estimated from the vi_dc bench's node voltages). Status: met at the three corners by attempt 3, with 7 mV of margin at tt. The floor residuals, Iq and the product law are unchanged within 0.004 % (vi_dc at every corner). At the crossings (`make crossings`, doc/crossings.log) the same pair reads 2.00 V at the wake-up with slow transistors at 3.6 V and -40 C, where INR lifts CF further before A conducts, so that crossing stays listed in signoff/pending; the other four crossings read 1.05 to 1.50 V.
