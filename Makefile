@@ -149,7 +149,7 @@ apps: setup extracted
 
 # Datasheet from the last whole run of both configurations and the model's records
 datasheet: setup
-	$(PYTHON) -m vintar.datasheet
+	$(PYTHON) -m vintar.datasheet --run "at commit $$(git rev-parse --short HEAD), $$(date -u -r $(BUILD)/signoff/vintar/spec +%Y-%m-%d)"
 
 clean:
 	rm -rf $(BUILD) spec

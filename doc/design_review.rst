@@ -228,12 +228,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The followers are 56u/0.7u and 196u/0.7u, at an inversion coefficient of about 0.005 at Iq (estimated from a gm/Id sweep of 10u/0.5u devices). A zero-signal replica of the output stage feeds vintar_sqfloor, which divides by its own sink of the Iden mirror and sources 2 Iq^2/Iden into ISQ. The floor loop runs only while the main stage carries its idle current (a sense of Ip + In against the replica's Iq), and power-down holds it off, so it never gives more than the main loops from power-down through wake-up.
      - vi_dc bench at every corner (floor_residual_25mv at tt, floor_residual_200mv at every corner); startup bench at every corner (floor_below_main, the least per-period mean of the main loops' Isq less the floor loop's output).
    * - X1
-     - The crest-factor-3 train below VCM read -6.54 % (tt), and a 2 MHz sine -4.02 % on slow transistors at 2.7 V and 125 C: the gates rose on a fixed 3.9 uA.
-     - High (binding rows)
-     - The OTA's top is a mirror, so both gates move on up to 20 uA.
-     - wave bench, shape 4, every corner; sine_err_slow_hot.
+     - Pulses below VCM read -6.54 % (tt), and 2 MHz -4.02 % at slow, 2.7 V, 125 C: the follower gates rose on 3.9 uA.
+     - High
+     - A top mirror drives both gates with up to 20 uA.
+     - wave bench, shape 4; sine_err_slow_hot.
    * - X2
-     - vintar_sqfloor's Q2 pair and helper reached 2.36 V in power-down and wake-up: CF and INR floated, and B sat at VSSA under VQH.
-     - High (npn_vce)
-     - Power-down clamps on IPR, INR and CF; a long diode from VQH holds B up.
+     - vintar_sqfloor's Q2 pair reached 2.36 V in power-down and wake-up: CF and INR floated, B sat at VSSA.
+     - High
+     - Power-down clamps on IPR, INR and CF; a long diode from VQH to B.
      - soa bench, every npn13G2, every corner.

@@ -46,7 +46,7 @@ def arguments(root, out):
             "--records", str(root / "records"), "--out", str(out), "--apps", str(root / "apps.log"),
             "--limits", str(root / "limits.toml"), "--core-limits", str(root / "core_limits.toml"),
             "--mismatch", str(root / "mismatch.md"), "--sequencer", str(root / "sequencer.md"),
-            "--wrapper", str(ROOT / "benches" / "vintar_seq_wake.sv")]
+            "--wrapper", str(ROOT / "benches" / "vintar_seq_wake.sv"), "--run", "at commit 0123abc"]
 
 
 def test_page_holds_every_row_and_figure(case):
@@ -54,6 +54,7 @@ def test_page_holds_every_row_and_figure(case):
     assert datasheet.main(arguments(root, out)) == 0
     page = (out / "datasheet.md").read_text()
     assert "must not be edited by hand" in page and "`make datasheet`" in page
+    assert "signoff/sqdiv.toml made at commit 0123abc, the model's records" in page
     for limits in ("limits.toml", "core_limits.toml"):
         with open(root / limits, "rb") as handle:
             for row in tomllib.load(handle)["spec"]:

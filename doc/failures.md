@@ -496,7 +496,7 @@ With the conveyor of the previous entry, the slow_cold sine readings at 500 kHz 
 | 2 | hold follower's output source at 8 uA instead of 4 uA | VHOLD's upward slew after the overshoot | drift +0.062 %, unchanged: VHOLD follows the undershoot, not the slew |
 | 3 | FAST released 30 us after PD in the sine and waveform benches, as the sequencer does with its 60-cycle hold at 2 MHz (built) | time in fast-settle | drift +0.029 % at 500 kHz, and the signoff runs settle at 500 kHz (+0.032 %) and 2 MHz (-0.027 %) |
 
-Status: mended in the benches by attempt 3, which costs about 4 us of every sine and waveform run. The 200 kHz reading at slow_cold still moves by +0.064 % between its windows, as it did with the earlier conveyor, and stays pending.
+Status: mended in the benches by attempt 3, which costs about 4 us of every sine and waveform run. The 200 kHz reading at slow_cold still moved by +0.064 % between its windows, as it did with the earlier conveyor (next entry).
 
 ## Operating point at time zero of the waveform bench
 With the new conveyor, the waveform bench's first operating point failed at slow_cold ('timestep too small') for the square and the triangle, whose sources start at their low level, half a volt and more below ground while VDDA is still zero. With the input started on VCM by a series source that ramps with the supplies, the square and triangle ran, and then the crest-factor-3 train failed the same way. A conductance of 1e-13 S from every node to ground (rshunt, as the DC bench already has) ran that case but then failed the square and the triangle at slow_cold again. Starting each transient from all nodes at zero (uic), which is the exact solution once every source is zero at time zero, stopped the triangle at tt 2.9 us in, at a step of 1e-20 s in a core npn13G2. With the series source, rshunt and uic together, the first 6 us of every shape and of the sine at every corner ran (copies of the decks in build/). Status: mended with all three. The square and triangle at slow_cold, pending before with -1.73 % and a failed operating point, now give figures.
@@ -511,3 +511,13 @@ The soa bench measured only the core's and vintar_sqaux's npn13G2, and held powe
 | 3 | as 2 without the clamp on B (built) | B following VQH down through the diode | largest VCE of any npn13G2 1.593 V (tt, the floor's Q2 at the wake-up), 1.538 V (slow_cold, the core's helper) and 1.051 V (fast_hot) |
 
 An hv cascode on the helper's collector was not drawn: the helper has only one VBE between VQH and B, and an nMOS cascode from VQH drops its threshold, 0.6 to 0.9 V, which leaves the helper saturated at slow_cold (estimated from the vi_dc bench's node voltages). Status: met at the three corners by attempt 3, with 7 mV of margin at tt. The floor residuals, Iq and the product law are unchanged within 0.004 % (vi_dc at every corner). At the crossings (`make crossings`, doc/crossings.log) the same pair reads 2.00 V at the wake-up with slow transistors at 3.6 V and -40 C, where INR lifts CF further before A conducts, so that crossing stays listed in signoff/pending; the other four crossings read 1.05 to 1.50 V.
+
+## 200 kHz readings still moving at their window
+With FAST released 30 us after PD, the sine bench at 200 mV rms and 200 kHz no longer settled at fast_hot (+0.079 % between its last two windows, which ended 30 us after the release) and still did not at slow_cold (+0.065 %). A copy of the bench taken to 95 us after the release, with VOUT saved from the release on (`signoff sim signoff/vintar.toml sine --corner fast_hot,slow_cold --at fin=200e3 --at arms=0.2 --samples 0`, tset 60 us, extracted core), gives the mean of VOUT in 5 us windows, in % of the ideal reading:
+
+| window after the release (us) | 0-5 | 10-15 | 20-25 | 25-30 | 30-35 | 35-40 | 40-45 | 50-55 | 65-70 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| fast_hot | +0.614 | -0.264 | +0.004 | +0.083 | +0.136 | +0.172 | +0.197 | +0.226 | +0.245 |
+| slow_cold | -0.142 | -0.048 | -0.356 | -0.292 | -0.238 | -0.197 | -0.165 | -0.121 | -0.086 |
+
+The join of C_avg dips the reading by 0.3 to 0.4 % 10 to 20 us after the release, and the dip recovers with about 13 us (fast_hot) and 18 us (slow_cold), so the windows that ended 30 us after the release were still on the slope. Moving the sine's phase so that it crosses zero at the release (a mean crossing of the fast-settle ripple, as in the wave bench) made it worse: +0.099 % (fast_hot), +0.063 % (slow_cold) and +0.082 % at tt, which had settled. Fix: at 200 kHz the sine bench reads the windows that end 45 us after the release, where the table gives +0.025 % (fast_hot) and +0.032 % (slow_cold) between them; this adds 15 us to each 200 kHz run. The three corners then read +0.040 % (tt), -0.165 % (slow_cold) and +0.197 % (fast_hot), drift 0.009, 0.032 and 0.025 % (`signoff sim signoff/vintar.toml sine --corner tt,slow_cold,fast_hot --at fin=200e3 --at arms=0.2 --samples 0`, extracted core). Status: mended.
