@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The beta helper saw 2.16 V and Q2 1.68 V at slow_cold.
      - High (npn_vce)
      - A clamp keeps each node B one VBE below V2, the helper sink is an eighth of the stack current, and each Q2 array collects through a diode of a quarter of its units.
-     - npn_vce at every corner (soa bench): 1.53 V worst, slow_cold; and at the crossings (make crossings, doc/crossings.log).
+     - npn_vce at every corner (soa bench, last .ci/run): 1.593 V worst (tt, the floor loop's Q2 pair at a wake-up), 1.538 V at slow_cold (the helper); at the crossings (make crossings, doc/crossings.log).
    * - V1
      - A graded release of the first cut's fast-settle passed through states of several times the gain.
      - High (wakeup)
@@ -170,8 +170,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - T5
      - Q3 might saturate at slow_cold full scale, since the soa bench checked only the largest VCE.
      - Medium (risk)
-     - The soa bench also prints the smallest VCE of any Q2 and Q3 unit on a full-scale sine and on crest-factor-3 pulses, held by the project row npn_vce_low at 0.2 V. Q3 keeps 0.34 V or more, so VQL did not move. Q2 of the p loop dips for about 100 ns after each crest-factor-3 pulse falls: 0.152 V at fast_hot on the previous drawing (single soa run), 0.212 V on the redrawn core in the whole run.
-     - soa bench at every corner: npn_vce_low met, 0.212 V worst (fast_hot), 0.34 V (tt), 0.44 V (slow_cold), in the last .ci/run.
+     - The soa bench also prints the smallest VCE of any Q2 and Q3 unit on a full-scale sine and on crest-factor-3 pulses, held by the project row npn_vce_low at 0.2 V. Q3 keeps 0.34 V or more, so VQL did not move. Q2 of the p loop dips for about 100 ns after each crest-factor-3 pulse falls: 0.152 V at fast_hot on the previous drawing (single soa run), 0.179 V on the present design in the last .ci/run.
+     - soa bench at every corner: npn_vce_low missed, 0.179 V (fast_hot), 0.33 V (tt), 0.44 V (slow_cold), in the last .ci/run; listed in signoff/pending.
    * - T6
      - The model's parameters are fitted from the whole macro (benches/model_loop.inc instantiates vintar_top), so model_agreement compares the macro with itself.
      - High (model_agreement)

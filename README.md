@@ -23,59 +23,62 @@ VINTAR's data, curves and application notes are in its datasheet, [doc/datasheet
 
 ## Results
 
-The figures below come from one whole run of both configurations (the last .ci/run, which ended 158 passed, 0 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF OPEN), `signoff run signoff/sqdiv.toml` and `signoff run signoff/vintar.toml`, through .ci/run on a clean clone. In every whole-circuit row the squarer/divider core is simulated as drawn and extracted (capacitance only, selft=0 on every npn13G2), and every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). A reading is the mean of VOUT over the last window of whole periods, and every post script fails a reading whose last window differs from the one before by more than 0.05 %. Rows that are not met are listed with their figures and their recorded attempts in signoff/pending, which CI prints.
+The figures below come from one whole run of both configurations, the last .ci/run (commit 8903111 on a clean clone, which ended 166 passed, 0 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF OPEN), `signoff run signoff/sqdiv.toml` and `signoff run signoff/vintar.toml`. In every whole-circuit row the squarer/divider core is simulated as drawn and extracted (capacitance only, selft=0 on every npn13G2), and every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). A reading is the mean of VOUT over the last window of whole periods, and every post script fails a reading whose last window differs from the one before by more than 0.05 %. Rows that are not met are listed with their figures and their recorded attempts in signoff/pending, which CI prints.
 
 | row | worst figure, where | limit | status |
 | --- | --- | --- | --- |
-| function_typical: 200 mV rms, 500 kHz | -0.07 %, tt | within 3 % | met |
-| function_corners | -0.17 %, slow_cold | within 3 % | met |
-| sine_err, 200 mV rms at 200 kHz and 2 MHz | -2.09 % at fast_hot, 2 MHz (-0.69 % at tt, -0.77 % at slow_cold); -0.19 % to +0.27 % at 200 kHz | within 3 % | met |
-| sine_err_mismatch, 10 samples at tt | -4.82 % to +2.95 % over the 15 samples that settled; 5 samples still drift at their reading window | within 3 % | **missed** |
-| conformance, 25 to 500 mV rms at 500 kHz, tt | -2.51 % at 25 mV, -0.89 % at 50 mV, -0.23 % to -0.05 % from 100 to 500 mV | within 2 % | **missed** at 25 mV |
-| square_vs_sine | -0.67 %, fast_hot | within 1.5 % | met |
-| triangle_vs_sine | +0.07 %, fast_hot (+0.03 % at tt, +0.01 % at slow_cold) | within 1.5 % | met |
-| crest3_vs_sine | -3.95 %, fast_hot (-1.37 % at tt, -1.30 % at slow_cold) | within 1.5 % | **missed** at fast_hot |
-| wakeup, four release phases a corner | 46.76 us at every corner and phase (READY decides) | at most 60 us | met |
-| active_current, 500 mV rms | 250.3 uA, tt | at most 360 uA | met |
-| powerdown_current | 0.67 uA, fast_hot | at most 1 uA | met |
-| npn_vce | 1.53 V, slow_cold | at most 1.6 V | met |
-| npn_vce_low (project row): smallest VCE of any Q2 and Q3 unit, full-scale sine and crest-factor-3 peaks | 0.212 V, fast_hot (0.34 V at tt, 0.44 V at slow_cold) | at least 0.2 V | met |
-| stability_vi, _avg, _buf | 48.0, 55.1, 69.3 degrees, fast_hot | at least 45 | met |
+| function_typical: 200 mV rms, 500 kHz | +0.07 %, tt | within 3 % | met |
+| function_corners | +0.25 %, fast_hot (-0.10 % at slow_cold) | within 3 % | met |
+| sine_err, 200 mV rms at 200 kHz and 2 MHz | -0.67 % at fast_hot, 2 MHz (+0.03 % at tt and at slow_cold); +0.04 % (tt), -0.16 % (slow_cold) and +0.20 % (fast_hot) at 200 kHz | within 3 % | met |
+| sine_err_slow_hot (project row): 200 mV rms at 2 MHz, slow_cold's transistors, passives and 2.7 V at 125 C | -1.13 % | within 3 % | met |
+| sine_err_mismatch, 10 samples at tt, 200 kHz and 2 MHz | -5.88 % to +3.76 % over the 16 samples that settled, 6 of them outside 3 %; 4 samples still drift at their reading window | within 3 % | **missed** |
+| conformance, 25 to 500 mV rms at 500 kHz, tt | -0.39 % at 25 mV, -0.15 % at 50 mV, +0.05 % to +0.10 % from 100 to 500 mV | within 2 % | met |
+| square_vs_sine | -0.53 %, fast_hot (-0.36 % at tt, -0.35 % at slow_cold) | within 1.5 % | met |
+| triangle_vs_sine | +0.04 %, fast_hot (+0.04 % at tt, +0.01 % at slow_cold) | within 1.5 % | met |
+| crest3_vs_sine, pulses above VCM | -1.60 %, fast_hot (-0.91 % at tt, -0.81 % at slow_cold) | within 1.5 % | **missed** at fast_hot |
+| crest3_below_vs_sine (project row): the same train with its pulses below VCM | -1.06 %, tt (-0.83 % at slow_cold, -0.96 % at fast_hot) | within 1.5 % | met |
+| wakeup, four release phases a corner | 46.753 to 46.759 us at every corner and phase (READY decides) | at most 60 us | met |
+| active_current, 500 mV rms | 323.7 uA, tt | at most 360 uA | met |
+| powerdown_current | 0.69 uA, fast_hot | at most 1 uA | met |
+| npn_vce, every npn13G2 at full scale and through 20 us of power-down, a wake-up and a power-down from the active state | 1.593 V, tt (the floor loop's Q2 pair at the wake-up; 1.538 V at slow_cold, 1.051 V at fast_hot) | at most 1.6 V | met |
+| npn_vce_low (project row): smallest VCE of any Q2 and Q3 unit, full-scale sine and crest-factor-3 peaks | 0.179 V, fast_hot (0.33 V at tt, 0.44 V at slow_cold) | at least 0.2 V | **missed** at fast_hot |
+| stability_vi, _avg, _buf | 54.4, 55.1, 69.3 degrees, fast_hot | at least 45 | met |
 | startup | 7.85 us, slow_cold | at most 10 us | met |
-| model_agreement: model against transistors, 200 mV rms, 500 kHz | -0.05 % (tt), +0.01 % (slow_cold), +0.23 % (fast_hot) | within 1 % | met |
+| model_agreement: model against transistors, 200 mV rms, 500 kHz | -0.11 % (tt), -0.01 % (slow_cold), +0.35 % (fast_hot) | within 1 % | met |
 | logic_bench, logic_reset | 0 failures; 0 unknown outputs | 0 | met |
 | flow_violations, slack_* (sequencer at 50 MHz, 5 % derate) | 0 violations; setup 12.32 ns (slow), 13.21 ns (fast); hold 0.177 ns (slow), 0.066 ns (fast) | 0, at least 0 | met |
 | core_law, drawn core extracted (sqdiv) | +0.05 % to +0.54 % over the three corners, worst at fast_hot | within 2 % | met, SIGNOFF PASS with DRC, LVS and the layout fault |
+| vi_idle, vi_product_law (project rows) | Iq 112.2 nA (slow_cold) to 290.5 nA (fast_hot); product law -4.05 % (slow_cold) to -1.39 % | 100 to 300 nA; within 5 % | met |
+| floor_residual_25mv, floor_residual_200mv, floor_below_main (project rows) | +0.078 % (25 mV, tt); 0.0035 % or less (200 mV, every corner); +0.022 nA or more | within 0.2 %; within 0.05 %; at least 0 | met |
 | ripple_200k (stretch) | 0.13 %, fast_hot | below 1 % | met |
-| model_10mv (stretch, model) | -0.39 % (tt), -0.50 % (slow_cold), +5.21 % (fast_hot, where the fitted voff is 6.6 mV) | within 3 % | missed at fast_hot |
+| model_10mv (stretch, model) | -0.31 % (tt), -0.44 % (slow_cold), +10.52 % (fast_hot, where the fitted voff is 9.3 mV) | within 3 % | missed at fast_hot |
 
-The four planted faults are caught: the gain fault (one R_fb unit shorted) by function_corners (-6.59 %), the model fault (half of C_avg left on VAVG in fast-settle) by wakeup (64.0 us at tt), the logic fault (the hold counted one cycle short) by logic_bench (1,137 failed checks), and the layout fault (one Q3 unit of the p loop with its emitter on VSSA) by LVS in the sqdiv configuration. The Verilog-A model's parameters at each corner are in the datasheet.
-
-The table above is from the whole run before the translinear class-AB conveyor, the floor loop and the sink follower. The last .ci/run, with them, ended 161 passed, 1 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF FAIL, in 62 minutes and 320.0 CPU-minutes. In that run conformance reads -0.49 % to +0.10 % (met), function_typical +0.04 %, function_corners -0.10 to +0.21 %, wakeup 46.76 us, active current 334.6 uA, power-down 0.71 uA, stability_vi, _avg and _buf at least 66.7, 55.1 and 69.3 degrees, model_agreement -0.06 to +0.39 %, Iq 113.9 to 291.0 nA, product law -4.14 to -1.36 %, floor residual +0.118 % (25 mV, tt) and 0.005 % or less (200 mV), floor_below_main +0.08 nA or more. It failed on sine_err at 200 kHz and slow_cold (not settled), square_vs_sine (-1.73 %, slow_cold), triangle_vs_sine (operating point at slow_cold), crest3_vs_sine (-1.77 %, fast_hot), npn_vce_low (0.194 V) and the mismatch samples (7 not settled); all are listed in signoff/pending with their figures, and that list has not been through a whole run since.
+The four planted faults are caught: the gain fault (one R_fb unit shorted) by function_corners (-6.52 %), the model fault (half of C_avg left on VAVG in fast-settle) by wakeup (64.0 us at tt), the logic fault (the hold counted one cycle short) by logic_bench (1,137 failed checks), and the layout fault (one Q3 unit of the p loop with its emitter on VSSA) by LVS in the sqdiv configuration. The Verilog-A model's parameters at each corner are in the datasheet.
 
 ### Simulation time
 
-The last .ci/run, on a fresh clone with an empty HOME and CI=true on this otherwise idle 8-core machine, took 42 minutes and **207.4 CPU-minutes** of user time (0.9 of system time). That is over the 180 CPU-minutes budgeted, so that CI ends within 120 minutes on a 2-core machine, and the overrun is listed in signoff/pending (ci_cpu). The table gives each bench's share of that run as the sum over its runs of each run's wall time, one ngspice thread a run and eight runs at once (`python3 -m vintar.cputime` on the run's spec folders); `make` adds about 2 CPU-minutes for its reading.
+The last .ci/run, on a fresh clone with an empty HOME and CI=true on this otherwise idle 8-core machine, took 72 minutes and **389.9 CPU-minutes** of user time (1.3 of system time). That is over the 180 CPU-minutes budgeted, so that CI ends within 120 minutes on a 2-core machine, and the overrun is listed in signoff/pending (ci_cpu). The table gives each bench's share of that run as the sum over its runs of each run's wall time, one ngspice thread a run and eight runs at once (`python3 -m vintar.cputime` on the run's spec folders); `make` adds about 2 CPU-minutes for its reading.
 
 | bench | runs | CPU-minutes | longest run |
 | --- | --- | --- | --- |
-| sine | 34 | 73.5 | 250 s |
-| wave | 9 | 43.4 | 367 s |
-| wakeup | 3 | 26.9 | 558 s (four wake-ups) |
-| fault_model (wakeup at every corner) | 3 | 24.0 | 492 s |
-| soa | 3 | 12.8 | 271 s |
-| model | 3 | 6.6 | 139 s |
-| startup | 3 | 3.9 | 86 s |
-| fault_gain (function_corners) | 3 | 3.7 | 76 s |
-| core (sqdiv) | 3 | 3.3 | 80 s |
-| supply | 2 | 2.6 | 84 s |
-| loops | 3 | 2.4 | 52 s |
-| flow | 1 | 1.3 | 77 s |
+| sine | 35 | 118.1 | 384 s |
+| wave | 12 | 100.4 | 573 s |
+| wakeup | 3 | 42.8 | 891 s (four wake-ups) |
+| startup | 3 | 35.6 | 741 s |
+| fault_model (wakeup at every corner) | 3 | 33.9 | 690 s |
+| soa | 3 | 27.3 | 555 s |
+| model | 3 | 10.6 | 222 s |
+| fault_gain (function_corners) | 3 | 5.8 | 120 s |
+| loops | 3 | 4.1 | 95 s |
+| supply | 2 | 3.7 | 112 s |
+| core (sqdiv) | 3 | 3.6 | 93 s |
+| vi_dc | 3 | 2.0 | 52 s |
+| flow | 1 | 1.6 | 96 s |
 | logic, fault_logic | 2 | under 0.1 | 1 s |
 
-The previous landing's decks took 230.5 CPU-minutes. The redrawn core's smaller wiring shortened the sine and wave runs, and the square and triangle now read 36 us after the release at every corner instead of 74 us at slow_cold; the soa bench doubled, because it now runs the crest-factor-3 peaks as well, and the crest-factor-3 shape reads 64 us after the release. The 13 sine runs at 2 MHz still take about two thirds of the sine bench, and fault_model reruns the whole wake-up bench at every corner. The attempts against the budget, eleven so far, are in doc/failures.md ("CPU time of the whole run").
+The 13 sine runs at 2 MHz take about two thirds of the sine bench, the wave bench reads four shapes with a sine beside each at every corner, the startup bench runs zero, 25 mV and 500 mV rms from power-down through wake-up, and the soa bench runs 20 us of power-down, a wake-up and a power-down from the active state. The attempts against the budget, eleven so far, are in doc/failures.md ("CPU time of the whole run").
 
-The maximum step is 1/200 of the input period at 200 and 500 kHz and 1/250 at 2 MHz: `make convergence` halves it, and the reading moved by -0.005 %, 0.000 % and +0.018 % (doc/convergence.log, tt, extracted core of the previous drawing; not run again on the redrawn core), against 0.02 %. The wave bench takes 1/200 of 500 kHz, and the wake-up bench 10 ns, the logic's time precision. Readings are taken where the drift check passes at every corner: 14 us after the release of FAST at 2 MHz, 30 us at 200 and 500 kHz, 74 us at 25 and 50 mV rms, 36 us for the square and triangle waves and their sines, and 64 us for the crest-factor-3 shape. The core has 32 units a loop device rather than the 128 planned, from the cost of a 2 MHz run at 64 and the drawn core's wiring at 2 MHz.
+The maximum step is 1/200 of the input period at 200 and 500 kHz and 1/250 at 2 MHz: `make convergence` halves it, and the reading moved by -0.005 %, 0.000 % and +0.018 % (doc/convergence.log, tt, extracted core of an earlier drawing; not run again on the present design), against 0.02 %. The wave bench takes 1/200 of 500 kHz, and the wake-up bench 10 ns, the logic's time precision. FAST is released at 32 us, 30 us after PD, in the sine and wave benches. Readings are taken where the drift check passes at every corner: 14 us after the release of FAST at 2 MHz, 30 us at 500 kHz, 45 us at 200 kHz, 74 us at 25 and 50 mV rms, 36 us for the square and triangle waves and their sines, and 64 us for the crest-factor-3 shapes. The core has 32 units a loop device rather than the 128 planned, from the cost of a 2 MHz run at 64 and the drawn core's wiring at 2 MHz.
 
 ## Use
 
@@ -86,7 +89,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 | `make` | installs the Python packages where missing, builds the sequencer for the wake-up bench, compiles the Verilog-A model with OpenVAF, draws and extracts the squarer/divider core, then simulates the whole circuit at typical (one 200 mV rms sine at 500 kHz, no mismatch) and prints the reading, the true RMS and the error |
 | `make test` | runs the Python tests and the whole sign-off, `signoff run` on each configuration in signoff/ |
 
-`make layout` draws the squarer/divider core into build/layout/vintar_sqdiv.gds (doc/layout.md), and `make extracted` writes its extracted netlist with selft=0 on every npn13G2, build/extracted/vintar_sqdiv_selft0.spice. `make` and `make test` run both first, since both configurations simulate that netlist. `make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log; the log there is from the first cut (16 units a loop device) and has not been run again. `make crossings` runs each block's shortest bench (startup, loops, soa, core) at the crossings of the specification's ranges and records them in doc/crossings.log. `make convergence` runs the step convergence of the sine bench. `make core-idle` runs the idle-branch records of the core at 2 MHz and with crest-factor-3 pulses, once driven by the conveyor, the reference and the averager (core_idle) and once from ideal class-AB sources (core_idle_ideal), doc/core_idle.md. `python3 -m vintar.layoutcap NAME NETLIST [NAME NETLIST]` prints the wiring capacitance and the coupling between the loops' nets of one or two extracted netlists, the table of doc/layout.md. `make logic` runs the sequencer's self-checking bench and reset test in Icarus, as the logic bench of the sign-off does. `make flow` takes the sequencer through the stock OpenROAD flow into build/flow and prints its violations and slack (doc/flow.md). `make model` compiles model/vintar.va into build/model/vintar.osdi. `make model-params` runs the model bench at tt and writes its parameters to build/model/params_tt.json, and `make model-records` runs the model's long records with them (amplitude, waveform, frequency and wake-up against the hold count) into doc/model-*.csv and .log. `make apps` runs the whole circuit through an overdrive and with no input at tt, and with no input at fast_hot, and records the figures in doc/apps.log (benches/apps.sp, no row uses it). The crest-factor-3 record runs its decks with `benches/crest_run.sh benches/crest_avg.sp CORNER` (averager and buffer on an ideal squarer/divider) `benches/crest_run.sh benches/crest_front.sp CORNER` (conveyor and core on ideal Iden sinks, the train above and below VCM and its sine) and `benches/crest_run.sh benches/front_sine.sp CORNER fin=F arms=A` (the same with one sine; CORNER may also be slow_hot, slow_cold's transistors, passives and supply at 125 C), and `python3 benches/crest_chain.py RUN_FOLDER OUT_FOLDER` copies a wave run of signoff with ammeters between the blocks (doc/crest.md). `make datasheet` writes doc/datasheet.md and its plots from the last whole runs of both configurations, the model's records and doc/apps.log, and `make stimulus` regenerates benches/stimulus.inc after a change to vintar/stimulus.py.
+`make layout` draws the squarer/divider core into build/layout/vintar_sqdiv.gds (doc/layout.md), and `make extracted` writes its extracted netlist with selft=0 on every npn13G2, build/extracted/vintar_sqdiv_selft0.spice. `make` and `make test` run both first, since both configurations simulate that netlist. `make mismatch-corners` runs the mismatch samples at the extreme corners and records them in doc/mismatch-corners.log; the log there is from the first cut (16 units a loop device) and has not been run again. `make crossings` runs each block's shortest bench (startup, loops, soa, core) at the crossings of the specification's ranges and records them in doc/crossings.log. `make convergence` runs the step convergence of the sine bench. `make core-idle` runs the idle-branch records of the core at 2 MHz and with crest-factor-3 pulses, once driven by the conveyor, the reference and the averager (core_idle) and once from ideal class-AB sources (core_idle_ideal), doc/core_idle.md. `python3 -m vintar.layoutcap NAME NETLIST [NAME NETLIST]` prints the wiring capacitance and the coupling between the loops' nets of one or two extracted netlists, the table of doc/layout.md. `make logic` runs the sequencer's self-checking bench and reset test in Icarus, as the logic bench of the sign-off does. `make flow` takes the sequencer through the stock OpenROAD flow into build/flow and prints its violations and slack (doc/flow.md). `make model` compiles model/vintar.va into build/model/vintar.osdi. `make model-params` runs the model bench at tt and writes its parameters to build/model/params_tt.json, and `make model-records` runs the model's long records with them (amplitude, waveform, frequency and wake-up against the hold count) into doc/model-*.csv and .log. `make apps` runs the whole circuit through an overdrive and with no input at tt, and with no input at fast_hot, and records the figures in doc/apps.log (benches/apps.sp, no row uses it). The crest-factor-3 record runs its decks with `benches/crest_run.sh benches/crest_avg.sp CORNER` (averager and buffer on an ideal squarer/divider) `benches/crest_run.sh benches/crest_front.sp CORNER` (conveyor and core on ideal Iden sinks, the train above and below VCM and its sine) and `benches/crest_run.sh benches/front_sine.sp CORNER fin=F arms=A` (the same with one sine; CORNER may also be slow_hot, slow_cold's transistors, passives and supply at 125 C), and `python3 benches/crest_chain.py RUN_FOLDER OUT_FOLDER` copies a wave run of signoff with ammeters between the blocks (doc/crest.md). `make datasheet` writes doc/datasheet.md and its plots from the last whole runs of both configurations in build/signoff, naming the commit they were made at, the model's records and doc/apps.log, and `make stimulus` regenerates benches/stimulus.inc after a change to vintar/stimulus.py.
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13 (with ngspice's d_cosim library ivlng), OpenVAF, Magic 8.3 and KLayout 0.29 or later with its Python module (taken from PYTHON_EXE, or set KLAYOUT_PYTHON), OpenROAD-flow-scripts under FLOW_HOME with Yosys and OpenROAD on the PATH, GNU make, and Python 3.11 with numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python packages). `signoff` is the project's sign-off and is required: the last line of its output is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 

@@ -47,7 +47,7 @@ The stability row is met, but the 50 MHz aim is missed at every point. The 24-un
 
 ## Transient figures
 
-The conveyor's delivery on sines and crest-factor-3 trains of either polarity, on ideal Iden sinks, is tabled in doc/crest.md ("Both polarities on the conveyor deck"). The whole macro's readings are those of the last whole run (README, Results). On the sine bench at 200 mV rms and 2 MHz, slow transistors and passives at 2.7 V and 125 C read -1.13 % (`signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=2e6 --at arms=0.2 --at temp=125`), and the sine bench's readings at the three corners settle except 200 kHz at slow_cold, whose mean still moves by +0.064 % between its windows.
+The conveyor's delivery on sines and crest-factor-3 trains of either polarity, on ideal Iden sinks, is tabled in doc/crest.md ("Both polarities on the conveyor deck"). The whole macro's readings are those of the last whole run (README, Results). On the sine bench at 200 mV rms and 2 MHz, slow transistors and passives at 2.7 V and 125 C read -1.13 % (`signoff sim signoff/vintar.toml sine --corner slow_cold --samples 0 --at fin=2e6 --at arms=0.2 --at temp=125`), and the sine bench's readings at 200 kHz, 500 kHz and 2 MHz settle at the three corners.
 
 ## Choice of Iq
 

@@ -1,12 +1,12 @@
 # Crest-factor-3 reading
 
-The wave bench reads the crest-factor-3 pulse train (10 % duty at 500 kHz, 250 mV rms, 10 ns edges) and then a sine of equal rms, and the row crest3_vs_sine compares the two readings within 1.5 %. The bench also reads the same train inverted, its pulses below VCM (shape 4, row crest3_below_vs_sine), since the specification names no polarity. With the conveyor's top mirror both polarities read as follows (wave bench, extracted core, `signoff sim signoff/vintar.toml wave --corner C --samples 0 --at shape=3,4`, FAST released 30 us after PD):
+The wave bench reads the crest-factor-3 pulse train (10 % duty at 500 kHz, 250 mV rms, 10 ns edges) and then a sine of equal rms, and the row crest3_vs_sine compares the two readings within 1.5 %. The bench also reads the same train inverted, its pulses below VCM (shape 4, row crest3_below_vs_sine), since the specification names no polarity. With the conveyor's top mirror both polarities read as follows in the last whole run (wave bench, extracted core, the .ci/run that README, Results names; one corner alone runs as `signoff sim signoff/vintar.toml wave --corner C --samples 0 --at shape=3,4`, FAST released 30 us after PD):
 
 | corner | pulses above VCM | pulses below VCM |
 | --- | --- | --- |
 | tt | -0.91 % | -1.06 % |
 | slow_cold | -0.81 % | -0.83 % |
-| fast_hot | -1.61 % (missed) | -0.96 % |
+| fast_hot | -1.60 % (missed) | -0.96 % |
 
 The rest of this page traces the loss through the chain, one stage at a time, and gives the command or deck for every figure. Every figure comes from the schematic of each block with the extracted core (build/extracted/vintar_sqdiv_selft0.spice). The tables under Results, Iden sink gate drive and The conveyor's turn-on were taken on earlier conveyors, with the pulses above VCM only, and are kept as the record of that trace.
 

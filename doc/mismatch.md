@@ -18,7 +18,7 @@ python3 benches/mismatch_dc.py --samples 10 --jobs 2 --out build/mismatch
 
 ## Contributions after the averager was sized for matching
 
-These tables were measured with 64 units a loop device. The core now has 32, so its npn13G2 line is expected near 1.4 % (0.71 x 10 % / sqrt(32)); the table has not been run again at 32.
+These tables were measured with 64 units a loop device, before the conveyor's translinear class-AB output, the floor loop and the sink follower, and before the conveyor's copy mirrors were made half as wide and long; they have not been run on the present design. The core now has 32, so its npn13G2 line is expected near 1.4 % (0.71 x 10 % / sqrt(32)); the table has not been run again at 32.
 
 Run: `python3 benches/mismatch_dc.py --samples 10 --jobs 2`, 10 samples a row, tt, schematic. The nominal reading is 399.657 mV.
 

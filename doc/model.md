@@ -89,35 +89,35 @@ The long sweeps are make targets that are not run in CI. Each writes doc/model-N
 | target | sweep | halving check |
 | --- | --- | --- |
 | model-amplitude | sine at 500 kHz, 10 mV to 1 V rms | 10 mV: -0.00002 % |
-| model-waveform | sine, square, triangle and pulse trains of crest factor 1.5, 2, 3, 4 and 5 at 500 kHz, each at 500 mV rms or lower so that its peak stays within 0.95 V, each with a sine of equal rms | triangle: -0.0007 %, crest factor 5: -0.0005 % |
+| model-waveform | sine, square, triangle and pulse trains of crest factor 1.5, 2, 3, 4 and 5 at 500 kHz, each at 500 mV rms or lower so that its peak stays within 0.95 V, each with a sine of equal rms | triangle: -0.0007 %, crest factor 5: -0.0004 % |
 | model-frequency | 200 mV rms sine, 20 kHz to 5 MHz | 20 kHz: -0.00003 %, 5 MHz: +0.0001 % |
-| model-wakeup | hold of 1 to 120 cycles at 2 MHz, 300 mV rms at 500 kHz, four input phases an eighth of a period apart | 60 cycles: -0.003 us |
+| model-wakeup | hold of 1 to 120 cycles at 2 MHz, 300 mV rms at 500 kHz, four input phases an eighth of a period apart | 60 cycles: -0.009 us |
 
 All four take about one CPU-minute together.
 
 ### Results with the tt parameters of the model bench
 
-The figures below come from the model, from one run of `make model-records` with the parameters that the model bench took at tt from the transistors (gain 1.99723, voff 0, tau 36.4 us, tau_fast 5.68 us, f_core 24.8 MHz, t_join 12.0 us, tau_post 3.61 us, vbuf_off -0.029 mV), with the Q4 base-current return in the core's auxiliary block. The CSV files hold every point.
+The figures below come from the model, from one run of `python3 -m vintar.records NAME --params FILE` for each record, with the parameters that the model bench of the whole run at commit 8903111 took at tt from the transistors (gain 1.99983, voff 0, tau 36.6 us, tau_fast 5.68 us, f_core 29.2 MHz, t_join 12.0 us, tau_post 3.36 us, vbuf_off -0.056 mV), written to FILE from that bench's log as `make model-params` writes it. The CSV files hold every point.
 
 | sine at 500 kHz | 10 mV | 25 mV | 50 mV | 200 mV | 500 mV | 1 V |
 | --- | --- | --- | --- | --- | --- | --- |
-| error, % (model) | -0.31 | -0.22 | -0.19 | -0.17 | -0.16 | -0.16 |
+| error, % (model) | -0.31 | -0.14 | -0.08 | -0.04 | -0.03 | -0.03 |
 
-The fit gives voff = 0, since the whole loop's DC levels from 20 to 500 mV hold their gain within 0.2 %. The transistors lose far more at small inputs under a sine (conformance reads -5.45 % at 25 mV rms), a dynamic loss of the idle branch that the model's single pole does not carry, so the model's small-signal figures, model_10mv among them, are optimistic. Inputs above 707 mV rms exceed the pin's range, which the model does not clip.
+The fit gives voff = 0, since the whole loop's DC levels from 20 to 500 mV hold their gain within 0.2 %. The transistors read -0.39 % at 25 mV rms in the same whole run (conformance, tt). At fast_hot the model bench fits voff = 9.3 mV, and the model then reads +10.5 % at 10 mV rms (model_10mv); the model has no idle-branch dynamics, so its small-signal figures rest on that one DC offset. Inputs above 707 mV rms exceed the pin's range, which the model does not clip.
 
 | shape at 500 kHz | square | triangle | crest 1.5 | crest 2 | crest 3 | crest 4 | crest 5 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| against a sine of equal rms, % (model) | -0.39 | -0.003 | -0.46 | -0.63 | -1.14 | -1.89 | -2.90 |
+| against a sine of equal rms, % (model) | -0.31 | -0.003 | -0.37 | -0.50 | -0.91 | -1.50 | -2.29 |
 
 The waveform losses come from the core's pole alone, which removes part of the 10 ns edges and of the narrow pulses' harmonics. The transistors lose more on the crest-factor-3 pulse (crest3_vs_sine in the datasheet), from the idle branch's recovery.
 
 | 200 mV rms sine | 20 kHz | 50 kHz | 200 kHz | 500 kHz | 1 MHz | 2 MHz | 5 MHz |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| error, % (model) | -0.43 | -0.19 | -0.15 | -0.17 | -0.23 | -0.47 | -2.12 |
+| error, % (model) | -0.31 | -0.07 | -0.03 | -0.04 | -0.08 | -0.26 | -1.46 |
 
 Above 500 kHz the reading follows the pole, 1/sqrt(1 + (f/f_core)^2). At 20 kHz the mean square carries a large ripple at 40 kHz, and the root of a rippling mean square reads low.
 
-With the sequencer's timing at a 2 MHz clock (READY half the hold plus one cycle after FAST falls), the model's wake-up is 47.0 us at a hold of 60 cycles, decided by READY, with VOUT inside the 2 % band from 19.3 us; a hold of 80 cycles gives 62 us, and a hold of 1 cycle 41.6 us, decided by the slow settling after a fast-settle that ends at once. The model starts averaging as soon as PD falls, without the reference's start-up, so it is optimistic for short holds.
+With the sequencer's timing at a 2 MHz clock (READY half the hold plus one cycle after FAST falls), the model's wake-up is 47.0 us at a hold of 60 cycles, decided by READY, with VOUT inside the 2 % band from 18.4 us; a hold of 80 cycles gives 62 us, and a hold of 1 cycle 41.5 us, decided by the slow settling after a fast-settle that ends at once. The model starts averaging as soon as PD falls, without the reference's start-up, so it is optimistic for short holds.
 
 ## Limits of the model
 
