@@ -428,11 +428,16 @@ def row_source(row):
     return SOURCES[bench]
 
 
+def unsettled(samples):
+    """(samples that gave no figure, all samples) of a mismatch run."""
+    silent = sum(1 for runs in samples.values() for _, e, _ in runs if e is None)
+    return silent, sum(len(runs) for runs in samples.values())
+
+
 def sample_figures(row, samples):
     """Worst, where, range and status of a mismatch row from the samples that gave a figure."""
     settled = [(abs(e), e, fin, k) for fin, runs in samples.items() for k, e, _ in runs if e is not None]
-    silent = sum(1 for runs in samples.values() for _, e, _ in runs if e is None)
-    total = sum(len(runs) for runs in samples.values())
+    silent, total = unsettled(samples)
     if not settled:
         return None
     _, worst, fin, sample = max(settled)
@@ -457,11 +462,14 @@ def row_lines(rows, table, run, samples=None):
         bench = row["figure"].partition(".")[0]
         unit = f" {cells['Unit']}" if cells["Unit"] else ""
         where, status = where_text(bench, cells["Where"]), status_text(cells["Status"])
+        from_samples = None
+        if not cells["Worst"] and row.get("samples") and samples:
+            from_samples = sample_figures(row, samples)
         if cells["Worst"]:
             worst = f"{cells['Worst']}{unit}"
             spread = f"{cells['Least']} to {cells['Greatest']}{unit}"
-        elif row.get("samples") and samples and sample_figures(row, samples):
-            worst, where, spread, status = sample_figures(row, samples)
+        elif from_samples:
+            worst, where, spread, status = from_samples
             status = status_text(status)
         else:
             worst, spread = "not measured", "none"
@@ -748,8 +756,7 @@ def build(args):
     add("")
     mismatch_row = next((r for r in rows if r["name"] == "sine_err_mismatch"), None)
     if mismatch_row and not table[mismatch_row["about"]]["Worst"]:
-        silent = sum(1 for runs in samples.values() for _, e, _ in runs if e is None)
-        total = sum(len(runs) for runs in samples.values())
+        silent, total = unsettled(samples)
         add(f"sine_err_mismatch gave no figure in {silent} of its {total} sample runs, so the sign-off wrote the "
             "row as not measured. The table gives the worst and the range of the samples that settled, and "
             "writes the row as missed. Every sample is under Mismatch below.\n")
