@@ -57,23 +57,23 @@ The four planted faults are caught: the gain fault (one R_fb unit shorted) by fu
 
 ### Simulation time
 
-The last .ci/run, on a fresh clone with an empty HOME and CI=true on this otherwise idle 8-core machine, took 72 minutes and **389.9 CPU-minutes** of user time (1.3 of system time). That is over the 180 CPU-minutes budgeted, so that CI ends within 120 minutes on a 2-core machine, and the overrun is listed in signoff/pending (ci_cpu). The table gives each bench's share of that run as the sum over its runs of each run's wall time, one ngspice thread a run and eight runs at once (`python3 -m vintar.cputime` on the run's spec folders); `make` adds about 2 CPU-minutes for its reading.
+The last .ci/run, on a fresh clone of commit 5616b85 with an empty HOME and CI=true on this otherwise idle 8-core machine, ended 166 passed, 0 failed, and took 58 minutes and **317.2 CPU-minutes** of user time (1.0 of system time), with the same figures as the run at 8903111 above. That is over the 180 CPU-minutes budgeted, so that CI ends within 120 minutes on a 2-core machine: on 2 cores this run would take about 160 minutes and be stopped. The overrun is listed in signoff/pending (ci_cpu). The table gives each bench's share of that run as the sum over its runs of each run's wall time, one ngspice thread a run and eight runs at once (`python3 -m vintar.cputime` on the run's spec folders); `make` adds about 2 CPU-minutes for its reading.
 
 | bench | runs | CPU-minutes | longest run |
 | --- | --- | --- | --- |
-| sine | 35 | 118.1 | 384 s |
-| wave | 12 | 100.4 | 573 s |
-| wakeup | 3 | 42.8 | 891 s (four wake-ups) |
-| startup | 3 | 35.6 | 741 s |
-| fault_model (wakeup at every corner) | 3 | 33.9 | 690 s |
-| soa | 3 | 27.3 | 555 s |
-| model | 3 | 10.6 | 222 s |
-| fault_gain (function_corners) | 3 | 5.8 | 120 s |
-| loops | 3 | 4.1 | 95 s |
-| supply | 2 | 3.7 | 112 s |
-| core (sqdiv) | 3 | 3.6 | 93 s |
-| vi_dc | 3 | 2.0 | 52 s |
-| flow | 1 | 1.6 | 96 s |
+| sine | 35 | 109.3 | 386 s |
+| wave | 12 | 75.2 | 428 s |
+| wakeup | 3 | 31.0 | 628 s (four wake-ups) |
+| startup | 3 | 28.4 | 597 s |
+| fault_model (wakeup at every corner) | 3 | 26.5 | 538 s |
+| soa | 3 | 19.0 | 404 s |
+| model | 3 | 8.4 | 172 s |
+| fault_gain (function_corners) | 3 | 4.7 | 96 s |
+| core (sqdiv) | 3 | 3.3 | 82 s |
+| loops | 3 | 3.1 | 73 s |
+| supply | 2 | 3.0 | 92 s |
+| vi_dc | 3 | 1.7 | 46 s |
+| flow | 1 | 1.3 | 77 s |
 | logic, fault_logic | 2 | under 0.1 | 1 s |
 
 The 13 sine runs at 2 MHz take about two thirds of the sine bench, the wave bench reads four shapes with a sine beside each at every corner, the startup bench runs zero, 25 mV and 500 mV rms from power-down through wake-up, and the soa bench runs 20 us of power-down, a wake-up and a power-down from the active state. The attempts against the budget, eleven so far, are in doc/failures.md ("CPU time of the whole run").
