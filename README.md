@@ -23,7 +23,7 @@ VINTAR's data, curves and application notes are in its datasheet, [doc/datasheet
 
 ## Results
 
-The figures below come from one whole run of both configurations, the last .ci/run (commit 8903111 on a clean clone, which ended 166 passed, 0 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF OPEN), `signoff run signoff/sqdiv.toml` and `signoff run signoff/vintar.toml`. In every whole-circuit row the squarer/divider core is simulated as drawn and extracted (capacitance only, selft=0 on every npn13G2), and every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). A reading is the mean of VOUT over the last window of whole periods, and every post script fails a reading whose last window differs from the one before by more than 0.05 %. Rows that are not met are listed with their figures and their recorded attempts in signoff/pending, which CI prints.
+The figures below come from one whole run of both configurations, the .ci/run at commit 8903111 on a clean clone, which ended 166 passed, 0 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF OPEN (the last .ci/run, at 5616b85, gave the same figures; the datasheet is generated from the run at 8903111), `signoff run signoff/sqdiv.toml` and `signoff run signoff/vintar.toml`. In every whole-circuit row the squarer/divider core is simulated as drawn and extracted (capacitance only, selft=0 on every npn13G2), and every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). A reading is the mean of VOUT over the last window of whole periods, and every post script fails a reading whose last window differs from the one before by more than 0.05 %. Rows that are not met are listed with their figures and their recorded attempts in signoff/pending, which CI prints.
 
 | row | worst figure, where | limit | status |
 | --- | --- | --- | --- |
