@@ -21,12 +21,15 @@ Vpulse pulse_src cmi pulse({pulseon*cr_low} {pulseon*cr_high} 0 {edge} {edge} {0
 Vin vin_src pulse_src sin(0 {sineamp} {fin})
 Rin vin_src vin 50
 
-* The first run holds power-down for 21 us after the supply ramp, wakes, keeps FAST for 18 us
-* and powers down again from the active state; the runs for the smallest VCE wake at 2 us.
-.param twake=22u thold=18u tsleep=56u
-Vpd pd_src 0 pwl(0 0 1u {vddd} {twake} {vddd} {twake+10n} 0 {tsleep} 0 {tsleep+10n} {vddd})
+* The first run holds power-down for 21 us after the supply ramp, wakes, keeps FAST for 18 us,
+* powers down again from the active state and, 30 us later, wakes a second time with FAST,
+* as the sequencer does; the runs for the smallest VCE wake at 2 us.
+.param twake=22u thold=18u tsleep=56u twake2={tsleep+30u}
+Vpd pd_src 0 pwl(0 0 1u {vddd} {twake} {vddd} {twake+10n} 0 {tsleep} 0 {tsleep+10n} {vddd}
++ {twake2} {vddd} {twake2+10n} 0)
 Rpd pd_src pd 1k
-Vfast fast_src 0 pwl(0 0 1u {vddd} {twake+thold} {vddd} {twake+thold+10n} 0)
+Vfast fast_src 0 pwl(0 0 1u {vddd} {twake+thold} {vddd} {twake+thold+10n} 0 {twake2} 0
++ {twake2+10n} {vddd} {twake2+thold} {vddd} {twake2+thold+10n} 0)
 Rfast fast_src fast 1k
 
 Xdut vdda 0 vddd vin vcm vout pd fast vintar_top
@@ -35,7 +38,7 @@ XCload vout 0 cap_cmim w=57.7u l=57.7u
 * one line for each collector and emitter pair of the macro's npn13G2 devices
 .control
 save xdut.idenn xdut.idenp xdut.in xdut.ip xdut.isq xdut.vqh xdut.vql xdut.an xdut.ap xdut.xsq.bn xdut.xsq.bp xdut.v1 xdut.xsq.v2 xdut.lk xdut.xsq.cp xdut.xsq.cn xdut.xsqaux.xbp.r xdut.xsqaux.xbn.r xdut.xsqaux.xbp.mb xdut.xsqaux.xbn.mb xdut.ipr xdut.inr xdut.idenf xdut.xfloor.a xdut.xfloor.cf xdut.xfloor.b xdut.xfloor.sq xdut.xfloor.sp xdut.xfloor.rc
-tran 5n 66u 0 5n
+tran 5n 98u 0 5n
 let vce_q1p = v(xdut.ap)
 meas tran q1p max vce_q1p
 let vce_q1n = v(xdut.an)
