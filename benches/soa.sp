@@ -96,6 +96,7 @@ let vce_fqda = v(xdut.ipr) - v(xdut.xfloor.cf)
 meas tran fqda max vce_fqda
 let vce_fqdb = v(xdut.inr) - v(xdut.xfloor.cf)
 meas tran fqdb max vce_fqdb
+* both helpers, XQf on IPR and XQfn on INR, from VQH to B
 let vce_fqf = v(xdut.vqh) - v(xdut.xfloor.b)
 meas tran fqf max vce_fqf
 let vce_fqb = v(xdut.xfloor.b)

@@ -22,12 +22,16 @@ XQ2b CF B A VSSA npn13G2 Nx=1 selft=0
 XQda IPR IPR CF VSSA npn13G2 Nx=1 selft=0
 XQdb INR INR CF VSSA npn13G2 Nx=1 selft=0
 
-* helper drives the Q2 and Q3 bases from IPR, and a V1 unit keeps it on
+* Helpers drive the Q2 and Q3 bases from IPR and from INR, and a V1 unit keeps them on.
+* B follows the higher of the two, so that Q2 sinks whichever replica current comes up
+* first after a wake-up and CF stays within a VBE or so of B. In operation the two share
+* the helper current, and Q2 still carries IPR + INR less the helpers' base currents.
 XQf VQH IPR B VSSA npn13G2 Nx=1 selft=0
+XQfn VQH INR B VSSA npn13G2 Nx=1 selft=0
 XQb B V1 VSSA VSSA npn13G2 Nx=1 selft=0
 * Long diode from VQH holds B up while IPR is still absent after a wake-up, where B sat
-* at VSSA under VQH. In operation it sees the helper's VCE, near its threshold, and adds
-* a few nA to the helper's emitter.
+* at VSSA under VQH. In operation it sees the helpers' VCE, near its threshold, and adds
+* a few nA to the helpers' emitters.
 XMbq VQH VQH B VSSA sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Q3 carries IDENF from its own sink of the Iden mirror, Q4 gives the floor
@@ -69,7 +73,7 @@ XMpd DET PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 
 * Power-down holds the replica's inputs and Q2's collector at VSSA. Left floating, CF and
 * INR drifted up on leakage while A sat near VSSA. B is left to the diode from VQH, since
-* held at VSSA it put the whole of VQH across the helper while VQH decayed.
+* held at VSSA it put the whole of VQH across the helpers while VQH decayed.
 XMpr IPR PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpn INR PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpc CF PDH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

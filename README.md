@@ -40,7 +40,7 @@ The figures below come from one whole run of both configurations, the .ci/run at
 | wakeup, four release phases a corner | 46.753 to 46.759 us at every corner and phase (READY decides) | at most 60 us | met |
 | active_current, 500 mV rms | 323.7 uA, tt | at most 360 uA | met |
 | powerdown_current | 0.69 uA, fast_hot | at most 1 uA | met |
-| npn_vce, every npn13G2 at full scale and through 20 us of power-down, a wake-up and a power-down from the active state | 1.593 V, tt (the floor loop's Q2 pair at the wake-up; 1.538 V at slow_cold, 1.051 V at fast_hot) | at most 1.6 V | met |
+| npn_vce, every npn13G2 at full scale and through 20 us of power-down, a wake-up, a power-down from the active state and a second wake-up 30 us later | 1.538 V, slow_cold (the core's helper sink on BN; 1.344 V at tt, 1.051 V at fast_hot; the floor loop's Q2 pair 0.75 V or less) | at most 1.6 V | met |
 | npn_vce_low (project row): smallest VCE of any Q2 and Q3 unit, full-scale sine and crest-factor-3 peaks | 0.179 V, fast_hot (0.33 V at tt, 0.44 V at slow_cold) | at least 0.2 V | **missed** at fast_hot |
 | stability_vi, _avg, _buf | 54.4, 55.1, 69.3 degrees, fast_hot | at least 45 | met |
 | startup | 7.85 us, slow_cold | at most 10 us | met |
@@ -76,7 +76,7 @@ The last .ci/run, on a fresh clone of commit 5616b85 with an empty HOME and CI=t
 | flow | 1 | 1.3 | 77 s |
 | logic, fault_logic | 2 | under 0.1 | 1 s |
 
-The 13 sine runs at 2 MHz take about two thirds of the sine bench, the wave bench reads four shapes with a sine beside each at every corner, the startup bench runs zero, 25 mV and 500 mV rms from power-down through wake-up, and the soa bench runs 20 us of power-down, a wake-up and a power-down from the active state. The attempts against the budget, eleven so far, are in doc/failures.md ("CPU time of the whole run").
+The 13 sine runs at 2 MHz take about two thirds of the sine bench, the wave bench reads four shapes with a sine beside each at every corner, the startup bench runs zero, 25 mV and 500 mV rms from power-down through wake-up, and the soa bench runs 20 us of power-down, a wake-up, a power-down from the active state and a second wake-up. The attempts against the budget, eleven so far, are in doc/failures.md ("CPU time of the whole run").
 
 The maximum step is 1/200 of the input period at 200 and 500 kHz and 1/250 at 2 MHz: `make convergence` halves it, and the reading moved by -0.005 %, 0.000 % and +0.018 % (doc/convergence.log, tt, extracted core of an earlier drawing; not run again on the present design), against 0.02 %. The wave bench takes 1/200 of 500 kHz, and the wake-up bench 10 ns, the logic's time precision. FAST is released at 32 us, 30 us after PD, in the sine and wave benches. Readings are taken where the drift check passes at every corner: 14 us after the release of FAST at 2 MHz, 30 us at 500 kHz, 45 us at 200 kHz, 74 us at 25 and 50 mV rms, 36 us for the square and triangle waves and their sines, and 64 us for the crest-factor-3 shapes. The core has 32 units a loop device rather than the 128 planned, from the cost of a 2 MHz run at 64 and the drawn core's wiring at 2 MHz.
 

@@ -81,7 +81,7 @@ The floor loop runs only while the main stage carries its own idle current. Two 
 
 AP, AN and PDH are new, so every bench that instances vintar_sqfloor passes them on.
 
-Power-down holds IPR, INR and CF at VSSA, and a long nMOS diode (1u/10u) from VQH holds B up while IPR is still absent after a wake-up, so that no npn13G2 of the floor loop sees more than 1.6 V. The largest collector-emitter voltage of the floor loop is 1.593 V, its Q2 pair at a wake-up at tt (soa bench, doc/failures.md, "Floor loop npn13G2 above 1.6 V in power-down and wake-up"). In operation the diode sees the helper's VCE, below its threshold, and adds a few nA to the helper's emitter.
+Power-down holds IPR, INR and CF at VSSA, and a long nMOS diode (1u/10u) from VQH holds B up while IPR is still absent after a wake-up. Two helpers drive B, one from IPR and one from INR, so that Q2 sinks whichever replica current comes up first after a wake-up; INR, a single pMOS copy, arrives before IPR, and CF stays within a VBE or so of B. The largest collector-emitter voltage of the floor loop in the soa bench, through power-down, a wake-up, a power-down from the active state and a second wake-up, is 0.748 V (slow_cold, its Q2 pair), against 0.650 V at tt and 0.496 V at fast_hot (`signoff sim signoff/vintar.toml soa --corner C --samples 0`, extracted core; doc/failures.md, "Floor loop Q2 above 1.6 V at a wake-up after power-down from the active state"). In operation the diode sees the helpers' VCE, below its threshold, and adds a few nA to their emitters.
 
 With the main stage present, the floor loop's own Q4 limits its output as Iden falls to zero, because Q3 then carries only Q4's base current. The main loops' Q4 base current is returned by vintar_sqaux, so they have no such limit and give more at every Iden. The table comes from a DC deck in build/ (the vi_dc bench's circuit at zero input, the floor loop's output on an ammeter of its own, Iden and IDENF from ideal sinks, schematic core), and gives the main loops' Isq and the floor loop's output in nA:
 

@@ -510,7 +510,7 @@ The soa bench measured only the core's and vintar_sqaux's npn13G2, and held powe
 | 2 | power-down clamps to VSSA on IPR, INR, CF and B, and a long nMOS diode (1u/10u) from VQH to B | defined levels in power-down, B held up while IPR is absent | Q2 1.59, 1.51 and 0.67 V, but XQf 2.23 V and the floor's Q3 1.75 V at slow_cold, both at the power-down from the active state, where the clamp held B at VSSA while VQH decayed |
 | 3 | as 2 without the clamp on B (built) | B following VQH down through the diode | largest VCE of any npn13G2 1.593 V (tt, the floor's Q2 at the wake-up), 1.538 V (slow_cold, the core's helper) and 1.051 V (fast_hot) |
 
-An hv cascode on the helper's collector was not drawn: the helper has only one VBE between VQH and B, and an nMOS cascode from VQH drops its threshold, 0.6 to 0.9 V, which leaves the helper saturated at slow_cold (estimated from the vi_dc bench's node voltages). Status: met at the three corners by attempt 3, with 7 mV of margin at tt. The floor residuals, Iq and the product law are unchanged within 0.004 % (vi_dc at every corner). At the crossings (`make crossings`, doc/crossings.log) the same pair reads 2.00 V at the wake-up with slow transistors at 3.6 V and -40 C, where INR lifts CF further before A conducts, so that crossing stays listed in signoff/pending; the other four crossings read 1.05 to 1.50 V.
+An hv cascode on the helper's collector was not drawn: the helper has only one VBE between VQH and B, and an nMOS cascode from VQH drops its threshold, 0.6 to 0.9 V, which leaves the helper saturated at slow_cold (estimated from the vi_dc bench's node voltages). Status: met at the three corners by attempt 3, with 7 mV of margin at tt, on a bench that did not wake the macro again after its power-down from the active state; the next entry gives the second wake-up. The floor residuals, Iq and the product law are unchanged within 0.004 % (vi_dc at every corner). At the crossings (`make crossings`, doc/crossings.log) the same pair reads 2.00 V at the wake-up with slow transistors at 3.6 V and -40 C, where INR lifts CF further before A conducts, so that crossing stays listed in signoff/pending; the other four crossings read 1.05 to 1.50 V.
 
 ## 200 kHz readings still moving at their window
 With FAST released 30 us after PD, the sine bench at 200 mV rms and 200 kHz no longer settled at fast_hot (+0.079 % between its last two windows, which ended 30 us after the release) and still did not at slow_cold (+0.065 %). A copy of the bench taken to 95 us after the release, with VOUT saved from the release on (`signoff sim signoff/vintar.toml sine --corner fast_hot,slow_cold --at fin=200e3 --at arms=0.2 --samples 0`, tset 60 us, extracted core), gives the mean of VOUT in 5 us windows, in % of the ideal reading:
@@ -521,3 +521,21 @@ With FAST released 30 us after PD, the sine bench at 200 mV rms and 200 kHz no l
 | slow_cold | -0.142 | -0.048 | -0.356 | -0.292 | -0.238 | -0.197 | -0.165 | -0.121 | -0.086 |
 
 The join of C_avg dips the reading by 0.3 to 0.4 % 10 to 20 us after the release, and the dip recovers with about 13 us (fast_hot) and 18 us (slow_cold), so the windows that ended 30 us after the release were still on the slope. Moving the sine's phase so that it crosses zero at the release (a mean crossing of the fast-settle ripple, as in the wave bench) made it worse: +0.099 % (fast_hot), +0.063 % (slow_cold) and +0.082 % at tt, which had settled. Fix: at 200 kHz the sine bench reads the windows that end 45 us after the release, where the table gives +0.025 % (fast_hot) and +0.032 % (slow_cold) between them; this adds 15 us to each 200 kHz run. The three corners then read +0.040 % (tt), -0.165 % (slow_cold) and +0.197 % (fast_hot), drift 0.009, 0.032 and 0.025 % (`signoff sim signoff/vintar.toml sine --corner tt,slow_cold,fast_hot --at fin=200e3 --at arms=0.2 --samples 0`, extracted core). Status: mended.
+
+## Floor loop Q2 above 1.6 V at a wake-up after power-down from the active state
+With a second wake-up added to the soa bench, 30 us after its power-down from the active state and with FAST asserted as the sequencer asserts it, vintar_sqfloor's Q2 pair (CF to A) read 1.689 V at tt against 1.6 V, 2.5 us after PD fell (`signoff sim signoff/vintar.toml soa --corner tt --samples 0`, extracted core). A copy of that run's deck, with the first wake at 2 us, power-down at 20 us, the second wake at 50 us and the floor's nodes saved, gives 1.594 V at the first wake and 1.689 V at the second. The floor's nodes at the peak, 2.55 us after the second wake (tt):
+
+| | Q2 VCE | A | CF | B | IPR | INR | VQH |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| helper on IPR alone | 1.686 | 0.416 | 2.102 | 0.960 | 1.611 | 2.668 | 1.984 |
+| helpers on IPR and on INR | 0.633 | 0.603 | 1.236 | 1.205 | 1.588 | 1.855 | 1.985 |
+| settled, helper on IPR alone | 0.652 | 0.619 | 1.271 | 1.239 | 1.891 | 1.890 | 1.991 |
+| settled, helpers on IPR and on INR | 0.634 | 0.619 | 1.253 | 1.239 | 1.873 | 1.872 | 1.991 |
+
+INR comes up before IPR, since the replica's push copy is one pMOS mirror while its pull copy is an nMOS mirror flipped by a pMOS mirror. INR then flows through its collector diode into CF while B, driven from IPR alone, leaves Q2 nearly off, and CF rises towards INR's source. The mechanism does not need leakage, so the power-down clamps of the previous entry do not reach it.
+
+| attempt | change | mechanism tested | result |
+| --- | --- | --- | --- |
+| 1 | a second helper unit, base on INR, emitter on B (built) | B following the higher of IPR and INR, so that Q2 sinks whichever replica current comes first | the floor's Q2 pair 0.650 V (tt), 0.748 V (slow_cold), 0.496 V (fast_hot); largest VCE of any npn13G2 1.344 V (tt), 1.538 V (slow_cold) and 1.051 V (fast_hot), each the core's helper sink on BP or BN |
+
+In operation the two helpers share the helper current, and Q2 still carries IPR + INR less the helpers' base currents: vi_dc at tt gives 175.36 nA of idle current, -1.481 % of product law and floor residuals of +0.0783 % and +0.0016 %, the figures of doc/conveyor.md's tt column to their last digit. The startup bench gives floor_below_main 2.245 nA (tt), 0.0226 nA (slow_cold) and 8.454 nA (fast_hot), and startup 5.95, 7.85 and 4.65 us. At the crossings (`make crossings`, doc/crossings.log, schematic blocks) the floor's Q2 pair reads 0.751 V or less, against 2.00 V before at slow, 3.6 V, -40 C, where the largest VCE is now 1.534 V (the core's helper sink on BN); the smallest VCE at slow, 2.7 V, 125 C stays 0.186 V. npn_vce_low at fast_hot is 0.1796 V, as before. Status: mended.
