@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The beta helper saw 2.16 V and Q2 1.68 V at slow_cold.
      - High (npn_vce)
      - A clamp keeps each node B one VBE below V2, the helper sink is an eighth of the stack current, and each Q2 array collects through a diode of a quarter of its units.
-     - npn_vce at every corner (soa bench, single runs): 1.538 V worst (slow_cold, the core's helper sink on BN), 1.344 V at tt, 1.051 V at fast_hot; at the crossings (make crossings, doc/crossings.log).
+     - npn_vce at every corner (soa bench, last .ci/run): 1.538 V worst (slow_cold, the core's helper sink on BN), 1.344 V at tt, 1.051 V at fast_hot; at the crossings (make crossings, doc/crossings.log).
    * - V1
      - A graded release of the first cut's fast-settle passed through states of several times the gain.
      - High (wakeup)

@@ -23,7 +23,7 @@ VINTAR's data, curves and application notes are in its datasheet, [doc/datasheet
 
 ## Results
 
-The figures below come from one whole run of both configurations, the .ci/run at commit 8903111 on a clean clone, which ended 166 passed, 0 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF OPEN (the last .ci/run, at 5616b85, gave the same figures; the datasheet is generated from the run at 8903111), `signoff run signoff/sqdiv.toml` and `signoff run signoff/vintar.toml`. In every whole-circuit row the squarer/divider core is simulated as drawn and extracted (capacitance only, selft=0 on every npn13G2), and every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). A reading is the mean of VOUT over the last window of whole periods, and every post script fails a reading whose last window differs from the one before by more than 0.05 %. Rows that are not met are listed with their figures and their recorded attempts in signoff/pending, which CI prints.
+The figures below come from one whole run of both configurations, the .ci/run at commit 0919db5 on a clean clone, which ended 166 passed, 0 failed, sqdiv SIGNOFF PASS and vintar SIGNOFF OPEN, and from which the datasheet is generated: `signoff run signoff/sqdiv.toml` and `signoff run signoff/vintar.toml`. In every whole-circuit row the squarer/divider core is simulated as drawn and extracted (capacitance only, selft=0 on every npn13G2), and every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). A reading is the mean of VOUT over the last window of whole periods, and every post script fails a reading whose last window differs from the one before by more than 0.05 %. Rows that are not met are listed with their figures and their recorded attempts in signoff/pending, which CI prints.
 
 | row | worst figure, where | limit | status |
 | --- | --- | --- | --- |
@@ -31,13 +31,13 @@ The figures below come from one whole run of both configurations, the .ci/run at
 | function_corners | +0.25 %, fast_hot (-0.10 % at slow_cold) | within 3 % | met |
 | sine_err, 200 mV rms at 200 kHz and 2 MHz | -0.67 % at fast_hot, 2 MHz (+0.03 % at tt and at slow_cold); +0.04 % (tt), -0.16 % (slow_cold) and +0.20 % (fast_hot) at 200 kHz | within 3 % | met |
 | sine_err_slow_hot (project row): 200 mV rms at 2 MHz, slow_cold's transistors, passives and 2.7 V at 125 C | -1.13 % | within 3 % | met |
-| sine_err_mismatch, 10 samples at tt, 200 kHz and 2 MHz | -5.88 % to +3.76 % over the 16 samples that settled, 6 of them outside 3 %; 4 samples still drift at their reading window | within 3 % | **missed** |
+| sine_err_mismatch, 10 samples at tt, 200 kHz and 2 MHz | -6.27 % to +3.49 % over the 16 samples that settled, 5 of them outside 3 %; 4 samples still drift at their reading window | within 3 % | **missed** |
 | conformance, 25 to 500 mV rms at 500 kHz, tt | -0.39 % at 25 mV, -0.15 % at 50 mV, +0.05 % to +0.10 % from 100 to 500 mV | within 2 % | met |
 | square_vs_sine | -0.53 %, fast_hot (-0.36 % at tt, -0.35 % at slow_cold) | within 1.5 % | met |
 | triangle_vs_sine | +0.04 %, fast_hot (+0.04 % at tt, +0.01 % at slow_cold) | within 1.5 % | met |
 | crest3_vs_sine, pulses above VCM | -1.60 %, fast_hot (-0.91 % at tt, -0.81 % at slow_cold) | within 1.5 % | **missed** at fast_hot |
 | crest3_below_vs_sine (project row): the same train with its pulses below VCM | -1.06 %, tt (-0.83 % at slow_cold, -0.96 % at fast_hot) | within 1.5 % | met |
-| wakeup, four release phases a corner | 46.753 to 46.759 us at every corner and phase (READY decides) | at most 60 us | met |
+| wakeup, four release phases a corner | 46.753 to 46.758 us at every corner and phase (READY decides) | at most 60 us | met |
 | active_current, 500 mV rms | 323.7 uA, tt | at most 360 uA | met |
 | powerdown_current | 0.69 uA, fast_hot | at most 1 uA | met |
 | npn_vce, every npn13G2 at full scale and through 20 us of power-down, a wake-up, a power-down from the active state and a second wake-up 30 us later | 1.538 V, slow_cold (the core's helper sink on BN; 1.344 V at tt, 1.051 V at fast_hot; the floor loop's Q2 pair 0.75 V or less) | at most 1.6 V | met |
@@ -57,23 +57,23 @@ The four planted faults are caught: the gain fault (one R_fb unit shorted) by fu
 
 ### Simulation time
 
-The last .ci/run, on a fresh clone of commit 5616b85 with an empty HOME and CI=true on this otherwise idle 8-core machine, ended 166 passed, 0 failed, and took 58 minutes and **317.2 CPU-minutes** of user time (1.0 of system time), with the same figures as the run at 8903111 above. That is over the 180 CPU-minutes budgeted, so that CI ends within 120 minutes on a 2-core machine: on 2 cores this run would take about 160 minutes and be stopped. The overrun is listed in signoff/pending (ci_cpu). The table gives each bench's share of that run as the sum over its runs of each run's wall time, one ngspice thread a run and eight runs at once (`python3 -m vintar.cputime` on the run's spec folders); `make` adds about 2 CPU-minutes for its reading.
+The last .ci/run, on a fresh clone of commit 0919db5 with an empty HOME and CI=true on this otherwise idle 8-core machine, ended 166 passed, 0 failed, and took 108 minutes and **561.0 CPU-minutes** of user time (2.0 of system time). That is over the 180 CPU-minutes budgeted, so that CI ends within 120 minutes on a 2-core machine: on 2 cores this run would take about 280 minutes and be stopped. The overrun is listed in signoff/pending (ci_cpu). Against the run at commit 5616b85, which took 317.2 CPU-minutes, the soa bench, whose first run is now half as long again, took 2.2 times its CPU time, the other whole-macro benches, whose circuit gained one npn13G2 in the floor loop, 1.5 (sine) to 2.4 times (fault_gain), and the core bench of the sqdiv configuration, which has no floor loop, 1.0 times; how much of that rise comes from the machine under eight runs at once was not measured. The table gives each bench's share of the run at 0919db5 as the sum over its runs of each run's wall time, one ngspice thread a run and eight runs at once (`python3 -m vintar.cputime` on the run's spec folders); `make` adds about 2 CPU-minutes for its reading.
 
 | bench | runs | CPU-minutes | longest run |
 | --- | --- | --- | --- |
-| sine | 35 | 109.3 | 386 s |
-| wave | 12 | 75.2 | 428 s |
-| wakeup | 3 | 31.0 | 628 s (four wake-ups) |
-| startup | 3 | 28.4 | 597 s |
-| fault_model (wakeup at every corner) | 3 | 26.5 | 538 s |
-| soa | 3 | 19.0 | 404 s |
-| model | 3 | 8.4 | 172 s |
-| fault_gain (function_corners) | 3 | 4.7 | 96 s |
-| core (sqdiv) | 3 | 3.3 | 82 s |
-| loops | 3 | 3.1 | 73 s |
-| supply | 2 | 3.0 | 92 s |
-| vi_dc | 3 | 1.7 | 46 s |
-| flow | 1 | 1.3 | 77 s |
+| sine | 35 | 169.2 | 537 s |
+| wave | 12 | 136.3 | 803 s |
+| fault_model (wakeup at every corner) | 3 | 59.2 | 1280 s |
+| wakeup | 3 | 55.8 | 1164 s (four wake-ups) |
+| startup | 3 | 47.3 | 995 s |
+| soa | 3 | 42.6 | 879 s |
+| model | 3 | 16.1 | 342 s |
+| fault_gain (function_corners) | 3 | 11.2 | 235 s |
+| loops | 3 | 5.7 | 141 s |
+| supply | 2 | 5.6 | 171 s |
+| vi_dc | 3 | 3.6 | 105 s |
+| core (sqdiv) | 3 | 3.4 | 84 s |
+| flow | 1 | 2.2 | 133 s |
 | logic, fault_logic | 2 | under 0.1 | 1 s |
 
 The 13 sine runs at 2 MHz take about two thirds of the sine bench, the wave bench reads four shapes with a sine beside each at every corner, the startup bench runs zero, 25 mV and 500 mV rms from power-down through wake-up, and the soa bench runs 20 us of power-down, a wake-up, a power-down from the active state and a second wake-up. The attempts against the budget, eleven so far, are in doc/failures.md ("CPU time of the whole run").

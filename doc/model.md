@@ -97,7 +97,7 @@ All four take about one CPU-minute together.
 
 ### Results with the tt parameters of the model bench
 
-The figures below come from the model, from one run of `python3 -m vintar.records NAME --params FILE` for each record, with the parameters that the model bench of the whole run at commit 8903111 took at tt from the transistors (gain 1.99983, voff 0, tau 36.6 us, tau_fast 5.68 us, f_core 29.2 MHz, t_join 12.0 us, tau_post 3.36 us, vbuf_off -0.056 mV), written to FILE from that bench's log as `make model-params` writes it. The CSV files hold every point.
+The figures below come from the model, from one run of `python3 -m vintar.records NAME --params FILE` for each record, with the parameters that the model bench of the whole run at commit 0919db5 took at tt from the transistors (gain 1.99984, voff 0, tau 36.6 us, tau_fast 5.67 us, f_core 29.2 MHz, t_join 12.0 us, tau_post 3.36 us, vbuf_off -0.056 mV), written to FILE from that bench's log as `make model-params` writes it. The CSV files hold every point.
 
 | sine at 500 kHz | 10 mV | 25 mV | 50 mV | 200 mV | 500 mV | 1 V |
 | --- | --- | --- | --- | --- | --- | --- |
