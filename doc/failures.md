@@ -540,4 +540,4 @@ INR comes up before IPR, since the replica's push copy is one pMOS mirror while 
 | --- | --- | --- | --- |
 | 1 | a second helper unit, base on INR, emitter on B (built) | B following the higher of IPR and INR, so that Q2 sinks whichever replica current comes first | the floor's Q2 pair 0.650 V (tt), 0.748 V (slow_cold), 0.496 V (fast_hot); largest VCE of any npn13G2 1.344 V (tt), 1.538 V (slow_cold) and 1.051 V (fast_hot), each the core's helper sink on BP or BN |
 
-In operation the two helpers share the helper current, and Q2 still carries IPR + INR less the helpers' base currents: vi_dc at tt gives 175.36 nA of idle current, -1.481 % of product law and floor residuals of +0.0783 % and +0.0016 %, the figures of doc/conveyor.md's tt column to their last digit. The startup bench gives floor_below_main 2.245 nA (tt), 0.0226 nA (slow_cold) and 8.454 nA (fast_hot), and startup 5.95, 7.85 and 4.65 us. At the crossings (`make crossings`, doc/crossings.log, schematic blocks) the floor's Q2 pair reads 0.751 V or less, against 2.00 V before at slow, 3.6 V, -40 C, where the largest VCE is now 1.534 V (the core's helper sink on BN); the smallest VCE at slow, 2.7 V, 125 C stays 0.186 V. npn_vce_low at fast_hot is 0.1796 V, as before. In the .ci/run at 0919db5 (fresh clone, extracted core) every other row reads as in the run at 5616b85 to the digits of the README, except sine_err_mismatch: its worst settled sample went from -5.88 % to -6.27 % (sample 5, 2 MHz) and the settled samples outside 3 % from 6 to 5, while single samples moved by up to 1.6 % of reading (sample 4 at 200 kHz, +2.00 % to +0.44 %); that move was not split between the new unit's own mismatch and a change in the draws of the other devices. Status: mended.
+In operation the two helpers share the helper current, and Q2 still carries IPR + INR less the helpers' base currents: vi_dc at tt gives 175.36 nA of idle current, -1.481 % of product law and floor residuals of +0.0783 % and +0.0016 %, the figures of doc/conveyor.md's tt column to their last digit. The startup bench gives floor_below_main 2.245 nA (tt), 0.0226 nA (slow_cold) and 8.454 nA (fast_hot), and startup 5.95, 7.85 and 4.65 us. At the crossings (`make crossings`, doc/crossings.log, schematic blocks) the floor's Q2 pair reads 0.751 V or less, against 2.00 V before at slow, 3.6 V, -40 C, where the largest VCE is now 1.534 V (the core's helper sink on BN); the smallest VCE at slow, 2.7 V, 125 C stays 0.186 V. npn_vce_low at fast_hot is 0.1796 V, as before. In the .ci/run at 0919db5 (fresh clone, extracted core) every other row reads as in the run at 5616b85 to the digits of the README, except wakeup (46.758 us against 46.759 us) and sine_err_mismatch: its worst settled sample went from -5.88 % to -6.27 % (sample 5, 2 MHz) and the settled samples outside 3 % from 6 to 5, while single samples moved by up to 1.6 % of reading (sample 4 at 200 kHz, +2.00 % to +0.44 %); that move was not split between the new unit's own mismatch and a change in the draws of the other devices. Status: mended.
