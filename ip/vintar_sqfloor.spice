@@ -29,7 +29,7 @@ XQdb INR INR CF VSSA npn13G2 Nx=1 selft=0
 XQf VQH IPR B VSSA npn13G2 Nx=1 selft=0
 XQfn VQH INR B VSSA npn13G2 Nx=1 selft=0
 XQb B V1 VSSA VSSA npn13G2 Nx=1 selft=0
-* Long diode from VQH holds B up while IPR is still absent after a wake-up, where B sat
+* Long diode from VQH holds B up while IPR and INR are still absent after a wake-up, where B sat
 * at VSSA under VQH. In operation it sees the helpers' VCE, near its threshold, and adds
 * a few nA to the helpers' emitters.
 XMbq VQH VQH B VSSA sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
