@@ -41,7 +41,7 @@ The figures below come from one whole run of both configurations, the .ci/run at
 | active_current, 500 mV rms | 323.7 uA, tt | at most 360 uA | met |
 | powerdown_current | 0.69 uA, fast_hot | at most 1 uA | met |
 | npn_vce, every npn13G2 at full scale and through 20 us of power-down, a wake-up, a power-down from the active state and a second wake-up 30 us later | 1.538 V, slow_cold (the core's helper sink on BN; 1.344 V at tt, 1.051 V at fast_hot; the floor loop's Q2 pair 0.75 V or less) | at most 1.6 V | met |
-| npn_vce_low (project row): smallest VCE of any Q2 and Q3 unit, full-scale sine and crest-factor-3 peaks | 0.179 V, fast_hot (0.33 V at tt, 0.44 V at slow_cold) | at least 0.2 V | **missed** at fast_hot |
+| npn_vce_low (project row): smallest VCE of any Q2 and Q3 unit, full-scale sine and crest-factor-3 peaks | 0.1796 V, fast_hot (0.33 V at tt, 0.44 V at slow_cold) | at least 0.2 V | **missed** at fast_hot |
 | stability_vi, _avg, _buf | 54.4, 55.1, 69.3 degrees, fast_hot | at least 45 | met |
 | startup | 7.85 us, slow_cold | at most 10 us | met |
 | model_agreement: model against transistors, 200 mV rms, 500 kHz | -0.11 % (tt), -0.01 % (slow_cold), +0.35 % (fast_hot) | within 1 % | met |
@@ -57,7 +57,7 @@ The four planted faults are caught: the gain fault (one R_fb unit shorted) by fu
 
 ### Simulation time
 
-The last .ci/run, on a fresh clone of commit 0919db5 with an empty HOME and CI=true on this otherwise idle 8-core machine, ended 166 passed, 0 failed, and took 108 minutes and **561.0 CPU-minutes** of user time (2.0 of system time). That is over the 180 CPU-minutes budgeted, so that CI ends within 120 minutes on a 2-core machine: on 2 cores this run would take about 280 minutes and be stopped. The overrun is listed in signoff/pending (ci_cpu). Against the run at commit 5616b85, which took 317.2 CPU-minutes, the soa bench, whose first run is now half as long again, took 2.2 times its CPU time, the other whole-macro benches, whose circuit gained one npn13G2 in the floor loop, 1.5 (sine) to 2.4 times (fault_gain), and the core bench of the sqdiv configuration, which has no floor loop, 1.0 times; how much of that rise comes from the machine under eight runs at once was not measured. The table gives each bench's share of the run at 0919db5 as the sum over its runs of each run's wall time, one ngspice thread a run and eight runs at once (`python3 -m vintar.cputime` on the run's spec folders); `make` adds about 2 CPU-minutes for its reading.
+The last .ci/run, on a fresh clone of commit 0919db5 with an empty HOME and CI=true on this otherwise idle 8-core machine, ended 166 passed, 0 failed, and took 108 minutes and **561.0 CPU-minutes** of user time (2.0 of system time). That is over the 180 CPU-minutes budgeted, so that CI ends within 120 minutes on a 2-core machine: on 2 cores this run would take about 280 minutes and be stopped. The overrun is listed in signoff/pending (ci_cpu). Against the run at commit 5616b85, which took 317.2 CPU-minutes, the soa bench, whose first run is now half as long again, took 2.2 times its CPU time, the other whole-macro benches, whose circuit gained one npn13G2 in the floor loop, 1.5 (sine) to 2.4 times (fault_gain), and the core bench of the sqdiv configuration, which has no floor loop, 1.0 times. Neither the load nor the added unit, about 4 % of a run, accounts for that rise: the sine deck of `make` (tt, 200 mV rms, 500 kHz) took 188 s in the whole run, 191 s alone, and 183 s alone with the added npn13G2 taken out of a copy of its netlist. The sine bench's decks are otherwise those of 5616b85, so the rest is this machine's speed a run, which was not timed against the machine of the earlier run. The table gives each bench's share of the run at 0919db5 as the sum over its runs of each run's wall time, one ngspice thread a run and eight runs at once (`python3 -m vintar.cputime` on the run's spec folders); `make` adds about 2 CPU-minutes for its reading.
 
 | bench | runs | CPU-minutes | longest run |
 | --- | --- | --- | --- |

@@ -233,7 +233,7 @@ Beside the earlier reading (design review L4), these were tried against the 180 
 | 10 | wake-up bench with a logic time precision of 100 ns (a 2 MHz clock of 200 ns high and 300 ns low) and a largest step of 100 ns | 9 min 55 s at tt against about 8 min at 10 ns, t_settle 18.0 to 22.8 us against 17.7 to 22.7 us | no |
 | 11 | the redrawn core (1.32 pF of wiring against 2.16 pF), a 1 uA fast-settle follower tail, and one wait for the square and triangle at every corner (36 us instead of 74 us at slow_cold), with the crest-factor-3 shape at 64 us and a second soa transient for the crest-factor-3 peaks | the whole .ci/run on a fresh clone took 207.4 CPU-minutes (42 min) against 230.5: sine 73.5 against 83.1, wave 43.4 against 52.4, wakeup 26.9 against 30.4, soa 12.8 against 5.8 | yes, still over 180 |
 
-Later whole runs on fresh clones took 389.9 CPU-minutes (8903111), 317.2 (5616b85) and 561.0 (0919db5, with the soa bench's second wake-up and 108 minutes on 8 cores); the README's Simulation time splits the last by bench. Status: still over 180, listed as ci_cpu in signoff/pending.
+Later whole runs on fresh clones took 389.9 CPU-minutes (8903111), 317.2 (5616b85) and 561.0 (0919db5, with the soa bench's second wake-up and 108 minutes on 8 cores); the README's Simulation time splits the last by bench and times one sine deck alone, with and without the floor loop's added unit (191 and 183 s, against 188 s in the run). Status: still over 180, listed as ci_cpu in signoff/pending.
 
 ## Join at full scale at slow_cold
 With the ripple filters in place, the wave bench at slow_cold read both the 500 mV rms square wave and its sine 0.64 to 0.74 % low about 30 us after the release of FAST, and recovered with tau/2 (runs taken to 110 us after the release); at tt the same readings moved by less than 0.07 %, and at 250 mV rms by less than 0.33 % at any corner. The dip comes when the join switch closes, so VHOLD stood below VAVG at 1.0 V, most likely the follower near the top of its input range at 2.7 V and -40 C (its pair's n-well sits on VDDA). Not mended: the wave bench reads the square, the triangle and their sine 74 us after the release, where the drift check passes.
@@ -540,4 +540,4 @@ INR comes up before IPR, since the replica's push copy is one pMOS mirror while 
 | --- | --- | --- | --- |
 | 1 | a second helper unit, base on INR, emitter on B (built) | B following the higher of IPR and INR, so that Q2 sinks whichever replica current comes first | the floor's Q2 pair 0.650 V (tt), 0.748 V (slow_cold), 0.496 V (fast_hot); largest VCE of any npn13G2 1.344 V (tt), 1.538 V (slow_cold) and 1.051 V (fast_hot), each the core's helper sink on BP or BN |
 
-In operation the two helpers share the helper current, and Q2 still carries IPR + INR less the helpers' base currents: vi_dc at tt gives 175.36 nA of idle current, -1.481 % of product law and floor residuals of +0.0783 % and +0.0016 %, the figures of doc/conveyor.md's tt column to their last digit. The startup bench gives floor_below_main 2.245 nA (tt), 0.0226 nA (slow_cold) and 8.454 nA (fast_hot), and startup 5.95, 7.85 and 4.65 us. At the crossings (`make crossings`, doc/crossings.log, schematic blocks) the floor's Q2 pair reads 0.751 V or less, against 2.00 V before at slow, 3.6 V, -40 C, where the largest VCE is now 1.534 V (the core's helper sink on BN); the smallest VCE at slow, 2.7 V, 125 C stays 0.186 V. npn_vce_low at fast_hot is 0.1796 V, as before. In the .ci/run at 0919db5 (fresh clone, extracted core) every other row reads as in the run at 5616b85 to the digits of the README, except wakeup (46.758 us against 46.759 us) and sine_err_mismatch: its worst settled sample went from -5.88 % to -6.27 % (sample 5, 2 MHz) and the settled samples outside 3 % from 6 to 5, while single samples moved by up to 1.6 % of reading (sample 4 at 200 kHz, +2.00 % to +0.44 %); that move was not split between the new unit's own mismatch and a change in the draws of the other devices. Status: mended.
+In operation the two helpers share the helper current, and Q2 still carries IPR + INR less the helpers' base currents: vi_dc at tt gives 175.36 nA of idle current, -1.481 % of product law and floor residuals of +0.0783 % and +0.0016 %, the figures of doc/conveyor.md's tt column to their last digit. The startup bench gives floor_below_main 2.245 nA (tt), 0.0226 nA (slow_cold) and 8.454 nA (fast_hot), and startup 5.95, 7.85 and 4.65 us. At the crossings (`make crossings`, doc/crossings.log, schematic blocks) the floor's Q2 pair reads 0.751 V or less, against 2.00 V before at slow, 3.6 V, -40 C, where the largest VCE is now 1.534 V (the core's helper sink on BN); the smallest VCE at slow, 2.7 V, 125 C stays 0.186 V. In the .ci/run at 0919db5 (fresh clone, extracted core) every other row reads as in the run at 5616b85 to the digits of the README, except wakeup (46.758 us against 46.759 us), npn_vce_low (0.1796 V at fast_hot, written 0.179 V before, from a figure not kept to more digits) and sine_err_mismatch: its worst settled sample went from -5.88 % to -6.27 % (sample 5, 2 MHz) and the settled samples outside 3 % from 6 to 5, while single samples moved by up to 1.6 % of reading (sample 4 at 200 kHz, +2.00 % to +0.44 %); that move was not split between the new unit's own mismatch and a change in the draws of the other devices. Status: mended.
